@@ -1,0 +1,33 @@
+"""Figures that benches print as 'name = number', read strictly."""
+
+import math
+import re
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
+_ERROR = re.compile(r"(?i)^\s*(error\b|fatal\b)|\bfailed!|no such vector|simulation\(s\) aborted|timestep too small")
+
+
+class FigureError(ValueError):
+    pass
+
+
+def parse(text, wanted=(), where="log"):
+    """{name: value} of the figure lines. An error line, a figure that is not a number or a wanted name
+    that is absent is an error, never a zero."""
+    errors = [line.strip() for line in text.splitlines() if _ERROR.search(line)]
+    if errors:
+        raise FigureError(f"{where}: {errors[0][:160]}")
+    found = {}
+    for line in text.splitlines():
+        match = _LINE.match(line)
+        if not match:
+            continue
+        name, word = match[1].lower(), match[2].rstrip(",")
+        if not re.fullmatch(NUMBER, word) or not math.isfinite(float(word)):
+            raise FigureError(f"{where}: {name} is '{word}', not a number")
+        found[name] = float(word)
+    missing = [name for name in wanted if name.lower() not in found]
+    if missing:
+        raise FigureError(f"{where}: no figure {', '.join(missing)}")
+    return found

@@ -1,0 +1,125 @@
+"""Reading and checking a sizing file."""
+
+import dataclasses
+import math
+import tomllib
+from pathlib import Path
+
+from . import kit
+
+# Device, type, drain, gate, source and the body it has when not moved to the mid rail.
+DEVICES = {
+    "P1": (kit.PMOS, "v1", "IN", "VDD", "VDD"),
+    "N1": (kit.NMOS, "v1", "IN", "MID", "VSS"),
+    "P2": (kit.PMOS, "v2", "IN", "MID", "VDD"),
+    "N2": (kit.NMOS, "v2", "IN", "VSS", "VSS"),
+    "P3": (kit.PMOS, "OUT", "v1", "VDD", "VDD"),
+    "N3": (kit.NMOS, "na", "v1", "MID", "VSS"),
+    "P4": (kit.PMOS, "OUT", "v2", "na", "VDD"),
+    "N4": (kit.NMOS, "OUT", "v2", "VSS", "VSS"),
+}
+ACCESS = {
+    "TN": (kit.NMOS, "X", "SEL", "BL", "VSS"),
+    "TP": (kit.PMOS, "X", "SELB", "BL", "VDD"),
+}
+# Bodies that may sit at the mid rail instead of their rail.
+MOVABLE_BODIES = ("N1", "N3", "P2")
+BODY_CHOICES = ("mid", "rail")
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w: float
+    l: float
+    ng: int = 1
+
+
+@dataclasses.dataclass(frozen=True)
+class Sizing:
+    name: str
+    devices: dict
+    bodies: dict
+    path: str = ""
+
+    @property
+    def buffer(self):
+        return [self.devices[name] for name in DEVICES]
+
+    @property
+    def access(self):
+        return [self.devices[name] for name in ACCESS]
+
+    def body_at_mid(self, name):
+        return self.bodies.get(name) == "mid"
+
+
+def _number(where, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where} must be a number in um, not {value!r}")
+    if not low <= value <= high:
+        raise SizingError(f"{where} = {value} um is outside the model's range {low} to {high} um")
+    return float(value)
+
+
+def parse(table, where="sizing"):
+    if not isinstance(table, dict):
+        raise SizingError(f"{where}: not a table")
+    unknown = set(table) - {"name", "device", "body"}
+    if unknown:
+        raise SizingError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    entries = table.get("device")
+    if not isinstance(entries, dict):
+        raise SizingError(f"{where}: no [device] table")
+    named = {**DEVICES, **ACCESS}
+    missing = [name for name in named if name not in entries]
+    extra = [name for name in entries if name not in named]
+    if missing or extra:
+        raise SizingError(f"{where}: " + "; ".join(
+            part for part in (f"missing devices {', '.join(missing)}" * bool(missing),
+                              f"unknown devices {', '.join(extra)}" * bool(extra)) if part))
+
+    bodies = table.get("body", {})
+    if not isinstance(bodies, dict):
+        raise SizingError(f"{where}: [body] must be a table")
+    for name, choice in bodies.items():
+        if name not in MOVABLE_BODIES:
+            raise SizingError(f"{where}: body of {name} cannot be chosen; only {', '.join(MOVABLE_BODIES)} can")
+        if choice not in BODY_CHOICES:
+            raise SizingError(f"{where}: body of {name} is {choice!r}; it takes one of {', '.join(BODY_CHOICES)}")
+    bodies = {name: bodies.get(name, "mid") for name in MOVABLE_BODIES}
+
+    devices = {}
+    for name, (model, drain, gate, source, rail) in named.items():
+        entry = entries[name]
+        if not isinstance(entry, dict) or set(entry) - {"w", "l", "ng"} or not {"w", "l"} <= set(entry):
+            raise SizingError(f"{where}: device {name} takes w and l in um, and ng if it has fingers")
+        low, high = kit.LENGTH_RANGE[model]
+        length = _number(f"{name}.l", entry["l"], low, high)
+        fingers = entry.get("ng", 1)
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise SizingError(f"{name}.ng must be a whole number of fingers, not {fingers!r}")
+        width = _number(f"{name}.w", entry["w"], kit.WIDTH_RANGE[0] * fingers, kit.WIDTH_RANGE[1] * fingers)
+        body = "MID" if bodies.get(name) == "mid" else rail
+        devices[name] = Device(name, model, drain, gate, source, body, width, length, fingers)
+    return Sizing(str(table.get("name", "unnamed")), devices, bodies)
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no sizing file {path}")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not TOML ({error})") from None
+    return dataclasses.replace(parse(table, str(path)), path=str(path))

@@ -3,6 +3,8 @@
 .param vdd=3.3
 * a 16-row column's bitline
 .param cbl=60f
+* held=1 keeps the precharge on, holding the bitline at mid rail: the worst case
+.param held=0
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
@@ -11,7 +13,7 @@ vss vss 0 0
 * The precharge opens at 1 ns, the select pair moves to the read level from 2 ns for 10 ns.
 vsel sel 0 pwl(0 0 2n 0 2.2n {vdd/2} 12n {vdd/2} 12.2n 0)
 vselb selb 0 pwl(0 {vdd} 2n {vdd} 2.2n {vdd/2} 12n {vdd/2} 12.2n {vdd})
-vprecharge pre 0 pwl(0 1 1n 1 1.1n 0)
+vprecharge pre 0 pwl(0 1 1n 1 1.1n {held})
 .model precharge sw vt=0.5 vh=0.1 ron=100 roff=1t
 
 xneg blneg sel selb vdd mid vss trit_cell

@@ -1,0 +1,39 @@
+# Cells, layouts and sign-off of the llatrit trit cell.
+
+SIZING ?= sizing/first.toml
+PYTHON ?= .venv/bin/python
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+JOBS ?= 2
+VENV_PATH := PATH=$(CURDIR)/.venv/bin:$$PATH
+
+.PHONY: all venv cells rebuild layout signoff test clean
+
+all: rebuild layout
+
+venv: .venv/.installed
+
+.venv/.installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q -e ".[test,plot]"
+	touch $@
+
+# the committed netlists, after a change of sizing
+cells: venv
+	$(PYTHON) -m llatrit netlist $(SIZING) --out cells
+
+# fresh netlists, which signoff holds to the committed ones
+rebuild: venv
+	$(PYTHON) -m llatrit netlist $(SIZING) --out build/cells
+
+layout: venv
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/trit_layout.py -rd sizing=$(SIZING) -rd out=build/gds
+
+signoff: rebuild layout
+	$(VENV_PATH) signoff run signoff/trit_cell.toml -j $(JOBS)
+
+test: rebuild
+	$(VENV_PATH) $(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build spec

@@ -6,7 +6,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 JOBS ?= 2
 VENV_PATH := PATH=$(CURDIR)/.venv/bin:$$PATH
 
-.PHONY: all venv cells rebuild layout signoff test clean
+.PHONY: all venv cells rebuild layout signoff mc test clean
 
 all: rebuild layout
 
@@ -31,6 +31,10 @@ layout: venv
 
 signoff: rebuild layout
 	$(VENV_PATH) signoff run signoff/trit_cell.toml -j $(JOBS)
+
+# 500 mismatch samples of the hold, read and write rows, on the extracted layout
+mc: rebuild layout
+	$(VENV_PATH) signoff sim signoff/trit_cell.toml hold read write --samples 500 -j $(JOBS) --out build/mc
 
 test: rebuild
 	$(VENV_PATH) $(PYTHON) -m pytest -q

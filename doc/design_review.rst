@@ -68,7 +68,7 @@ table says which part of the work still owes it; those parts also stand in ``sig
      - A fault that rebuilds nothing leaves the extracted netlist unchanged, so nothing can fail.
      - Every fault entry's build remakes the netlists and the layout.
      - The fault entries in ``signoff/trit_cell.toml``; ``signoff extract`` puts the bodies of N1 and N3 on
-       MID (see the layout notes).
+       MID (doc/layout.md).
    * - R8
      - moderate
      - A crossing at 3.6 V is beyond the devices' rating, and the fast, hot, low-supply case was never run.

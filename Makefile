@@ -3,10 +3,10 @@
 SIZING ?= sizing/first.toml
 PYTHON ?= .venv/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-JOBS ?= 2
+JOBS ?= $(shell nproc)
 VENV_PATH := PATH=$(CURDIR)/.venv/bin:$$PATH
 
-.PHONY: all venv cells rebuild layout signoff mc test clean
+.PHONY: all venv cells rebuild layout tables predict signoff mc test clean
 
 all: rebuild layout
 
@@ -29,14 +29,24 @@ layout: venv
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/trit_layout.py -rd sizing=$(SIZING) -rd out=build/gds
 
-signoff: rebuild layout
+# device tables, one ngspice run a process corner
+tables: build/tables/tables.txt
+
+build/tables/tables.txt: llatrit/tables.py .venv/.installed
+	$(PYTHON) -m llatrit tables --cores $(JOBS)
+
+# the equations' trip points against ngspice over tests/cases/predict_cases.toml
+predict: tables
+	$(PYTHON) -m llatrit predict --cores $(JOBS) --plot build/predict.png
+
+signoff: rebuild layout tables
 	$(VENV_PATH) signoff run signoff/trit_cell.toml -j $(JOBS)
 
 # 500 mismatch samples of the hold, read and write rows, on the extracted layout
 mc: rebuild layout
 	$(VENV_PATH) signoff sim signoff/trit_cell.toml hold read write --samples 500 -j $(JOBS) --out build/mc
 
-test: rebuild
+test: rebuild layout tables
 	$(VENV_PATH) $(PYTHON) -m pytest -q
 
 clean:

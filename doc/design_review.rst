@@ -28,13 +28,20 @@ table says which part of the work still owes it; those parts also stand in ``sig
        schematic the shrink gives 36.2 nA at ss -40 C and 681 mV of hold margin.
    * - R2
      - serious
-     - The sizer's error paths crash: a failed solve raises out of the prediction check, and a missing
-       figure could be read as 0.
-     - A figure that is absent, not a number, or beside an ngspice error line is an error
-       (``llatrit/figures.py``, ``llatrit/hold.py``, ``llatrit/record.py``).
-     - ``tests/test_figures.py``, ``tests/test_hold.py`` and ``tests/test_record.py`` feed garbled, cut
-       and missing input. The table lookups, the bracket with no sign change and the sign-flip fault
-       belong to the device tables and equations (issue 3).
+     - The sizer's error paths crash: a sign flip in the stage 1 equation leaves brentq with no sign change
+       and the prediction check dies on a traceback, and a missing figure could be read as 0.
+     - A solve that cannot bracket its root, or a bias outside a table's axes, gives "no prediction" with
+       its reason (``llatrit/equations.py``). Every table lookup checks its axes and names the table and the
+       value (``llatrit/tables.py``). A figure that is absent, not a number, or beside an ngspice error line
+       is an error (``llatrit/figures.py``, ``llatrit/hold.py``, ``llatrit/record.py``). A case that ngspice
+       could not measure fails the prediction check.
+     - ``tests/test_tables.py`` looks up just inside and just outside each end of every axis;
+       ``tests/test_equations.py`` gives a bracket with no sign change and a bias beyond the table;
+       ``tests/test_predict.py``, ``tests/test_figures.py`` and ``tests/test_hold.py`` feed garbled, cut
+       and missing logs. The fault ``trip_sign_flip`` flips the sign of P1's drive in the stage 1 equation;
+       the prediction check then exits non-zero and prints its fail line, and signoff's faults check
+       counts it as caught. The proof through ``signoff sim --schematic`` with its exit code checked comes
+       with the search (``llatrit:sizer:proof``).
    * - R3
      - serious
      - A row that cannot be met leaves nothing written and its best figure unprinted.

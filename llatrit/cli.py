@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import netlist, sizing
+from . import netlist, predict, sizing, tables
 
 
 def _netlist(args):
@@ -21,10 +21,27 @@ def main(argv=None):
     emit.add_argument("--out", default="cells", help="folder for the netlists (default: cells)")
     emit.set_defaults(run=_netlist)
 
+    sweep = commands.add_parser("tables", help="sweep the hv devices in ngspice into build/tables")
+    sweep.add_argument("--grid", choices=sorted(tables.GRIDS), default="full", help="the full grid, or the small one of the unit tests")
+    sweep.add_argument("--process", action="append", help="only this process corner (may be repeated)")
+    sweep.add_argument("--out", default="build/tables", help="folder for the tables (default: build/tables)")
+    sweep.add_argument("--cores", type=int, default=1, help="ngspice runs at once, one thread each")
+    sweep.set_defaults(run=tables.main)
+
+    check = commands.add_parser("predict", help="hold the equations' trip points to ngspice over the committed cases")
+    check.add_argument("--cases", default=predict.CASES, help=f"case list (default: {predict.CASES})")
+    check.add_argument("--tables", default="build/tables", help="folder of the device tables (default: build/tables)")
+    check.add_argument("--work", default="build/runs/predict", help="run folders of the workers")
+    check.add_argument("--cores", type=int, default=1, help="ngspice runs at once, one thread each")
+    check.add_argument("--plot", help="also draw predicted against measured into this PNG")
+    check.add_argument("--draw", type=int, metavar="COUNT", help="draw COUNT sizings into the case list instead")
+    check.add_argument("--seed", type=int, default=20261223, help="seed of --draw")
+    check.set_defaults(run=predict.main)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except sizing.SizingError as error:
+    except (sizing.SizingError, tables.TableError) as error:
         print(f"llatrit: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,71 @@
+"""Every device in every stored state against the CMOS tristable paper's Table 1, at every corner and temperature."""
+
+import pytest
+
+from llatrit import kit, onoff, simulate, sizing, tables
+
+POINTS = [(process, temperature) for process in kit.PROCESSES for temperature in kit.TEMPERATURES]
+
+
+@pytest.fixture(scope="module")
+def verdicts():
+    runs = simulate.run(["states"], "build/tests/states", at=[("temp", "-40,27,125")], cores=2, schematic=False)["states"]
+    chosen = sizing.load("sizing/first.toml")
+    by_point = {(point.split("_temp_")[0], float(point.split("_temp_")[1])): values for point, values in runs.items()}
+    assert sorted(by_point) == sorted(POINTS)
+    found = {}
+    for process, temperature in POINTS:
+        values = by_point[(process, temperature)]
+        for verdict in onoff.judge(chosen, tables.load("build/tables", process), temperature, values):
+            found[(process, temperature, verdict.state, verdict.device)] = verdict
+    return found
+
+
+@pytest.mark.parametrize("state", onoff.STATES)
+@pytest.mark.parametrize("device", onoff.DEVICES)
+@pytest.mark.parametrize("process, temperature", POINTS)
+def test_each_device_is_in_its_state_with_guard(verdicts, process, temperature, state, device):
+    verdict = verdicts[(process, temperature, state, device)]
+    assert verdict.held, str(verdict)
+
+
+@pytest.mark.parametrize("process, temperature", POINTS)
+def test_no_pair_is_on_together(verdicts, process, temperature):
+    chosen = [verdict for key, verdict in verdicts.items() if key[:2] == (process, temperature)]
+    assert onoff.both_on(chosen) == []
+
+
+def synthetic(**changes):
+    values = {"supply": 3.3, "neg_x": 0.0, "neg_v1": 3.3, "neg_v2": 1.65, "neg_na": 1.65,
+              "mid_x": 1.65, "mid_v1": 3.3, "mid_v2": 0.0, "mid_na": 1.65,
+              "pos_x": 3.3, "pos_v1": 1.65, "pos_v2": 0.0, "pos_na": 3.3}
+    return values | changes
+
+
+@pytest.fixture(scope="module")
+def small():
+    return tables.load("tests/cases/tables_small", "tt")
+
+
+@pytest.fixture(scope="module")
+def unit():
+    devices = {name: {"w": 1.0, "l": 0.45 if name[0] in "NT" and name != "TP" else 0.4}
+               for name in [*sizing.DEVICES, *sizing.ACCESS]}
+    return sizing.parse({"device": devices})
+
+
+def test_ideal_levels_hold_every_device(small, unit):
+    assert all(verdict.held for verdict in onoff.judge(unit, small, 27.0, synthetic()))
+
+
+def test_a_weak_drive_is_caught(small, unit):
+    # v2 risen to 0.3 V in state 0 leaves P4 1.35 V of drive against about 1.2 V of threshold
+    found = {(v.state, v.device): v for v in onoff.judge(unit, small, 27.0, synthetic(mid_v2=0.3))}
+    assert not found[("mid", "P4")].held
+    assert found[("mid", "P4")].guard < 0
+
+
+def test_a_pair_on_together_is_caught(small, unit):
+    # v2 at the mid rail in state +1 turns N4 on while P4 is still on
+    found = onoff.judge(unit, small, 27.0, synthetic(pos_v2=1.65))
+    assert ("pos", "4") in onoff.both_on(found)

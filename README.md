@@ -30,13 +30,13 @@ of the specification not yet met and every part not yet built.
 | path | holds |
 |---|---|
 | sizing/ | sizings, as TOML; sizing/first.toml is the first hand sizing |
-| llatrit/ | the package: sizing files, netlist templates, the hold curve's classification |
+| llatrit/ | the package: sizing files, netlist templates, the hold curve's classification, device tables, equations, the prediction check |
 | cells/ | the netlists emitted by `make cells` from the sizing (committed, and rebuilt by CI) |
 | benches/ | ngspice decks: hold, write, read, leak, and two second simulations for the tests |
 | layout/ | the KLayout generator of trit_buffer and trit_cell |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the tests; tests/cases holds inputs of ours and tests/fixtures files from elsewhere |
-| doc/ | the design review table and reports |
+| doc/ | the design review table and the reports on layout, crossings and predictions |
 
 ## Commands
 
@@ -44,10 +44,14 @@ of the specification not yet met and every part not yet built.
 |---|---|
 | `make cells` | emits cells/trit_buffer.spice and cells/trit_cell.spice from `SIZING` (default sizing/first.toml) |
 | `make layout` | draws build/gds/trit_buffer.gds and build/gds/trit_cell.gds |
-| `make signoff` | rebuilds netlists and layouts and runs `signoff run signoff/trit_cell.toml` |
+| `make tables` | sweeps the hv devices into build/tables, one ngspice run per process corner |
+| `make predict` | holds the equations' trip points to ngspice over tests/cases/predict_cases.toml |
+| `make signoff` | rebuilds netlists, layouts and tables and runs `signoff run signoff/trit_cell.toml` |
+| `make mc` | 500 mismatch samples of the hold, read and write rows |
 | `make test` | the unit tests and the benches' second simulations |
 | `llatrit netlist SIZING --out FOLDER` | the netlists of any sizing |
 | `signoff sim signoff/trit_cell.toml hold --schematic --corner tt` | one bench while designing |
 
-CI is `.ci/run`; it installs the Python environment, builds everything from source, runs the tests and the
-whole sign-off, and prints signoff/pending.
+CI is `.ci/run`. It installs the Python environment, builds everything from source, sweeps the whole set of
+device tables, and runs the prediction check, the tests and the whole sign-off. It then prints signoff/pending.
+The tests read both the committed small table and the full tables in build/tables.

@@ -1,0 +1,62 @@
+# Device tables, trip-point equations and the prediction check
+
+## Device tables
+
+`llatrit tables` (`make tables`) runs one ngspice process per process corner, each in its own folder under
+build/runs/tables with one thread. Each process loads cornerMOShv once and sweeps every width and length of
+the grid in parallel, at -40, 27 and 125 C. A p-channel device is stored by magnitudes (source-gate,
+source-drain, body-source), so both kinds of device are looked up the same way. The tables go to
+build/tables as one .npz per corner, with their axes, corner, temperatures, kit and the command that made
+them, and a manifest, build/tables/tables.txt.
+
+| axis | points |
+|---|---|
+| W (um) | 0.3, 0.5, 1, 2, 4, 10 |
+| L (um) | 0.45 (n) or 0.4 (p), 0.6, 0.8, 1.2, 2, 4, 10 |
+| Vgs | -2.1 V to 3.6 V by 0.1 V |
+| Vds | 0 V to 3.6 V by 0.1 V |
+| Vsb | -1.8 V to 3.6 V by 0.3 V, and 1.65 V |
+
+The body axis goes well past the normal 0 V to 1.65 V. The solve of the output stage tries the mid path's node
+na anywhere between X and the mid rail, and that takes N3 to 1.65 V of forward body bias and P4 to the
+whole supply reversed. Current per square is interpolated linearly in W and in 1/L, and the current itself is
+interpolated linearly in the three biases. A lookup outside any axis is an error that names the table and the
+value. At a grid point a table reads within 1 % of a direct ngspice operating point, and off the grid within
+3 % (tests/test_tables.py). tests/cases/tables_small is a small table made by `llatrit tables --grid small`,
+for the unit tests.
+
+## Equations
+
+llatrit/equations.py finds the stage 1 and stage 2 trip points by a bracketed root of the two devices' currents
+at the middle of each stage's swing (2.475 V and 0.825 V). It finds the stage outputs, and the output node with
+na inside it, by the current balance at each node. Together these give the output levels, the open-loop
+transfer f(x) and, through the hold bench's own classification, the three hold margins. A solve that cannot
+bracket its root, or a bias that leaves a table, gives "no prediction" with its reason.
+
+For the first sizing at tt and 27 C, the equations give trip points of 0.751 V and 2.401 V, where ngspice gives
+0.756 V and 2.406 V. They give hold margins of 753, 743 and 887 mV, where the hold bench prints 759, 748 and
+887 mV.
+
+## Prediction check
+
+`llatrit predict` (`make predict`) takes the four sizings of tests/cases/predict_cases.toml, drawn once with seed
+20261223, at each of the 15 corner and temperature points. That makes 60 cases and 120 trip points. Each case is
+measured by one DC sweep of the emitted trit_buffer in ngspice, with one run folder per worker. Every
+prediction more than 50 mV off is printed with its case, followed by the worst miss and a last line that
+says whether the check passed. The check fails when fewer than 80 % land within 50 mV, or when any case could
+not be measured.
+
+The run that CI makes (`make predict`, on the full tables) gives 120 of 120 within 50 mV. The worst prediction
+is case1 at fs and -40 C, whose lower trip point is predicted 28 mV high. The mean error is 5 mV. The plot
+goes to build/predict.png.
+
+## ON/OFF test
+
+tests/test_onoff.py solves the three states of trit_cell at all 15 points on the extracted netlist, with the
+states bench run through `signoff sim`. It then holds each of P1 to P4 and N1 to N4 to the CMOS tristable
+paper's Table 1 (a) and (b). A device is ON when its drive in the conducting sense (Vgs, or Vsg for a
+p-channel device) exceeds its threshold by 0.2 V, and OFF when the drive is at least 0.2 V below the
+threshold. The threshold is the gate bias that gives 100 nA per square at 0.1 V drain bias, read from the
+tables at the device's own body bias. All 360 cases hold, and no Pi and Ni are ON together. The least guard
+is P4's in state 0 at ss and -40 C: 1.65 V of drive against a threshold of 1.339 V leaves 111 mV beyond the
+0.2 V margin. The design review put this at about 0.12 V.

@@ -1,23 +1,7 @@
-import dataclasses
-
-import numpy as np
 import pytest
+from conftest import unit_sizing
 
 from llatrit import equations, kit, sizing, tables
-
-
-@pytest.fixture(scope="module")
-def small():
-    return tables.load("tests/cases/tables_small", "tt")
-
-
-def unit_sizing(**changes):
-    """Every device at W 1 um and the shortest length of the small table, with changes."""
-    devices = {name: {"w": 1.0, "l": 0.45 if name[0] in "NT" and name != "TP" else 0.4}
-               for name in [*sizing.DEVICES, *sizing.ACCESS]}
-    for name, size in changes.items():
-        devices[name] = size
-    return sizing.parse({"device": devices})
 
 
 def test_a_bracket_with_no_sign_change_gives_no_prediction(small, monkeypatch):

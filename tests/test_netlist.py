@@ -76,10 +76,9 @@ def test_committed_cells_match_the_first_sizing(tmp_path):
 
 
 def test_rail_bodies_move_to_their_rails():
-    table = {"device": {name: {"w": 1.0, "l": 0.45 if name[0] in "NT" and name != "TP" else 0.4}
-                        for name in [*sizing.DEVICES, *sizing.ACCESS]},
-             "body": {"N1": "rail", "N3": "rail", "P2": "rail"}}
-    result = sizing.parse(table)
+    devices = {name: {"w": 1.0, "l": 0.45 if name[0] in "NT" and name != "TP" else 0.4}
+               for name in [*sizing.DEVICES, *sizing.ACCESS]}
+    result = sizing.parse({"device": devices, "body": {"N1": "rail", "N3": "rail", "P2": "rail"}})
     assert result.devices["N1"].body == "VSS"
     assert result.devices["N3"].body == "VSS"
     assert result.devices["P2"].body == "VDD"

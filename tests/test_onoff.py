@@ -1,6 +1,7 @@
 """Every device in every stored state against the CMOS tristable paper's Table 1, at every corner and temperature."""
 
 import pytest
+from conftest import unit_sizing
 
 from llatrit import kit, onoff, simulate, sizing, tables
 
@@ -43,15 +44,8 @@ def synthetic(**changes):
 
 
 @pytest.fixture(scope="module")
-def small():
-    return tables.load("tests/cases/tables_small", "tt")
-
-
-@pytest.fixture(scope="module")
 def unit():
-    devices = {name: {"w": 1.0, "l": 0.45 if name[0] in "NT" and name != "TP" else 0.4}
-               for name in [*sizing.DEVICES, *sizing.ACCESS]}
-    return sizing.parse({"device": devices})
+    return unit_sizing()
 
 
 def test_ideal_levels_hold_every_device(small, unit):

@@ -4,15 +4,9 @@ import subprocess
 
 import numpy as np
 import pytest
+from conftest import SMALL_TABLES as SMALL
 
 from llatrit import kit, tables
-
-SMALL = "tests/cases/tables_small"
-
-
-@pytest.fixture(scope="module")
-def small():
-    return tables.load(SMALL, "tt")
 
 
 @pytest.fixture(scope="module")

@@ -38,7 +38,7 @@ table says which part of the work still owes it; those parts also stand in ``sig
      - ``tests/test_tables.py`` looks up just inside and just outside each end of every axis;
        ``tests/test_equations.py`` gives a bracket with no sign change and a bias beyond the table;
        ``tests/test_predict.py``, ``tests/test_figures.py`` and ``tests/test_hold.py`` feed garbled, cut
-       and missing logs. The fault ``trip_sign_flip`` flips the sign of P1's drive in the stage 1 equation;
+       and missing logs. The fault ``trip_sign_flip`` flips the sign of P1's current in the stage 1 equation;
        the prediction check then exits non-zero and prints its fail line, and signoff's faults check
        counts it as caught. The proof through ``signoff sim --schematic`` with its exit code checked comes
        with the search (``llatrit:sizer:proof``).

@@ -69,43 +69,33 @@ class Buffer:
     def body(self, name):
         return self.rails[self.sizing.devices[name].body]
 
-    # trip points
+    # detector stages
 
-    def stage1_balance(self, x):
-        """P1's current less N1's with v1 at the middle of its swing, between the mid rail and VDD."""
-        quarter = self.vdd / 4
-        pull_up = self.tables[kit.PMOS].current_at(self.sizing.devices["P1"].w, self.sizing.devices["P1"].l,
-                                                   self.vdd - x, quarter, self.body("P1") - self.vdd)
-        pull_down = self.tables[kit.NMOS].current_at(self.sizing.devices["N1"].w, self.sizing.devices["N1"].l,
-                                                     x - self.mid, quarter, self.mid - self.body("N1"))
-        return pull_up - pull_down
+    def stage1(self, x, v1):
+        """Current into v1: P1's from VDD less N1's down to the mid rail."""
+        pull_up = -self.current("P1", v1, x, self.vdd, self.body("P1"))
+        return pull_up - self.current("N1", v1, x, self.mid, self.body("N1"))
 
-    def stage2_balance(self, x):
-        """P2's current less N2's with v2 at the middle of its swing, between VSS and the mid rail."""
-        quarter = self.vdd / 4
-        pull_up = self.tables[kit.PMOS].current_at(self.sizing.devices["P2"].w, self.sizing.devices["P2"].l,
-                                                   self.mid - x, quarter, self.body("P2") - self.mid)
-        pull_down = self.tables[kit.NMOS].current_at(self.sizing.devices["N2"].w, self.sizing.devices["N2"].l,
-                                                     x, quarter, 0.0 - self.body("N2"))
-        return pull_up - pull_down
+    def stage2(self, x, v2):
+        """Current into v2: P2's from the mid rail less N2's down to VSS."""
+        pull_up = -self.current("P2", v2, x, self.mid, self.body("P2"))
+        return pull_up - self.current("N2", v2, x, 0.0, self.body("N2"))
 
     def trip_high(self):
-        """Input at which v1 crosses the middle of its swing: the upper trip point."""
-        return self._predict(lambda: solve(self.stage1_balance, self.mid, self.vdd, "stage 1 trip point"))
+        """Input at which v1 crosses the middle of its swing, 3/4 of the supply: the upper trip point."""
+        middle = 0.75 * self.vdd
+        return self._predict(lambda: solve(lambda x: self.stage1(x, middle), self.mid, self.vdd, "stage 1 trip point"))
 
     def trip_low(self):
-        """Input at which v2 crosses the middle of its swing: the lower trip point."""
-        return self._predict(lambda: solve(self.stage2_balance, 0.0, self.mid, "stage 2 trip point"))
-
-    # nodes
+        """Input at which v2 crosses the middle of its swing, 1/4 of the supply: the lower trip point."""
+        middle = 0.25 * self.vdd
+        return self._predict(lambda: solve(lambda x: self.stage2(x, middle), 0.0, self.mid, "stage 2 trip point"))
 
     def v1(self, x):
-        return solve(lambda v: self.current("P1", v, x, self.vdd, self.body("P1")) * -1
-                     - self.current("N1", v, x, self.mid, self.body("N1")), self.mid, self.vdd, f"v1 at {x:.4g} V")
+        return solve(lambda v: self.stage1(x, v), self.mid, self.vdd, f"v1 at {x:.4g} V")
 
     def v2(self, x):
-        return solve(lambda v: -self.current("P2", v, x, self.mid, self.body("P2"))
-                     - self.current("N2", v, x, 0.0, self.body("N2")), 0.0, self.mid, f"v2 at {x:.4g} V")
+        return solve(lambda v: self.stage2(x, v), 0.0, self.mid, f"v2 at {x:.4g} V")
 
     def mid_node(self, out, v1, v2):
         """na, where N3 (drain na, source MID) and P4 (drain OUT, source na) carry one current."""

@@ -114,10 +114,13 @@ def cases(path=CASES):
 
 # predictions
 
-def predicted(case, folder):
-    """{point: Prediction} of one case."""
+def predicted(case, corner_tables):
+    """{point: Prediction} of one case, from {process: tables, or the TableError that loading them gave}."""
     try:
-        buffer = equations.Buffer(case.sizing, tables.load(folder, case.process), case.temperature)
+        loaded = corner_tables[case.process]
+        if isinstance(loaded, tables.TableError):
+            raise loaded
+        buffer = equations.Buffer(case.sizing, loaded, case.temperature)
     except tables.TableError as error:
         missing = equations.Prediction(None, str(error))
         return {point: missing for point in POINTS}
@@ -233,11 +236,17 @@ def verdict(results, failures=()):
 def run(case_path=CASES, table_folder="build/tables", work="build/runs/predict", cores=1, progress=print):
     chosen = cases(case_path)
     measured, failures = measure_all(chosen, work, cores, progress)
+    loaded = {}
+    for process in dict.fromkeys(case.process for case in chosen):
+        try:
+            loaded[process] = tables.load(table_folder, process)
+        except tables.TableError as error:
+            loaded[process] = error
     results = []
     for case in chosen:
         if case not in measured:
             continue
-        guesses = predicted(case, table_folder)
+        guesses = predicted(case, loaded)
         for point in POINTS:
             guess = guesses[point]
             results.append(Result(case, point, guess.value, measured[case][point], guess.reason))

@@ -6,7 +6,7 @@ from llatrit import equations, kit, sizing, tables
 
 def test_a_bracket_with_no_sign_change_gives_no_prediction(small, monkeypatch):
     buffer = equations.Buffer(unit_sizing(), small, 27.0)
-    monkeypatch.setattr(buffer, "stage1_balance", lambda x: 1e-6 + x * 1e-9)
+    monkeypatch.setattr(buffer, "stage1", lambda x, v1: 1e-6 + x * 1e-9)
     found = buffer.trip_high()
     assert not found.made and found.value is None
     assert "no sign change" in found.reason and "stage 1" in found.reason

@@ -86,7 +86,8 @@ class Table:
     def current_at(self, w, l, vgs, vds, vsb):
         """Drain current in A at one bias; vgs, vds and vsb are magnitudes for a p-channel device.
 
-        Current per square is interpolated linearly in W and in 1/L, and the current itself in the three biases."""
+        Current per square is interpolated linearly in W and in 1/L, and the current itself linearly in drain bias
+        and geometrically in gate and body bias."""
         wi, ww = self._where(self.widths, w, "w")
         last = len(self.lengths) - 1
         span = f"l = {l:.6g} (axis {self.lengths[0]:g} to {self.lengths[-1]:g})"
@@ -118,10 +119,19 @@ class Table:
         return float(self.gate[low] + share * (self.gate[high] - self.gate[low]))
 
 
+def _blend(low, high, share):
+    """Between two currents: geometric where both are positive, since below threshold the current grows
+    exponentially with gate and body bias; straight otherwise."""
+    if low > 0 and high > 0:
+        return float(np.exp(np.log(low) * (1 - share) + np.log(high) * share))
+    return float(low * (1 - share) + high * share)
+
+
 def _trilinear(cube, bw, gw, dw):
+    cube = cube.astype(np.float64)
     along_drain = cube[..., 0] * (1 - dw) + cube[..., 1] * dw
-    along_gate = along_drain[:, 0] * (1 - gw) + along_drain[:, 1] * gw
-    return float(along_gate[0] * (1 - bw) + along_gate[1] * bw)
+    along_gate = [_blend(along_drain[body, 0], along_drain[body, 1], gw) for body in (0, 1)]
+    return _blend(along_gate[0], along_gate[1], bw)
 
 
 # Sweeps

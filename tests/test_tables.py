@@ -124,9 +124,8 @@ def test_a_garbled_sweep_output_is_refused(tmp_path):
         tables._read_sweep(tmp_path / "none.txt", tables.SMALL, 1)
 
 
-@pytest.mark.xfail(reason="listed miss: the small table has body points at 0 and 1.65 V only, and a straight line "
-                          "between them misses the body effect at 0.8 V by 9%", strict=True)
 def test_body_bias_between_the_small_tables_two_points(tmp_path, nmos):
+    # A straight line between 0 and 1.65 V missed the body effect at 0.8 V by 9%; the geometric blend does not.
     bias = {"w": 0.75, "l": 0.6, "vgs": 1.55, "vds": 0.85, "vsb": 0.8}
     assert nmos.current_at(**bias) == pytest.approx(direct(tmp_path, **bias), rel=0.03)
 

@@ -19,10 +19,13 @@ them, and a manifest, build/tables/tables.txt.
 
 The body axis goes well past the normal 0 V to 1.65 V. The solve of the output stage tries the mid path's node
 na anywhere between X and the mid rail, and that takes N3 to 1.65 V of forward body bias and P4 to the
-whole supply reversed. Current per square is interpolated linearly in W and in 1/L, and the current itself is
-interpolated linearly in the three biases. A lookup outside any axis is an error that names the table and the
+whole supply reversed. Current per square is interpolated linearly in W and in 1/L. The current itself is interpolated
+linearly in drain bias, and geometrically in gate and body bias wherever both neighbours are positive, since
+below threshold it grows exponentially with both. A straight line there was 170 % off at Vgs 0.75 V with
+1.65 V of body bias, where the geometric blend is 4 % off. A lookup outside any axis is an error that names the table and the
 value. At a grid point a table reads within 1 % of a direct ngspice operating point, and off the grid within
-3 % (tests/test_tables.py). tests/cases/tables_small is a small table made by `llatrit tables --grid small`,
+3 % (tests/test_tables.py). The largest error seen in probes is between the two shortest lengths and the
+two narrowest widths, where W 0.3 um and L 0.5 um read 4 % high and W 0.4 um and L 0.5 um 5.6 % high. tests/cases/tables_small is a small table made by `llatrit tables --grid small`,
 for the unit tests.
 
 ## Equations
@@ -33,8 +36,8 @@ na inside it, by the current balance at each node. Together these give the outpu
 transfer f(x) and, through the hold bench's own classification, the three hold margins. A solve that cannot
 bracket its root, or a bias that leaves a table, gives "no prediction" with its reason.
 
-For the first sizing at tt and 27 C, the equations give trip points of 0.751 V and 2.401 V, where ngspice gives
-0.756 V and 2.406 V. They give hold margins of 753, 743 and 887 mV, where the hold bench prints 759, 748 and
+For the first sizing at tt and 27 C, the equations give trip points of 0.759 V and 2.409 V, where ngspice gives
+0.756 V and 2.406 V. They give hold margins of 753, 750 and 880 mV, where the hold bench prints 759, 748 and
 887 mV.
 
 ## Prediction check
@@ -46,9 +49,9 @@ prediction more than 50 mV off is printed with its case, followed by the worst m
 says whether the check passed. The check fails when fewer than 80 % land within 50 mV, or when any case could
 not be measured.
 
-The run that CI makes (`make predict`, on the full tables) gives 120 of 120 within 50 mV. The worst prediction
-is case1 at fs and -40 C, whose lower trip point is predicted 28 mV high. The mean error is 5 mV. The plot
-goes to build/predict.png.
+The run that CI makes (`make predict`, on the full tables) gives 120 of 120 within 50 mV, so no prediction
+misses. The farthest is case1 at sf and -40 C, whose lower trip point is predicted 17.5 mV high. The mean
+error is 2.9 mV. The plot goes to build/predict.png.
 
 ## ON/OFF test
 

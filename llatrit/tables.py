@@ -101,7 +101,7 @@ class Table:
                 share = width_share * length_share
                 if share:
                     cube = self.current[width, length, bi:bi + 2, gi:gi + 2, di:di + 2]
-                    total += share * _trilinear(cube, bw, gw, dw) * self.lengths[length] / self.widths[width]
+                    total += share * _within_cube(cube, bw, gw, dw) * self.lengths[length] / self.widths[width]
         return total * w / l
 
     def threshold(self, w, l, vds, vsb, per_square=1e-7):
@@ -127,7 +127,7 @@ def _blend(low, high, share):
     return float(low * (1 - share) + high * share)
 
 
-def _trilinear(cube, bw, gw, dw):
+def _within_cube(cube, bw, gw, dw):
     cube = cube.astype(np.float64)
     along_drain = cube[..., 0] * (1 - dw) + cube[..., 1] * dw
     along_gate = [_blend(along_drain[body, 0], along_drain[body, 1], gw) for body in (0, 1)]

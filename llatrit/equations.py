@@ -57,14 +57,8 @@ class Buffer:
     def current(self, name, drain, gate, source, body):
         """Current from the device's drain terminal to its source terminal, as named in the netlist."""
         device = self.sizing.devices[name]
-        table = self.tables[device.model]
-        if device.model == kit.NMOS:
-            if drain >= source:
-                return table.current_at(device.w, device.l, gate - source, drain - source, source - body)
-            return -table.current_at(device.w, device.l, gate - drain, source - drain, drain - body)
-        if source >= drain:
-            return -table.current_at(device.w, device.l, source - gate, source - drain, body - source)
-        return table.current_at(device.w, device.l, drain - gate, drain - source, body - drain)
+        drive, channel, bias, sign = tables.conducting(device.model, drain, gate, source, body)
+        return sign * self.tables[device.model].current_at(device.w, device.l, drive, channel, bias)
 
     def body(self, name):
         return self.rails[self.sizing.devices[name].body]

@@ -8,7 +8,7 @@ with 0.1 V across the channel.
 
 import dataclasses
 
-from . import kit, sizing as sizing_module
+from . import sizing as sizing_module, tables
 
 GUARD = 0.2
 THRESHOLD_VDS = 0.1
@@ -61,12 +61,9 @@ def nodes(values, state):
 
 def bias(device, voltages):
     """(drive, body bias) of a device in its conducting sense, with the source on the side that conducts."""
-    drain, gate, source, body = (voltages[net] for net in (device.drain, device.gate, device.source, device.body))
-    if device.model == kit.NMOS:
-        source = min(drain, source)
-        return gate - source, source - body
-    source = max(drain, source)
-    return source - gate, body - source
+    drive, _, body, _ = tables.conducting(device.model, *(voltages[net] for net in
+                                                           (device.drain, device.gate, device.source, device.body)))
+    return drive, body
 
 
 def judge(chosen, corner_tables, temperature, values):

@@ -119,6 +119,18 @@ class Table:
         return float(self.gate[low] + share * (self.gate[high] - self.gate[low]))
 
 
+def conducting(model, drain, gate, source, body):
+    """(gate drive, channel bias, body bias, sign) of a device as its table reads them, with the source on the
+    side that conducts; sign turns the table's current into current from the netlist's drain to its source."""
+    if model == kit.NMOS:
+        if drain >= source:
+            return gate - source, drain - source, source - body, 1.0
+        return gate - drain, source - drain, drain - body, -1.0
+    if source >= drain:
+        return source - gate, source - drain, body - source, -1.0
+    return drain - gate, drain - source, body - drain, 1.0
+
+
 def _blend(low, high, share):
     """Between two currents: geometric where both are positive, since below threshold the current grows
     exponentially with gate and body bias; straight otherwise."""

@@ -25,9 +25,13 @@ cells: venv
 rebuild: venv
 	$(PYTHON) -m llatrit netlist $(SIZING) --out build/cells
 
+# The kit's PCell library writes its preprocessed modules to fixed names in TMPDIR, so layouts built at
+# the same time (as signoff's faults do) each get a folder of their own.
 layout: venv
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/trit_layout.py -rd sizing=$(SIZING) -rd out=build/gds
+	mkdir -p build/gds build/tmp
+	folder=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX) && \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$folder klayout -zz -r layout/trit_layout.py -rd sizing=$(SIZING) -rd out=build/gds; \
+	status=$$?; rm -rf $$folder; exit $$status
 
 # device tables, one ngspice run a process corner
 tables: build/tables/tables.txt

@@ -1,12 +1,20 @@
 # Cells, layouts and sign-off of the llatrit trit cell.
 
-SIZING ?= sizing/first.toml
+# Each signed-off variant is a sizing: first has N1, N3 and P2 on the mid rail, rail every body on its own rail.
+VARIANT ?= first
+VARIANTS := first rail
+SIZING ?= sizing/$(VARIANT).toml
 PYTHON ?= .venv/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 JOBS ?= $(shell nproc)
 VENV_PATH := PATH=$(CURDIR)/.venv/bin:$$PATH
+GDS ?= build/$(VARIANT)/gds
+# cells that signoff checks for DRC and LVS only: the body choices and a sizing with every kind of stack
+LAYOUT_ONLY := build/$(VARIANT)/layout_only
+STACKED ?= tests/cases/stacked.toml
+BODIES ?= all
 
-.PHONY: all venv cells rebuild layout tables predict signoff mc test clean
+.PHONY: all venv cells rebuild layout tables predict signoff mc test area clean
 
 all: rebuild layout
 
@@ -19,19 +27,25 @@ venv: .venv/.installed
 
 # the committed netlists, after a change of sizing
 cells: venv
-	$(PYTHON) -m llatrit netlist $(SIZING) --out cells
+	$(PYTHON) -m llatrit netlist $(SIZING) --out cells/$(VARIANT)
 
-# fresh netlists, which signoff holds to the committed ones
+# fresh netlists, which signoff holds to the committed ones, and those of the layout-only cells
 rebuild: venv
-	$(PYTHON) -m llatrit netlist $(SIZING) --out build/cells
+	$(PYTHON) -m llatrit netlist $(SIZING) --out build/$(VARIANT)/cells --bodies $(LAYOUT_ONLY)
+	$(PYTHON) -m llatrit netlist $(STACKED) --out $(LAYOUT_ONLY) --suffix _stacked
 
 # The kit's PCell library writes its preprocessed modules to fixed names in TMPDIR, so layouts built at
 # the same time (as signoff's faults do) each get a folder of their own.
 layout: venv
-	mkdir -p build/gds build/tmp
+	mkdir -p $(GDS) build/tmp
 	folder=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX) && \
-	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$folder klayout -zz -r layout/trit_layout.py -rd sizing=$(SIZING) -rd out=build/gds; \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$folder klayout -zz -r layout/trit_layout.py -rd sizing=$(SIZING) -rd out=$(GDS) -rd bodies=$(BODIES) \
+	$(if $(STACKED),&& KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$folder klayout -zz -r layout/trit_layout.py -rd sizing=$(STACKED) -rd out=$(GDS) -rd suffix=_stacked); \
 	status=$$?; rm -rf $$folder; exit $$status
+
+# the area model of a sizing, beside its drawn size when make layout has drawn it
+area: venv
+	$(PYTHON) -m llatrit area $(SIZING)
 
 # device tables, one ngspice run a process corner
 tables: build/tables/tables.txt
@@ -43,14 +57,19 @@ build/tables/tables.txt: llatrit/tables.py .venv/.installed
 predict: tables
 	$(PYTHON) -m llatrit predict --cores $(JOBS) --plot build/predict.png
 
-signoff: rebuild layout tables
-	$(VENV_PATH) signoff run signoff/trit_cell.toml -j $(JOBS)
+signoff: tables
+	for variant in $(VARIANTS); do \
+		$(MAKE) rebuild layout VARIANT=$$variant || exit 1; \
+		$(VENV_PATH) signoff run signoff/trit_cell.toml -D variant=$$variant -j $(JOBS) || exit 1; \
+	done
 
 # 500 mismatch samples of the hold, read and write rows, on the extracted layout
 mc: rebuild layout
-	$(VENV_PATH) signoff sim signoff/trit_cell.toml hold read write --samples 500 -j $(JOBS) --out build/mc
+	$(VENV_PATH) signoff sim signoff/trit_cell.toml hold read write -D variant=$(VARIANT) --samples 500 -j $(JOBS) \
+		--out build/mc/$(VARIANT)
 
-test: rebuild layout tables
+test: tables
+	for variant in $(VARIANTS); do $(MAKE) rebuild layout VARIANT=$$variant || exit 1; done
 	$(VENV_PATH) $(PYTHON) -m pytest -q
 
 clean:

@@ -1,5 +1,6 @@
 * hold: open-loop transfer and closed-loop N-curve of trit_buffer
-.include ../cells/trit_buffer.spice
+* signoff supplies the variant's own cells in place of this one
+.include ../cells/first/trit_buffer.spice
 .param vdd=3.3
 
 vdd vdd 0 {vdd}

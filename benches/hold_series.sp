@@ -1,5 +1,6 @@
 * hold_series: the hold margin's definition checked on the closed loop, with a DC source in series
-.include ../cells/trit_buffer.spice
+* signoff supplies the variant's own cells in place of this one
+.include ../cells/first/trit_buffer.spice
 .param vdd=3.3
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 * leak: hold current of trit_cell in each stored state, select idle, bitline at mid rail
-.include ../cells/trit_cell.spice
+* signoff supplies the variant's own cells in place of this one
+.include ../cells/first/trit_cell.spice
 .param vdd=3.3
 
 * Each state's cell has its own supplies, so that its currents are read apart.

@@ -1,5 +1,6 @@
 * read: three stored states of trit_cell at the mid select level, bitline precharged to mid rail and released
-.include ../cells/trit_cell.spice
+* signoff supplies the variant's own cells in place of this one
+.include ../cells/first/trit_cell.spice
 .param vdd=3.3
 * a 16-row column's bitline
 .param cbl=60f

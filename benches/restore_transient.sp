@@ -1,5 +1,6 @@
 * restore_transient: restoring currents from the slew of a loaded closed loop, against the hold bench's N-curve
-.include ../cells/trit_buffer.spice
+* signoff supplies the variant's own cells in place of this one
+.include ../cells/first/trit_buffer.spice
 .param vdd=3.3
 * A load of 10 pF swamps the node's own few fF and slows the loop enough that its inner nodes keep up.
 .param cload=10p

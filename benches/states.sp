@@ -1,5 +1,6 @@
 * states: the operating point of trit_cell in each stored state, for the ON/OFF test
-.include ../cells/trit_cell.spice
+* signoff supplies the variant's own cells in place of this one
+.include ../cells/first/trit_cell.spice
 .param vdd=3.3
 
 vdd vdd 0 {vdd}

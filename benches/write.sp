@@ -1,5 +1,6 @@
 * write: the six transitions of trit_cell, each a 10 ns select pulse with the bitline driven through 1 kohm
-.include ../cells/trit_cell.spice
+* signoff supplies the variant's own cells in place of this one
+.include ../cells/first/trit_cell.spice
 .param vdd=3.3
 * SELB's edges against SEL's, for the skewed-select variants (design review R4)
 .param skew=0

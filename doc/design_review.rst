@@ -33,8 +33,10 @@ table says which part of the work still owes it; those parts also stand in ``sig
      - A solve that cannot bracket its root, or a bias outside a table's axes, gives "no prediction" with
        its reason (``llatrit/equations.py``). Every table lookup checks its axes and names the table and the
        value (``llatrit/tables.py``). A figure that is absent, not a number, or beside an ngspice error line
-       is an error (``llatrit/figures.py``, ``llatrit/hold.py``, ``llatrit/record.py``). A case that ngspice
-       could not measure fails the prediction check.
+       is an error (``llatrit/figures.py``, ``llatrit/hold.py``). The project judges no row of the
+       specification itself. Where it needs a row's verdict, it reads the one the sign-off command wrote, in
+       the Status column of ``spec/table.md`` or in ``report.json``. A case that ngspice could not measure
+       fails the prediction check.
      - ``tests/test_tables.py`` looks up just inside and just outside each end of every axis;
        ``tests/test_equations.py`` gives a bracket with no sign change and a bias beyond the table;
        ``tests/test_predict.py``, ``tests/test_figures.py`` and ``tests/test_hold.py`` feed garbled, cut
@@ -74,8 +76,9 @@ table says which part of the work still owes it; those parts also stand in ``sig
      - moderate
      - A fault that rebuilds nothing leaves the extracted netlist unchanged, so nothing can fail.
      - Every fault entry's build remakes the netlists and the layout.
-     - The fault entries in ``signoff/trit_cell.toml``; ``signoff extract`` puts the bodies of N1 and N3 on
-       MID (doc/layout.md).
+     - The fault entries in ``signoff/trit_cell.toml``, run on both variants; ``signoff extract`` puts the
+       bodies of N1 and N3 on MID (doc/layout.md). The layout fault is planted in ``llatrit/floorplan.py``,
+       which the generator draws.
    * - R8
      - moderate
      - A crossing at 3.6 V is beyond the devices' rating, and the fast, hot, low-supply case was never run.
@@ -85,12 +88,16 @@ table says which part of the work still owes it; those parts also stand in ``sig
      - moderate
      - A device-area estimate scores both body options alike, ignoring about 25 um2 of isolated island.
      - The area model carries the island's terms and is held within 10 % of the drawn cells.
-     - Not covered yet: the area model and the rail-body layout are not built
-       (``llatrit:sizer:area_model``, ``llatrit:layout:body_variants``).
+     - ``llatrit/area.py`` reads the cell's outline from ``llatrit/floorplan.py``, the plan that the layout
+       generator draws, so the island's ring, clearances and P2's well are priced as drawn.
+       ``tests/test_area.py`` draws the fifteen sizings of ``tests/cases/area_sizings.toml`` (both body
+       options and the mixed ones, stacks, fingers, widths from 0.3 to 10 um) with ``make layout`` and holds
+       the model within 10 % of each drawn trit_cell. Both variants are signed off by CI, and doc/layout.md
+       compares them.
    * - R10
      - moderate
      - NBL.c reaches the VDD well from the island.
      - VDD taps sit on the far side of the VDD well from the island, and the generator keeps NBL.c in its
        one spacing table.
-     - The kit's DRC deck, run by ``signoff run``, on the mid-body layout. The rail-body variant is not
-       drawn yet (``llatrit:layout:body_variants``).
+     - The kit's DRC deck, run by ``signoff run`` on both signed-off variants and on trit_buffer with each
+       of the eight body choices (``trit_buffer_mmm`` to ``trit_buffer_rrr``) at both variants' sizes.

@@ -3,11 +3,11 @@
 import argparse
 import sys
 
-from . import netlist, predict, sizing, tables
+from . import area, compare, netlist, predict, sizing, tables
 
 
 def _netlist(args):
-    for path in netlist.emit(args.sizing, args.out):
+    for path in netlist.emit(args.sizing, args.out, args.bodies, args.suffix):
         print(f"wrote {path}")
     return 0
 
@@ -19,6 +19,8 @@ def main(argv=None):
     emit = commands.add_parser("netlist", help="emit cells/trit_buffer.spice and cells/trit_cell.spice from a sizing")
     emit.add_argument("sizing", help="a sizing file, such as sizing/first.toml")
     emit.add_argument("--out", default="cells", help="folder for the netlists (default: cells)")
+    emit.add_argument("--bodies", help="also write trit_buffer with each of the eight body choices into this folder")
+    emit.add_argument("--suffix", default="", help="end the cells' names with this, as in trit_cell_stacked")
     emit.set_defaults(run=_netlist)
 
     sweep = commands.add_parser("tables", help="sweep the hv devices in ngspice into build/tables")
@@ -38,10 +40,21 @@ def main(argv=None):
     check.add_argument("--seed", type=int, default=20261223, help="seed of --draw")
     check.set_defaults(run=predict.main)
 
+    size = commands.add_parser("area", help="the cell's area from the floorplan that the layout generator draws")
+    size.add_argument("sizing", help="a sizing file, such as sizing/first.toml")
+    size.add_argument("--drawn", help="the drawn.toml of make layout, to set the model beside the drawn cell")
+    size.set_defaults(run=area.main)
+
+    side = commands.add_parser("compare", help="the signed-off variants side by side, from the last sign-off runs")
+    side.add_argument("variants", nargs="+", help="variants, such as first rail")
+    side.add_argument("--runs", default="build/signoff", help="folder of the signoff runs (default: build/signoff)")
+    side.add_argument("--hot", default="build/hot", help="folder of the 125 C leak runs (default: build/hot)")
+    side.set_defaults(run=compare.main)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (sizing.SizingError, tables.TableError) as error:
+    except (sizing.SizingError, tables.TableError, area.AreaError, compare.CompareError) as error:
         print(f"llatrit: {error}", file=sys.stderr)
         return 2
 

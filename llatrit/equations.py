@@ -55,10 +55,20 @@ class Buffer:
         self.rails = {"VDD": vdd, "MID": self.mid, "VSS": 0.0}
 
     def current(self, name, drain, gate, source, body):
-        """Current from the device's drain terminal to its source terminal, as named in the netlist."""
+        """Current from the device's drain terminal to its source terminal, as named in the netlist.
+
+        A series stack of s equal gates is read as one device of length s * l, and a length past the table's
+        axis is a TableError, which ends as no prediction."""
         device = self.sizing.devices[name]
         drive, channel, bias, sign = tables.conducting(device.model, drain, gate, source, body)
-        return sign * self.tables[device.model].current_at(device.w, device.l, drive, channel, bias)
+        length = device.stack * device.l
+        try:
+            found = self.tables[device.model].current_at(device.w, length, drive, channel, bias)
+        except tables.TableError as error:
+            if device.stack == 1:
+                raise
+            raise tables.TableError(f"{name}, {device.stack} gates of l = {device.l:g} in series: {error}") from None
+        return sign * found
 
     def body(self, name):
         return self.rails[self.sizing.devices[name].body]

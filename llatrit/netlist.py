@@ -14,21 +14,37 @@ def environment():
                               keep_trailing_newline=True)
 
 
-def render(sizing, source):
+def render(sizing, source, suffix=""):
+    """{name: text} of trit_buffer and trit_cell, their names ending in suffix."""
     templates = environment()
+    buffer, cell = f"trit_buffer{suffix}", f"trit_cell{suffix}"
     return {
-        "trit_buffer": templates.get_template("trit_buffer.spice.j2").render(source=source, devices=sizing.buffer),
-        "trit_cell": templates.get_template("trit_cell.spice.j2").render(source=source, devices=sizing.access),
+        buffer: templates.get_template("trit_buffer.spice.j2").render(source=source, name=buffer, devices=sizing.buffer),
+        cell: templates.get_template("trit_cell.spice.j2").render(source=source, name=cell, buffer=buffer,
+                                                                  devices=sizing.access),
     }
 
 
-def emit(sizing_path, folder="cells"):
+def render_bodies(sizing, source):
+    """{name: text} of trit_buffer with each of the eight body choices, named trit_buffer_CODE."""
+    template = environment().get_template("trit_buffer.spice.j2")
+    return {f"trit_buffer_{code}": template.render(source=f"{source} --bodies", name=f"trit_buffer_{code}",
+                                                   devices=variant.buffer)
+            for code, variant in sizing_module.body_variants(sizing)}
+
+
+def emit(sizing_path, folder="cells", bodies=None, suffix=""):
+    """Write the cells' netlists into folder, and the body variants of trit_buffer into bodies if given."""
     sizing = sizing_module.load(sizing_path)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    source = Path(sizing_path).as_posix()
     written = []
-    for name, text in render(sizing, Path(sizing_path).as_posix()).items():
-        path = folder / f"{name}.spice"
-        path.write_text(text)
-        written.append(path)
+    for target, texts in ((folder, render(sizing, source, suffix)), (bodies, bodies and render_bodies(sizing, source))):
+        if target is None:
+            continue
+        target = Path(target)
+        target.mkdir(parents=True, exist_ok=True)
+        for name, text in texts.items():
+            path = target / f"{name}.spice"
+            path.write_text(text)
+            written.append(path)
     return written

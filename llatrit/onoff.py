@@ -4,6 +4,10 @@ A device is ON when its gate drive in the conducting sense (Vgs of an n-channel 
 one) exceeds its threshold at its own body bias by the guard, and OFF when the drive is at least the guard
 below it. Thresholds come from the device tables: the gate bias at which the current is 100 nA per square,
 with 0.1 V across the channel.
+
+A series stack is judged as one device, with its drive and body bias taken at its outer terminals. Its
+threshold is that of one element (w, l) at that body bias, since the element at the source sees the whole
+gate drive and decides whether the stack conducts.
 """
 
 import dataclasses

@@ -19,12 +19,13 @@ def point_folder(point):
     return re.sub(r"[^\w.+-]", "_", point)
 
 
-def run(benches, out, corner=None, at=(), samples=0, schematic=True, cores=1, root=".", check=True):
-    """Run the benches and return {bench: {point: {figure: value}}} from every run's logs."""
+def run(benches, out, corner=None, at=(), samples=0, schematic=True, cores=1, root=".", check=True, variant=None):
+    """Run the benches of a signed-off variant (the configuration's default when None) and return
+    {bench: {point: {figure: value}}} from every run's logs."""
     if not shutil.which("signoff"):
         raise SimulationError("signoff is not on PATH")
     command = ["signoff", "sim", CONFIG, *benches, "--out", str(out), "-j", str(cores), "--samples", str(samples)]
-    command += ["--schematic"] * schematic + ["--corner", corner] * bool(corner)
+    command += ["--schematic"] * schematic + ["--corner", corner] * bool(corner) + ["-D", f"variant={variant}"] * bool(variant)
     for name, value in at:
         command += ["--at", f"{name}={value}"]
     done = subprocess.run(command, cwd=root, capture_output=True, text=True, env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})

@@ -1,6 +1,7 @@
 """Reading and checking a sizing file."""
 
 import dataclasses
+import itertools
 import math
 import tomllib
 from pathlib import Path
@@ -25,6 +26,9 @@ ACCESS = {
 # Bodies that may sit at the mid rail instead of their rail.
 MOVABLE_BODIES = ("N1", "N3", "P2")
 BODY_CHOICES = ("mid", "rail")
+STACKS = (1, 2, 3)
+# the kit's PCells floor a finger's width and a length to this grid
+GRID = 0.005
 
 
 class SizingError(ValueError):
@@ -42,6 +46,12 @@ class Device:
     w: float
     l: float
     ng: int = 1
+    stack: int = 1
+
+    @property
+    def inner_nodes(self):
+        """Nodes between the gates of a series stack, from the source up."""
+        return [f"{self.name.lower()}_{index}" for index in range(1, self.stack)]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -69,6 +79,12 @@ def _number(where, value, low, high):
     if not low <= value <= high:
         raise SizingError(f"{where} = {value} um is outside the model's range {low} to {high} um")
     return float(value)
+
+
+def _on_grid(where, value):
+    steps = value / GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise SizingError(f"{where} = {value:.6g} um is not on the kit's {1000 * GRID:g} nm grid")
 
 
 def parse(table, where="sizing"):
@@ -101,16 +117,22 @@ def parse(table, where="sizing"):
     devices = {}
     for name, (model, drain, gate, source, rail) in named.items():
         entry = entries[name]
-        if not isinstance(entry, dict) or set(entry) - {"w", "l", "ng"} or not {"w", "l"} <= set(entry):
-            raise SizingError(f"{where}: device {name} takes w and l in um, and ng if it has fingers")
+        if not isinstance(entry, dict) or set(entry) - {"w", "l", "ng", "stack"} or not {"w", "l"} <= set(entry):
+            raise SizingError(f"{where}: device {name} takes w and l in um, ng if it has fingers and stack "
+                              "if it is a series stack")
         low, high = kit.LENGTH_RANGE[model]
         length = _number(f"{name}.l", entry["l"], low, high)
         fingers = entry.get("ng", 1)
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
             raise SizingError(f"{name}.ng must be a whole number of fingers, not {fingers!r}")
         width = _number(f"{name}.w", entry["w"], kit.WIDTH_RANGE[0] * fingers, kit.WIDTH_RANGE[1] * fingers)
+        _on_grid(f"{name}.l", length)
+        _on_grid(f"{name}.w / ng", width / fingers)
+        stack = entry.get("stack", 1)
+        if isinstance(stack, bool) or not isinstance(stack, int) or stack not in STACKS:
+            raise SizingError(f"{name}.stack must be {', '.join(map(str, STACKS))} gates in series, not {stack!r}")
         body = "MID" if bodies.get(name) == "mid" else rail
-        devices[name] = Device(name, model, drain, gate, source, body, width, length, fingers)
+        devices[name] = Device(name, model, drain, gate, source, body, width, length, fingers, stack)
     return Sizing(str(table.get("name", "unnamed")), devices, bodies)
 
 
@@ -123,3 +145,25 @@ def load(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path}: not TOML ({error})") from None
     return dataclasses.replace(parse(table, str(path)), path=str(path))
+
+
+def body_code(chosen):
+    """The body choices of N1, N3 and P2 as three letters, m for the mid rail and r for the device's own rail."""
+    return "".join("m" if chosen.body_at_mid(name) else "r" for name in MOVABLE_BODIES)
+
+
+def with_bodies(chosen, code):
+    """The same sizes with the bodies of N1, N3 and P2 given as a body code."""
+    if len(code) != len(MOVABLE_BODIES) or set(code) - {"m", "r"}:
+        raise SizingError(f"body code {code!r}: one letter m or r for each of {', '.join(MOVABLE_BODIES)}")
+    bodies = {name: "mid" if letter == "m" else "rail" for name, letter in zip(MOVABLE_BODIES, code)}
+    devices = dict(chosen.devices)
+    for name, choice in bodies.items():
+        devices[name] = dataclasses.replace(devices[name], body="MID" if choice == "mid" else DEVICES[name][4])
+    return dataclasses.replace(chosen, devices=devices, bodies=bodies)
+
+
+def body_variants(chosen):
+    """[(code, sizing)] for all eight body choices."""
+    codes = ("".join(letters) for letters in itertools.product("mr", repeat=len(MOVABLE_BODIES)))
+    return [(code, with_bodies(chosen, code)) for code in codes]

@@ -57,6 +57,29 @@ def test_a_reversed_device_carries_the_opposite_current(small):
     assert buffer.current("P3", 3.3, 1.8, 2.3, 3.3) == pytest.approx(-buffer.current("P3", 2.3, 1.8, 3.3, 3.3), rel=0.2)
 
 
+@pytest.mark.parametrize("name, model, length, bias", [
+    ("N4", kit.NMOS, 0.45, (1.0, 1.2, 0.0, 0.0)),
+    ("P3", kit.PMOS, 0.4, (2.3, 1.8, 3.3, 3.3)),
+])
+def test_a_stack_of_two_conducts_like_one_gate_twice_as_long(small, name, model, length, bias):
+    stacked = equations.Buffer(unit_sizing(**{name: {"w": 1.0, "l": length, "stack": 2}}), small, 27.0)
+    long = equations.Buffer(unit_sizing(**{name: {"w": 1.0, "l": 2 * length}}), small, 27.0)
+    drive, channel, body, sign = tables.conducting(model, *bias)
+    expected = sign * small[(model, 27.0)].current_at(1.0, 2 * length, drive, channel, body)
+    assert stacked.current(name, *bias) == pytest.approx(expected, rel=1e-12)
+    assert stacked.current(name, *bias) == pytest.approx(long.current(name, *bias), rel=1e-12)
+
+
+def test_a_stack_longer_than_the_table_gives_no_prediction(small):
+    # three gates of 0.4 um read as 1.2 um, past the small table's 0.8 um
+    buffer = equations.Buffer(unit_sizing(P1={"w": 1.0, "l": 0.4, "stack": 3}), small, 27.0)
+    with pytest.raises(tables.TableError, match="l = 1.2"):
+        buffer.current("P1", 2.475, 2.0, 3.3, 3.3)
+    found = buffer.trip_high()
+    assert not found.made and found.value is None
+    assert "P1, 3 gates of l = 0.4 in series" in found.reason and "l = 1.2" in found.reason
+
+
 @pytest.fixture(scope="module")
 def first():
     corner = tables.load("build/tables", "tt")

@@ -8,10 +8,12 @@ from llatrit import kit, onoff, simulate, sizing, tables
 POINTS = [(process, temperature) for process in kit.PROCESSES for temperature in kit.TEMPERATURES]
 
 
-@pytest.fixture(scope="module")
-def verdicts():
-    runs = simulate.run(["states"], "build/tests/states", at=[("temp", "-40,27,125")], cores=2, schematic=False)["states"]
-    chosen = sizing.load("sizing/first.toml")
+@pytest.fixture(scope="module", params=["first", "rail"])
+def verdicts(request):
+    variant = request.param
+    runs = simulate.run(["states"], f"build/tests/states/{variant}", at=[("temp", "-40,27,125")], cores=2,
+                        schematic=False, variant=variant)["states"]
+    chosen = sizing.load(f"sizing/{variant}.toml")
     by_point = {(point.split("_temp_")[0], float(point.split("_temp_")[1])): values for point, values in runs.items()}
     assert sorted(by_point) == sorted(POINTS)
     found = {}
@@ -63,3 +65,23 @@ def test_a_pair_on_together_is_caught(small, unit):
     # v2 at the mid rail in state +1 turns N4 on while P4 is still on
     found = onoff.judge(unit, small, 27.0, synthetic(pos_v2=1.65))
     assert ("pos", "4") in onoff.both_on(found)
+
+
+@pytest.fixture(scope="module")
+def stacked():
+    return unit_sizing(P4={"w": 1.0, "l": 0.4, "stack": 2})
+
+
+def test_a_stack_takes_the_threshold_of_one_gate(small, stacked):
+    # the element at na sees all of v2's drive, so the stack's bar is one 0.4 um gate's
+    found = {(v.state, v.device): v for v in onoff.judge(stacked, small, 27.0, synthetic())}
+    assert all(verdict.held for verdict in found.values())
+    single = {(v.state, v.device): v for v in onoff.judge(unit_sizing(), small, 27.0, synthetic())}
+    for state in onoff.STATES:
+        assert found[(state, "P4")].threshold == single[(state, "P4")].threshold
+        assert found[(state, "P4")].drive == single[(state, "P4")].drive
+
+
+def test_a_weak_drive_on_a_stack_is_caught(small, stacked):
+    found = {(v.state, v.device): v for v in onoff.judge(stacked, small, 27.0, synthetic(mid_v2=0.3))}
+    assert found[("mid", "P4")].guard < 0

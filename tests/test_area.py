@@ -1,0 +1,148 @@
+"""The area model against the drawn trit_cell, and its refusals."""
+
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+from conftest import unit_sizing
+
+from llatrit import area, sizing
+
+CASES = "tests/cases/area_sizings.toml"
+DRAWN = Path("build/tests/area")
+
+
+def cases():
+    table = tomllib.loads(Path(CASES).read_text())
+    return {entry["name"]: entry for entry in table["sizing"]}
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    """Each case drawn by make layout into its own folder: {name: (model, drawn)} of trit_cell."""
+    found = {}
+    for name, entry in cases().items():
+        folder = DRAWN / name
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "sizing.toml"
+        body = ", ".join(f'{device} = "{choice}"' for device, choice in entry["body"].items())
+        devices = "".join(f"{device} = {{{', '.join(f'{key} = {value}' for key, value in sizes.items())}}}\n"
+                          for device, sizes in entry["device"].items())
+        path.write_text(f'name = "{name}"\nbody = {{{body}}}\n[device]\n{devices}')
+        done = subprocess.run(["make", "-s", "layout", f"SIZING={path}", f"GDS={folder}", "BODIES=", "STACKED="],
+                              capture_output=True, text=True)
+        assert done.returncode == 0, f"{name}: make layout failed\n{done.stdout[-800:]}\n{done.stderr[-800:]}"
+        found[name] = (area.model(sizing.load(path))["trit_cell"], area.read_drawn(folder / "drawn.toml")["trit_cell"])
+    return found
+
+
+def test_the_list_spans_both_bodies_stacks_fingers_and_the_table_widths():
+    entries = cases().values()
+    assert len(entries) >= 12
+    bodies = {tuple(entry["body"].values()) for entry in entries}
+    assert ("mid", "mid", "mid") in bodies and ("rail", "rail", "rail") in bodies
+    sizes = [device for entry in entries for device in entry["device"].values()]
+    assert {2, 3} <= {device.get("stack", 1) for device in sizes}
+    assert max(device.get("ng", 1) for device in sizes) >= 3
+    assert {0.3, 0.5, 1.0, 2.0, 4.0, 10.0} <= {device["w"] for device in sizes}
+
+
+@pytest.mark.parametrize("name", sorted(cases()))
+def test_the_model_agrees_with_the_drawn_cell(drawn, name):
+    modelled, drawn_outline = drawn[name]
+    assert area.agrees(modelled.area, drawn_outline.area), \
+        f"{name}: model {modelled.area:.2f} um2, drawn {drawn_outline.area:.2f} um2"
+
+
+def test_worst_disagreement_is_printed(drawn):
+    worst = max(drawn, key=lambda name: abs(area.disagreement(drawn[name][0].area, drawn[name][1].area)))
+    share = area.disagreement(drawn[worst][0].area, drawn[worst][1].area)
+    print(f"worst disagreement: {worst}, {100 * share:+.3f} %")
+    assert abs(share) <= area.AGREEMENT
+
+
+@pytest.mark.parametrize("drawn_area, agrees", [
+    (100.0, True),
+    (110.0 / 1.0999, True),
+    (110.0 / 1.1001, False),
+    (110.0 / 0.9001, True),
+    (110.0 / 0.8999, False),
+])
+def test_agreement_stops_at_ten_percent_either_way(drawn_area, agrees):
+    # the model says 110 um2; the drawn size is doctored to just inside and just past the limit
+    assert area.agrees(110.0, drawn_area) is agrees
+
+
+@pytest.mark.parametrize("drawn_area", [0.0, -5.0, float("nan"), float("inf")])
+def test_a_drawn_size_that_is_no_area_fails(drawn_area):
+    with pytest.raises(area.AreaError):
+        area.disagreement(100.0, drawn_area)
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "no drawn sizes"),
+    ("[trit_cell\n", "not TOML"),
+    ("", "no cells"),
+    ("[trit_cell]\nwidth_um = 20.0\n", "needs width_um and height_um"),
+    ("[trit_cell]\nwidth_um = 'x'\nheight_um = 6.0\n", "needs width_um and height_um"),
+    ("[trit_cell]\nwidth_um = 20.0\nheight_um = -6.0\n", "needs width_um and height_um"),
+])
+def test_a_missing_or_garbled_drawn_file_fails(tmp_path, text, says):
+    path = tmp_path / "drawn.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(area.AreaError, match=says):
+        area.read_drawn(path)
+
+
+def test_a_missing_or_garbled_sizing_fails_clearly(tmp_path):
+    done = subprocess.run([".venv/bin/python", "-m", "llatrit", "area", str(tmp_path / "none.toml")],
+                          capture_output=True, text=True)
+    assert done.returncode == 2 and "no sizing file" in done.stderr
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[device\n")
+    done = subprocess.run([".venv/bin/python", "-m", "llatrit", "area", str(garbled)], capture_output=True, text=True)
+    assert done.returncode == 2 and "not TOML" in done.stderr
+
+
+def height(**changes):
+    return area.model(unit_sizing(**changes))["trit_cell"].height
+
+
+def test_the_taller_region_sets_the_height_in_either_order():
+    # The main row and the island each take the cell's height when theirs is the greater.
+    base = height()
+    island_taller = height(N1={"w": 4.0, "l": 0.45})
+    row_taller = height(P3={"w": 4.0, "l": 0.4})
+    assert island_taller > base and row_taller > base
+    both = height(N1={"w": 4.0, "l": 0.45}, P3={"w": 4.0, "l": 0.4})
+    assert both == pytest.approx(max(island_taller, row_taller), abs=0.3)
+
+
+def test_the_wider_device_of_a_row_sets_the_width_in_either_order():
+    base = area.model(unit_sizing())["trit_cell"].width
+    longer_first = area.model(unit_sizing(P1={"w": 1.0, "l": 2.0}))["trit_cell"].width
+    longer_last = area.model(unit_sizing(P4={"w": 1.0, "l": 2.0}))["trit_cell"].width
+    assert longer_first == pytest.approx(longer_last, abs=0.01)
+    assert longer_first > base
+
+
+def test_the_rail_bodies_cost_no_island():
+    mid = area.model(sizing.load("sizing/first.toml"))["trit_cell"]
+    rail = area.model(sizing.load("sizing/rail.toml"))["trit_cell"]
+    assert rail.height == pytest.approx(mid.height)
+    assert mid.width - rail.width > 4.0
+
+
+def test_the_command_prints_the_area_and_fails_past_the_limit(tmp_path):
+    done = subprocess.run([".venv/bin/python", "-m", "llatrit", "area", "sizing/first.toml"], capture_output=True, text=True)
+    assert done.returncode == 0
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["area_um2"]) == pytest.approx(float(printed["width_um"]) * float(printed["height_um"]), rel=1e-3)
+    doctored = tmp_path / "drawn.toml"
+    modelled = area.model(sizing.load("sizing/first.toml"))["trit_cell"]
+    doctored.write_text(f"[trit_cell]\nwidth_um = {modelled.width / 1.11:.4f}\nheight_um = {modelled.height:.4f}\n")
+    done = subprocess.run([".venv/bin/python", "-m", "llatrit", "area", "sizing/first.toml", "--drawn", str(doctored)],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "more than 10 %" in done.stderr

@@ -10,6 +10,10 @@ A trit is held as 0 V, 1.65 V or 3.3 V on the storage node of a tristable buffer
 through an n and a p pass device from one bitline. The design is described in doc/ and in the project's
 architecture notes; the specification's limits are the locked signoff/trit_cell.limits.toml.
 
+Two sizings are signed off, each as a variant of trit_cell. `first` puts the bodies of N1, N3 and P2 on the
+mid rail, in an isolated island; `rail` puts every body on its own rail and needs no island. doc/layout.md
+sets them side by side.
+
 ## What it needs
 
 | tool | for |
@@ -21,37 +25,47 @@ architecture notes; the specification's limits are the locked signoff/trit_cell.
 | signoff | the project's sign-off command |
 | the ihp-sg13g2 kit under PDK_ROOT | models, PCells, DRC deck |
 
-`signoff run signoff/trit_cell.toml` is the sign-off. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row
-of the specification not yet met and every part not yet built.
+`signoff run signoff/trit_cell.toml -D variant=first` (or `rail`) is the sign-off of one variant. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in signoff/pending, which lists every row of the specification not yet met and every part not yet
+built.
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| sizing/ | sizings, as TOML; sizing/first.toml is the first hand sizing |
-| llatrit/ | the package: sizing files, netlist templates, the hold curve's classification, device tables, equations, the prediction check |
-| cells/ | the netlists emitted by `make cells` from the sizing (committed, and rebuilt by CI) |
-| benches/ | ngspice decks: hold, write, read, leak, and two second simulations for the tests |
-| layout/ | the KLayout generator of trit_buffer and trit_cell |
+| sizing/ | sizings, as TOML: first.toml and rail.toml are the two signed-off hand sizings |
+| llatrit/ | the package: sizing files, netlist templates, the floorplan and area model, the hold curve's classification, device tables, equations, the prediction check |
+| cells/ | the netlists of each variant (cells/first, cells/rail), emitted by `make cells` (committed, and rebuilt by CI) |
+| benches/ | ngspice decks: hold, write, read, leak, and the second simulations of the tests |
+| layout/ | the KLayout script that draws the floorplan with the kit's PCells |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the tests; tests/cases holds inputs of ours and tests/fixtures files from elsewhere |
-| doc/ | the design review table and the reports on layout, crossings and predictions |
+| doc/ | the design review table and the reports on layout, crossings, Monte Carlo and predictions |
 
 ## Commands
 
+`VARIANT=rail` (default `first`) picks the sizing of the commands that take one.
+
 | command | does |
 |---|---|
-| `make cells` | emits cells/trit_buffer.spice and cells/trit_cell.spice from `SIZING` (default sizing/first.toml) |
-| `make layout` | draws build/gds/trit_buffer.gds and build/gds/trit_cell.gds |
+| `make cells` | emits cells/VARIANT/trit_buffer.spice and trit_cell.spice from sizing/VARIANT.toml |
+| `make layout` | draws build/VARIANT/gds: trit_buffer, trit_cell, trit_buffer with each of the eight body choices, and the stacked test sizing |
+| `make area` | prints the area model of the variant's sizing |
 | `make tables` | sweeps the hv devices into build/tables, one ngspice run per process corner |
 | `make predict` | holds the equations' trip points to ngspice over tests/cases/predict_cases.toml |
-| `make signoff` | rebuilds netlists, layouts and tables and runs `signoff run signoff/trit_cell.toml` |
-| `make mc` | 500 mismatch samples of the hold, read and write rows |
-| `make test` | the unit tests and the benches' second simulations |
+| `make signoff` | rebuilds netlists, layouts and tables and signs off both variants |
+| `make mc` | 500 mismatch samples of the hold, read and write rows of the variant |
+| `make test` | the unit tests, the area model against drawn cells, and the benches' second simulations |
 | `llatrit netlist SIZING --out FOLDER` | the netlists of any sizing |
-| `signoff sim signoff/trit_cell.toml hold --schematic --corner tt` | one bench while designing |
+| `llatrit area SIZING [--drawn build/first/gds/drawn.toml]` | the cell's width, height and area from the floorplan, beside the drawn cell |
+| `llatrit compare first rail` | the variants side by side, from the last sign-off runs and their 125 C leak runs |
+| `signoff sim signoff/trit_cell.toml hold --schematic --corner tt -D variant=rail` | one bench while designing |
+
+A device in a sizing takes `w` and `l` in um, `ng` fingers and `stack`, a series stack of 1 to 3 equal gates.
+The bodies of N1, N3 and P2 are each `mid` or `rail`.
 
 CI is `.ci/run`. It installs the Python environment, builds everything from source, sweeps the whole set of
-device tables, and runs the prediction check, the tests and the whole sign-off. It then prints signoff/pending.
-The tests read both the committed small table and the full tables in build/tables.
+device tables, and runs the prediction check, the tests and the whole sign-off of both variants. It then
+prints the variants side by side and signoff/pending. The tests read both the committed small table and the
+full tables in build/tables.

@@ -1,36 +1,95 @@
-# First layout of trit_buffer and trit_cell
+# Layout of trit_buffer and trit_cell
 
-The layout is drawn by layout/trit_layout.py with klayout.db, under `klayout -zz` with the kit's KLAYOUT_PATH
-(`make layout`). Every transistor, tap, isolation box and via is one of the kit's SG13_dev PCells (pmosHV,
-nmosHV, ptap1, ntap1, isolbox, via_stack), every size is read from the sizing file, and every spacing the
-generator uses stands in one table, `SPACING`, under the name of the rule it meets (NBL.c among them).
+The layout is planned in plain Python by llatrit/floorplan.py and drawn by layout/trit_layout.py with
+klayout.db, under `klayout -zz` with the kit's KLAYOUT_PATH (`make layout`). Every transistor, tap, isolation
+box and via is one of the kit's SG13_dev PCells (pmosHV, nmosHV, ptap1, ntap1, isolbox, via_stack), every
+size is read from the sizing file, and every spacing stands in one table, `SPACING`, under the name of the
+rule it meets. The plan carries each PCell's footprint. The drawing script measures every PCell it places
+and stops when one differs from its footprint or reaches beyond it, and it stops when the drawn outline of
+a cell differs from the planned one. So the area model, which reads the plan, reports the drawn cell.
 
 ## Floorplan
 
-trit_buffer is one row. From left to right it holds the VDD n-well with P1, P3 and P4, the substrate with N2
-and N4 above their substrate tie, and the mid-rail island: an isolbox ring around the isolated p-well of N1 and
-N3 with its own p-well tie, and P2 in a band of n-well merged into the ring, all at MID. The VDD tie sits at the
-bottom left of the VDD well, on the far side from the island (design review R10). Each signal has a Metal2
-track above the row, and each supply a Metal1 rail below it.
+trit_buffer is one row of devices with their Activ tops aligned. Each signal net has a Metal2 track above
+the row, and each supply a Metal1 rail below it. From left to right the row holds up to three regions.
+
+| region | devices | when |
+|---|---|---|
+| VDD n-well | P1, P3, P4, and P2 when its body is on VDD | always |
+| substrate | N2, N4, and N1 and N3 when their bodies are on VSS | always |
+| island | an isolbox ring around the isolated p-well of N1 and N3 when their bodies are on MID, with its own p-well tie, and P2 in a band of n-well merged into the ring when its body is on MID | N1 or N3 on MID |
+| MID n-well | P2 in an n-well of its own with an ntap1 on MID | P2 on MID, N1 and N3 on VSS |
+
+So the island is drawn only when a sizing puts some body on MID, with only the wells that the bodies need.
+With every body on its rail the cell has just the VDD n-well and the substrate.
+
+The VDD tie sits under the VDD sources at the left of the VDD well, on the far side from the island
+(design review R10), and the VSS tie under N2 and N4. MID has a rail of its own below the row: the ring's
+bottom side when there is an island, the MID well's tie, or a plain Metal1 rail. The ring's rail is kept no
+higher than the tap rails, so that the part of it lent to the substrate row passes below those devices.
+Substrate devices with a MID source stand next to the other MID rail. When P2 sits in the VDD well beside
+an island, its MID rail is tied to the ring's by a Metal2 strap under the row.
 
 trit_cell places the trit_buffer cell unchanged, adds TP to its left with TP's n-well joined to the VDD well,
-and TN beyond it on the substrate. A Metal3 jumper ties OUT to IN. Every port is labelled on metal in each top
-cell, and so are the inner nets v1, v2 and na of trit_buffer and X of trit_cell.
+and TN beyond it on the substrate. A Metal3 jumper ties OUT to IN. When TN or TP would lie beyond LU.b or
+LU.a (20 um) from the buffer's ties, trit_cell gives it a tie of its own: an ntap1 under TP joined to the VDD
+rail, or a ptap1 beside TN wired to a VSS strip of N2 by a Metal3 strap over the tracks. Every port is
+labelled on metal in each top cell.
 
-| cell | width x height (um) | area (um2) | limit |
-|---|---|---|---|
-| trit_buffer | 17.580 x 6.110 | 107.4 | |
-| trit_cell | 20.890 x 6.110 | 127.6 | at most 250; stretch at most 120 |
+## Series stacks
 
-trit_cell misses the 120 um2 stretch row by 7.6 um2. Most of the width is the island, whose ring and nBuLay
-clearances are fixed by the rules whatever the sizing.
+A stack of s gates with ng fingers each is drawn as one PCell with s times ng fingers, every finger of the
+device's own width, so the gates share diffusion. The strips carry the stack's nodes up from the source and
+back, so that each finger joins two neighbouring nodes. With one finger per gate each inner node is a single
+strip, which gets only enough Metal1 for the area rule; with more fingers an inner node lies on several
+strips, which are joined on an extra Metal2 track above the others.
+
+## Areas
+
+The eight body choices of trit_buffer at the first sizing's sizes, from `make layout` (both variants draw
+them; the two sizings differ only in their bodies). The letters are the bodies of N1, N3 and P2: m on the
+mid rail, r on the device's own rail.
+
+| body choice | trit_buffer width x height (um) | area (um2) |
+|---|---|---|
+| mmm (first) | 17.580 x 6.110 | 107.4 |
+| mmr | 16.520 x 6.110 | 100.9 |
+| mrm | 17.580 x 6.110 | 107.4 |
+| mrr | 16.520 x 6.110 | 100.9 |
+| rmm | 17.580 x 6.110 | 107.4 |
+| rmr | 16.520 x 6.110 | 100.9 |
+| rrm | 13.990 x 6.110 | 85.5 |
+| rrr (rail) | 12.230 x 6.110 | 74.7 |
+
+At these sizes the island adds 26.2 um2 to trit_buffer whether it holds one n-channel device or two, and
+32.7 um2 with P2 in it as well; P2's own MID n-well adds 10.8 um2. trit_cell adds 3.31 um of width for TN
+and TP, which gives 127.6 um2 for first and 94.9 um2 for rail. The rail variant meets the 120 um2 stretch row.
+
+## Area model
+
+`llatrit area SIZING` prints the cell's area, width and height from the plan, without drawing. tests/test_area.py
+draws the fifteen sizings of tests/cases/area_sizings.toml with `make layout` and holds the model to each drawn
+trit_cell. They span both body options and the mixed ones, stacks of two and three with and without fingers,
+up to four fingers, widths from 0.3 to 10 um and lengths to 10 um. The worst disagreement is 0.000 %, since
+the drawn outline is the plan's by construction; the test also fails a doctored drawn size just past 10 %.
 
 ## Checks
 
-`signoff run signoff/trit_cell.toml` finds no DRC violation in either cell, and LVS matches 8 devices and 5 ports
-in trit_buffer and 10 devices and 6 ports in trit_cell. Other sizings (every device at W 0.3 um; widths up to
-4 um with up to four fingers; N3 at L 10 um) were also built and passed DRC and LVS during bring-up, with
-throw-away configurations; they are not part of CI.
+Every CI run signs off both variants, and each run checks twelve cells in DRC and LVS: trit_buffer and
+trit_cell, trit_buffer with each of the eight body choices, and trit_buffer_stacked and trit_cell_stacked
+from tests/cases/stacked.toml, which has stacks of two and three gates, with one and two fingers, in every
+region and on the access pair. All twelve are clean in both runs.
+
+Beyond CI, two probes were drawn once with a throw-away configuration and checked by `signoff run --only
+drc,lvs`: the fifteen area sizings, and forty sizings drawn at random with a fixed seed over every width,
+length, finger count, stack and body choice. The first probe found three faults in the generator: contacts
+on the ring's top side placed next to via pads, TN beyond LU.b in trit_cell, and then Metal2 pads under the
+area rule on the strap that mends it. The second found three more: the ring's rail crossing the strips of a
+tall substrate device (an LVS short, with a Metal1 space error that went with the same fix), TP beyond LU.a,
+and contacts of two abutting n-well ties too close. All were mended, and then every drawn cell of both
+probes was clean. Ten of the forty random sizings are refused with an error that names the rule: devices in
+the substrate row or the VDD well tens of um long, beyond the reach of the row's one tie (LU.a, LU.b), or an
+island too long for contacts on the ring's top side (LU.d).
 
 ## Isolated bodies
 
@@ -43,11 +102,12 @@ own. The lines of N1, N3 and P2 read:
     X3 v2 IN MID MID sg13_hv_pmos ... w=1u l=0.4u
 
 and N2 and N4 keep their bodies on VSS. So the planned fallback of a 'tool:' row is not needed (design review
-R7), and the fault storage_short_mid, a Metal3 strap from X to the MID rail planted in the generator, is caught
-by LVS.
+R7), and the fault storage_short_mid, a Metal3 strap from X to the MID rail planted in the floorplan, is caught
+by LVS. In the mixed body choices, LVS holds every body to its net: trit_buffer_mrr, for one, has N1 on MID in
+the island, N3 on VSS and P2 on VDD.
 
-## Not drawn yet
+## The two signed-off variants
 
-The rail-body variant (N1 and N3 on VSS, P2 on VDD) is not drawn; the generator stops with an error when a
-sizing asks for it. The area model and its comparison with both drawn variants wait for it
-(`llatrit:layout:body_variants`, `llatrit:sizer:area_model`).
+TABLE
+
+RECOMMENDATION

@@ -26,6 +26,8 @@ smid blmid mid pre 0 precharge
 xpos blpos sel selb vdd mid vss trit_cell
 cpos blpos 0 {cbl}
 spos blpos mid pre 0 precharge
+* On a netlist extracted with wire resistance, .ic sets the other pieces of X only when the
+* transient runs without uic, as it does here.
 .ic v(xneg.x)=0 v(xmid.x)={vdd/2} v(xpos.x)={vdd}
 
 * trip points of the feedback stages, from the open buffer

@@ -28,6 +28,8 @@ vdrive drive 0 pwl(0 {vdd/2}
 + 127n {vdd/2} 127.2n {vdd/2} 140n {vdd/2} 140.2n {vdd/2}
 + 152n {vdd/2} 152.2n 0 165n 0 165.2n {vdd/2})
 
+* On a netlist extracted with wire resistance, .ic sets the other pieces of X only when the
+* transient runs without uic, as it does here.
 .ic v(xcell.x)={vdd/2}
 .tran 20p 175n
 

@@ -577,17 +577,15 @@ def plan_buffer(chosen, name="trit_buffer"):
     rails = {"VDD": Rail("VDD", vdd_activ.bottom, vdd_activ.top, vdd_activ.left, vdd_activ.right)}
     band = (snap_down(rail_top - tap_width), rail_top)
 
-    places = {"well": well, "oxide": main_oxide, "ntap": ntap, "regions": regions}
-    island_devices = (*regions.island_pwell, *regions.island_nwell)
+    ring_contacts_later = None
     if regions.mode == "island":
-        rails["MID"], places["ring_top"] = plan_island(drawing, devices, regions, well, buried_rights, substrate_right,
-                                                       tap_width, rail_top)
+        rails["MID"], ring_contacts_later = plan_island(drawing, devices, regions, well, buried_rights, substrate_right,
+                                                        tap_width, rail_top)
     elif regions.mode == "mid_well":
         p2 = devices["P2"]
-        mid_well = Box(snap_down(p2.left - SPACING["NW.c1"]), 0.0, snap(p2.right + SPACING["NW.c1"]), p2.well.top)
-        mid_activ, _ = tap(drawing, "ntap1", mid_well.left + SPACING["NW.e"], rail_top,
-                           mid_well.width - 2 * SPACING["NW.e"], ntap_height)
-        drawing.box("NWell", Box(mid_well.left, snap_down(mid_activ.bottom - SPACING["NW.e"]), mid_well.right, mid_well.top))
+        left, right = snap_down(p2.left - SPACING["NW.c1"]), snap(p2.right + SPACING["NW.c1"])
+        mid_activ, _ = tap(drawing, "ntap1", left + SPACING["NW.e"], rail_top, right - left - 2 * SPACING["NW.e"], ntap_height)
+        drawing.box("NWell", Box(left, snap_down(mid_activ.bottom - SPACING["NW.e"]), right, p2.well.top))
         rails["MID"] = Rail("MID", mid_activ.bottom, mid_activ.top, mid_activ.left, mid_activ.right)
     else:
         rails["MID"] = Rail("MID", *band)
@@ -601,10 +599,9 @@ def plan_buffer(chosen, name="trit_buffer"):
     # substrate tap under the VSS devices
     vss_strips = [box for name in regions.substrate for net, box in zip(devices[name].nets, devices[name].strips)
                   if net == "VSS"]
-    vss_left = snap_down(min(box.left for box in vss_strips))
+    vss_left = max(snap_down(min(box.left for box in vss_strips)), snap(well.right + SPACING["NW.f"]))
     vss_right = snap(max(box.right for box in vss_strips))
-    vss_activ, _ = tap(drawing, "ptap1", max(vss_left, snap(well.right + SPACING["NW.f"])), rail_top,
-                       vss_right - max(vss_left, snap(well.right + SPACING["NW.f"])), tap_width)
+    vss_activ, _ = tap(drawing, "ptap1", vss_left, rail_top, vss_right - vss_left, tap_width)
     rails["VSS"] = Rail("VSS", vss_activ.bottom, vss_activ.top, vss_activ.left, vss_activ.right)
     for name in regions.vdd_well:
         reach = farthest(devices[name].activ, vdd_activ)
@@ -632,11 +629,11 @@ def plan_buffer(chosen, name="trit_buffer"):
         router.transistor(devices[name], well_rails)
     for name in regions.substrate:
         router.transistor(devices[name], rails)
-    for name in (*island_devices, *regions.mid_well):
+    for name in (*regions.island_pwell, *regions.island_nwell, *regions.mid_well):
         router.transistor(devices[name], {"MID": rails["MID"]})
     router.tracks()
-    if regions.mode == "island":
-        places["ring_top"](drawing)
+    if ring_contacts_later:
+        ring_contacts_later(drawing)
 
     # rails, and the Metal2 strap between MID's two rails
     for rail in {id(rail): rail for rail in (*rails.values(), *well_rails.values())}.values():
@@ -658,8 +655,9 @@ def plan_buffer(chosen, name="trit_buffer"):
         drawing.label("Metal1", net, rail.center_x, rail.center_y)
 
     vss_landing = on_grid(next(box.center_x for net, box in zip(devices["N2"].nets, devices["N2"].strips) if net == "VSS"))
-    places |= {"first": devices[regions.vdd_well[0]], "router": router, "rails": {net: rails[net].box for net in SUPPLIES},
-               "vss_tie": vss_activ, "vdd_tie": vdd_activ, "vss_landing": vss_landing}
+    places = {"well": well, "oxide": main_oxide, "ntap": ntap, "first": devices[regions.vdd_well[0]], "router": router,
+              "rails": {net: rails[net].box for net in SUPPLIES}, "vss_tie": vss_activ, "vdd_tie": vdd_activ,
+              "vss_landing": vss_landing}
     return drawing, places
 
 

@@ -1,10 +1,29 @@
 # Monte Carlo with 500 samples
 
-`make mc` runs `signoff sim signoff/trit_cell.toml hold read write --samples 500` on the extracted netlists of
-the first layout. The samples come from the kit's mismatch libraries at the typical corner, with signoff's
-fixed seeds. The corner rows run alongside at their 15 points. CI runs the specification's 40 samples instead.
+`make mc VARIANT=...` runs `signoff sim signoff/trit_cell.toml hold read write -D variant=... --samples 500` on
+the extracted netlists of the variant's layout. The samples come from the kit's mismatch libraries at the
+typical corner, with signoff's fixed seeds. The corner rows run alongside at their 15 points. CI runs the
+specification's 40 samples instead.
 
-The run recorded here was made on the first sizing (sizing/first.toml) and took about ten minutes on six cores.
+## The rail variant
+
+Made with `make mc VARIANT=rail JOBS=6` on sizing/rail.toml, every body on its rail, extracted with wire
+resistance and capacitance (parasitics = "rc"). It took 534 s on six cores.
+
+| row | limit | over 500 samples | spread |
+|---|---|---|---|
+| mc_hold_margin (hold.margin_min_mv) | at least 50 mV | least 520.0 mV (sample 79) | 520.0 to 560.3 mV, mean 540.8 mV, sigma 6.8 mV |
+| hold.restore_min_na, no row | | least 14851 nA (sample 441) | sigma 382 nA |
+| mc_read_flips (read.flips) | at most 0 | 0 in every sample | |
+| read.margin_mv, no row | | least 337.0 mV (sample 373) | 337.0 to 385.4 mV, sigma 7.8 mV |
+| mc_writes (write.writes_ok), stretch | 6 of 6 | 6 in every sample | |
+
+The least hold margin sits 3.0 sigma below the sample mean and 470 mV above the 50 mV limit.
+
+## The first sizing
+
+Made before the layout was extracted with wire resistance, on the netlists extracted with capacitance only,
+of sizing/first.toml (N1, N3 and P2 on the mid rail). It took about ten minutes on six cores.
 
 | row | limit | over 500 samples | spread |
 |---|---|---|---|
@@ -15,3 +34,4 @@ The run recorded here was made on the first sizing (sizing/first.toml) and took 
 | mc_writes (write.writes_ok), stretch | 6 of 6 | 6 in every sample | |
 
 The least hold margin sits about 3 sigma below the sample mean, and still over 670 mV above the 50 mV limit.
+It was not run again on the netlists with wire resistance; CI's 40 samples on those give 730.6 mV.

@@ -24,8 +24,9 @@ table says which part of the work still owes it; those parts also stand in ``sig
      - ``tests/test_benches.py`` checks the N-curve figures against the slew of a closed loop loaded with
        10 pF, within 2 %. The fault ``mid_pull_shrunk_restore`` (the shrink as a patch to the sizing, with
        a build that remakes netlists and layout) is caught by spec:restore_current;
-       ``mid_pull_shrunk_hold`` stays a listed miss, since no legal shrink fails hold_margin. On the
-       schematic the shrink gives 36.2 nA at ss -40 C and 681 mV of hold margin.
+       ``mid_pull_shrunk_hold`` stays a listed miss, since no legal shrink fails hold_margin. Both run on
+       both variants. On the extracted first cell the shrink gives 36.2 nA at ss -40 C and 681 mV of hold
+       margin, and on the rail cell 33.7 nA and 498 mV.
    * - R2
      - serious
      - The sizer's error paths crash: a sign flip in the stage 1 equation leaves brentq with no sign change

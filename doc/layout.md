@@ -108,6 +108,25 @@ the island, N3 on VSS and P2 on VDD.
 
 ## The two signed-off variants
 
-TABLE
+The table below is printed by `llatrit compare first rail` at the end of `.ci/run`, from the two sign-off
+runs and the leak bench run at 125 C for each variant. These figures are from `.ci/run` on a clean clone
+of commit b3c5833 with two cores and an empty HOME. The sizes of the two sizings are the same, so the
+table shows what the bodies alone do.
 
-RECOMMENDATION
+| figure | first | rail |
+|---|---|---|
+| area (um2) | 127.6 | 94.95 |
+| least hold margin (mV) | 704.5 (fs temp=-40) | 492.0 (fs temp=125) |
+| Monte Carlo worst hold margin (mV) | 730.6 (tt sample 32) | 524.2 (tt sample 38) |
+| least restoring current (nA) | 10837 (ss temp=-40) | 10755 (ss temp=-40) |
+| hold current at 27 C (pA) | 4.194 (ff) | 4.199 (ff) |
+| hold current at 125 C (pA) | 624.1 (ff temp=125.0) | 542.9 (ff temp=125.0) |
+| wiring capacitance of trit_cell (fF) | 16.24 | 13.22 |
+
+The search should prefer every body on its rail. That cell is 26 % smaller, and area is what our users buy,
+along with hold current, which is the same at 27 C and 13 % lower at 125 C. It also carries 19 % less wiring
+capacitance. What the island buys is hold margin: 704 mV against 492 mV at the worst corner, and 731 mV
+against 524 mV over the Monte Carlo samples. The limits are 100 mV and 50 mV, so at these sizes the extra
+margin buys nothing that the specification asks for. The restoring current barely moves, 10.84 against 10.76 uA
+at ss and -40 C. The island should stay open to the search, though,
+for small sizings whose hold margin binds at fs and 125 C, where 200 mV may be worth 26 to 33 um2.

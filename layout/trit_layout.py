@@ -26,6 +26,12 @@ class LayoutError(Exception):
     pass
 
 
+def apart(first, second):
+    """The largest distance between corresponding edges of two boxes."""
+    return max(abs(a - b) for a, b in zip((first.left, first.bottom, first.right, first.top),
+                                          (second.left, second.bottom, second.right, second.top)))
+
+
 class Renderer:
     """Draws floorplan drawings into one layout, sharing PCell variants between cells."""
 
@@ -49,17 +55,12 @@ class Renderer:
 
     def measured(self, cell, layer):
         region = pya.Region(cell.begin_shapes_rec(self.layers[layer])).merged()
-        return sorted((polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()),
-                      key=lambda box: (box.left, box.bottom))
+        return [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
 
     def check(self, drawing, instance, cell):
         """The PCell's shapes on every planned layer, and its whole outline, as the plan has them."""
         def local(box):
             return floorplan.rotated((box.left, box.bottom, box.right, box.top), instance.rotation)
-
-        def apart(first, second):
-            return max(abs(a - b) for a, b in zip((first.left, first.bottom, first.right, first.top),
-                                                  (second.left, second.bottom, second.right, second.top)))
 
         order = lambda box: (round(box.left, 3), round(box.bottom, 3))
         for layer, planned in instance.shapes.items():
@@ -96,8 +97,7 @@ class Renderer:
 
         # The drawn outline against the plan's, which the area model reports.
         drawn, planned = cell.dbbox(), drawing.outline()
-        if max(abs(a - b) for a, b in zip((drawn.left, drawn.bottom, drawn.right, drawn.top),
-                                          (planned.left, planned.bottom, planned.right, planned.top))) > TOLERANCE:
+        if apart(drawn, planned) > TOLERANCE:
             raise LayoutError(f"{drawing.name}: drawn outline {self.show(drawn)} differs from the plan's {self.show(planned)}")
         self.cells[drawing.name] = cell
         return cell

@@ -10,7 +10,7 @@ import math
 
 from . import kit, sizing as sizings
 
-GRID = 0.005
+GRID = sizings.GRID
 
 # Spacings in um, each under the kit rule it meets.
 SPACING = {
@@ -124,10 +124,6 @@ class Box:
         return self.top - self.bottom
 
     @property
-    def area(self):
-        return self.width * self.height
-
-    @property
     def center_x(self):
         return (self.left + self.right) / 2
 
@@ -161,12 +157,6 @@ def bounds(boxes):
     for box in boxes[1:]:
         total = total | box
     return total
-
-
-def generated_nbl(well):
-    if min(well.width, well.height) < GENERATED_NBL_WIDTH:
-        return None
-    return well.enlarged(-GENERATED_NBL_INSET)
 
 
 def farthest(activ, tie):
@@ -230,13 +220,6 @@ class Drawing:
 
     def label(self, layer, text, x, y):
         self.labels.append((layer, text, on_grid(x), on_grid(y)))
-
-    def layer_boxes(self, layer):
-        found = [box for name, box in self.shapes if name == layer]
-        found += [box for instance in self.instances for box in instance.shapes.get(layer, [])]
-        for child, x, y in self.children:
-            found += [box.moved(x, y) for box in child.layer_boxes(layer)]
-        return found
 
     def outline(self):
         boxes = [box for _, box in self.shapes] + [instance.outline() for instance in self.instances]

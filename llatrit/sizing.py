@@ -27,7 +27,7 @@ ACCESS = {
 MOVABLE_BODIES = ("N1", "N3", "P2")
 BODY_CHOICES = ("mid", "rail")
 STACKS = (1, 2, 3)
-# the kit's PCells floor a finger's width and a length to this grid
+# the manufacturing grid, to which the kit's PCells floor a finger's width and a length
 GRID = 0.005
 
 
@@ -145,11 +145,6 @@ def load(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path}: not TOML ({error})") from None
     return dataclasses.replace(parse(table, str(path)), path=str(path))
-
-
-def body_code(chosen):
-    """The body choices of N1, N3 and P2 as three letters, m for the mid rail and r for the device's own rail."""
-    return "".join("m" if chosen.body_at_mid(name) else "r" for name in MOVABLE_BODIES)
 
 
 def with_bodies(chosen, code):

@@ -1,8 +1,10 @@
 # Cells, layouts and sign-off of the llatrit trit cell.
 
-# Each signed-off variant is a sizing: first has N1, N3 and P2 on the mid rail, rail every body on its own rail.
+# Each signed-off variant is a sizing: first has N1, N3 and P2 on the mid rail, rail every body on its own rail,
+# and sized is the one that make size searches for and proves.
 VARIANT ?= first
-VARIANTS := first rail
+VARIANTS := first rail sized
+SIZED := sized
 SIZING ?= sizing/$(VARIANT).toml
 PYTHON ?= .venv/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -14,7 +16,7 @@ LAYOUT_ONLY := build/$(VARIANT)/layout_only
 STACKED ?= tests/cases/stacked.toml
 BODIES ?= all
 
-.PHONY: all venv cells rebuild layout tables predict signoff mc test area clean
+.PHONY: all venv cells rebuild layout tables predict beside size bench signoff mc test area clean
 
 all: rebuild layout
 
@@ -56,6 +58,20 @@ build/tables/tables.txt: llatrit/tables.py .venv/.installed
 # the equations' trip points against ngspice over tests/cases/predict_cases.toml
 predict: tables
 	$(PYTHON) -m llatrit predict --cores $(JOBS) --plot build/predict.png
+
+# predicted hold margin, restoring current, hold current and read margin beside signoff sim, over the same cases
+beside: tables
+	$(VENV_PATH) $(PYTHON) -m llatrit beside --cores $(JOBS) --plot build/beside.png
+
+# The main job: the search on the equations, the proof in ngspice and the record, then the netlists and layout
+# of the sizing found.
+size: tables
+	$(VENV_PATH) $(PYTHON) -m llatrit size --out sizing/$(SIZED).toml --cores $(JOBS)
+	$(MAKE) cells rebuild layout VARIANT=$(SIZED)
+
+# time of one candidate's evaluation at every corner point
+bench: tables
+	$(PYTHON) -m llatrit bench
 
 signoff: tables
 	for variant in $(VARIANTS); do \

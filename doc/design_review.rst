@@ -43,13 +43,20 @@ table says which part of the work still owes it; those parts also stand in ``sig
        ``tests/test_predict.py``, ``tests/test_figures.py`` and ``tests/test_hold.py`` feed garbled, cut
        and missing logs. The fault ``trip_sign_flip`` flips the sign of P1's current in the stage 1 equation;
        the prediction check then exits non-zero and prints its fail line, and signoff's faults check
-       counts it as caught. The proof through ``signoff sim --schematic`` with its exit code checked comes
-       with the search (``llatrit:sizer:proof``).
+       counts it as caught. ``llatrit prove`` runs the benches through ``signoff sim --schematic`` and
+       reads each row's status from the table that signoff leaves; ``tests/test_prove.py`` fails it when
+       signoff is missing, when it exits with an error, and when the table lacks a row or has a line that
+       does not read.
    * - R3
      - serious
      - A row that cannot be met leaves nothing written and its best figure unprinted.
-     - The sizer always emits its best sizing with a record of unmet rows.
-     - Not covered yet: this is the search's, which is not built (``llatrit:sizer:search``).
+     - The sizer always emits its best sizing with a record of unmet rows. ``llatrit size`` writes the
+       best candidate it found and its record, names every guard band missed on the equations and every
+       row unmet in the proof with its best figure, and exits non-zero.
+     - ``tests/test_search.py`` searches with a hold-margin guard band of 3 V
+       (``tests/cases/search/unmeetable.toml``), which no cell can meet, and checks that the sizing and
+       its record are written and the command exits non-zero. ``tests/test_prove.py`` writes the record
+       of a proof with missed rows.
    * - R4
      - serious
      - SELB lags SEL at write exit; a precharge started on SEL's fall lets TP write 0 over a fresh +1.

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import area, compare, netlist, predict, sizing, tables
+from . import area, beside, bench, compare, netlist, predict, prove, search, sizing, tables
 
 
 def _netlist(args):
@@ -51,10 +51,26 @@ def main(argv=None):
     side.add_argument("--hot", default="build/hot", help="folder of the 125 C leak runs (default: build/hot)")
     side.set_defaults(run=compare.main)
 
+    chosen = commands.add_parser("size", help="search the sizes on the equations, prove the sizing found and write its record")
+    search.add_arguments(chosen)
+    chosen.set_defaults(run=search.main)
+
+    figures = commands.add_parser("beside", help="predicted margins and currents beside signoff sim, over the committed cases")
+    beside.add_arguments(figures)
+    figures.set_defaults(run=beside.main)
+
+    proof = commands.add_parser("prove", help="prove a sizing with signoff sim and write its record beside it")
+    prove.add_arguments(proof)
+    proof.set_defaults(run=prove.main)
+
+    timing = commands.add_parser("bench", help="time one candidate's evaluation on the equations at every corner point")
+    bench.add_arguments(timing)
+    timing.set_defaults(run=bench.main)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (sizing.SizingError, tables.TableError, area.AreaError, compare.CompareError) as error:
+    except (sizing.SizingError, tables.TableError, area.AreaError, compare.CompareError, search.SearchError) as error:
         print(f"llatrit: {error}", file=sys.stderr)
         return 2
 

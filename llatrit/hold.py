@@ -42,48 +42,55 @@ def points(x, y, zero):
         raise CurveError("the sweep repeats an x value")
     sign = np.where(np.abs(y) < zero, 0, np.sign(y)).astype(int)
 
-    found = []
-    index = 0
-    while index < len(x):
-        # run of zeros, or a sign change between neighbours
-        if sign[index] == 0:
-            end = index
-            while end + 1 < len(x) and sign[end + 1] == 0:
-                end += 1
-            if index > 0 and end < len(x) - 1:
-                found.append((sign[index - 1], sign[end + 1], 0.5 * (x[index] + x[end])))
-            index = end + 1
-            continue
-        if index + 1 < len(x) and sign[index + 1] == -sign[index]:
-            crossing = x[index] - y[index] * (x[index + 1] - x[index]) / (y[index + 1] - y[index])
-            found.append((sign[index], sign[index + 1], crossing))
-        index += 1
+    # sign changes between neighbours
+    changes = np.nonzero((sign[:-1] != 0) & (sign[1:] == -sign[:-1]))[0]
+    found = [(int(index), sign[index], sign[index + 1],
+              x[index] - y[index] * (x[index + 1] - x[index]) / (y[index + 1] - y[index])) for index in changes]
+
+    # runs of zeros, each one point between the signs on either side
+    edges = np.diff(np.concatenate(([0], (sign == 0).astype(int), [0])))
+    for first, last in zip(np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1):
+        if first > 0 and last < len(x) - 1:
+            found.append((int(first), sign[first - 1], sign[last + 1], 0.5 * (x[first] + x[last])))
+    found = [entry[1:] for entry in sorted(found, key=lambda entry: entry[0])]
 
     # a zero run touched from one side only is no crossing
     return [Point(float(where), "stable" if left > 0 else "unstable") for left, right, where in found if left == -right]
 
 
-def lobes(x, y, zero, vdd):
-    """{state: the least peak |y| of the lobes beside its stable point}, 0 for a state that has none."""
-    x, y = np.asarray(x, float), np.asarray(y, float)
+def spans(x, y, zero, vdd):
+    """{state: [(stable point, unstable point) of each lobe beside it]}, empty for a state that has none."""
     found = points(x, y, zero)
     levels = {"neg": 0.0, "mid": vdd / 2, "pos": vdd}
     result = {}
     for state, level in levels.items():
         near = [index for index, point in enumerate(found)
                 if point.kind == "stable" and abs(point.x - level) < vdd / 4]
+        result[state] = []
         if not near:
-            result[state] = 0.0
             continue
         index = min(near, key=lambda one: abs(found[one].x - level))
-        peaks = []
         for neighbour in (index - 1, index + 1):
             if 0 <= neighbour < len(found) and found[neighbour].kind == "unstable":
-                low, high = sorted((found[index].x, found[neighbour].x))
-                inside = (x > low) & (x < high)
-                peaks.append(float(np.max(np.abs(y[inside]))) if inside.any() else 0.0)
-        result[state] = min(peaks) if peaks else 0.0
+                result[state].append((found[index].x, found[neighbour].x))
     return result
+
+
+def peak(x, y, span):
+    """Greatest |y| strictly inside a lobe, and where it is; (0, None) for a lobe with no point inside."""
+    low, high = sorted(span)
+    inside = np.nonzero((x > low) & (x < high))[0]
+    if len(inside) == 0:
+        return 0.0, None
+    index = inside[np.argmax(np.abs(y[inside]))]
+    return float(abs(y[index])), float(x[index])
+
+
+def lobes(x, y, zero, vdd):
+    """{state: the least peak |y| of the lobes beside its stable point}, 0 for a state that has none."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    return {state: min((peak(x, y, span)[0] for span in found), default=0.0)
+            for state, found in spans(x, y, zero, vdd).items()}
 
 
 def figures(table, vdd):

@@ -83,26 +83,40 @@ class Table:
         weight = (value - axis[index]) / (axis[index + 1] - axis[index])
         return index, float(np.clip(weight, 0.0, 1.0))
 
-    def current_at(self, w, l, vgs, vds, vsb):
-        """Drain current in A at one bias; vgs, vds and vsb are magnitudes for a p-channel device.
+    def slab(self, w, l):
+        """Drain current of one device of width w and length l over the body, gate and drain axes.
 
-        Current per square is interpolated linearly in W and in 1/L, and the current itself linearly in drain bias
-        and geometrically in gate and body bias."""
+        Current per square is interpolated linearly in W and in 1/L between the four devices of the grid around
+        (w, l). A candidate sizing cuts each device once and then reads every bias from its own slab."""
+        key = (float(w), float(l))
+        cache = self.__dict__.setdefault("_slabs", {})
+        if key in cache:
+            return cache[key]
         wi, ww = self._where(self.widths, w, "w")
         last = len(self.lengths) - 1
         span = f"l = {l:.6g} (axis {self.lengths[0]:g} to {self.lengths[-1]:g})"
         ji, jw = self._where(1.0 / self.lengths[::-1], 1.0 / l if l > 0 else np.inf, "l", span)
-        bi, bw = self._where(self.body, vsb, "vsb")
-        gi, gw = self._where(self.gate, vgs, "vgs")
-        di, dw = self._where(self.drain, vds, "vds")
-        total = 0.0
+        total = np.zeros(self.current.shape[2:])
         for width, width_share in ((wi, 1 - ww), (wi + 1, ww)):
             for length, length_share in ((last - ji, 1 - jw), (last - ji - 1, jw)):
                 share = width_share * length_share
                 if share:
-                    cube = self.current[width, length, bi:bi + 2, gi:gi + 2, di:di + 2]
-                    total += share * _within_cube(cube, bw, gw, dw) * self.lengths[length] / self.widths[width]
-        return total * w / l
+                    total += share * self.current[width, length].astype(np.float64) * self.lengths[length] / self.widths[width]
+        found = total * w / l
+        if len(cache) > 64:
+            cache.clear()
+        cache[key] = found
+        return found
+
+    def current_at(self, w, l, vgs, vds, vsb):
+        """Drain current in A at one bias; vgs, vds and vsb are magnitudes for a p-channel device.
+
+        The current is interpolated linearly in drain bias, and geometrically in gate and body bias."""
+        slab = self.slab(w, l)
+        for axis, value, what in ((self.body, vsb, "vsb"), (self.gate, vgs, "vgs"), (self.drain, vds, "vds")):
+            self._where(axis, value, what)
+        return float(read(slab[None], np.zeros(1, int), self.body, self.gate, self.drain, np.array([vgs], float),
+                          np.array([vds], float), np.array([vsb], float))[0])
 
     def threshold(self, w, l, vds, vsb, per_square=1e-7):
         """Gate bias at which the current reaches per_square * W / L, by log interpolation along the gate axis."""
@@ -131,19 +145,66 @@ def conducting(model, drain, gate, source, body):
     return drain - gate, drain - source, body - drain, 1.0
 
 
+_STEPS = {}
+
+
+def _fraction(axis, values):
+    """Lower index and weight of each value on an axis that it must not leave (the caller checks)."""
+    key = (id(axis), len(axis), float(axis[0]), float(axis[-1]))
+    if key not in _STEPS:
+        steps = np.diff(axis)
+        _STEPS[key] = float(steps[0]) if np.allclose(steps, steps[0], rtol=1e-9, atol=0) else None
+    step = _STEPS[key]
+    if step is not None:
+        index = np.minimum(np.maximum(((values - axis[0]) / step).astype(np.intp), 0), len(axis) - 2)
+    else:
+        index = np.minimum(np.maximum(np.searchsorted(axis, values, side="right") - 1, 0), len(axis) - 2)
+    weight = np.minimum(np.maximum((values - axis[index]) / (axis[index + 1] - axis[index]), 0.0), 1.0)
+    return index, weight
+
+
 def _blend(low, high, share):
     """Between two currents: geometric where both are positive, since below threshold the current grows
     exponentially with gate and body bias; straight otherwise."""
-    if low > 0 and high > 0:
-        return float(np.exp(np.log(low) * (1 - share) + np.log(high) * share))
-    return float(low * (1 - share) + high * share)
+    positive = (low > 0) & (high > 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        geometric = np.exp(np.log(np.where(positive, low, 1.0)) * (1 - share) + np.log(np.where(positive, high, 1.0)) * share)
+    return np.where(positive, geometric, low * (1 - share) + high * share)
 
 
-def _within_cube(cube, bw, gw, dw):
-    cube = cube.astype(np.float64)
-    along_drain = cube[..., 0] * (1 - dw) + cube[..., 1] * dw
-    along_gate = [_blend(along_drain[body, 0], along_drain[body, 1], gw) for body in (0, 1)]
-    return _blend(along_gate[0], along_gate[1], bw)
+def outside(axis, values):
+    """Mask of the values past either end of an axis."""
+    tolerance = 1e-9 * max(1.0, abs(axis[-1] - axis[0]))
+    return ~np.isfinite(values) | (values < axis[0] - tolerance) | (values > axis[-1] + tolerance)
+
+
+def read(slabs, points, body, gate, drain, vgs, vds, vsb):
+    """Currents from slabs [point, body, gate, drain] at the biases of each element, all inside the axes;
+    points holds each element's point.
+
+    Linear in drain bias, then geometric in gate and body bias (_blend). Where all four corners are positive
+    the two geometric steps are one bilinear step in the logarithm, which is the same number for less work."""
+    bi, bw = _fraction(body, vsb)
+    gi, gw = _fraction(gate, vgs)
+    di, dw = _fraction(drain, vds)
+    _, count_body, count_gate, count_drain = slabs.shape
+    flat = slabs.reshape(-1)
+    base = ((points * count_body + bi) * count_gate + gi) * count_drain + di
+    corners = []
+    for b in (0, 1):
+        for g in (0, 1):
+            start = base + (b * count_gate + g) * count_drain
+            corners.append(flat.take(start) * (1 - dw) + flat.take(start + 1) * dw)
+    positive = (corners[0] > 0) & (corners[1] > 0) & (corners[2] > 0) & (corners[3] > 0)
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        logs = [np.log(corner) for corner in corners]
+        found = np.exp((1 - bw) * ((1 - gw) * logs[0] + gw * logs[1]) + bw * ((1 - gw) * logs[2] + gw * logs[3]))
+    if not positive.all():
+        rest = ~positive
+        low = _blend(corners[0][rest], corners[1][rest], gw[rest])
+        high = _blend(corners[2][rest], corners[3][rest], gw[rest])
+        found[rest] = _blend(low, high, bw[rest])
+    return found
 
 
 # Sweeps

@@ -1,12 +1,13 @@
+import numpy as np
 import pytest
 from conftest import unit_sizing
 
-from llatrit import equations, kit, sizing, tables
+from llatrit import equations, kit, simulate, sizing, tables
 
 
 def test_a_bracket_with_no_sign_change_gives_no_prediction(small, monkeypatch):
     buffer = equations.Buffer(unit_sizing(), small, 27.0)
-    monkeypatch.setattr(buffer, "stage1", lambda x, v1: 1e-6 + x * 1e-9)
+    monkeypatch.setattr(buffer, "stage1", lambda x, v1, at: 1e-6 + x * 1e-9)
     found = buffer.trip_high()
     assert not found.made and found.value is None
     assert "no sign change" in found.reason and "stage 1" in found.reason
@@ -99,3 +100,66 @@ def test_the_hold_margins_of_the_first_sizing_land_on_the_hold_bench(first):
     assert 1e3 * margins["neg"] == pytest.approx(759.0, abs=15)
     assert 1e3 * margins["mid"] == pytest.approx(747.6, abs=15)
     assert 1e3 * margins["pos"] == pytest.approx(887.0, abs=15)
+
+
+def test_a_bracket_narrower_than_the_tolerance_is_its_own_root():
+    # both ends read the same sign after rounding: the case of OUT landing on the mid rail
+    found = equations.roots(lambda x: np.full(np.shape(x), 1e-12), [1.65], [1.65 + 4e-16], (), lambda element: "test")
+    assert found[0] == pytest.approx(1.65, abs=1e-12)
+
+
+@pytest.mark.parametrize("offset", [0.0, 2.2e-16, -2.2e-16, 1e-13])
+def test_na_is_found_when_out_lands_on_the_mid_rail(offset):
+    # A check on unseen sizings found "na at OUT = 1.65 V: no sign change between 1.65 and 1.65 V" here.
+    circuit = equations.Circuit(sizing.load("sizing/rail.toml"), equations.load_tables("build/tables", ["tt"]),
+                                (("tt", 27.0),))
+    na = circuit.mid_nodes(np.array([1.65 + offset]), np.array([3.3]), np.array([0.0]), np.zeros(1, int))
+    assert na[0] == pytest.approx(1.65, abs=1e-3)
+
+
+@pytest.fixture(scope="module")
+def everything():
+    found = equations.evaluate(sizing.load("sizing/first.toml"), equations.load_tables("build/tables"))
+    assert found.made, found.reason
+    return dict(zip(equations.POINTS, [dict(zip(found.value, values)) for values in zip(*found.value.values())]))
+
+
+@pytest.fixture(scope="module")
+def measured():
+    static = simulate.run(["static"], "build/tests/static", corner="tt", cores=2)["static"]
+    leak = simulate.run(["leak"], "build/tests/static_leak", corner="ff", cores=2)["leak"]
+    return next(iter(static.values())), next(iter(leak.values()))
+
+
+def test_the_read_level_of_a_stored_minus_one_lands_on_ngspice(everything, measured):
+    # ngspice printed 0.179 V at tt and 27 C; a read with the access current's sign swapped would end at 0 V
+    assert everything[("tt", 27.0)]["read_neg_v"] == pytest.approx(measured[0]["read_neg_v"], abs=0.02)
+    assert measured[0]["settled_mv"] < 1
+
+
+def test_the_level_of_a_write_of_zero_over_minus_one_lands_on_ngspice(everything, measured):
+    assert everything[("tt", 27.0)]["write_neg_to_mid_v"] == pytest.approx(measured[0]["write_neg_to_mid_v"], abs=0.02)
+
+
+def test_the_hold_current_of_a_stored_zero_lands_on_ngspice(everything, measured):
+    # the leak bench printed 1.196 pA at ff and 27 C on the schematic; twice or half that would fail
+    assert everything[("ff", 27.0)]["hold_current_mid_pa"] == pytest.approx(measured[1]["hold_current_mid_pa"], rel=0.2)
+
+
+def test_the_first_sizing_meets_every_figure_the_equations_give(everything):
+    worst = {name: min(point[name] for point in everything.values()) for name in ("margin_min_mv", "restore_min_na", "writes_ok")}
+    assert worst["margin_min_mv"] > 600 and worst["restore_min_na"] > 1e4 and worst["writes_ok"] == 6
+    assert max(point["read_flips"] for point in everything.values()) == 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the equations give 6.5 pA for a stored -1 at ff and 27 C, "
+                   "where the leak bench prints 9.9 pA; a leakage path outside the tables' drain currents is not modelled")
+def test_the_hold_current_of_a_stored_minus_one_lands_on_ngspice(everything, measured):
+    assert everything[("ff", 27.0)]["hold_current_neg_pa"] == pytest.approx(measured[1]["hold_current_neg_pa"], rel=0.2)
+
+
+def test_the_restoring_currents_land_on_the_hold_bench(everything):
+    hold = simulate.run(["hold"], "build/tests/restore", corner="tt", at=[("temp", 27)], cores=2)["hold"]
+    measured = next(iter(hold.values()))
+    for state in ("neg", "mid", "pos"):
+        assert everything[("tt", 27.0)][f"restore_{state}_na"] == pytest.approx(measured[f"restore_{state}_na"], rel=0.05)

@@ -1,0 +1,646 @@
+"""The search of the cell's sizes on the hand equations.
+
+Area from the floorplan (llatrit/area.py) is minimised over the width, length and fingers of each device with
+scipy's differential evolution, with the binding rows held, with guard bands, at the worst of the corner
+points. Each body option is searched in turn, least possible area first, and an option whose least possible
+area cannot beat the best sizing found so far is skipped. A deterministic polish then shrinks one size at a
+time while every constraint holds.
+"""
+
+import concurrent.futures
+import dataclasses
+import math
+import multiprocessing
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from . import area, equations, kit, sizing as sizings, tables
+
+SETTINGS = "sizing/search.toml"
+# A candidate that misses a constraint scores this much more than any cell can measure, plus its shortfall.
+PENALTY = 1e4
+# halvings of the polish for each size
+HALVINGS = 5
+RECOMBINATION = 0.7
+# the growth toward a feasible start: the factor on a finger's width, and a count of steps
+GROWTH = 1.25
+GROWTHS = 20
+# A step that costs no area still counts as costing this much (um2), so that it wins only by a real gain;
+# growth stops once no step takes off this share of the shortfall.
+GROWTH_AREA = 0.5
+STALL = 0.05
+
+
+class SearchError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Constraint:
+    """One guard band: a figure of the equations, its worst over the points, and its bound."""
+
+    row: str
+    figure: str
+    bound: float
+    kind: str  # min or max
+    scale: float
+    unit: str
+    at: float = None  # temperature, where the row holds at one
+
+    def worst(self, figures, points):
+        """(worst value, its point) over the points the row holds at."""
+        values = np.asarray(figures[self.figure], float)
+        chosen = [index for index, point in enumerate(points) if self.at is None or point[1] == self.at]
+        if not chosen:
+            raise SearchError(f"{self.row}: no corner point at {self.at:g} C")
+        pick = min if self.kind == "min" else max
+        index = pick(chosen, key=lambda one: values[one])
+        return float(values[index]), points[index]
+
+    def shortfall(self, value):
+        """How far a worst value misses the bound, in units of scale; 0 when it holds."""
+        missed = self.bound - value if self.kind == "min" else value - self.bound
+        return max(0.0, missed) / self.scale
+
+    def text(self):
+        sign = "at least" if self.kind == "min" else "at most"
+        where = "" if self.at is None else f" at {self.at:g} C"
+        return f"{self.figure} {sign} {self.bound:g} {self.unit}{where}"
+
+
+@dataclasses.dataclass(frozen=True)
+class Settings:
+    name: str
+    seed: int
+    population: int
+    iterations: int
+    polish: int
+    step: float
+    width: tuple
+    fingers: tuple
+    length: dict
+    vary: tuple
+    start: object
+    points: tuple
+    constraints: tuple
+    area_max: float
+    path: str = ""
+
+
+# constraints of the guard table: key -> (row, figure, kind, scale, unit)
+GUARDS = {
+    "hold_margin_mv": ("hold_margin", "margin_min_mv", "min", 100.0, "mV"),
+    "restore_current_na": ("restore_current", "restore_min_na", "min", 1000.0, "nA"),
+    "hold_current_pa": ("hold_current", "hold_current_max_pa", "max", 100.0, "pA"),
+    "writes": ("writes", "writes_ok", "min", 1.0, "of 6"),
+    "write_push_na": ("writes", "write_push_min_na", "min", 1000.0, "nA"),
+    "read_flips": ("read_flips", "read_flips", "max", 1.0, "states"),
+    "read_margin_mv": ("read_flips", "read_margin_mv", "min", 100.0, "mV"),
+}
+# figures held at one temperature only, as their rows are
+AT = {"hold_current_pa": 27.0}
+
+
+def _pair(where, value, kind=float):
+    if (not isinstance(value, list) or len(value) != 2
+            or not all(isinstance(one, (int, float)) and not isinstance(one, bool) for one in value)
+            or not value[0] <= value[1]):
+        raise SearchError(f"{where} must be [least, greatest], not {value!r}")
+    return kind(value[0]), kind(value[1])
+
+
+def read_settings(path=SETTINGS):
+    path = Path(path)
+    if not path.is_file():
+        raise SearchError(f"no search settings {path}")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SearchError(f"{path}: not TOML ({error})") from None
+    known = {"name", "seed", "population", "iterations", "polish", "step", "start", "vary", "points", "bounds", "guard"}
+    unknown = set(table) - known
+    if unknown:
+        raise SearchError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
+    try:
+        counts = {key: table[key] for key in ("seed", "population", "iterations", "polish")}
+        bounds, guard = table["bounds"], table["guard"]
+        name, step = table["name"], table["step"]
+    except KeyError as error:
+        raise SearchError(f"{path}: no {error.args[0]}") from None
+    for key, value in counts.items():
+        if isinstance(value, bool) or not isinstance(value, int) or value < (1 if key == "population" else 0):
+            raise SearchError(f"{path}: {key} must be a whole count, not {value!r}")
+    if not isinstance(step, (int, float)) or isinstance(step, bool) or step <= 0 or abs(step / sizings.GRID - round(step / sizings.GRID)) > 1e-6:
+        raise SearchError(f"{path}: step must be a multiple of the {1000 * sizings.GRID:g} nm grid, not {step!r}")
+    if not isinstance(name, str) or not name.isidentifier():
+        raise SearchError(f"{path}: name must be a plain word, not {name!r}")
+
+    width = _pair(f"{path}: bounds.width", bounds.get("width"))
+    fingers = _pair(f"{path}: bounds.fingers", bounds.get("fingers"), int)
+    length = {kit.NMOS: _pair(f"{path}: bounds.length_nmos", bounds.get("length_nmos")),
+              kit.PMOS: _pair(f"{path}: bounds.length_pmos", bounds.get("length_pmos"))}
+    if width[0] < kit.WIDTH_RANGE[0] or width[1] > kit.WIDTH_RANGE[1] or fingers[0] < 1:
+        raise SearchError(f"{path}: bounds.width must lie in {kit.WIDTH_RANGE} um, and fingers start at 1")
+    for model, (low, high) in length.items():
+        if low < kit.LENGTH_RANGE[model][0] or high > kit.LENGTH_RANGE[model][1]:
+            raise SearchError(f"{path}: the length bounds of {model} must lie in {kit.LENGTH_RANGE[model]} um")
+
+    start = sizings.load(table["start"]) if "start" in table else None
+    names = tuple(table.get("vary", [*sizings.DEVICES, *sizings.ACCESS]))
+    unknown = [one for one in names if one not in {**sizings.DEVICES, **sizings.ACCESS}]
+    if unknown or not names:
+        raise SearchError(f"{path}: vary names no devices, or unknown ones: {', '.join(unknown)}")
+    if len(names) < len(sizings.DEVICES) + len(sizings.ACCESS) and start is None:
+        raise SearchError(f"{path}: devices left out of vary need a start sizing to take their sizes from")
+    points = equations.POINTS
+    if "points" in table:
+        points = tuple((str(process), float(temperature)) for process, temperature in table["points"])
+        bad = [process for process, temperature in points if process not in kit.PROCESSES]
+        if bad:
+            raise SearchError(f"{path}: unknown process corner {', '.join(bad)}")
+
+    constraints = []
+    for key, value in guard.items():
+        if key == "area_um2":
+            continue
+        if key not in GUARDS:
+            raise SearchError(f"{path}: unknown guard {key}; there are {', '.join(sorted(GUARDS))} and area_um2")
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SearchError(f"{path}: guard {key} must be a number, not {value!r}")
+        row, figure, kind, scale, unit = GUARDS[key]
+        at = AT.get(key)
+        if at is not None and not any(point[1] == at for point in points):
+            raise SearchError(f"{path}: guard {key} holds at {at:g} C, which is not among the points")
+        constraints.append(Constraint(row, figure, float(value), kind, scale, unit, at))
+    if "area_um2" not in guard:
+        raise SearchError(f"{path}: no guard area_um2")
+    return Settings(name, counts["seed"], counts["population"], counts["iterations"], counts["polish"], float(step),
+                    width, fingers, length, names, start, points, tuple(constraints), float(guard["area_um2"]), str(path))
+
+
+# candidates
+
+def base_sizing(settings, code, stacks):
+    """The sizing that the search starts from and fills in: the start sizing, or every device at its least size."""
+    if settings.start is not None:
+        chosen = settings.start
+    else:
+        devices = {name: {"w": settings.width[0], "l": settings.length[model][0]}
+                   for name, (model, *_) in {**sizings.DEVICES, **sizings.ACCESS}.items()}
+        chosen = sizings.parse({"name": settings.name, "device": devices})
+    devices = {name: dataclasses.replace(device, stack=stacks.get(name, device.stack))
+               for name, device in chosen.devices.items()}
+    return sizings.with_bodies(dataclasses.replace(chosen, name=settings.name, devices=devices), code)
+
+
+def bounds(settings, base):
+    """Bounds of the vector: per varied device its finger width, length and fingers; and which are whole."""
+    low, high, whole = [], [], []
+    for name in settings.vary:
+        model = base.devices[name].model
+        low += [settings.width[0], settings.length[model][0], settings.fingers[0]]
+        high += [settings.width[1], settings.length[model][1], settings.fingers[1]]
+        whole += [False, False, True]
+    return np.array(low), np.array(high), np.array(whole)
+
+
+def snap(value, step):
+    return round(round(value / step) * step, 6)
+
+
+def decode(vector, settings, base):
+    """The sizing of a vector, each size on the search's step."""
+    devices = dict(base.devices)
+    for index, name in enumerate(settings.vary):
+        finger, length, count = vector[3 * index: 3 * index + 3]
+        count = int(round(count))
+        finger = min(max(snap(finger, settings.step), settings.width[0]), settings.width[1])
+        model = devices[name].model
+        length = min(max(snap(length, settings.step), settings.length[model][0]), settings.length[model][1])
+        devices[name] = dataclasses.replace(devices[name], w=round(finger * count, 6), l=length, ng=count)
+    return dataclasses.replace(base, devices=devices)
+
+
+def encode(chosen, settings):
+    vector = []
+    for name in settings.vary:
+        device = chosen.devices[name]
+        vector += [device.w / device.ng, device.l, device.ng]
+    return np.array(vector, float)
+
+
+@dataclasses.dataclass
+class Score:
+    """A candidate as the search sees it."""
+
+    sizing: object
+    area: float
+    worst: dict  # Constraint -> (value, point)
+    shortfall: float
+    reason: str = ""
+    area_max: float = math.inf
+    figures: dict = None
+
+    @property
+    def feasible(self):
+        return not self.reason and self.shortfall == 0 and self.area <= self.area_max
+
+    @property
+    def cost(self):
+        if self.reason:
+            return 2 * PENALTY + self.area
+        if self.shortfall > 0 or self.area > self.area_max:
+            return PENALTY + self.shortfall + max(0.0, self.area - self.area_max)
+        return self.area
+
+
+def score(chosen, settings, corner_tables):
+    """Area and the worst of every constrained figure of one sizing."""
+    try:
+        cell = area.model(chosen)["trit_cell"].area
+    except area.AreaError as error:
+        return Score(chosen, math.inf, {}, math.inf, f"no area: {error}", settings.area_max)
+    found = equations.evaluate(chosen, corner_tables, settings.points)
+    if not found.made:
+        return Score(chosen, cell, {}, math.inf, found.reason, settings.area_max)
+    worst, shortfall = {}, 0.0
+    for constraint in settings.constraints:
+        value, point = constraint.worst(found.value, settings.points)
+        worst[constraint] = (value, point)
+        shortfall += constraint.shortfall(value)
+    return Score(chosen, cell, worst, shortfall, "", settings.area_max, found.value)
+
+
+# workers: each process loads the tables once
+
+_WORKER = {}
+
+
+def _start_worker(settings, folder, code, stacks):
+    _WORKER.update(settings=settings, tables=equations.load_tables(folder, sorted({p for p, _ in settings.points})),
+                   base=base_sizing(settings, code, stacks), seen={})
+
+
+def _cost(vector):
+    settings, base = _WORKER["settings"], _WORKER["base"]
+    chosen = decode(vector, settings, base)
+    key = tuple(sorted((name, device.w, device.l, device.ng) for name, device in chosen.devices.items()))
+    if key not in _WORKER["seen"]:
+        _WORKER["seen"][key] = score(chosen, settings, _WORKER["tables"]).cost
+    return _WORKER["seen"][key]
+
+
+@dataclasses.dataclass
+class Outcome:
+    code: str
+    best: object = None  # Score
+    skipped: str = ""
+    evaluations: int = 0
+
+
+def least_area(settings, code, stacks):
+    """Area with every varied device at its least size: no sizing of this body option is smaller."""
+    base = base_sizing(settings, code, stacks)
+    vector = np.concatenate([[settings.width[0], settings.length[base.devices[name].model][0], settings.fingers[0]]
+                             for name in settings.vary])
+    return area.model(decode(vector, settings, base))["trit_cell"].area
+
+
+def grow(settings, code, stacks, pool, progress):
+    """A feasible start for the evolution: from every varied device at its least size, widen the one device
+    that buys the most of the constraints' shortfall for its area, by GROWTH at a time, until nothing falls
+    short, growth stalls, or a count of steps is spent."""
+    base = _WORKER["base"]
+    low, _, _ = bounds(settings, base)
+    current = decode(low, settings, base)
+    best = score(current, settings, _WORKER["tables"])
+    evaluations = 1
+    for step in range(GROWTHS):
+        if best.feasible or best.reason:
+            break
+        trials = []
+        for name in settings.vary:
+            device = best.sizing.devices[name]
+            finger = min(settings.width[1], snap(device.w / device.ng * GROWTH, settings.step))
+            if finger > device.w / device.ng + 1e-9:
+                devices = dict(best.sizing.devices)
+                devices[name] = dataclasses.replace(device, w=round(finger * device.ng, 6))
+                trials.append(dataclasses.replace(best.sizing, devices=devices))
+        scores = pool.map(_score, trials)
+        evaluations += len(trials)
+
+        def gain(trial):
+            return (best.shortfall - trial.shortfall) / max(trial.area - best.area, GROWTH_AREA)
+
+        useful = [trial for trial in scores if not trial.reason and trial.shortfall < (1 - STALL) * best.shortfall]
+        if not useful:
+            break
+        best = max(useful, key=gain)
+        progress(f"search {code}: growth {step + 1}, shortfall {best.shortfall:.3f}, area {best.area:.2f} um2")
+    return best, evaluations
+
+
+def _score(chosen):
+    return score(chosen, _WORKER["settings"], _WORKER["tables"])
+
+
+def search_option(settings, folder, code, stacks, cores=1, progress=print):
+    """Growth to a feasible start, differential evolution from it, and then the polish, for one body option."""
+    base = base_sizing(settings, code, stacks)
+    low, high, whole = bounds(settings, base)
+    generation = [0]
+
+    def report(intermediate_result):
+        generation[0] += 1
+        progress(f"search {code}: generation {generation[0]} of {settings.iterations}, "
+                 f"best cost {intermediate_result.fun:.2f}")
+
+    context = multiprocessing.get_context("fork")
+    _start_worker(settings, folder, code, stacks)
+    with context.Pool(max(1, cores), initializer=_start_worker, initargs=(settings, folder, code, stacks)) as pool:
+        start, evaluations = grow(settings, code, stacks, pool, progress)
+        found = differential_evolution(
+            _cost, list(zip(low, high)), integrality=whole, seed=settings.seed, popsize=settings.population,
+            maxiter=settings.iterations, tol=0, atol=0, polish=False, init="latinhypercube", updating="deferred",
+            recombination=RECOMBINATION, workers=pool.map, callback=report,
+            x0=np.clip(encode(start.sizing, settings), low + 1e-9, high - 1e-9))
+    best = better(score(decode(found.x, settings, base), settings, _WORKER["tables"]), start)
+    best, polished = polish(best, settings, _WORKER["tables"], progress, code)
+    return Outcome(code, best, "", evaluations + found.nfev + polished)
+
+
+def polish(best, settings, corner_tables, progress, code):
+    """Shrink one size at a time while the candidate stays feasible and its area does not grow.
+
+    Each finger width and length is bisected between its least value and its value now, and each device
+    with fingers tries one fewer at the same total width. A count of passes, each over every varied size,
+    and of halvings for each size."""
+    evaluations = 0
+    if not best.feasible:
+        return best, evaluations
+
+    def attempt(name, **changed):
+        nonlocal best, evaluations
+        devices = dict(best.sizing.devices)
+        devices[name] = dataclasses.replace(devices[name], **changed)
+        try:
+            trial = score(dataclasses.replace(best.sizing, devices=devices), settings, corner_tables)
+        except sizings.SizingError:
+            return False
+        evaluations += 1
+        if trial.feasible and trial.area <= best.area + 1e-9:
+            best = trial
+            return True
+        return False
+
+    for turn in range(settings.polish):
+        before = best.area
+        for name in settings.vary:
+            for part in ("w", "l"):
+                device = best.sizing.devices[name]
+                least = settings.width[0] if part == "w" else settings.length[device.model][0]
+                value = device.w / device.ng if part == "w" else device.l
+
+                def changed(size):
+                    return {"w": round(size * best.sizing.devices[name].ng, 6)} if part == "w" else {"l": size}
+
+                if value <= least + 1e-9 or attempt(name, **changed(least)):
+                    continue
+                low, high = least, value
+                for _ in range(HALVINGS):
+                    middle = snap(0.5 * (low + high), settings.step)
+                    if middle <= low + 1e-9 or middle >= high - 1e-9:
+                        break
+                    if attempt(name, **changed(middle)):
+                        high = middle
+                    else:
+                        low = middle
+            device = best.sizing.devices[name]
+            if device.ng > settings.fingers[0] and settings.width[0] <= device.w / (device.ng - 1) <= settings.width[1]:
+                attempt(name, ng=device.ng - 1)
+        progress(f"search {code}: polish pass {turn + 1} of {settings.polish}, area {best.area:.2f} um2")
+        if best.area >= before - 1e-9:
+            break
+    return best, evaluations
+
+
+# the search over body options
+
+def better(one, other):
+    """The better of two scores: feasible before infeasible, then the smaller area, or the smaller cost."""
+    if other is None:
+        return one
+    if one is None:
+        return other
+    if one.feasible != other.feasible:
+        return one if one.feasible else other
+    key = (lambda score: score.area) if one.feasible else (lambda score: score.cost)
+    return one if key(one) < key(other) else other
+
+
+def run(settings, folder, codes, stacks, cores=1, progress=print):
+    """(best Score, [Outcome]) over the body options, least possible area first."""
+    least = {code: least_area(settings, code, stacks) for code in codes}
+    best, outcomes = None, []
+    for code in sorted(codes, key=lambda one: (least[one], one)):
+        if best is not None and best.feasible and least[code] >= best.area:
+            skipped = f"its least area, {least[code]:.2f} um2, is not below the best found, {best.area:.2f} um2"
+            progress(f"search {code}: skipped, {skipped}")
+            outcomes.append(Outcome(code, None, skipped))
+            continue
+        progress(f"search {code}: least area {least[code]:.2f} um2, searching")
+        outcome = search_option(settings, folder, code, stacks, cores, progress)
+        state = "meets every guard band" if outcome.best.feasible else "misses a guard band"
+        progress(f"search {code}: area {outcome.best.area:.2f} um2, {state}, {outcome.evaluations} evaluations")
+        outcomes.append(outcome)
+        best = better(outcome.best, best)
+    return best, outcomes
+
+
+# the record's predictions
+
+LIMITS = "signoff/trit_cell.limits.toml"
+# each bench figure of a row, as the equations name it
+EQUATION_FIGURES = {"hold.margin_min_mv": "margin_min_mv", "hold.restore_min_na": "restore_min_na",
+                    "leak.hold_current_max_pa": "hold_current_max_pa", "write.writes_ok": "writes_ok",
+                    "read.flips": "read_flips"}
+
+
+def limit_rows(path=LIMITS):
+    """The specification's rows: [{name, figure, min or max, at, corners, samples, stretch}]."""
+    path = Path(path)
+    if not path.is_file():
+        raise SearchError(f"no limits file {path}")
+    try:
+        found = tomllib.loads(path.read_text()).get("spec", [])
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SearchError(f"{path}: not TOML ({error})") from None
+    if not found or any("name" not in row or "figure" not in row for row in found):
+        raise SearchError(f"{path}: no [[spec]] rows, or a row without a name or figure")
+    return found
+
+
+def predicted(best, points, rows):
+    """{row: (worst predicted figure, where)} for every row the equations or the area model give.
+
+    A row without temperatures holds at 27 C; a Monte Carlo row is predicted at tt and 27 C without mismatch,
+    which the equations cannot see."""
+    found = {}
+    for row in rows:
+        kind = "min" if "min" in row else "max"
+        if row["figure"].endswith(".area_um2"):
+            found[row["name"]] = (best.area, "area model")
+            continue
+        name = EQUATION_FIGURES.get(row["figure"])
+        if name is None or best.figures is None:
+            continue
+        if "samples" in row:
+            chosen = [index for index, point in enumerate(points) if point == ("tt", 27.0)]
+            note = ", no mismatch"
+        elif "at" in row:
+            temperatures = [float(one) for one in row["at"].get("temp", [27])]
+            chosen = [index for index, point in enumerate(points) if point[1] in temperatures]
+            note = ""
+        else:
+            chosen = [index for index, point in enumerate(points) if point[1] == 27.0]
+            note = ""
+        if not chosen:
+            continue
+        values = np.asarray(best.figures[name], float)
+        pick = min if kind == "min" else max
+        index = pick(chosen, key=lambda one: values[one])
+        process, temperature = points[index]
+        found[row["name"]] = (float(values[index]), f"{process} {temperature:g} C{note}")
+    return found
+
+
+def guard_texts(settings):
+    """{row: the guard bands held on it}, for the record."""
+    found = {}
+    for constraint in settings.constraints:
+        found.setdefault(constraint.row, []).append(constraint.text())
+    found["area"] = [f"area model at most {settings.area_max:g} um2, the objective"]
+    return {row: "; ".join(texts) for row, texts in found.items()}
+
+
+# output
+
+def sizing_text(best, name, command, settings):
+    chosen = best.sizing
+    lines = [f"# Generated by `{command}` with the settings of {settings.path}.",
+             f"# The area model gives {best.area:.2f} um2; {name}.md beside this file is its sizing record.",
+             f'name = "{name}"', "", "[body]"]
+    lines += [f'{device} = "{chosen.bodies[device]}"' for device in sizings.MOVABLE_BODIES]
+    lines += ["", "[device]"]
+    for device_name, device in chosen.devices.items():
+        parts = [f"w = {device.w:g}", f"l = {device.l:g}"]
+        if device.ng != 1:
+            parts.append(f"ng = {device.ng}")
+        if device.stack != 1:
+            parts.append(f"stack = {device.stack}")
+        lines.append(f"{device_name} = {{{', '.join(parts)}}}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_stacks(entries):
+    stacks = {}
+    for entry in entries or ():
+        device, _, count = entry.partition("=")
+        if device not in {**sizings.DEVICES, **sizings.ACCESS} or not count.isdigit() or int(count) not in sizings.STACKS:
+            raise SearchError(f"--stack {entry!r}: give DEVICE=COUNT, a device of the cell and 1 to {max(sizings.STACKS)} gates")
+        stacks[device] = int(count)
+    return stacks
+
+
+def parse_codes(text):
+    if text is None:
+        return [code for code, _ in sizings.body_variants(base_sizing_any())]
+    codes = [code.strip() for code in text.split(",") if code.strip()]
+    bad = [code for code in codes if len(code) != len(sizings.MOVABLE_BODIES) or set(code) - {"m", "r"}]
+    if bad or not codes:
+        raise SearchError(f"--bodies {text!r}: body codes such as rrr or mmr, one letter for each of "
+                          f"{', '.join(sizings.MOVABLE_BODIES)} (m mid rail, r own rail), with commas between")
+    return codes
+
+
+def base_sizing_any():
+    devices = {name: {"w": 1.0, "l": kit.LENGTH_RANGE[model][0]} for name, (model, *_) in {**sizings.DEVICES, **sizings.ACCESS}.items()}
+    return sizings.parse({"device": devices})
+
+
+def add_arguments(parser):
+    parser.add_argument("--out", required=True, help="the sizing to write, sizing/NAME.toml; its record goes beside it as NAME.md")
+    parser.add_argument("--settings", default=SETTINGS, help=f"counts, bounds and guard bands (default: {SETTINGS})")
+    parser.add_argument("--bodies", help="body codes to search, such as rrr,rrm (default: all eight)")
+    parser.add_argument("--stack", action="append", help="DEVICE=COUNT, a series stack in every candidate (may be repeated)")
+    parser.add_argument("--tables", default="build/tables", help="folder of the device tables (default: build/tables)")
+    parser.add_argument("--cores", type=int, default=1, help="processes for the search and ngspice runs for the proof")
+    parser.add_argument("--no-prove", action="store_true", help="write the sizing and its record without the proof")
+
+
+def command_line(args):
+    words = ["llatrit size", f"--out {args.out}"]
+    if args.settings != SETTINGS:
+        words.append(f"--settings {args.settings}")
+    if args.bodies:
+        words.append(f"--bodies {args.bodies}")
+    words += [f"--stack {entry}" for entry in args.stack or ()]
+    if args.no_prove:
+        words.append("--no-prove")
+    return " ".join(words)
+
+
+def main(args):
+    from . import prove
+
+    def progress(line):
+        print(line, file=sys.stderr, flush=True)
+
+    out = Path(args.out)
+    name = out.stem
+    if not name.isidentifier():
+        raise SearchError(f"--out {args.out}: the sizing's name, {name!r}, must be a plain word")
+    settings = read_settings(args.settings)
+    codes, stacks = parse_codes(args.bodies), parse_stacks(args.stack)
+    command = command_line(args)
+    for process, loaded in equations.load_tables(args.tables, sorted({p for p, _ in settings.points})).items():
+        if isinstance(loaded, tables.TableError):
+            raise SearchError(f"the tables of {process} cannot be read: {loaded}")
+
+    best, outcomes = run(settings, args.tables, codes, stacks, args.cores, progress)
+    for outcome in outcomes:
+        if outcome.skipped:
+            print(f"{outcome.code}: skipped, {outcome.skipped}")
+        else:
+            state = "meets every guard band" if outcome.best.feasible else f"misses ({outcome.best.reason or 'a guard band'})"
+            print(f"{outcome.code}: area {outcome.best.area:.2f} um2, {state}, {outcome.evaluations} evaluations")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(sizing_text(best, name, command, settings))
+    print(f"wrote {out}")
+
+    guesses = predicted(best, settings.points, limit_rows())
+    guards = guard_texts(settings)
+    unmet = [f"{constraint.row}: {constraint.text()}, the equations give {value:.4g} at {point[0]} {point[1]:g} C"
+             for constraint, (value, point) in best.worst.items() if constraint.shortfall(value) > 0]
+    if best.area > settings.area_max:
+        unmet.append(f"area: the area model gives {best.area:.2f} um2, over {settings.area_max:g} um2")
+    if best.reason:
+        unmet.append(f"no prediction: {best.reason}")
+    proof = None
+    if not args.no_prove:
+        try:
+            proof = prove.prove(str(out), cores=args.cores, progress=progress)
+        except prove.ProofError as error:
+            print(f"llatrit: the proof of {out} did not run: {error}", file=sys.stderr)
+    record = out.with_suffix(".md")
+    prove.write_record(record, proof, command, guesses, guards, unmet, sizing=name)
+    print(f"wrote {record}")
+    met = best.feasible and proof is not None and proof.met
+    print(f"{name}: {'met' if met else 'not met'}: area model {best.area:.2f} um2, "
+          f"{'every guard band held on the equations' if best.feasible else 'a guard band missed on the equations'}, "
+          f"{'no proof' if proof is None else ('every binding row met in the proof' if proof.met else 'a row unmet in the proof')}")
+    return 0 if met else 1

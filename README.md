@@ -1,8 +1,9 @@
 # llatrit
 
-On a fresh machine, build the cells and sign them off, then run the tests:
+On a fresh machine, size the cell (device tables, the search on the equations, the proof in ngspice, and
+the netlists and layout of the sizing found), then run the tests:
 
-    make signoff
+    make size
     make test
 
 llatrit sizes balanced-ternary SRAM on IHP SG13G2 with the 3.3 V devices and proves every sizing in ngspice.
@@ -10,9 +11,11 @@ A trit is held as 0 V, 1.65 V or 3.3 V on the storage node of a tristable buffer
 through an n and a p pass device from one bitline. The design is described in doc/ and in the project's
 architecture notes; the specification's limits are the locked signoff/trit_cell.limits.toml.
 
-Two sizings are signed off, each as a variant of trit_cell. `first` puts the bodies of N1, N3 and P2 on the
-mid rail, in an isolated island; `rail` puts every body on its own rail and needs no island. doc/layout.md
-sets them side by side.
+Three sizings are signed off, each as a variant of trit_cell. `first` puts the bodies of N1, N3 and P2 on the
+mid rail, in an isolated island; `rail` puts every body on its own rail and needs no island. Both are hand
+sizings. `sized` is the sizer's own: `make size` searches the sizes on the hand equations, proves the sizing it
+finds with `signoff sim` at every corner and Monte Carlo sample, and writes it to sizing/sized.toml with its
+record, sizing/sized.md. doc/layout.md sets the variants side by side, and doc/search.md describes the search.
 
 ## What it needs
 
@@ -52,20 +55,26 @@ built.
 | `make cells` | emits cells/VARIANT/trit_buffer.spice and trit_cell.spice from sizing/VARIANT.toml |
 | `make layout` | draws build/VARIANT/gds: trit_buffer, trit_cell, trit_buffer with each of the eight body choices, and the stacked test sizing |
 | `make area` | prints the area model of the variant's sizing |
+| `make size` | tables, the search, the proof and the record of sizing/sized.toml, then its netlists and layout |
+| `make bench` | times one candidate's evaluation on the equations at all fifteen corner points |
+| `make beside` | sets the predicted hold margin, restoring current, hold current and read margin beside `signoff sim` |
 | `make tables` | sweeps the hv devices into build/tables, one ngspice run per process corner |
 | `make predict` | holds the equations' trip points to ngspice over tests/cases/predict_cases.toml |
-| `make signoff` | rebuilds netlists, layouts and tables and signs off both variants |
+| `make signoff` | rebuilds netlists, layouts and tables and signs off every variant |
 | `make mc` | 500 mismatch samples of the hold, read and write rows of the variant |
 | `make test` | the unit tests, the area model against drawn cells, and the benches' second simulations |
 | `llatrit netlist SIZING --out FOLDER` | the netlists of any sizing |
+| `llatrit size --out sizing/NAME.toml` | searches, proves and records a sizing; exits non-zero unless every binding row is met in the proof |
+| `llatrit prove SIZING` | proves any sizing with `signoff sim` and writes its record beside it |
 | `llatrit area SIZING [--drawn build/first/gds/drawn.toml]` | the cell's width, height and area from the floorplan, beside the drawn cell |
-| `llatrit compare first rail` | the variants side by side, from the last sign-off runs and their 125 C leak runs |
+| `llatrit compare first rail sized` | the variants side by side, from the last sign-off runs and their 125 C leak runs |
 | `signoff sim signoff/trit_cell.toml hold --schematic --corner tt -D variant=rail` | one bench while designing |
 
 A device in a sizing takes `w` and `l` in um, `ng` fingers and `stack`, a series stack of 1 to 3 equal gates.
 The bodies of N1, N3 and P2 are each `mid` or `rail`.
 
 CI is `.ci/run`. It installs the Python environment, builds everything from source, sweeps the whole set of
-device tables, and runs the prediction check, the tests and the whole sign-off of both variants. It then
+device tables, and runs the prediction check and `make size`, which must find the committed sizing again. It
+then sets the predictions beside ngspice and runs the tests and the whole sign-off of every variant. Last, it
 prints the variants side by side and signoff/pending. The tests read both the committed small table and the
 full tables in build/tables.

@@ -63,3 +63,31 @@ threshold. The threshold is the gate bias that gives 100 nA per square at 0.1 V 
 tables at the device's own body bias. All 360 cases hold, and no Pi and Ni are ON together. The least guard
 is P4's in state 0 at ss and -40 C: 1.65 V of drive against a threshold of 1.339 V leaves 111 mV beyond the
 0.2 V margin. The design review put this at about 0.12 V.
+
+## Figures beside ngspice
+
+llatrit/beside.py sets four figures of the equations beside `signoff sim`, over the same four committed cases
+at all 15 points. Each case's netlists are emitted into build/beside/CASE/cells, and the hold and leak
+benches run on them. The read bench runs with `--at held=1`, which keeps the precharge on, so that the
+bitline is held at mid rail as in the equations. The figures are read from the line that signoff prints for
+each run, since spec/values.csv carries only the figures that a row judges and has no read margin. A margin
+is a hit within 20 mV, and a current within 20 % of the measurement. The hold current is compared at 27 C
+only, where the leak bench runs. Nothing is gated on the shares. The check fails only when a run cannot be
+made or a figure cannot be read.
+
+The run below is `llatrit beside --cores 2 --plot build/beside.png`, which `make beside` runs, with the
+defaults otherwise (tests/cases/predict_cases.toml, build/tables, build/beside). CI runs it too.
+
+| figure | hit within | share within | worst miss | farthest hit |
+|---|---|---|---|---|
+| hold margin | 20 mV | 60 of 60 (100 %) | none | case1 at tt and -40 C, 15.4 mV high |
+| restoring current | 20 % | 60 of 60 (100 %) | none | case1 at ss and -40 C, 2.6 % low |
+| hold current at 27 C | 20 % | 3 of 20 (15 %) | case4 at ss, 0.0266 pA against 0.0883 pA, 69.9 % low | case2 at tt, 13.8 % low |
+| read margin, bitline held | 20 mV | 60 of 60 (100 %) | none | case1 at sf and -40 C, 14.0 mV high |
+
+That makes 183 of 200 within. Only the hold current misses, and it is predicted low at all 20 points. The
+three hits are case2 at tt, ff and sf, where the stored +1 leaks most and comes within 14 %. Taken state by
+state, the stored -1 is 28 to 34 % low at tt, ff and sf and 46 to 57 % low at fs, nearly the same for every
+case, which points at the devices the four cases share, the output stage and the access pair. The mid state
+is within 1 % at tt and fs. At ss every state is 43 to 74 % low, where ngspice gives 36 to 88 fA. The
+restoring current is also predicted low at all 60 points, though by no more than 2.6 %.

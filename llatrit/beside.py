@@ -328,12 +328,8 @@ def report(results, failures, out=print):
 
 
 def plot(results, path):
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as pyplot
-    except ImportError:
-        print("beside: matplotlib is not installed, so no plot was drawn", file=sys.stderr)
+    pyplot = figures.pyplot("beside")
+    if pyplot is None:
         return None
     figure, grid = pyplot.subplots(2, 2, figsize=(10, 10))
     for axes, (name, shown) in zip(grid.ravel(), FIGURES.items()):

@@ -1,15 +1,15 @@
 """Hand equations of the trit cell, on the device tables, at many corner points at once.
 
 The stages feed forward, so each node is found by a bracketed root of its current balance: v1 and v2 alone,
-then X with the mid path's node na inside it. Every solve runs on whole arrays, one row per corner point, so
-that a candidate sizing is evaluated at all fifteen points in one pass. A solve that cannot bracket its root,
-or a bias that leaves a table, gives "no prediction" with the reason; it never returns a number it did not solve.
+then X with the mid path's node na inside it. Every solve runs on flat arrays that hold every corner point and
+input at once, so that a candidate sizing is evaluated at all fifteen points in one pass. A solve that cannot
+bracket its root, or a bias that leaves a table, gives "no prediction" with the reason; it never returns a
+number it did not solve.
 """
 
 import dataclasses
 
 import numpy as np
-
 from scipy.optimize import elementwise
 
 from . import hold, kit, tables
@@ -20,9 +20,11 @@ ITERATIONS = 100
 POINTS = tuple((process, temperature) for process in kit.PROCESSES for temperature in kit.TEMPERATURES)
 STATES = ("neg", "mid", "pos")
 TRANSITIONS = (("neg", "mid"), ("mid", "pos"), ("pos", "neg"), ("neg", "pos"), ("pos", "mid"), ("mid", "neg"))
-# Junction leakage can carry a node a little past its rail, so the stage and output solves look that far.
+# Junction leakage can carry a node a little past its rail, so the stage and output solves look that far,
+# and the solve of na that far past OUT and the mid rail.
 BEYOND = 0.1
 NODE_BEYOND = 0.02
+# how far past the rails the closed loop's curves reach (figures explains the limit)
 NODE_SPAN = 0.13
 # The finer grid around each lobe's peak, so that the margins need not sit on the coarse grid.
 FINE_STEP = 0.001
@@ -303,14 +305,17 @@ class Circuit:
 
         A table's drain current holds the drain junction's leakage too, and at zero drain bias it is that
         leakage alone. So each junction is read at zero drain and gate bias, with its node's reverse bias, and
-        goes to the body's rail, and only the rest of the drain current to the source. An ON device's current would carry
-        the solve's error in its node at pA, so these nodes are solved to within LEAK_TOLERANCE."""
+        goes to the body's rail, and only the rest of the drain current to the source. X sits at its level, where
+        the output device that holds the state carries nothing, so the leakage into X is sent on to that
+        device's rail, as it is in the cell a few nV off the level. An ON device's current would carry the
+        solve's error in its node at pA, so the nodes are solved to within LEAK_TOLERANCE."""
         levels, at = self.spread([0.0, self.mid, self.vdd])
         v1, v2 = self.v1s(levels, at, LEAK_TOLERANCE), self.v2s(levels, at, LEAK_TOLERANCE)
         na = self.mid_nodes(levels, v1, v2, at, LEAK_TOLERANCE)
         nodes = {"IN": levels, "OUT": levels, "X": levels, "v1": v1, "v2": v2, "na": na,
                  "SEL": 0.0, "SELB": self.vdd, "BL": self.mid, **self.rails}
-        rails = {rail: np.zeros(levels.shape) for rail in ("VDD", "MID", "VSS", "BL")}
+        places = {"IN": "X", "OUT": "X", "X": "X", "VDD": "VDD", "MID": "MID", "VSS": "VSS", "BL": "BL"}
+        arriving = {place: np.zeros(levels.shape) for place in ("X", "VDD", "MID", "VSS", "BL")}
         for name, device in self.sizing.devices.items():
             drain, gate, source = nodes[device.drain], nodes[device.gate], nodes[device.source]
             body = self.body(name)
@@ -319,9 +324,13 @@ class Circuit:
             source_junction = self.current(name, at, source, source, source, body)
             for terminal, flowing in ((device.drain, -total), (device.source, total - drain_junction - source_junction),
                                       (device.body, drain_junction + source_junction)):
-                if terminal in rails:
-                    rails[terminal] = rails[terminal] + flowing
-        worst = np.max(np.abs(np.stack(list(rails.values()))), axis=0).reshape(len(self.points), -1)
+                if terminal in places:
+                    arriving[places[terminal]] = arriving[places[terminal]] + flowing
+        holders = np.tile(np.arange(3), len(self.points))
+        for index, rail in enumerate(("VSS", "MID", "VDD")):
+            arriving[rail] = arriving[rail] + np.where(holders == index, arriving["X"], 0.0)
+        rails = np.stack([arriving[rail] for rail in ("VDD", "MID", "VSS", "BL")])
+        worst = np.max(np.abs(rails), axis=0).reshape(len(self.points), -1)
         return {state: worst[:, index] for index, state in enumerate(STATES)}
 
     def settled(self, x, curve, start):

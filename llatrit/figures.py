@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
@@ -30,4 +31,16 @@ def parse(text, wanted=(), where="log"):
     missing = [name for name in wanted if name.lower() not in found]
     if missing:
         raise FigureError(f"{where}: no figure {', '.join(missing)}")
+    return found
+
+
+def pyplot(who):
+    """matplotlib's pyplot on a file backend, or None with a note when matplotlib is not installed."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as found
+    except ImportError:
+        print(f"{who}: matplotlib is not installed, so no plot was drawn", file=sys.stderr)
+        return None
     return found

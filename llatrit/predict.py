@@ -267,12 +267,8 @@ def report(results, failures, out=print):
 
 
 def plot(results, path):
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as pyplot
-    except ImportError:
-        print("predict: matplotlib is not installed, so no plot was drawn", file=sys.stderr)
+    pyplot = figures.pyplot("predict")
+    if pyplot is None:
         return None
     figure, axes = pyplot.subplots(figsize=(6, 6))
     for point, colour in zip(POINTS, ("tab:blue", "tab:red")):

@@ -3,12 +3,12 @@
 Area from the floorplan (llatrit/area.py) is minimised over the width, length and fingers of each device with
 scipy's differential evolution, with the binding rows held, with guard bands, at the worst of the corner
 points. Each body option is searched in turn, least possible area first, and an option whose least possible
-area cannot beat the best sizing found so far is skipped. A deterministic polish then shrinks one size at a
-time while every constraint holds.
+area cannot beat the best sizing found so far is skipped. The evolution starts from a sizing grown from the
+least sizes until it is feasible, and a polish then shrinks one size at a time while every constraint holds.
 """
 
-import concurrent.futures
 import dataclasses
+import itertools
 import math
 import multiprocessing
 import sys
@@ -25,7 +25,6 @@ SETTINGS = "sizing/search.toml"
 PENALTY = 1e4
 # halvings of the polish for each size
 HALVINGS = 5
-RECOMBINATION = 0.7
 # the growth toward a feasible start: the factor on a finger's width, and a count of steps
 GROWTH = 1.25
 GROWTHS = 20
@@ -366,7 +365,7 @@ def search_option(settings, folder, code, stacks, cores=1, progress=print):
         found = differential_evolution(
             _cost, list(zip(low, high)), integrality=whole, seed=settings.seed, popsize=settings.population,
             maxiter=settings.iterations, tol=0, atol=0, polish=False, init="latinhypercube", updating="deferred",
-            recombination=RECOMBINATION, workers=pool.map, callback=report,
+            workers=pool.map, callback=report,
             x0=np.clip(encode(start.sizing, settings), low + 1e-9, high - 1e-9))
     best = better(score(decode(found.x, settings, base), settings, _WORKER["tables"]), start)
     best, polished = polish(best, settings, _WORKER["tables"], progress, code)
@@ -558,18 +557,13 @@ def parse_stacks(entries):
 
 def parse_codes(text):
     if text is None:
-        return [code for code, _ in sizings.body_variants(base_sizing_any())]
+        return ["".join(letters) for letters in itertools.product("mr", repeat=len(sizings.MOVABLE_BODIES))]
     codes = [code.strip() for code in text.split(",") if code.strip()]
     bad = [code for code in codes if len(code) != len(sizings.MOVABLE_BODIES) or set(code) - {"m", "r"}]
     if bad or not codes:
         raise SearchError(f"--bodies {text!r}: body codes such as rrr or mmr, one letter for each of "
                           f"{', '.join(sizings.MOVABLE_BODIES)} (m mid rail, r own rail), with commas between")
     return codes
-
-
-def base_sizing_any():
-    devices = {name: {"w": 1.0, "l": kit.LENGTH_RANGE[model][0]} for name, (model, *_) in {**sizings.DEVICES, **sizings.ACCESS}.items()}
-    return sizings.parse({"device": devices})
 
 
 def add_arguments(parser):

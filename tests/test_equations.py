@@ -152,9 +152,8 @@ def test_the_first_sizing_meets_every_figure_the_equations_give(everything):
     assert max(point["read_flips"] for point in everything.values()) == 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the equations give 6.5 pA for a stored -1 at ff and 27 C, "
-                   "where the leak bench prints 9.9 pA; a leakage path outside the tables' drain currents is not modelled")
 def test_the_hold_current_of_a_stored_minus_one_lands_on_ngspice(everything, measured):
+    # 9.91 pA, nearly all of it P3's leakage into X, which leaves through N4 to VSS
     assert everything[("ff", 27.0)]["hold_current_neg_pa"] == pytest.approx(measured[1]["hold_current_neg_pa"], rel=0.2)
 
 
@@ -163,3 +162,12 @@ def test_the_restoring_currents_land_on_the_hold_bench(everything):
     measured = next(iter(hold.values()))
     for state in ("neg", "mid", "pos"):
         assert everything[("tt", 27.0)][f"restore_{state}_na"] == pytest.approx(measured[f"restore_{state}_na"], rel=0.05)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at ss and 27 C the equations give about half the hold current "
+                   "that the leak bench prints (0.037 against 0.071 pA for a stored -1); the missing tens of fA "
+                   "are not found yet")
+def test_the_hold_current_at_the_slow_corner_lands_on_ngspice(everything):
+    leak = simulate.run(["leak"], "build/tests/static_leak_slow", corner="ss", cores=2)["leak"]
+    measured = next(iter(leak.values()))
+    assert everything[("ss", 27.0)]["hold_current_neg_pa"] == pytest.approx(measured["hold_current_neg_pa"], rel=0.2)

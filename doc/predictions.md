@@ -78,16 +78,17 @@ made or a figure cannot be read.
 The run below is `llatrit beside --cores 2 --plot build/beside.png`, which `make beside` runs, with the
 defaults otherwise (tests/cases/predict_cases.toml, build/tables, build/beside). CI runs it too.
 
-| figure | hit within | share within | worst miss | farthest hit |
-|---|---|---|---|---|
-| hold margin | 20 mV | 60 of 60 (100 %) | none | case1 at tt and -40 C, 15.4 mV high |
-| restoring current | 20 % | 60 of 60 (100 %) | none | case1 at ss and -40 C, 2.6 % low |
-| hold current at 27 C | 20 % | 3 of 20 (15 %) | case4 at ss, 0.0266 pA against 0.0883 pA, 69.9 % low | case2 at tt, 13.8 % low |
-| read margin, bitline held | 20 mV | 60 of 60 (100 %) | none | case1 at sf and -40 C, 14.0 mV high |
+| figure | hit within | share within | worst miss |
+|---|---|---|---|
+| hold margin | 20 mV | 60 of 60 (100 %) | none |
+| restoring current | 20 % | 60 of 60 (100 %) | none |
+| hold current at 27 C | 20 % | 16 of 20 (80 %) | case4 at ss, 0.0432 pA against 0.0883 pA, 51.1 % low |
+| read margin, bitline held | 20 mV | 60 of 60 (100 %) | none |
 
-That makes 183 of 200 within. Only the hold current misses, and it is predicted low at all 20 points. The
-three hits are case2 at tt, ff and sf, where the stored +1 leaks most and comes within 14 %. Taken state by
-state, the stored -1 is 28 to 34 % low at tt, ff and sf and 46 to 57 % low at fs, nearly the same for every
-case, which points at the devices the four cases share, the output stage and the access pair. The mid state
-is within 1 % at tt and fs. At ss every state is 43 to 74 % low, where ngspice gives 36 to 88 fA. The
-restoring current is also predicted low at all 60 points, though by no more than 2.6 %.
+That makes 196 of 200 within. The four misses are the hold currents at ss, one for each case, all about half
+of what ngspice gives (45 to 51 % low), where the currents are 70 to 90 fA. At the other four corners the
+equations land within 20 %, and for the first sizing within 3 % there (tests/test_equations.py). Most of a stored
+-1's hold current is P3's leakage into X, which leaves through N4 to VSS. The equations first held X exactly
+at its level, where N4 carries nothing, and so read the stored -1 about 30 % low at every corner; they now send
+the leakage into X on to the rail of the device that holds the state. What the ss corner lacks at tens of fA
+is not found yet. The plot is build/beside.png.

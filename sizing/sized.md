@@ -9,13 +9,13 @@ Every binding row of the sizing sized is met in its proof through signoff.
 | hold_margin | at least 100 mV | margin_min_mv at least 200 mV | 467.21 mV | fs 125 C | 468.31 mV | fs temp=125 | met on the schematic |
 | mc_hold_margin | at least 50 mV |  | 532.85 mV | tt 27 C, no mismatch | 512.98 mV | tt sample 6 | met on the schematic |
 | restore_current | at least 1000 nA | restore_min_na at least 5000 nA | 5000.1 nA | ss -40 C | 5125.4 nA | ss temp=-40 | met on the schematic |
-| hold_current | at most 1000 pA | hold_current_max_pa at most 200 pA at 27 C | 1.9521 pA | ff 27 C | 3.3149 pA | ff | met on the schematic |
+| hold_current | at most 1000 pA | hold_current_max_pa at most 200 pA at 27 C | 3.3229 pA | ff 27 C | 3.3149 pA | ff | met on the schematic |
 | writes | at least 6 of 6 | writes_ok at least 6 of 6; write_push_min_na at least 5000 nA | 6 of 6 | tt -40 C | 6 of 6 | tt temp=-40 | met on the schematic |
 | read_flips | at most 0 states | read_flips at most 0 states; read_margin_mv at least 100 mV | 0 states | tt -40 C | 0 states | tt temp=-40 | met on the schematic |
 | mc_read_flips | at most 0 states |  | 0 states | tt 27 C, no mismatch | 0 states | tt sample 1 | met on the schematic |
 | area | at most 250 um2 | area model at most 250 um2, the objective | 78.477 um2 | area model |  |  | judged on the layout by signoff run |
 | area_stretch | at most 120 um2 |  | 78.477 um2 | area model |  |  | judged on the layout by signoff run |
-| hold_current_stretch | at most 100 pA |  | 1.9521 pA | ff 27 C | 3.3149 pA | ff | met on the schematic (stretch) |
+| hold_current_stretch | at most 100 pA |  | 3.3229 pA | ff 27 C | 3.3149 pA | ff | met on the schematic (stretch) |
 | mc_writes | at least 6 of 6 |  | 6 of 6 | tt 27 C, no mismatch | 6 of 6 | tt sample 1 | met on the schematic (stretch) |
 
 The proof took 210 ngspice runs.

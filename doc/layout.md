@@ -106,7 +106,7 @@ R7), and the fault storage_short_mid, a Metal3 strap from X to the MID rail plan
 by LVS. In the mixed body choices, LVS holds every body to its net: trit_buffer_mrr, for one, has N1 on MID in
 the island, N3 on VSS and P2 on VDD.
 
-## The two signed-off variants
+## The signed-off variants
 
 The table below is printed by `llatrit compare first rail` at the end of `.ci/run`, from the two sign-off
 runs and the leak bench run at 125 C for each variant. These figures are from `.ci/run` on a clean clone
@@ -130,3 +130,24 @@ against 524 mV over the Monte Carlo samples. The limits are 100 mV and 50 mV, so
 margin buys nothing that the specification asks for. The restoring current barely moves, 10.84 against 10.76 uA
 at ss and -40 C. The island should stay open to the search, though,
 for small sizings whose hold margin binds at fs and 125 C, where 200 mV may be worth 26 to 33 um2.
+
+### The sizer's sizing
+
+`make size` chose every body on its rail and shrank the cell to 78.48 um2, 17 % below the rail hand sizing
+(doc/search.md). The table below is printed by `llatrit compare first rail sized` at the end of `.ci/run`
+on a clean clone of commit 40f388d, with two cores and an empty HOME.
+
+| figure | first | rail | sized |
+|---|---|---|---|
+| area (um2) | 127.6 | 94.95 | 78.48 |
+| least hold margin (mV) | 704.5 (fs temp=-40) | 492.0 (fs temp=125) | 468.3 (fs temp=125) |
+| Monte Carlo worst hold margin (mV) | 730.6 (tt sample 32) | 524.2 (tt sample 38) | 515.2 (tt sample 26) |
+| least restoring current (nA) | 10837 (ss temp=-40) | 10755 (ss temp=-40) | 5115 (ss temp=-40) |
+| hold current at 27 C (pA) | 4.194 (ff) | 4.199 (ff) | 2.152 (ff) |
+| hold current at 125 C (pA) | 624.1 (ff temp=125.0) | 542.9 (ff temp=125.0) | 497.0 (ff temp=125.0) |
+| wiring capacitance of trit_cell (fF) | 16.24 | 13.22 | 11.62 |
+
+The search spends the restoring current, which it holds at five times its limit, and keeps the hold margin
+within 24 mV of the rail sizing's. The smaller devices also halve the hold current at 27 C and cut 12 % of
+the wiring capacitance. The drawn cell is 78.48 um2, as the area model gave.
+

@@ -75,8 +75,8 @@ is a hit within 20 mV, and a current within 20 % of the measurement. The hold cu
 only, where the leak bench runs. Nothing is gated on the shares. The check fails only when a run cannot be
 made or a figure cannot be read.
 
-The run below is `llatrit beside --cores 2 --plot build/beside.png`, which `make beside` runs, with the
-defaults otherwise (tests/cases/predict_cases.toml, build/tables, build/beside). CI runs it too.
+The figures below are from `make beside` (`llatrit beside --cores 2 --plot build/beside.png`, over
+tests/cases/predict_cases.toml) in `.ci/run` on a clean clone of commit 40f388d with two cores.
 
 | figure | hit within | share within | worst miss |
 |---|---|---|---|

@@ -93,10 +93,10 @@ doc/predictions.md sets the predicted hold margin, restoring current, hold curre
 
 ## The sizer's sizing
 
-`make size JOBS=6` on the tables of this kit searched two of the eight body options and skipped the other
-six, whose least areas (93.30 and 97.66 um2) lie above the 78.48 um2 found with every body on its rail. The
-search took 7.6 minutes on six cores with the proof, and `make bench` timed one candidate at 0.50 s on one
-core. The rail-body sizing's output devices, N1, P1, P2, P3, N4 and the access pair, sit at their least size.
+`make size` searched two of the eight body options and skipped the other six, whose least areas (93.30 and
+97.66 um2) lie above the 78.48 um2 found with every body on its rail. In `.ci/run` on a clean clone of commit
+40f388d with two cores, it took 11.4 minutes with the proof and its 210 ngspice runs. `make bench` timed one
+candidate at 0.48 s on one core of this machine, at best of five. The rail-body sizing's output devices, N1, P1, P2, P3, N4 and the access pair, sit at their least size.
 N3 and P4 carry the restoring current of state 0, and N2 is widened for the static read. sizing/sized.md is
 its record.
 
@@ -119,3 +119,15 @@ its record.
 
 The sized variant is signed off on its RC-extracted layout by CI with every other variant; doc/layout.md
 sets the three side by side.
+
+## Known weaknesses
+
+- The search finds a good sizing, not the least one. With 20 generations in place of 8, and no growth
+  step, a trial run found the rail-body option at 78.01 um2, with N3 and P4 shared differently and P3 and TP
+  a little wider. For the rrm option the search stops at 92.73 um2, where the rail sizing's sizes with N3 at
+  0.6 um, P4 at 1.0 um and TP at 0.4 um meet every guard band at 88.4 um2 on the equations. The polish only
+  shrinks, so it cannot trade width from one device of the mid path to the other.
+- An option is skipped on its area with every device at its least size. That this area is a bound on every
+  candidate is checked on 20 drawn candidates (tests/test_search.py), not proven for the floorplan.
+- The equations' write and read are static. The write inside a 10 ns select pulse, and the spread over
+  mismatch, are left to the proof.

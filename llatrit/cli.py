@@ -70,7 +70,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (sizing.SizingError, tables.TableError, area.AreaError, compare.CompareError, search.SearchError) as error:
+    except (sizing.SizingError, tables.TableError, area.AreaError, compare.CompareError, search.SearchError,
+            prove.ProofError) as error:
         print(f"llatrit: {error}", file=sys.stderr)
         return 2
 

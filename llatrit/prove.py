@@ -347,7 +347,7 @@ def predictions(sizing_path, folder):
         print(f"llatrit prove: no predictions for the record: {found.reason}", file=sys.stderr)
         return {}
     score = search.Score(chosen, search.area.model(chosen)["trit_cell"].area, {}, 0.0, figures=found.value)
-    return search.predicted(score, equations.POINTS, search.limit_rows())
+    return search.predicted(score, equations.POINTS, specification())
 
 
 def add_arguments(parser):

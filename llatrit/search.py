@@ -359,8 +359,9 @@ def search_option(settings, folder, code, stacks, cores=1, progress=print):
                  f"best cost {intermediate_result.fun:.2f}")
 
     context = multiprocessing.get_context("fork")
+    # the forked workers start with the tables loaded here
     _start_worker(settings, folder, code, stacks)
-    with context.Pool(max(1, cores), initializer=_start_worker, initargs=(settings, folder, code, stacks)) as pool:
+    with context.Pool(max(1, cores)) as pool:
         start, evaluations = grow(settings, code, stacks, pool, progress)
         found = differential_evolution(
             _cost, list(zip(low, high)), integrality=whole, seed=settings.seed, popsize=settings.population,
@@ -462,25 +463,10 @@ def run(settings, folder, codes, stacks, cores=1, progress=print):
 
 # the record's predictions
 
-LIMITS = "signoff/trit_cell.limits.toml"
 # each bench figure of a row, as the equations name it
 EQUATION_FIGURES = {"hold.margin_min_mv": "margin_min_mv", "hold.restore_min_na": "restore_min_na",
                     "leak.hold_current_max_pa": "hold_current_max_pa", "write.writes_ok": "writes_ok",
                     "read.flips": "read_flips"}
-
-
-def limit_rows(path=LIMITS):
-    """The specification's rows: [{name, figure, min or max, at, corners, samples, stretch}]."""
-    path = Path(path)
-    if not path.is_file():
-        raise SearchError(f"no limits file {path}")
-    try:
-        found = tomllib.loads(path.read_text()).get("spec", [])
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SearchError(f"{path}: not TOML ({error})") from None
-    if not found or any("name" not in row or "figure" not in row for row in found):
-        raise SearchError(f"{path}: no [[spec]] rows, or a row without a name or figure")
-    return found
 
 
 def predicted(best, points, rows):
@@ -616,7 +602,7 @@ def main(args):
     out.write_text(sizing_text(best, name, command, settings))
     print(f"wrote {out}")
 
-    guesses = predicted(best, settings.points, limit_rows())
+    guesses = predicted(best, settings.points, prove.specification())
     guards = guard_texts(settings)
     unmet = [f"{constraint.row}: {constraint.text()}, the equations give {value:.4g} at {point[0]} {point[1]:g} C"
              for constraint, (value, point) in best.worst.items() if constraint.shortfall(value) > 0]

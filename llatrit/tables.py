@@ -150,7 +150,7 @@ _STEPS = {}
 
 def _fraction(axis, values):
     """Lower index and weight of each value on an axis that it must not leave (the caller checks)."""
-    key = (id(axis), len(axis), float(axis[0]), float(axis[-1]))
+    key = axis.tobytes()
     if key not in _STEPS:
         steps = np.diff(axis)
         _STEPS[key] = float(steps[0]) if np.allclose(steps, steps[0], rtol=1e-9, atol=0) else None

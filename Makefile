@@ -16,7 +16,7 @@ LAYOUT_ONLY := build/$(VARIANT)/layout_only
 STACKED ?= tests/cases/stacked.toml
 BODIES ?= all
 
-.PHONY: all venv cells rebuild layout tables predict beside size bench signoff mc test area clean
+.PHONY: all venv cells rebuild layout tables predict beside size study bench signoff mc test area clean
 
 all: rebuild layout
 
@@ -68,6 +68,12 @@ beside: tables
 size: tables
 	$(VENV_PATH) $(PYTHON) -m llatrit size --out sizing/$(SIZED).toml --cores $(JOBS)
 	$(MAKE) cells rebuild layout VARIANT=$(SIZED)
+
+# The sizer beside optuna on ngspice alone, over the seeds of sizing/search.toml, then the table and plot of
+# doc/search.md. It takes about an hour on six cores, so CI does not run it.
+study: tables
+	$(VENV_PATH) $(PYTHON) -m llatrit study --cores $(JOBS)
+	$(VENV_PATH) $(PYTHON) -m llatrit study --summary
 
 # time of one candidate's evaluation at every corner point
 bench: tables

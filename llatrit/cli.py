@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import area, beside, bench, compare, netlist, predict, prove, search, sizing, tables
+from . import area, beside, bench, compare, netlist, predict, prove, search, sizing, study, tables
 
 
 def _netlist(args):
@@ -67,11 +67,15 @@ def main(argv=None):
     bench.add_arguments(timing)
     timing.set_defaults(run=bench.main)
 
+    side_by_side = commands.add_parser("study", help="the sizer beside optuna on ngspice alone, over the seeds of the settings")
+    study.add_arguments(side_by_side)
+    side_by_side.set_defaults(run=study.main)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (sizing.SizingError, tables.TableError, area.AreaError, compare.CompareError, search.SearchError,
-            prove.ProofError) as error:
+            prove.ProofError, study.StudyError) as error:
         print(f"llatrit: {error}", file=sys.stderr)
         return 2
 

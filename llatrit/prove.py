@@ -79,8 +79,9 @@ class Proof:
 
 # rows of the specification
 
-def specification(config=CONFIG):
-    """[[spec]] entries of a signoff configuration and the files that it includes."""
+def specification(config=CONFIG, key="spec"):
+    """[[spec]] entries, or the entries of another key such as corner, of a signoff configuration and the
+    files that it includes."""
     found, todo, seen = [], [Path(config)], set()
     while todo:
         path = todo.pop(0)
@@ -95,7 +96,7 @@ def specification(config=CONFIG):
             raise ProofError(f"{path}: not TOML ({error})") from None
         included = table.get("include", [])
         todo += [Path(other) for other in ([included] if isinstance(included, str) else included)]
-        found += table.get("spec", [])
+        found += table.get(key, [])
     return found
 
 
@@ -194,29 +195,19 @@ def log_tail(path, count=LOG_LINES):
     return "\n".join(f"  {line}" for line in lines)
 
 
-# the proof
-
-def prove(sizing_path, out="build/prove", cores=1, samples=SAMPLES, command="signoff", config=CONFIG, progress=print):
-    chosen = sizing_module.load(sizing_path)
-    if not re.fullmatch(r"[\w.+-]+", chosen.name):
-        raise ProofError(f"the sizing's name {chosen.name!r} cannot name a signoff variant")
-    entries = specification(config)
-    wanted, left_out = expected_rows(entries, samples)
-    folder = Path(out) / chosen.name
-    cells_folder, signoff_folder, log = folder / "cells", folder / "signoff", folder / "signoff.log"
-
-    # netlists
-    netlist.emit(sizing_path, cells_folder)
-
-    # signoff
+def run_signoff(benches, variant, cells_folder, signoff_folder, log, cores, extra=(), command="signoff",
+                config=CONFIG, progress=print, gds=None):
+    """`signoff sim` of the benches on the netlists in cells_folder, or on the layout in the folder gds, its output
+    into log; (exit code, command line)."""
     # The hold bench's post step calls python3, which must be this interpreter to find llatrit and numpy.
     environment = os.environ | {"PATH": os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")])}
     executable = shutil.which(command, path=environment["PATH"])
     if executable is None:
         raise ProofError(f"no command '{command}'; the proof needs signoff on the PATH")
-    argv = [command, "sim", str(config), *BENCHES, "--schematic", "-D", f"variant={chosen.name}",
-            "-D", f"cells={cells_folder.as_posix()}", "--samples", str(samples), "-j", str(cores),
-            "--out", signoff_folder.as_posix()]
+    netlists = ["--schematic"] if gds is None else ["-D", f"gds={Path(gds).as_posix()}"]
+    argv = [command, "sim", str(config), *benches, *netlists, "-D", f"variant={variant}",
+            "-D", f"cells={Path(cells_folder).as_posix()}", *extra, "-j", str(cores),
+            "--out", Path(signoff_folder).as_posix()]
     line = shlex.join(argv)
     progress(f"prove: {line}")
     started = time.monotonic()
@@ -234,6 +225,26 @@ def prove(sizing_path, out="build/prove", cores=1, samples=SAMPLES, command="sig
                 progress(f"prove: {count_runs(signoff_folder)} ngspice runs so far")
     minutes = (time.monotonic() - started) / 60
     progress(f"prove: signoff exited {code} after {minutes:.1f} minutes; its output is in {log}")
+    return code, line
+
+
+# the proof
+
+def prove(sizing_path, out="build/prove", cores=1, samples=SAMPLES, command="signoff", config=CONFIG, progress=print):
+    chosen = sizing_module.load(sizing_path)
+    if not re.fullmatch(r"[\w.+-]+", chosen.name):
+        raise ProofError(f"the sizing's name {chosen.name!r} cannot name a signoff variant")
+    entries = specification(config)
+    wanted, left_out = expected_rows(entries, samples)
+    folder = Path(out) / chosen.name
+    cells_folder, signoff_folder, log = folder / "cells", folder / "signoff", folder / "signoff.log"
+
+    # netlists
+    netlist.emit(sizing_path, cells_folder)
+
+    # signoff
+    code, line = run_signoff(BENCHES, chosen.name, cells_folder, signoff_folder, log, cores,
+                             ["--samples", str(samples)], command, config, progress)
 
     # rows
     table = signoff_folder / "spec" / "table.md"
@@ -276,11 +287,12 @@ def limit_text(entry):
     return " and ".join(parts)
 
 
-def write_record(path, proof, command, predicted=None, guards=None, notes=(), config=CONFIG, sizing=None):
+def write_record(path, proof, command, predicted=None, guards=None, notes=(), config=CONFIG, sizing=None,
+                 sections=()):
     """The sizing record: every row of the specification with its guard band, prediction and proof.
 
     proof is None where the proof was not run; notes are lines of the search's own, such as the guard bands
-    that the equations say are missed."""
+    that the equations say are missed; sections are (heading, lines) added at the end."""
     predicted, guards = predicted or {}, guards or {}
     name = proof.sizing if proof is not None else sizing
     entries = specification(config)
@@ -323,6 +335,8 @@ def write_record(path, proof, command, predicted=None, guards=None, notes=(), co
                              f"({row.where}) and {shown(row.best, row.unit)} at its best, against {row.limit} {row.unit}.")
     if proof is not None:
         lines += ["", f"The proof took {proof.runs} ngspice runs."]
+    for heading, body in sections:
+        lines += ["", f"## {heading}", "", *body]
     Path(path).write_text("\n".join(lines) + "\n")
     return path
 

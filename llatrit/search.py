@@ -2,12 +2,13 @@
 
 Area from the floorplan (llatrit/area.py) is minimised over the width, length and fingers of each device with
 scipy's differential evolution, with the binding rows held, with guard bands, at the worst of the corner
-points. Each body option is searched in turn, least possible area first, and an option whose least possible
-area cannot beat the best sizing found so far is skipped. The evolution starts from a sizing grown from the
-least sizes until it is feasible, and a polish then shrinks one size at a time while every constraint holds.
+points. The evolution starts from a sizing grown from the least sizes until it is feasible, and a polish then
+shrinks one size at a time while every constraint holds. llatrit/choices.py runs this search for each body
+and stack choice that its optuna study picks, and the best choices found go on to the proof.
 """
 
 import dataclasses
+import functools
 import itertools
 import math
 import multiprocessing
@@ -87,7 +88,41 @@ class Settings:
     points: tuple
     constraints: tuple
     area_max: float
+    choices: object = None  # Choices
+    refine: object = None  # Refine
+    study: object = None  # StudySettings, or None where the file has no [study]
     path: str = ""
+
+
+@dataclasses.dataclass(frozen=True)
+class Choices:
+    """The optuna study over body options and stacks: its trials, the stacks it may pick, and proofs at most."""
+
+    trials: int
+    stacks: tuple
+    proofs: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Refine:
+    """The optuna study on ngspice about the equations' optimum: its trials, the span of each size, rounds,
+    and the crossing points that a met proof is run at as well."""
+
+    trials: int
+    span: float
+    rounds: int
+    supply_margin: float = 0.0
+    crossings: tuple = ()
+
+
+@dataclasses.dataclass(frozen=True)
+class StudySettings:
+    """The comparison of the equation-guided sizer with optuna on ngspice alone."""
+
+    seeds: tuple
+    runs: int
+    trials: int
+    points: tuple
 
 
 # constraints of the guard table: key -> (row, figure, kind, scale, unit)
@@ -120,7 +155,8 @@ def read_settings(path=SETTINGS):
         table = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SearchError(f"{path}: not TOML ({error})") from None
-    known = {"name", "seed", "population", "iterations", "polish", "step", "start", "vary", "points", "bounds", "guard"}
+    known = {"name", "seed", "population", "iterations", "polish", "step", "start", "vary", "points", "bounds", "guard",
+             "choices", "refine", "study"}
     unknown = set(table) - known
     if unknown:
         raise SearchError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
@@ -178,7 +214,71 @@ def read_settings(path=SETTINGS):
     if "area_um2" not in guard:
         raise SearchError(f"{path}: no guard area_um2")
     return Settings(name, counts["seed"], counts["population"], counts["iterations"], counts["polish"], float(step),
-                    width, fingers, length, names, start, points, tuple(constraints), float(guard["area_um2"]), str(path))
+                    width, fingers, length, names, start, points, tuple(constraints), float(guard["area_um2"]),
+                    read_choices(path, table), read_refine(path, table), read_study(path, table), str(path))
+
+
+def _count(where, value, least=0):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise SearchError(f"{where} must be a whole count of at least {least}, not {value!r}")
+    return value
+
+
+def _table(path, table, key, keys):
+    found = table.get(key)
+    if not isinstance(found, dict):
+        raise SearchError(f"{path}: no [{key}] table")
+    unknown = set(found) - set(keys)
+    if unknown:
+        raise SearchError(f"{path}: unknown keys in [{key}]: {', '.join(sorted(unknown))}")
+    return found
+
+
+def read_choices(path, table):
+    found = _table(path, table, "choices", ("trials", "stacks", "proofs"))
+    stacks = found.get("stacks")
+    if (not isinstance(stacks, list) or not stacks or len(set(stacks)) != len(stacks)
+            or any(isinstance(one, bool) or one not in sizings.STACKS for one in stacks)):
+        raise SearchError(f"{path}: choices.stacks must list gates in series, some of {list(sizings.STACKS)}")
+    return Choices(_count(f"{path}: choices.trials", found.get("trials"), 1), tuple(sorted(stacks)),
+                   _count(f"{path}: choices.proofs", found.get("proofs"), 1))
+
+
+def read_refine(path, table):
+    from . import trials
+
+    found = _table(path, table, "refine", ("trials", "span", "rounds", "supply_margin", "crossings"))
+    span = found.get("span")
+    if isinstance(span, bool) or not isinstance(span, (int, float)) or not 0 < span < 1:
+        raise SearchError(f"{path}: refine.span must be a share between 0 and 1, not {span!r}")
+    margin = found.get("supply_margin")
+    if isinstance(margin, bool) or not isinstance(margin, (int, float)) or not 0 <= margin < 1:
+        raise SearchError(f"{path}: refine.supply_margin must be a supply step in V, from 0 to 1, not {margin!r}")
+    crossings = ()
+    if found.get("crossings", []) != []:
+        try:
+            crossings = trials.read_points(found["crossings"], f"{path}: refine.crossings")
+        except trials.TrialFailed as error:
+            raise SearchError(str(error)) from None
+    return Refine(_count(f"{path}: refine.trials", found.get("trials")), float(span),
+                  _count(f"{path}: refine.rounds", found.get("rounds")), float(margin), crossings)
+
+
+def read_study(path, table):
+    from . import trials
+
+    if "study" not in table:
+        return None
+    found = _table(path, table, "study", ("seeds", "runs", "trials", "points"))
+    seeds = found.get("seeds")
+    if not isinstance(seeds, list) or not seeds or any(isinstance(one, bool) or not isinstance(one, int) for one in seeds):
+        raise SearchError(f"{path}: study.seeds must list whole numbers")
+    try:
+        points = trials.read_points(found.get("points"), f"{path}: study.points")
+    except trials.TrialFailed as error:
+        raise SearchError(str(error)) from None
+    return StudySettings(tuple(seeds), _count(f"{path}: study.runs", found.get("runs"), 1),
+                         _count(f"{path}: study.trials", found.get("trials"), 1), points)
 
 
 # candidates
@@ -442,25 +542,6 @@ def better(one, other):
     return one if key(one) < key(other) else other
 
 
-def run(settings, folder, codes, stacks, cores=1, progress=print):
-    """(best Score, [Outcome]) over the body options, least possible area first."""
-    least = {code: least_area(settings, code, stacks) for code in codes}
-    best, outcomes = None, []
-    for code in sorted(codes, key=lambda one: (least[one], one)):
-        if best is not None and best.feasible and least[code] >= best.area:
-            skipped = f"its least area, {least[code]:.2f} um2, is not below the best found, {best.area:.2f} um2"
-            progress(f"search {code}: skipped, {skipped}")
-            outcomes.append(Outcome(code, None, skipped))
-            continue
-        progress(f"search {code}: least area {least[code]:.2f} um2, searching")
-        outcome = search_option(settings, folder, code, stacks, cores, progress)
-        state = "meets every guard band" if outcome.best.feasible else "misses a guard band"
-        progress(f"search {code}: area {outcome.best.area:.2f} um2, {state}, {outcome.evaluations} evaluations")
-        outcomes.append(outcome)
-        best = better(outcome.best, best)
-    return best, outcomes
-
-
 # the record's predictions
 
 # each bench figure of a row, as the equations name it
@@ -514,11 +595,9 @@ def guard_texts(settings):
 
 # output
 
-def sizing_text(best, name, command, settings):
-    chosen = best.sizing
-    lines = [f"# Generated by `{command}` with the settings of {settings.path}.",
-             f"# The area model gives {best.area:.2f} um2; {name}.md beside this file is its sizing record.",
-             f'name = "{name}"', "", "[body]"]
+def sizing_toml(chosen, header):
+    """A sizing file: the header's comment lines, then the name, bodies and devices."""
+    lines = [*header, f'name = "{chosen.name}"', "", "[body]"]
     lines += [f'{device} = "{chosen.bodies[device]}"' for device in sizings.MOVABLE_BODIES]
     lines += ["", "[device]"]
     for device_name, device in chosen.devices.items():
@@ -529,6 +608,12 @@ def sizing_text(best, name, command, settings):
             parts.append(f"stack = {device.stack}")
         lines.append(f"{device_name} = {{{', '.join(parts)}}}")
     return "\n".join(lines) + "\n"
+
+
+def sizing_text(best, name, command, settings):
+    return sizing_toml(dataclasses.replace(best.sizing, name=name),
+                       [f"# Generated by `{command}` with the settings of {settings.path}.",
+                        f"# The area model gives {best.area:.2f} um2; {name}.md beside this file is its sizing record."])
 
 
 def parse_stacks(entries):
@@ -555,8 +640,8 @@ def parse_codes(text):
 def add_arguments(parser):
     parser.add_argument("--out", required=True, help="the sizing to write, sizing/NAME.toml; its record goes beside it as NAME.md")
     parser.add_argument("--settings", default=SETTINGS, help=f"counts, bounds and guard bands (default: {SETTINGS})")
-    parser.add_argument("--bodies", help="body codes to search, such as rrr,rrm (default: all eight)")
-    parser.add_argument("--stack", action="append", help="DEVICE=COUNT, a series stack in every candidate (may be repeated)")
+    parser.add_argument("--bodies", help="body codes the study may choose, such as rrr,rrm (default: all eight)")
+    parser.add_argument("--stack", action="append", help="DEVICE=COUNT, a series stack fixed in every choice (may be repeated)")
     parser.add_argument("--tables", default="build/tables", help="folder of the device tables (default: build/tables)")
     parser.add_argument("--cores", type=int, default=1, help="processes for the search and ngspice runs for the proof")
     parser.add_argument("--no-prove", action="store_true", help="write the sizing and its record without the proof")
@@ -574,8 +659,144 @@ def command_line(args):
     return " ".join(words)
 
 
+@dataclasses.dataclass
+class Proven:
+    """One sizing taken to the proof: where it came from, its area, the proof (None where it did not run), and
+    the run at the crossings after a met proof (None where it did not run)."""
+
+    source: str
+    sizing: object
+    area: float
+    proof: object
+    runs: int
+    error: str = ""
+    crossings: object = None  # trials.Trial
+    refinement: object = None  # refine.Outcome of the refinement that followed, if any
+    points: tuple = ()  # where that refinement ran
+
+    @property
+    def met(self):
+        return self.proof is not None and self.proof.met
+
+    @property
+    def crossings_met(self):
+        return self.crossings is not None and self.crossings.met
+
+
+def prove_in_turn(settings, tried, out, corner_tables, cores, progress, prove_folder="build/prove", command="signoff"):
+    """[Proven] for the best choices in turn, least area first, until one is met at every row and crossing.
+
+    A met proof is run at the crossings as well. Where the proof or the crossings miss only rows that the
+    equations cannot see, the sizes are refined on ngspice at the points that missed, and proven again."""
+    from . import choices, prove, refine, trials
+
+    name = Path(out).stem
+    proven = []
+    for one in choices.ranked(tried)[:settings.choices.proofs]:
+        sizing_now, source = dataclasses.replace(one.outcome.best.sizing, name=name), one.choice.text()
+        for round_number in range(settings.refine.rounds + 1):
+            Path(out).write_text(sizing_toml(sizing_now, [f"# The sizing being proven, from {source}."]))
+            try:
+                proof, error = prove.prove(str(out), prove_folder, cores, command=command, progress=progress), ""
+            except prove.ProofError as failure:
+                proof, error = None, str(failure)
+                progress(f"size: the proof of {source} did not run: {failure}")
+            runs = proof.runs if proof is not None else prove.count_runs(Path(prove_folder) / name)
+            now = Proven(source, sizing_now, area.model(sizing_now)["trit_cell"].area, proof, runs, error)
+            proven.append(now)
+            if proof is None:
+                break
+            if proof.met:
+                if not settings.refine.crossings:
+                    break
+                here = Path(prove_folder) / f"{name}_crossings{round_number + 1}"
+                try:
+                    now.crossings = trials.judge(sizing_now, here, settings.refine.crossings, cores, settings.area_max,
+                                                 command, layout=True)
+                    now.runs += now.crossings.runs
+                except trials.TrialFailed as failure:
+                    now.runs += prove.count_runs(here)
+                    now.error = f"the crossings did not run: {failure}"
+                    progress(f"size: {now.error}")
+                    break
+                if now.crossings.met:
+                    break
+                missed = [row.name for _, row in now.crossings.unmet]
+                points = refine.missed_points(now.crossings)
+                where, layout = "at the crossings", True
+            else:
+                missed = [row.name for row in proof.unmet if not row.stretch]
+                points = refine.points_of(proof, prove.specification())
+                where, layout = "in the proof", False
+            if not refine.refinable(missed) or round_number == settings.refine.rounds or settings.refine.trials == 0:
+                break
+            points = refine.guarded(points, settings.refine.supply_margin)
+            progress(f"size: {source} misses {', '.join(missed)} {where}; refining on ngspice at "
+                     f"{'; '.join(point.text() for point in points)}")
+            found = refine.refine(sizing_now, points, settings, corner_tables,
+                                  Path(prove_folder) / f"{name}_refine{round_number + 1}", cores, command, progress, layout)
+            now.runs += found.runs
+            now.refinement, now.points = found, tuple(points)
+            if found.best is None:
+                progress(f"size: no refinement of {source} met every point in {settings.refine.trials} trials")
+                break
+            sizing_now = dataclasses.replace(found.best.sizing, name=name)
+            source = f"{one.choice.text()}, refined on ngspice (round {round_number + 1})"
+        if any(one.met and (one.crossings_met or not settings.refine.crossings) for one in proven):
+            break
+    return proven
+
+
+def chosen_of(proven):
+    """The met proof of least area, those met at the crossings first; or else the last proof run, or None."""
+    met = [one for one in proven if one.met]
+    if met:
+        return min(met, key=lambda one: (not one.crossings_met, one.area))
+    return proven[-1] if proven else None
+
+
+def proven_lines(proven):
+    found = ["| Sizing | Area model, um2 | Proof | Crossings | ngspice runs |", "|---|---|---|---|---|"]
+    for one in proven:
+        if one.proof is None:
+            state = f"did not run: {one.error.splitlines()[0]}"
+        elif one.proof.met:
+            state = "every binding row met"
+        else:
+            state = "missed " + ", ".join(row.name for row in one.proof.unmet if not row.stretch)
+        if one.crossings is not None:
+            crossed = "every row met" if one.crossings.met else f"missed {one.crossings.missed()}"
+        else:
+            crossed = one.error.splitlines()[0] if one.error and one.proof is not None else "not run"
+        found.append(f"| {one.source} | {one.area:.2f} | {state} | {crossed} | {one.runs} |")
+    return found
+
+
+def refinement_lines(proven):
+    """The trials of each refinement on ngspice."""
+    found = []
+    for one in proven:
+        if one.refinement is None:
+            continue
+        found += [f"After the proof of {one.source}, at {'; '.join(point.text() for point in one.points)}:", "",
+                  "| Trial | State | Value | Outcome |", "|---|---|---|---|"]
+        for number, state, value, note in one.refinement.trials:
+            found.append(f"| {number + 1} | {state} | {'none' if value is None else f'{value:.2f}'} | {note} |")
+        found.append("")
+    return found[:-1]
+
+
+def crossing_lines(chosen):
+    """Every row at each crossing of the chosen sizing, as signoff gave it."""
+    found = ["| Point | Row | Worst | Status |", "|---|---|---|---|"]
+    for point, row in chosen.crossings.rows:
+        found.append(f"| {point.corner} {point.temperature:g} C {point.vdd:g} V | {row.name} | "
+                     f"{'none' if row.worst is None else f'{row.worst:.5g} {row.unit}'} | {row.status} |")
+    return found
+
+
 def main(args):
-    from . import prove
+    from . import choices, prove
 
     def progress(line):
         print(line, file=sys.stderr, flush=True)
@@ -585,23 +806,34 @@ def main(args):
     if not name.isidentifier():
         raise SearchError(f"--out {args.out}: the sizing's name, {name!r}, must be a plain word")
     settings = read_settings(args.settings)
+    settings = dataclasses.replace(settings, name=name)
     codes, stacks = parse_codes(args.bodies), parse_stacks(args.stack)
     command = command_line(args)
-    for process, loaded in equations.load_tables(args.tables, sorted({p for p, _ in settings.points})).items():
+    corner_tables = equations.load_tables(args.tables, sorted({p for p, _ in settings.points}))
+    for process, loaded in corner_tables.items():
         if isinstance(loaded, tables.TableError):
             raise SearchError(f"the tables of {process} cannot be read: {loaded}")
 
-    best, outcomes = run(settings, args.tables, codes, stacks, args.cores, progress)
-    for outcome in outcomes:
-        if outcome.skipped:
-            print(f"{outcome.code}: skipped, {outcome.skipped}")
-        else:
-            state = "meets every guard band" if outcome.best.feasible else f"misses ({outcome.best.reason or 'a guard band'})"
-            print(f"{outcome.code}: area {outcome.best.area:.2f} um2, {state}, {outcome.evaluations} evaluations")
+    # choices
+    tried = choices.study(settings, args.tables, codes, stacks, args.cores, progress)
+    for one in tried:
+        print(f"trial {one.number + 1}, {one.choice.text()}: {one.note}")
+    ranked = choices.ranked(tried)
+    searched = [one.outcome.best for one in tried if one.outcome is not None]
+    best = ranked[0].outcome.best if ranked else functools.reduce(better, searched, None)
     out.parent.mkdir(parents=True, exist_ok=True)
+
+    # proofs
+    proven = []
+    if not args.no_prove and ranked:
+        proven = prove_in_turn(settings, tried, out, corner_tables, args.cores, progress)
+    chosen = chosen_of(proven)
+    if chosen is not None:
+        best = score(chosen.sizing, settings, corner_tables)
     out.write_text(sizing_text(best, name, command, settings))
     print(f"wrote {out}")
 
+    # record
     guesses = predicted(best, settings.points, prove.specification())
     guards = guard_texts(settings)
     unmet = [f"{constraint.row}: {constraint.text()}, the equations give {value:.4g} at {point[0]} {point[1]:g} C"
@@ -610,14 +842,21 @@ def main(args):
         unmet.append(f"area: the area model gives {best.area:.2f} um2, over {settings.area_max:g} um2")
     if best.reason:
         unmet.append(f"no prediction: {best.reason}")
-    proof = None
-    if not args.no_prove:
-        try:
-            proof = prove.prove(str(out), cores=args.cores, progress=progress)
-        except prove.ProofError as error:
-            print(f"llatrit: the proof of {out} did not run: {error}", file=sys.stderr)
+    sections = [("Body and stack choices", ["The optuna study's trials, each a search on the equations.", "",
+                                            *choices.lines(tried)])]
+    if proven:
+        sections.append(("Proofs", ["The choices taken to the proof, least area first. A met proof is run at the "
+                                    "crossings of sizing/search.toml as well.", "", *proven_lines(proven)]))
+    if any(one.refinement is not None for one in proven):
+        sections.append(("Refinement on ngspice", ["Each trial's sizes are held to the guard bands on the equations "
+                                                   "first; those that miss are not simulated.", "",
+                                                   *refinement_lines(proven)]))
+    if chosen is not None and chosen.crossings is not None:
+        sections.append(("Crossings", ["The chosen sizing at the crossings, through `signoff sim` on the RC-extracted "
+                                       "layout drawn for it.", "", *crossing_lines(chosen)]))
+    proof = chosen.proof if chosen is not None else None
     record = out.with_suffix(".md")
-    prove.write_record(record, proof, command, guesses, guards, unmet, sizing=name)
+    prove.write_record(record, proof, command, guesses, guards, unmet, sizing=name, sections=sections)
     print(f"wrote {record}")
     met = best.feasible and proof is not None and proof.met
     print(f"{name}: {'met' if met else 'not met'}: area model {best.area:.2f} um2, "

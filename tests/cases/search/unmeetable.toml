@@ -24,3 +24,14 @@ write_push_na = 5000
 read_flips = 0
 read_margin_mv = 100
 area_um2 = 250
+
+[choices]
+trials = 1
+stacks = [1]
+proofs = 1
+
+[refine]
+trials = 0
+span = 0.2
+rounds = 0
+supply_margin = 0.1

@@ -1,0 +1,185 @@
+"""Candidates judged by `signoff sim` at a few points, for the optuna studies that see ngspice.
+
+A trial writes the candidate's sizing and netlists, runs signoff at each of its points and reads the statuses
+from the tables that signoff leaves. Its cost is the area where signoff finds every binding row met. Otherwise
+it is a penalty for each unmet row, less as the row's figure moves the way its limit points. A trial that
+cannot run is a failure with its reason, never a cost.
+"""
+
+import dataclasses
+import math
+import os
+import subprocess
+import tempfile
+from pathlib import Path
+
+from . import area, netlist, prove
+
+# a trial that misses a row costs this much more than any cell can measure, for each row missed
+PENALTY = 1e4
+# scale of a figure's pull toward its limit, by unit
+SCALES = {"mV": 100.0, "nA": 1000.0, "pA": 100.0}
+
+
+class TrialFailed(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    """Benches run at one process corner, at one temperature or the rows' own, at the corner's supply or
+    another, with or without samples."""
+
+    benches: tuple
+    corner: str
+    temperature: float = None
+    samples: int = 0
+    vdd: float = None
+
+    def arguments(self):
+        found = ["--corner", self.corner, "--samples", str(self.samples)]
+        if self.temperature is not None:
+            found += ["--at", f"temp={self.temperature:g}"]
+        if self.vdd is not None:
+            found += ["--at", f"vdd={self.vdd:g}"]
+        return found
+
+    def text(self):
+        where = self.corner
+        if self.temperature is not None:
+            where += f" {self.temperature:g} C"
+        if self.vdd is not None:
+            where += f" {self.vdd:g} V"
+        if self.samples:
+            where += f" with {self.samples} samples"
+        return f"{', '.join(self.benches)} at {where}"
+
+
+def read_points(entries, where):
+    """Points from a list of tables {benches, corner, temp, samples, vdd}."""
+    if not isinstance(entries, list) or not entries:
+        raise TrialFailed(f"{where} must be a list of points")
+    found = []
+    for index, entry in enumerate(entries):
+        here = f"{where}[{index}]"
+        if not isinstance(entry, dict) or set(entry) - {"benches", "corner", "temp", "samples", "vdd"}:
+            raise TrialFailed(f"{here}: a point has benches, a corner, and a temp, vdd or samples")
+        benches = entry.get("benches")
+        if not isinstance(benches, list) or not benches or set(benches) - set(prove.BENCHES):
+            raise TrialFailed(f"{here}: benches must name some of {', '.join(prove.BENCHES)}")
+        corner, temperature, samples = entry.get("corner"), entry.get("temp"), entry.get("samples", 0)
+        if not isinstance(corner, str) or not corner:
+            raise TrialFailed(f"{here}: no corner")
+        if temperature is not None and (isinstance(temperature, bool) or not isinstance(temperature, (int, float))):
+            raise TrialFailed(f"{here}: temp must be a number")
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
+            raise TrialFailed(f"{here}: samples must be a whole count")
+        vdd = entry.get("vdd")
+        if vdd is not None and (isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or vdd <= 0):
+            raise TrialFailed(f"{here}: vdd must be a supply in V")
+        found.append(Point(tuple(benches), corner, None if temperature is None else float(temperature), samples,
+                           None if vdd is None else float(vdd)))
+    return tuple(found)
+
+
+@dataclasses.dataclass
+class Trial:
+    sizing: object
+    area: float
+    area_max: float
+    rows: list  # (Point, Row) for every row signoff judged
+    runs: int
+
+    @property
+    def unmet(self):
+        return [(point, row) for point, row in self.rows if not row.stretch and not row.met]
+
+    @property
+    def met(self):
+        return not self.unmet and self.area <= self.area_max
+
+    @property
+    def cost(self):
+        if self.met:
+            return self.area
+        return PENALTY * len(self.unmet) + sum(pull(row) for _, row in self.unmet) + max(0.0, self.area - self.area_max)
+
+    def missed(self):
+        return "; ".join(f"{row.name} {prove.shown(row.worst, row.unit)} at {row.where or point.text()}"
+                         for point, row in self.unmet) or "none"
+
+
+def pull(row):
+    """Between 0 and 1, less as an unmet row's figure moves the way its limit points; 1 with no figure."""
+    if row.worst is None:
+        return 1.0
+    scaled = row.worst / SCALES.get(row.unit, 1.0)
+    scaled = -scaled if row.limit.startswith("at least") else scaled
+    return 1.0 / (1.0 + math.exp(-max(-50.0, min(50.0, scaled))))
+
+
+def draw(path, gds):
+    """The layout of a sizing, drawn by layout/trit_layout.py into the folder gds."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise TrialFailed("PDK_ROOT is not set, so the layout of a trial cannot be drawn")
+    log = Path(gds).parent / "layout.log"
+    with tempfile.TemporaryDirectory(dir=Path(gds).parent) as scratch, open(log, "w") as stream:
+        # The kit's PCell library writes its modules to fixed names in TMPDIR, so each drawing has its own.
+        environment = os.environ | {"KLAYOUT_PATH": f"{kit}/ihp-sg13g2/libs.tech/klayout", "TMPDIR": scratch}
+        try:
+            code = subprocess.run(["klayout", "-zz", "-r", "layout/trit_layout.py", "-rd", f"sizing={path}",
+                                   "-rd", f"out={gds}"], stdout=stream, stderr=subprocess.STDOUT, env=environment).returncode
+        except OSError as error:
+            raise TrialFailed(f"cannot start klayout: {error}") from None
+    if code != 0 or not (Path(gds) / "trit_cell.gds").is_file():
+        raise TrialFailed(f"the layout of {path} was not drawn (klayout exited {code}); the end of {log}:\n"
+                          f"{prove.log_tail(log, 5)}")
+
+
+def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff", config=prove.CONFIG,
+          sizing_text=None, layout=False):
+    """A Trial of one sizing at each point, its runs in folder, on the schematic or on the RC-extracted layout.
+    A run that fails raises TrialFailed."""
+    from . import search
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{chosen.name}.toml"
+    path.write_text(sizing_text or search.sizing_toml(chosen, ["# A trial's sizing, written by llatrit.trials."]))
+    netlist.emit(path, folder / "cells")
+    gds = None
+    if layout:
+        gds = folder / "gds"
+        draw(path, gds)
+    try:
+        cell = area.model(chosen)["trit_cell"].area
+    except area.AreaError as error:
+        raise TrialFailed(f"no area: {error}") from None
+    entries = prove.specification(config)
+    rows, runs = [], 0
+    for index, point in enumerate(points):
+        out, log = folder / f"point{index}", folder / f"point{index}.log"
+        try:
+            code, _ = prove.run_signoff(point.benches, chosen.name, folder / "cells", out, log, cores,
+                                        point.arguments(), command, config, progress=lambda line: None, gds=gds)
+        except prove.ProofError as error:
+            raise TrialFailed(str(error)) from None
+        runs += prove.count_runs(out)
+        table = out / "spec" / "table.md"
+        if code not in (0, 1) or not table.is_file():
+            raise TrialFailed(f"signoff exited {code} at {point.text()}" + " and left no table" * (not table.is_file())
+                              + f"; the end of {log}:\n{prove.log_tail(log, 5)}")
+        try:
+            found = prove.read_table(table, entries)
+        except prove.ProofError as error:
+            raise TrialFailed(str(error)) from None
+        if not found:
+            raise TrialFailed(f"{table} has no row")
+        if code != 0 and all(row.met for row in found.values() if not row.stretch):
+            raise TrialFailed(f"signoff exited {code} at {point.text()} though every row is met; "
+                              f"the end of {log}:\n{prove.log_tail(log, 5)}")
+        rows += [(point, row) for row in found.values()]
+    if runs == 0:
+        raise TrialFailed(f"signoff left no ngspice run in {folder}")
+    return Trial(chosen, cell, area_max, rows, runs)

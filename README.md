@@ -14,14 +14,23 @@ architecture notes; the specification's limits are the locked signoff/trit_cell.
 Three sizings are signed off, each as a variant of trit_cell. `first` puts the bodies of N1, N3 and P2 on the
 mid rail, in an isolated island; `rail` puts every body on its own rail and needs no island. Both are hand
 sizings. `sized` is the sizer's own: `make size` searches the sizes on the hand equations, proves the sizing it
-finds with `signoff sim` at every corner and Monte Carlo sample, and writes it to sizing/sized.toml with its
-record, sizing/sized.md. doc/layout.md sets the variants side by side, and doc/search.md describes the search.
+finds with `signoff sim` at every corner and Monte Carlo sample, runs it at the two 3.0 V crossings on its
+extracted layout, refines it on ngspice where the equations cannot see a miss, and writes it to
+sizing/sized.toml with its record, sizing/sized.md. doc/layout.md sets the variants side by side, and doc/search.md describes the search.
+
+## What the equations save
+
+The sizer searches on hand equations and spends ngspice runs only on proofs. Beside an optuna study that sees
+only ngspice, over the same sizes and choices with the same seeds and a cap of 1500 ngspice runs, it reaches
+its first proven sizing in 210 runs against 402 and 426 for optuna alone, which found none within 1500 runs
+with its third seed. Its sizing is 78.48 um2, against 219 and 242 um2 for the best that optuna alone proved.
+doc/search.md gives the study, made by `make study`.
 
 ## What it needs
 
 | tool | for |
 |---|---|
-| Python 3.11 with venv | the llatrit package (numpy, scipy, jinja2), installed into .venv by make |
+| Python 3.11 with venv | the llatrit package (numpy, scipy, jinja2, optuna), installed into .venv by make |
 | ngspice | every bench |
 | KLayout | the layout generator, run as `klayout -zz` with the kit's PCells |
 | Magic and Netgen | extraction and LVS, run by signoff |
@@ -38,7 +47,7 @@ built.
 | path | holds |
 |---|---|
 | sizing/ | sizings, as TOML: first.toml and rail.toml are the two signed-off hand sizings |
-| llatrit/ | the package: sizing files, netlist templates, the floorplan and area model, the hold curve's classification, device tables, equations, the prediction check |
+| llatrit/ | the package: sizing files, netlist templates, the floorplan and area model, the hold curve's classification, device tables, equations, the prediction check, the search and its optuna studies, the proof |
 | cells/ | the netlists of each variant (cells/first, cells/rail), emitted by `make cells` (committed, and rebuilt by CI) |
 | benches/ | ngspice decks: hold, write, read, leak, and the second simulations of the tests |
 | layout/ | the KLayout script that draws the floorplan with the kit's PCells |
@@ -62,10 +71,12 @@ built.
 | `make predict` | holds the equations' trip points to ngspice over tests/cases/predict_cases.toml |
 | `make signoff` | rebuilds netlists, layouts and tables and signs off every variant |
 | `make mc` | 500 mismatch samples of the hold, read and write rows of the variant |
+| `make study` | the sizer beside optuna on ngspice alone, three seeds each, then doc/search_study.csv and its plot (about an hour on six cores; not in CI) |
 | `make test` | the unit tests, the area model against drawn cells, and the benches' second simulations |
 | `llatrit netlist SIZING --out FOLDER` | the netlists of any sizing |
 | `llatrit size --out sizing/NAME.toml` | searches, proves and records a sizing; exits non-zero unless every binding row is met in the proof |
 | `llatrit prove SIZING` | proves any sizing with `signoff sim` and writes its record beside it |
+| `llatrit study [--method guided\|alone] [--seed S]` | one run of the study; `--summary` writes its table and plot |
 | `llatrit area SIZING [--drawn build/first/gds/drawn.toml]` | the cell's width, height and area from the floorplan, beside the drawn cell |
 | `llatrit compare first rail sized` | the variants side by side, from the last sign-off runs and their 125 C leak runs |
 | `signoff sim signoff/trit_cell.toml hold --schematic --corner tt -D variant=rail` | one bench while designing |

@@ -33,12 +33,10 @@ tolerance is taken as its own root. A check of unseen sizings had found no hold 
 ## Search
 
 llatrit/search.py minimises the cell's area from the floorplan (llatrit/area.py) over the finger width,
-length and finger count of all ten devices. The settings are in sizing/search.toml. Each body option named on
-the command line is searched in turn, with every body option and no stacks by default. Options go in order of
-their least possible area, which is the area with every device at its least size. An option whose least area
-is not below the best area already found is skipped.
+length and finger count of all ten devices, for one choice of bodies and stacks. The settings are in
+sizing/search.toml.
 
-For one option, the search has three steps.
+For one choice, the search has three steps.
 
 1. **Growth.** From every device at its least size, the finger width that buys the most of the constraints'
    shortfall for its area grows by a quarter, one device at a time, until nothing falls short. Growth stops
@@ -52,19 +50,48 @@ For one option, the search has three steps.
 
 Sizes are searched on a 10 nm step. Each process of the pool loads the tables once.
 
-### Guard bands
+### Body and stack choices
 
-The constraints are held at the worst of the fifteen points, and the hold current at the worst of the five
-27 C points.
+The body of N1, N3 and P2 (mid rail or own rail) and the stack of each device (one gate or two) change which
+equations apply, so they are not sizes that the evolution can move. llatrit/choices.py picks them with an
+optuna study, TPE with the settings' seed and 16 trials. Each trial runs the search above for its choice and
+returns the area found, or the search's penalty with its reason when nothing meets the guard bands. A choice
+whose least possible area, with every device at its least size, is not below the best area found is not
+searched, and optuna is given that least area. A choice that comes up again is not searched again.
 
-| row | limit | guard band on the equations |
-|---|---|---|
-| hold_margin | at least 100 mV | least hold margin at least 200 mV; the equations see no mismatch, on which the Monte Carlo row spends 50 mV |
-| restore_current | at least 1000 nA | least restoring current at least 5000 nA |
-| hold_current | at most 1000 pA at 27 C | at most 200 pA |
-| writes | 6 of 6 | all six static writes land, each pushed toward its target by at least 5000 nA |
-| read_flips | 0 | no state flips in the static read, and each stays 100 mV from its trip point |
-| area | at most 250 um2 | the objective, held at the limit |
+The study's first trial is the choice of least possible area, every body on its rail and no stacks, which is
+where a designer would start. With the guard bands of sizing/search.toml, every later choice has a least area
+above the 78.48 um2 that the first one reaches, so the study searches once (sizing/sized.md lists the 16
+trials). A stack of two adds 3.4 to 3.6 um2 at the least, and a mid-rail body needs the island.
+
+The choices with a feasible sizing go to the proof, least area first, two at most, until one meets every
+binding row.
+
+### Refinement on ngspice
+
+The equations cannot see the write inside the 10 ns select pulse or the spread over mismatch, and they sit at
+3.3 V. After a met proof, `llatrit size` therefore also runs the hold, write and read benches at the two
+crossings at 3.0 V (ss at -40 C and ff at 125 C) on the sizing's RC-extracted layout. Each trial draws its
+own layout with layout/trit_layout.py, and `signoff sim` extracts it.
+
+When the proof misses only the writes row or a Monte Carlo row, or the crossings miss only the writes row,
+llatrit/refine.py starts a second TPE study about the equations' optimum. Each finger width and length moves
+within 30 % of its value on the 10 nm step, with the fingers, bodies and stacks kept. The first trials widen
+one device at a time to the top of its span, which is where a designer would look first. A trial is first
+held to the equations' guard bands, which costs no ngspice run. It is then run by `signoff sim` where the
+miss was, with the supply 0.1 V lower as a guard band: at the corner and temperature of the miss, or with
+the proof's 40 samples at tt for a Monte Carlo row. Its cost is the area when signoff finds every row met
+there. Otherwise it is 10^4 for each row missed, less as the row's figure moves the way its limit points.
+The least-area trial met there is proven whole and run at the crossings again, in up to two rounds of 24
+trials. A trial whose signoff run fails is a failed optuna trial with its reason, and optuna learns nothing
+from it.
+
+This is how the sized sizing came about. The equations' optimum, with TP at 0.3 um, met every row in its
+proof. On its extracted layout at ss, -40 C and 3.0 V, though, the write of +1 over 0 did not land within the
+pulse. The refinement ran 24 trials at 2.9 V, of which 8 were simulated. Widening TP to 0.39 um at no cost
+in area was the least-area trial met, and it writes +1 over 0 in 3.63 ns at the 3.0 V crossing. Without the
+supply guard band, widening P1 at the same area was taken first, and it wrote in 9.83 ns of the 10 ns.
+sizing/sized.md lists both proofs and the crossings.
 
 ## Proof
 
@@ -93,32 +120,73 @@ doc/predictions.md sets the predicted hold margin, restoring current, hold curre
 
 ## The sizer's sizing
 
-`make size` searched two of the eight body options and skipped the other six, whose least areas (93.30 and
-97.66 um2) lie above the 78.48 um2 found with every body on its rail. In `.ci/run` on a clean clone of commit
-40f388d with two cores, it took 11.4 minutes with the proof and its 210 ngspice runs. `make bench` timed one
-candidate at 0.48 s on one core of this machine, at best of five. The rail-body sizing's output devices, N1, P1, P2, P3, N4 and the access pair, sit at their least size.
-N3 and P4 carry the restoring current of state 0, and N2 is widened for the static read. sizing/sized.md is
-its record.
+The choice study searched one choice, every body on its rail with no stacks, and found 78.48 um2 in 678
+evaluations. Its other 15 trials drew 13 choices whose least areas (79.07 to 124.12 um2) lie above that, and
+the first choice twice more. sizing/sized.md lists the trials. The equations' optimum met every binding row
+in its proof but missed the write of +1 over 0 at the cold crossing on its extracted layout, and the
+refinement widened TP from 0.3 to 0.39 um at no cost in area. The refined sizing met every row in its proof
+and at both crossings. `make size` on six cores took about 4.5 minutes on this machine, with two proofs of
+210 ngspice runs each, 14 runs at the crossings and 8 in the refinement. `make bench` timed one candidate at
+0.48 s on one core, at best of five.
 
-| body option | least possible area (um2) | area found (um2) | evaluations |
-|---|---|---|---|
-| rrr | 68.53 | 78.48, every guard band held | 678 |
-| rrm | 76.29 | 92.73, every guard band held | 685 |
-| mmr, mrr, rmr | 93.30 | skipped | 0 |
-| mmm, mrm, rmm | 97.66 | skipped | 0 |
+The output devices N1, P1, P2, P3 and N4, and TN, sit at their least size. N3 and P4 carry the restoring
+current of state 0, N2 is widened for the static read, and TP for the write at the cold crossing.
 
 | row | limit | predicted worst | proven worst (schematic) |
 |---|---|---|---|
 | hold_margin | at least 100 mV | 467.2 mV (fs 125 C) | 468.3 mV (fs 125 C) |
 | mc_hold_margin | at least 50 mV | 532.9 mV (tt 27 C, no mismatch) | 513.0 mV (tt sample 6) |
 | restore_current | at least 1000 nA | 5000.1 nA (ss -40 C) | 5125.4 nA (ss -40 C) |
-| hold_current | at most 1000 pA | 1.95 pA (ff 27 C) | 3.31 pA (ff 27 C) |
+| hold_current | at most 1000 pA | 3.57 pA (ff 27 C) | 3.56 pA (ff 27 C) |
 | writes | 6 of 6 | 6 | 6 |
 | read_flips | 0 | 0 | 0 |
-| area | at most 250 um2 | 78.48 um2 (area model) | 78.48 um2 drawn |
+| area | at most 250 um2 | 78.48 um2 (area model) | judged on the layout by signoff run |
 
 The sized variant is signed off on its RC-extracted layout by CI with every other variant; doc/layout.md
-sets the three side by side.
+sets the three side by side. doc/montecarlo.md and doc/crossings.md hold its 500-sample Monte Carlo and its
+crossings.
+
+## The equations against ngspice alone
+
+`make study` (llatrit/study.py) sets the sizer beside an optimiser that sees only ngspice, for the same
+objective and search space, with three seeds each (20261224, 20261225 and 20261226) and the same cap of 1500
+ngspice runs. The objective is the least area that meets every binding row in the proof. The space is the
+body of N1, N3 and P2, a stack of one or two gates for each device, and each device's finger width, length
+and fingers within the bounds of sizing/search.toml.
+
+- **The sizer** is `llatrit size` with the seed changed: the choice study and the searches on the equations,
+  then the proofs in turn, the crossings and any refinement.
+- **Optuna alone** is a TPE study with the same seed over the whole space. Every trial is a `signoff sim` of
+  the benches at the points where the rows were worst in the proofs of the first, rail and sized sizings:
+  hold, write and read at ss and -40 C, hold and read at fs and 125 C, and leak at ff and 27 C. That is six
+  ngspice runs a trial. A trial that signoff finds met there, and that is smaller than the best proven so
+  far, is proven whole at once (210 runs). A trial costs its area when met, and otherwise 10^4 for each row
+  missed, less as the row's figure moves the way its limit points.
+
+The ngspice runs are counted from the command files that signoff leaves in each run folder. Runs at the
+crossings and in a refinement are counted after the proof they follow.
+
+| Seed | Sizer: runs to first proven sizing | Sizer: best proven, um2 | Optuna alone: runs to first proven sizing | Optuna alone: best proven, um2 | Optuna alone: trials | Ratio of runs to the first proven sizing |
+|---|---|---|---|---|---|---|
+| 20261224 | 210 | 78.48 | 402 | 219.31 | 145 | 1.9 |
+| 20261225 | 210 | 78.48 | 426 | 242.31 | 145 | 2.0 |
+| 20261226 | 210 | 78.48 | none within 1500 | none | 215 | over 7.1 |
+
+![Least proven area against ngspice runs](search_study.png)
+
+The plot and doc/search_study.csv are generated by `llatrit study --summary` from the run folders that
+`llatrit study --cores 2` (seed 20261224 of optuna alone, and the sizer) and `--cores 3` left on this
+machine. The sizer spent 440 to 442 runs in all, the second proof included.
+
+The sizer's first proof is its sizing, met at 210 runs. Optuna alone needs about twice as many runs for its
+first proven sizing, with one seed none at all, and its best is 2.8 to 3.1 times the sizer's area after 1500
+runs. Most of its trials miss a row or are over the 250 um2 area bound, and its proven sizings sit near that
+bound. The equations save the ngspice runs by ruling out nearly all of the space before the first
+simulation. Their own cost is 678 evaluations on the equations, about 5.5 minutes on one core.
+
+One thing favours optuna alone in this comparison: its trials are judged at three points, chosen with the
+hindsight of the three proofs. Two things weigh against it: it proves every improvement at once, however
+small, which spends 210 runs each time, and 1500 runs is a small budget for a space of 30 sizes.
 
 ## Known weaknesses
 
@@ -127,7 +195,16 @@ sets the three side by side.
   a little wider. For the rrm option the search stops at 92.73 um2, where the rail sizing's sizes with N3 at
   0.6 um, P4 at 1.0 um and TP at 0.4 um meet every guard band at 88.4 um2 on the equations. The polish only
   shrinks, so it cannot trade width from one device of the mid path to the other.
-- An option is skipped on its area with every device at its least size. That this area is a bound on every
-  candidate is checked on 20 drawn candidates (tests/test_search.py), not proven for the floorplan.
+- A choice is left unsearched on its area with every device at its least size. That this area is a bound on
+  every candidate is checked on 20 drawn candidates (tests/test_search.py), not proven for the floorplan.
+  Optuna is given that least area for such a choice, which is below what a search would find, so the TPE
+  model sees those choices as a little better than they are.
+- The choice study's 16 trials try 14 of the 8192 choices (8 body options and 1024 stack patterns), and
+  only 4 patterns of the rail-body option. Its least-area bound, not the sampling, is what rules the rest
+  out, and it is searched for only the choices that the TPE sampler happens to draw.
 - The equations' write and read are static. The write inside a 10 ns select pulse, and the spread over
-  mismatch, are left to the proof.
+  mismatch, are left to the proof, the crossings and the refinement on ngspice. The refinement has met one
+  real miss, the write at the cold crossing, which widening one device mended. A miss that needs two devices
+  changed at once is left to the TPE trials that follow the one-at-a-time ones.
+- The refinement judges its trials at one point with the supply 0.1 V below the miss. It does not look at
+  how much faster one met trial writes than another of the same area.

@@ -272,7 +272,8 @@ def test_a_failed_trial_of_the_study_alone_is_recorded_with_its_reason(tmp_path)
 def test_the_study_alone_repeats_with_a_fixed_seed(tmp_path):
     command = fake_signoff(tmp_path / "bin", table_text(), 0)
     runs = [study.alone(alone_settings(), 7, tmp_path / name, command=command, progress=quiet) for name in ("one", "two")]
-    assert runs[0] == runs[1]
+    # An event's area is NaN where it has none, and NaN equals nothing, so the events are compared as written.
+    assert [shown(one) for one in runs[0]] == [shown(one) for one in runs[1]]
     assert study.first_proven(runs[0]) == 2  # one run for the trial, one for its proof
     written = study.read_history(tmp_path / "one" / "alone_7" / study.HISTORY)
     assert [shown(one) for one in written] == [shown(one) for one in runs[0]]

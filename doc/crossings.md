@@ -5,7 +5,7 @@ and fast and hot (ff, 125 C), both with the supply at 3.0 V and the mid rail at 
 3.3 V, the rating of the hv devices (design review R8). The cell has no passive devices, so the crossing of
 passives against transistors does not apply.
 
-The runs below are of both signed-off variants, on the netlists extracted with wire resistance and
+The runs below are of the three signed-off variants, on the netlists extracted with wire resistance and
 capacitance (parasitics = "rc") from the layouts that `make layout` draws:
 
     signoff sim signoff/trit_cell.toml hold write read leak -D variant=VARIANT --corner ss --samples 0 --at temp=-40 --at vdd=3.0
@@ -22,9 +22,45 @@ capacitance (parasitics = "rc") from the layouts that `make layout` draws:
 | leak.hold_current_max_pa | at most 1000 at 27 C | 0.0094 | 589.1 | 0.0108 | 513.9 |
 | leak.current_sum_pa | under 1 % of the largest | 0.0038 | 0.0023 | 0.00036 | 0.0019 |
 
-Every row holds at both crossings in both variants, so none becomes a row of its own. The rail variant is
-slower to write 0 over a +1 at ss and -40 C (2.17 ns against 1.47 ns), still well inside the 10 ns pulse,
-and its read margin is smaller, as its hold margin is.
+Every row holds at both crossings in every variant, so none becomes a row of its own. The sized variant
+held only after the refinement described below. The rail variant is slower to write 0 over a +1 at ss and
+-40 C (2.17 ns against 1.47 ns), still well inside the 10 ns pulse, and its read margin is smaller, as its
+hold margin is.
 
 The hold current at ff and 125 C is not judged by the specification, which asks for it at 27 C only. At
 514 to 589 pA it is the largest leakage seen, and it is well over the 100 pA stretch row.
+
+## The sized variant
+
+The sizing that `make size` chose, sizing/sized.toml, was run at the same two crossings on its extracted
+layout, built by `make cells rebuild layout VARIANT=sized`:
+
+    signoff sim signoff/trit_cell.toml hold write read leak -D variant=sized --corner ss --samples 0 --at temp=-40 --at vdd=3.0 -j 2 --out build/crossings/sized_ss
+    signoff sim signoff/trit_cell.toml hold write read leak -D variant=sized --corner ff --samples 0 --at temp=125 --at vdd=3.0 -j 2 --out build/crossings/sized_ff
+
+The mid rail follows the supply, at 1.5 V, since every bench takes it from an ideal source at vdd/2.
+
+| figure | limit | sized, ss -40 C | sized, ff 125 C |
+|---|---|---|---|
+| hold.margin_min_mv | at least 100 | 468.2 | 460.6 |
+| hold.restore_min_na | at least 1000 | 2754 | 7157 |
+| write.writes_ok | 6 of 6 | 6 | 6 |
+| slowest settle, ns | | 3.63 (0 to +1) | 0.99 (-1 to +1) |
+| read.flips | at most 0 | 0 | 0 |
+| read.margin_mv | | 271.3 | 197.3 |
+| leak.hold_current_max_pa | at most 1000 at 27 C | 0.0094 | 441.6 |
+| leak.current_sum_pa | under 1 % of the largest | 0.0017 | 0.0033 |
+
+Every row holds at both crossings. The write of +1 over 0 at ss and -40 C is the slowest of the three
+variants, at 3.63 ns of the 10 ns pulse, and the restoring current there is about half that of first and
+rail, though well over the limit. At ff and 125 C the hold current of 441.6 pA is below the other variants'
+and, as for them, over the 100 pA stretch row.
+
+### The miss that the refinement mended
+
+The equations' optimum had TP at 0.3 um, and the run above on its extracted layout missed the writes row at
+ss and -40 C with 5 of 6. The write of +1 over 0 did not land: 5 ns after the select pulse the storage node
+was still at the mid rail. At 3.3 V the same write took 6.43 ns at ss and -40 C. The schematic wrote all six
+at this crossing, so the wiring's resistance and capacitance made the difference. The sizer now runs both
+crossings on the extracted layout of every sizing it proves, and refined this one by widening TP to 0.39 um
+at no cost in area (doc/search.md). Runs at the crossings found no other miss.

@@ -135,7 +135,9 @@ for small sizings whose hold margin binds at fs and 125 C, where 200 mV may be w
 
 `make size` chose every body on its rail and shrank the cell to 78.48 um2, 17 % below the rail hand sizing
 (doc/search.md). The table below is printed by `llatrit compare first rail sized` at the end of `.ci/run`
-on a clean clone of commit 40f388d, with two cores and an empty HOME.
+on a clean clone of commit 40f388d, with two cores and an empty HOME. At that commit the sized sizing had TP
+at 0.3 um. The refinement at the cold crossing has since widened TP to 0.39 um at the same area, which the
+sized column does not show. CI prints the table again on every run.
 
 | figure | first | rail | sized |
 |---|---|---|---|

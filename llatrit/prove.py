@@ -178,6 +178,15 @@ def read_table(path, entries):
     return rows
 
 
+def table_of(code, signoff_folder, log, entries, where="", tail=LOG_LINES):
+    """{row name: Row} of a finished `signoff sim`. An exit other than 0 or 1, or no table, is an error."""
+    table = Path(signoff_folder) / "spec" / "table.md"
+    if code not in (0, 1) or not table.is_file():
+        raise ProofError(f"signoff exited {code}{where}" + " and left no table" * (not table.is_file())
+                         + f"; the end of {log}:\n{log_tail(log, tail)}")
+    return read_table(table, entries)
+
+
 def count_runs(folder):
     """ngspice runs, from the command lines that signoff leaves beside each run's log."""
     count = 0
@@ -248,10 +257,7 @@ def prove(sizing_path, out="build/prove", cores=1, samples=SAMPLES, command="sig
 
     # rows
     table = signoff_folder / "spec" / "table.md"
-    if code not in (0, 1) or not table.is_file():
-        raise ProofError(f"signoff exited {code}" + " and left no table" * (not table.is_file())
-                         + f"; the end of {log}:\n{log_tail(log)}")
-    found = read_table(table, entries)
+    found = table_of(code, signoff_folder, log, entries)
     missing = [entry["name"] for entry in wanted if entry["name"] not in found]
     if missing:
         raise ProofError(f"{table} lacks the rows {', '.join(missing)}")

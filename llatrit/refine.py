@@ -33,16 +33,16 @@ def refinable(missed):
     return bool(missed) and set(missed) <= set(REFINABLE)
 
 
-def bench_of(name, entries):
-    return {entry["name"]: entry for entry in entries}[name]["figure"].partition(".")[0]
+def bench_of(entry):
+    return entry["figure"].partition(".")[0]
 
 
 def missed_points(found, entries=None):
     """The points of a trial at which rows missed, each with the benches of its missed rows only."""
-    entries = entries or prove.specification()
+    by_name = {entry["name"]: entry for entry in entries or prove.specification()}
     benches = {}
     for point, row in found.unmet:
-        benches.setdefault(point, []).append(bench_of(row.name, entries))
+        benches.setdefault(point, []).append(bench_of(by_name[row.name]))
     return [dataclasses.replace(point, benches=tuple(dict.fromkeys(names))) for point, names in benches.items()]
 
 
@@ -54,7 +54,7 @@ def points_of(proof, entries, samples=prove.SAMPLES):
         if row.stretch or row.met:
             continue
         entry = by_name[row.name]
-        bench = entry["figure"].partition(".")[0]
+        bench = bench_of(entry)
         if entry.get("samples"):
             corner = (entry.get("corners") or ["tt"])[0]
             point = trials.Point((bench,), corner, 27.0, samples)

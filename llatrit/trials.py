@@ -138,7 +138,7 @@ def draw(path, gds):
 
 
 def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff", config=prove.CONFIG,
-          sizing_text=None, layout=False):
+          layout=False):
     """A Trial of one sizing at each point, its runs in folder, on the schematic or on the RC-extracted layout.
     A run that fails raises TrialFailed."""
     from . import search
@@ -146,7 +146,7 @@ def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff",
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{chosen.name}.toml"
-    path.write_text(sizing_text or search.sizing_toml(chosen, ["# A trial's sizing, written by llatrit.trials."]))
+    path.write_text(search.sizing_toml(chosen, ["# A trial's sizing, written by llatrit.trials."]))
     netlist.emit(path, folder / "cells")
     gds = None
     if layout:
@@ -166,16 +166,12 @@ def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff",
         except prove.ProofError as error:
             raise TrialFailed(str(error)) from None
         runs += prove.count_runs(out)
-        table = out / "spec" / "table.md"
-        if code not in (0, 1) or not table.is_file():
-            raise TrialFailed(f"signoff exited {code} at {point.text()}" + " and left no table" * (not table.is_file())
-                              + f"; the end of {log}:\n{prove.log_tail(log, 5)}")
         try:
-            found = prove.read_table(table, entries)
+            found = prove.table_of(code, out, log, entries, f" at {point.text()}", 5)
         except prove.ProofError as error:
             raise TrialFailed(str(error)) from None
         if not found:
-            raise TrialFailed(f"{table} has no row")
+            raise TrialFailed(f"{out / 'spec' / 'table.md'} has no row")
         if code != 0 and all(row.met for row in found.values() if not row.stretch):
             raise TrialFailed(f"signoff exited {code} at {point.text()} though every row is met; "
                               f"the end of {log}:\n{prove.log_tail(log, 5)}")

@@ -22,12 +22,16 @@ vsspos vsspos 0 0
 vblpos blpos 0 {vdd/2}
 xpos blpos vsspos vddpos vddpos midpos vsspos trit_cell
 
-.nodeset v(xneg.x)=0 v(xmid.x)={vdd/2} v(xpos.x)={vdd}
+* Every node of each state, from the ON/OFF table: with X alone, a failed first solve falls back to gmin
+* stepping, which drops the nodesets and can land all three cells on one point.
+.nodeset v(xneg.x)=0 v(xneg.x1.v1)={vdd} v(xneg.x1.v2)={vdd/2} v(xneg.x1.na)={vdd/2}
+.nodeset v(xmid.x)={vdd/2} v(xmid.x1.v1)={vdd} v(xmid.x1.v2)=0 v(xmid.x1.na)={vdd/2}
+.nodeset v(xpos.x)={vdd} v(xpos.x1.v1)={vdd/2} v(xpos.x1.v2)=0 v(xpos.x1.na)={vdd}
 .op
 
 .control
 run
-* the state each cell settled in, to catch a nodeset that was not kept
+* the state each cell settled in; outcomes.py counts the cells held as states_held
 let x_neg_mv = 1000 * v(xneg.x)
 let x_mid_mv = 1000 * v(xmid.x)
 let x_pos_mv = 1000 * v(xpos.x)
@@ -63,5 +67,8 @@ let worst[2] = sum_pos_pa
 let current_sum_pa = vecmax(worst)
 print x_neg_mv x_mid_mv x_pos_mv
 print hold_current_neg_pa hold_current_mid_pa hold_current_pos_pa hold_current_max_pa current_sum_pa
+set wr_singlescale
+set wr_vecnames
+wrdata leak.txt v(vddneg) v(xneg.x) v(xmid.x) v(xpos.x)
 .endc
 .end

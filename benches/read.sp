@@ -2,8 +2,9 @@
 * signoff supplies the variant's own cells in place of this one
 .include ../cells/first/trit_cell.spice
 .param vdd=3.3
-* a 16-row column's bitline
+* a 16-row column's bitline, and a 9-row column's for the read times
 .param cbl=60f
+.param cshort=45f
 * held=1 keeps the precharge on, holding the bitline at mid rail: the worst case
 .param held=0
 
@@ -26,46 +27,38 @@ smid blmid mid pre 0 precharge
 xpos blpos sel selb vdd mid vss trit_cell
 cpos blpos 0 {cbl}
 spos blpos mid pre 0 precharge
+
+* the read times, on the shorter column
+xnegshort blnegshort sel selb vdd mid vss trit_cell
+cnegshort blnegshort 0 {cshort}
+snegshort blnegshort mid pre 0 precharge
+xposshort blposshort sel selb vdd mid vss trit_cell
+cposshort blposshort 0 {cshort}
+sposshort blposshort mid pre 0 precharge
+
+* Each cell's own trip points: after the read, X of every cell is forced by one swept source through a
+* switch, which is open (1 Tohm) during the read. A fourth instance would carry its own mismatch, not the cell's.
+vforce force 0 0
+vforcing forcing 0 0
+.model forcer sw vt=0.5 vh=0.1 ron=1 roff=1t
+sforceneg xneg.x force forcing 0 forcer
+sforcemid xmid.x force forcing 0 forcer
+sforcepos xpos.x force forcing 0 forcer
+sforcenegshort xnegshort.x force forcing 0 forcer
+sforceposshort xposshort.x force forcing 0 forcer
+
 * On a netlist extracted with wire resistance, .ic sets the other pieces of X only when the
 * transient runs without uic, as it does here.
-.ic v(xneg.x)=0 v(xmid.x)={vdd/2} v(xpos.x)={vdd}
-
-* trip points of the feedback stages, from the open buffer
-vtrip tripin 0 0
-xtrip tripin tripout vdd mid vss trit_buffer
+.ic v(xneg.x)=0 v(xmid.x)={vdd/2} v(xpos.x)={vdd} v(xnegshort.x)=0 v(xposshort.x)={vdd}
 
 .control
-dc vtrip 0 3.5 0.001
-meas dc supply find v(vdd) at=0
-meas dc trip_low when v(xtrip.v2)='supply/4' cross=1
-meas dc trip_high when v(xtrip.v1)='3*supply/4' cross=1
-
+set wr_singlescale
+set wr_vecnames
+* the read, then each cell's stages with X forced; outcomes.py reads both tables
 tran 10p 25n
-meas tran neg_peak max v(xneg.x) from=1n to=25n
-meas tran mid_peak max v(xmid.x) from=1n to=25n
-meas tran mid_dip min v(xmid.x) from=1n to=25n
-meas tran pos_dip min v(xpos.x) from=1n to=25n
-meas tran neg_end find v(xneg.x) at=25n
-meas tran mid_end find v(xmid.x) at=25n
-meas tran pos_end find v(xpos.x) at=25n
-meas tran blneg_end find v(blneg) at=12n
-meas tran blpos_end find v(blpos) at=12n
-
-* A state has flipped when its node ends nearer another level.
-let supply = dc1.supply
-let trip_low = dc1.trip_low
-let trip_high = dc1.trip_high
-let flips = (neg_end gt supply/4) + (abs(mid_end - supply/2) gt supply/4) + (pos_end lt 3*supply/4)
-
-* margin: the least distance from a node to the nearer trip point during the read
-let margins = vector(4)
-let margins[0] = trip_low - neg_peak
-let margins[1] = pos_dip - trip_high
-let margins[2] = trip_high - mid_peak
-let margins[3] = mid_dip - trip_low
-let margin_mv = 1000 * vecmin(margins)
-let swing_pos_mv = 1000 * (blpos_end - supply/2)
-let swing_neg_mv = 1000 * (supply/2 - blneg_end)
-print flips margin_mv swing_pos_mv swing_neg_mv
+wrdata read_tran.txt v(vdd) v(sel) v(xneg.x) v(xmid.x) v(xpos.x) v(blneg) v(blmid) v(blpos) v(blnegshort) v(blposshort)
+alter vforcing dc = 1
+dc vforce 0 3.5 0.001
+wrdata read_trips.txt v(xneg.x1.v1) v(xneg.x1.v2) v(xmid.x1.v1) v(xmid.x1.v2) v(xpos.x1.v1) v(xpos.x1.v2) v(xnegshort.x1.v1) v(xnegshort.x1.v2) v(xposshort.x1.v1) v(xposshort.x1.v2)
 .endc
 .end

@@ -10,7 +10,10 @@ vbl bl 0 {vdd/2}
 xneg bl vss vdd vdd mid vss trit_cell
 xmid bl vss vdd vdd mid vss trit_cell
 xpos bl vss vdd vdd mid vss trit_cell
-.nodeset v(xneg.x)=0 v(xmid.x)={vdd/2} v(xpos.x)={vdd}
+* every node of each state, as in the leak bench
+.nodeset v(xneg.x)=0 v(xneg.x1.v1)={vdd} v(xneg.x1.v2)={vdd/2} v(xneg.x1.na)={vdd/2}
+.nodeset v(xmid.x)={vdd/2} v(xmid.x1.v1)={vdd} v(xmid.x1.v2)=0 v(xmid.x1.na)={vdd/2}
+.nodeset v(xpos.x)={vdd} v(xpos.x1.v1)={vdd/2} v(xpos.x1.v2)=0 v(xpos.x1.na)={vdd}
 .op
 
 .control

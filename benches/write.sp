@@ -5,6 +5,8 @@
 * SELB's edges against SEL's, for the skewed-select variants (design review R4)
 .param skew=0
 .param cbl=60f
+* the current that moves X after each write, half the restore limit
+.param push=0.5u
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
@@ -13,59 +15,126 @@ xcell bl sel selb vdd mid vss trit_cell
 cbl bl 0 {cbl}
 rdrive drive bl 1k
 
-* select pair: a 10 ns pulse (50% to 50%) every 25 ns from 3 ns
-vsel sel 0 pulse(0 {vdd} 3n 0.2n 0.2n 9.8n 25n)
-vselb selb 0 pulse({vdd} 0 {3n+skew} 0.2n 0.2n 9.8n 25n)
+* select pair: a 10 ns pulse (50% to 50%) every 40 ns from 3 ns
+vsel sel 0 pulse(0 {vdd} 3n 0.2n 0.2n 9.8n 40n)
+vselb selb 0 pulse({vdd} 0 {3n+skew} 0.2n 0.2n 9.8n 40n)
 
-* Writes -1 first, then 0, +1, -1, +1, 0, -1. The driver holds each level from 2 ns before the select
+* Writes -1 first, then 0, +1, -1, +1, 0, -1. The driver holds each level from 1 ns before the select
 * rises until 2 ns after both selects are idle, and sits at the mid rail in between.
 vdrive drive 0 pwl(0 {vdd/2}
 + 2n {vdd/2} 2.2n 0 15n 0 15.2n {vdd/2}
-+ 27n {vdd/2} 27.2n {vdd/2} 40n {vdd/2} 40.2n {vdd/2}
-+ 52n {vdd/2} 52.2n {vdd} 65n {vdd} 65.2n {vdd/2}
-+ 77n {vdd/2} 77.2n 0 90n 0 90.2n {vdd/2}
-+ 102n {vdd/2} 102.2n {vdd} 115n {vdd} 115.2n {vdd/2}
-+ 127n {vdd/2} 127.2n {vdd/2} 140n {vdd/2} 140.2n {vdd/2}
-+ 152n {vdd/2} 152.2n 0 165n 0 165.2n {vdd/2})
++ 82n {vdd/2} 82.2n {vdd} 95n {vdd} 95.2n {vdd/2}
++ 122n {vdd/2} 122.2n 0 135n 0 135.2n {vdd/2}
++ 162n {vdd/2} 162.2n {vdd} 175n {vdd} 175.2n {vdd/2}
++ 242n {vdd/2} 242.2n 0 255n 0 255.2n {vdd/2})
 
-* On a netlist extracted with wire resistance, .ic sets the other pieces of X only when the
-* transient runs without uic, as it does here.
+* With the selects idle after each write, a current moves X toward the middle of the supply for 10 ns
+* (up for -1 and 0, down for +1), so that no junction clamp at a rail can keep a floating node in its band,
+* and then back for 10 ns. A floating X moves by volts, a held one by millivolts.
+idisturb 0 xcell.x pwl(0 0
++ 16n 0 16.1n {push} 26n {push} 26.1n 0
++ 28.5n 0 28.6n {-push} 38.5n {-push} 38.6n 0
++ 56n 0 56.1n {push} 66n {push} 66.1n 0
++ 68.5n 0 68.6n {-push} 78.5n {-push} 78.6n 0
++ 96n 0 96.1n {-push} 106n {-push} 106.1n 0
++ 108.5n 0 108.6n {push} 118.5n {push} 118.6n 0
++ 136n 0 136.1n {push} 146n {push} 146.1n 0
++ 148.5n 0 148.6n {-push} 158.5n {-push} 158.6n 0
++ 176n 0 176.1n {-push} 186n {-push} 186.1n 0
++ 188.5n 0 188.6n {push} 198.5n {push} 198.6n 0
++ 216n 0 216.1n {push} 226n {push} 226.1n 0
++ 228.5n 0 228.6n {-push} 238.5n {-push} 238.6n 0
++ 256n 0 256.1n {push} 266n {push} 266.1n 0
++ 268.5n 0 268.6n {-push} 278.5n {-push} 278.6n 0)
+
 .ic v(xcell.x)={vdd/2}
-.tran 20p 175n
+.tran 20p 283n
 
 .control
 run
 meas tran supply find v(vdd) at=1n
 let band = 0.1 * supply
-
-* Each transition is judged 5 ns after its select pulse ends.
-meas tran level_neg_to_mid_v find v(xcell.x) at=43.2n
-meas tran level_mid_to_pos_v find v(xcell.x) at=68.2n
-meas tran level_pos_to_neg_v find v(xcell.x) at=93.2n
-meas tran level_neg_to_pos_v find v(xcell.x) at=118.2n
-meas tran level_pos_to_mid_v find v(xcell.x) at=143.2n
-meas tran level_mid_to_neg_v find v(xcell.x) at=168.2n
-
-* Time to settle: the last moment outside the target band, from the start of the select pulse.
 let x = v(xcell.x)
-let outside = abs(x - supply/2) gt band
-let settle_neg_to_mid_ns = (vecmax(time * outside * (time gt 28e-9) * (time lt 43.2e-9)) - 28e-9) * 1e9
-let outside = abs(x - supply) gt band
-let settle_mid_to_pos_ns = (vecmax(time * outside * (time gt 53e-9) * (time lt 68.2e-9)) - 53e-9) * 1e9
-let outside = abs(x) gt band
-let settle_pos_to_neg_ns = (vecmax(time * outside * (time gt 78e-9) * (time lt 93.2e-9)) - 78e-9) * 1e9
-let outside = abs(x - supply) gt band
-let settle_neg_to_pos_ns = (vecmax(time * outside * (time gt 103e-9) * (time lt 118.2e-9)) - 103e-9) * 1e9
-let outside = abs(x - supply/2) gt band
-let settle_pos_to_mid_ns = (vecmax(time * outside * (time gt 128e-9) * (time lt 143.2e-9)) - 128e-9) * 1e9
-let outside = abs(x) gt band
-let settle_mid_to_neg_ns = (vecmax(time * outside * (time gt 153e-9) * (time lt 168.2e-9)) - 153e-9) * 1e9
+let writes_ok = 0
 
-let writes_ok = (abs(level_neg_to_mid_v - supply/2) lt band) + (abs(level_mid_to_pos_v - supply) lt band)
-let writes_ok = writes_ok + (abs(level_pos_to_neg_v) lt band) + (abs(level_neg_to_pos_v - supply) lt band)
-let writes_ok = writes_ok + (abs(level_pos_to_mid_v - supply/2) lt band) + (abs(level_mid_to_neg_v) lt band)
+* neg to mid: the source before the pulse, then X after each move
+meas tran source_neg_to_mid_v find v(xcell.x) at=42.9n
+meas tran pushed_neg_to_mid_v find v(xcell.x) at=68.4n
+meas tran level_neg_to_mid_v find v(xcell.x) at=82.9n
+let started = abs(source_neg_to_mid_v - 0) lt band
+let held = (abs(pushed_neg_to_mid_v - supply/2) lt band) * (abs(level_neg_to_mid_v - supply/2) lt band)
+let writes_ok = writes_ok + started * held
+if started
+  let outside = abs(x - supply/2) gt band
+  let settle_neg_to_mid_ns = (vecmax(time * outside * (time gt 43e-9) * (time lt 56e-9)) - 43e-9) * 1e9
+  print settle_neg_to_mid_ns
+end
+
+* mid to pos: the source before the pulse, then X after each move
+meas tran source_mid_to_pos_v find v(xcell.x) at=82.9n
+meas tran pushed_mid_to_pos_v find v(xcell.x) at=108.4n
+meas tran level_mid_to_pos_v find v(xcell.x) at=122.9n
+let started = abs(source_mid_to_pos_v - supply/2) lt band
+let held = (abs(pushed_mid_to_pos_v - supply) lt band) * (abs(level_mid_to_pos_v - supply) lt band)
+let writes_ok = writes_ok + started * held
+if started
+  let outside = abs(x - supply) gt band
+  let settle_mid_to_pos_ns = (vecmax(time * outside * (time gt 83e-9) * (time lt 96e-9)) - 83e-9) * 1e9
+  print settle_mid_to_pos_ns
+end
+
+* pos to neg: the source before the pulse, then X after each move
+meas tran source_pos_to_neg_v find v(xcell.x) at=122.9n
+meas tran pushed_pos_to_neg_v find v(xcell.x) at=148.4n
+meas tran level_pos_to_neg_v find v(xcell.x) at=162.9n
+let started = abs(source_pos_to_neg_v - supply) lt band
+let held = (abs(pushed_pos_to_neg_v - 0) lt band) * (abs(level_pos_to_neg_v - 0) lt band)
+let writes_ok = writes_ok + started * held
+if started
+  let outside = abs(x - 0) gt band
+  let settle_pos_to_neg_ns = (vecmax(time * outside * (time gt 123e-9) * (time lt 136e-9)) - 123e-9) * 1e9
+  print settle_pos_to_neg_ns
+end
+
+* neg to pos: the source before the pulse, then X after each move
+meas tran source_neg_to_pos_v find v(xcell.x) at=162.9n
+meas tran pushed_neg_to_pos_v find v(xcell.x) at=188.4n
+meas tran level_neg_to_pos_v find v(xcell.x) at=202.9n
+let started = abs(source_neg_to_pos_v - 0) lt band
+let held = (abs(pushed_neg_to_pos_v - supply) lt band) * (abs(level_neg_to_pos_v - supply) lt band)
+let writes_ok = writes_ok + started * held
+if started
+  let outside = abs(x - supply) gt band
+  let settle_neg_to_pos_ns = (vecmax(time * outside * (time gt 163e-9) * (time lt 176e-9)) - 163e-9) * 1e9
+  print settle_neg_to_pos_ns
+end
+
+* pos to mid: the source before the pulse, then X after each move
+meas tran source_pos_to_mid_v find v(xcell.x) at=202.9n
+meas tran pushed_pos_to_mid_v find v(xcell.x) at=228.4n
+meas tran level_pos_to_mid_v find v(xcell.x) at=242.9n
+let started = abs(source_pos_to_mid_v - supply) lt band
+let held = (abs(pushed_pos_to_mid_v - supply/2) lt band) * (abs(level_pos_to_mid_v - supply/2) lt band)
+let writes_ok = writes_ok + started * held
+if started
+  let outside = abs(x - supply/2) gt band
+  let settle_pos_to_mid_ns = (vecmax(time * outside * (time gt 203e-9) * (time lt 216e-9)) - 203e-9) * 1e9
+  print settle_pos_to_mid_ns
+end
+
+* mid to neg: the source before the pulse, then X after each move
+meas tran source_mid_to_neg_v find v(xcell.x) at=242.9n
+meas tran pushed_mid_to_neg_v find v(xcell.x) at=268.4n
+meas tran level_mid_to_neg_v find v(xcell.x) at=282.9n
+let started = abs(source_mid_to_neg_v - supply/2) lt band
+let held = (abs(pushed_mid_to_neg_v - 0) lt band) * (abs(level_mid_to_neg_v - 0) lt band)
+let writes_ok = writes_ok + started * held
+if started
+  let outside = abs(x - 0) gt band
+  let settle_mid_to_neg_ns = (vecmax(time * outside * (time gt 243e-9) * (time lt 256e-9)) - 243e-9) * 1e9
+  print settle_mid_to_neg_ns
+end
+
 print writes_ok
-print settle_neg_to_mid_ns settle_mid_to_pos_ns settle_pos_to_neg_ns
-print settle_neg_to_pos_ns settle_pos_to_mid_ns settle_mid_to_neg_ns
 .endc
 .end

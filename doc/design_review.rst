@@ -109,3 +109,69 @@ table says which part of the work still owes it; those parts also stand in ``sig
        one spacing table.
      - The kit's DRC deck, run by ``signoff run`` on both signed-off variants and on trit_buffer with each
        of the eight body choices (``trit_buffer_mmm`` to ``trit_buffer_rrr``) at both variants' sizes.
+   * - R17
+     - serious
+     - The read row counts only flips. With TN removed, read_flips is 0 while the -1 read moves the
+       bitline by 2 mV, so a cell that cannot be read passes.
+     - The read bench prints outcome_errors, the stored states whose bitline does not end on its own side at
+       the end of the 10 ns read: at least a tenth of the supply below the mid rail for -1, above it for +1,
+       and within a tenth of it for 0 (``llatrit/outcomes.py``, the read bench's post step). The locked rows
+       read_outcomes and mc_read_outcomes hold it at 0. The swings of +1 and -1 are printed at every point.
+     - ``tests/test_broken.py`` fails read_outcomes and mc_read_outcomes on the TN-removed cell, whose -1
+       swing stays under 10 mV. ``tests/test_outcomes.py`` puts each band just inside and just past its
+       edge, and feeds missing, garbled and short tables, which fail the post step.
+   * - R18
+     - serious
+     - The leak bench measures a state it does not hold. Without P4 the cell meant to hold 0 sits at +1 and
+       hold_current reads 0.32 pA. With a long-device sizing at ff, the first solve fails, its fallback drops
+       the nodesets, and all three cells land at X = 541 mV and read 1.26 uA.
+     - The leak, states and hold_series benches set every node of each state (X, v1, v2 and na, from the
+       ON/OFF table). The leak bench prints states_held, the cells whose X is within a tenth of the supply of
+       its level, held at 3 by the locked row states_held. The ON/OFF test refuses to judge a state that was
+       not held, and hold_series prints the level each loop starts from and takes a loss as the first point
+       a quarter of the supply from it, in either direction.
+     - ``tests/test_broken.py``: the P4-removed cell fails states_held and restore_current, and
+       ``tests/cases/leak_lost_state.toml`` at ff holds all three states and reads about 16 pA.
+       ``tests/test_onoff.py`` checks that every state is held at all 15 points and refuses a synthetic
+       state just past its band. ``tests/test_benches.py`` checks each hold_series loop's start.
+   * - R19
+     - moderate
+     - A floating X counts as written. Without P3, X is kicked to 3.37 V by SELB's edge and counted
+       written. Judging 5 ns after release cannot tell charge from a held state.
+     - After each release, with the selects idle, the write bench moves X toward the middle of the supply
+       with 0.5 uA for 10 ns and back for 10 ns, and judges X within a tenth of the supply of its target
+       after each move. The review's 0.1 uA for 2 ns carries 0.2 fC, which moves a floating X of about
+       8 fF by 25 mV, so it was tried and could not catch the P3-removed cell. Half the restore limit
+       cannot take a held cell over its lobe, and a held X comes back to within microvolts. The first move
+       goes toward the middle, since a junction clamps a floating +1 pushed above the supply at 3.62 V at
+       125 C, inside the band.
+     - ``tests/test_broken.py`` fails writes on the P3-removed cell at every temperature, where X is taken
+       to 2.7 V by the first move. The three signed-off cells write all six transitions at all 15 points
+       and in 40 Monte Carlo samples.
+   * - R20
+     - moderate
+     - A write is judged without its source. With TN removed, the write to -1 fails and -1 to 0 then
+       starts from mid and counts as written, with a settle time of -28 ns.
+     - A transition counts only when X was within a tenth of the supply of its source level just before its
+       select pulse, and its settle time is printed only then.
+     - ``tests/test_broken.py`` fails writes on the TN-removed cell and finds no settle time of -1 to 0.
+   * - R21
+     - moderate
+     - The read margin uses trip points of a fourth instance with its own mismatch, so in Monte Carlo the
+       cells read never contribute their own.
+     - After the read, the bench forces X of each read cell through a switch (open at 1 Tohm during the
+       read) and sweeps it, and each cell's margin and read time are taken against the trip points of its
+       own stages.
+     - ``tests/test_benches.py`` holds each cell's forced trip points to one DC sweep of trit_buffer within
+       2 mV. ``tests/test_outcomes.py`` gives one cell its own lower trip point and checks the margin takes
+       it. In Monte Carlo the cells' trip points differ from one another.
+   * - R22
+     - serious
+     - A +1 read is too slow for the 10 ns strobe. P3 and TP at the least width take a 45 fF bitline to the
+       upper trip point in 7.1 ns at ss and 125 C.
+     - The read bench prints read_time_pos_ns and read_time_neg_ns, the time from the select edge until a
+       45 fF bitline passes the cell's own trip point. The equations predict both by integrating the
+       bitline's charge over the access current at each level, the search holds them to 4.5 ns at every
+       point, and ``llatrit size`` holds the proof's read times to 5 ns on ngspice, refining where they miss.
+     - ``tests/test_benches.py`` sets the equations' read times beside the bench within 10 % at tt and every
+       temperature. ``sizing/sized.md`` lists the proof's read times at all 15 points.

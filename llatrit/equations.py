@@ -28,6 +28,12 @@ NODE_BEYOND = 0.02
 NODE_SPAN = 0.13
 # The finer grid around each lobe's peak, so that the margins need not sit on the coarse grid.
 FINE_STEP = 0.001
+# the read bench's bitline for the read times, a 9-row column, and the steps of the bitline's rise or fall
+READ_LOAD = 45e-15
+READ_STEPS = 12
+# The stored node stays this near its level in a read that does not flip, so the read times look no
+# further for its balance.
+READ_SPAN = 1.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -355,6 +361,51 @@ class Circuit:
         curve = restoring + self.access(x, self.mid, self.mid, self.mid)
         return {state: self.settled(x, curve, level) for state, level in zip(STATES, (0.0, self.mid, self.vdd))}
 
+    def read_times(self, grid, restoring, trips, load=READ_LOAD):
+        """{state: time in s for the bitline to pass the cell's trip point}, for +1 and -1 read at the mid select
+        level from a bitline at the mid rail.
+
+        X is far lighter than the bitline, so at each bitline level it sits where the output stage's current
+        balances the access devices', and the bitline moves at that current: t = C * integral of dV / I over
+        the bitline's way from the mid rail to the trip point. A read whose current dies on the way never
+        arrives and takes an infinite time."""
+        x = np.asarray(grid, float)
+        low, high = trips
+        count = len(self.points)
+        share = np.linspace(0.0, 1.0, READ_STEPS + 1)
+        found = {}
+        for state, target in (("pos", high), ("neg", low)):
+            rising = state == "pos"
+            keep = (x >= self.vdd - READ_SPAN) if rising else (x <= READ_SPAN)
+            nodes, curve = x[keep], restoring[:, keep]
+            if rising:
+                nodes, curve = nodes[::-1], curve[:, ::-1]
+            bitline = self.mid + share[None, :] * (target[:, None] - self.mid)
+            at = np.repeat(np.arange(count), (READ_STEPS + 1) * len(nodes))
+            flat_x = np.broadcast_to(nodes, (count, READ_STEPS + 1, len(nodes))).ravel()
+            flat_b = np.repeat(bitline.ravel(), len(nodes))
+            access = -(self.current("TN", at, flat_x, self.mid, flat_b, self.body("TN"))
+                       + self.current("TP", at, flat_x, self.mid, flat_b, self.body("TP")))
+            access = access.reshape(count, READ_STEPS + 1, len(nodes))
+            # From the stored level inward, the first node where the total turns to push toward the level.
+            total = (curve[:, None, :] + access) * (1.0 if rising else -1.0)
+            toward = total > 0
+            first = np.argmax(toward, axis=2)
+            arrived = np.take_along_axis(toward, first[..., None], 2)[..., 0] & (first > 0)
+            before = np.maximum(first - 1, 0)
+
+            def take(values, index):
+                return np.take_along_axis(values, index[..., None], 2)[..., 0]
+
+            t0, t1 = take(total, before), take(total, first)
+            weight = np.where(t1 != t0, t0 / np.where(t1 != t0, t0 - t1, 1.0), 0.0)
+            current = np.abs(take(access, before) + weight * (take(access, first) - take(access, before)))
+            flowing = arrived & (current > 0)
+            inverse = np.where(flowing, 1.0 / np.where(flowing, current, 1.0), np.inf)
+            span = np.abs(target - self.mid)
+            found[state] = load * span * np.trapezoid(inverse, dx=1.0 / READ_STEPS, axis=1)
+        return found
+
     def writes(self, grid, restoring, trips):
         """{(from, to): (level of X at the end of the select pulse, least current toward the target)}.
 
@@ -405,6 +456,9 @@ class Circuit:
         found["read_margin_mv"] = 1e3 * np.min(distances, axis=0)
         found["read_flips"] = np.sum(np.stack([distances[0], distances[1], np.minimum(distances[2], distances[3])]) <= 0,
                                      axis=0)
+        times = self.read_times(x, restoring, (low, high))
+        found |= {f"read_time_{state}_ns": 1e9 * times[state] for state in ("pos", "neg")}
+        found["read_time_max_ns"] = np.maximum(found["read_time_pos_ns"], found["read_time_neg_ns"])
         bands = {"neg": lambda level: level < low, "mid": lambda level: (level > low) & (level < high),
                  "pos": lambda level: level > high}
         landed = np.zeros(len(self.points), int)

@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
@@ -32,6 +33,14 @@ def parse(text, wanted=(), where="log"):
     if missing:
         raise FigureError(f"{where}: no figure {', '.join(missing)}")
     return found
+
+
+def of_run(folder):
+    """{name: value} of one signoff run folder, from the deck's log and its post step's together."""
+    logs = sorted(Path(folder).glob("*.log"))
+    if not logs:
+        raise FigureError(f"{folder}: no log")
+    return parse("".join(log.read_text(errors="replace") for log in logs), where=str(folder))
 
 
 def pyplot(who):

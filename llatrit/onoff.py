@@ -12,7 +12,7 @@ gate drive and decides whether the stack conducts.
 
 import dataclasses
 
-from . import sizing as sizing_module, tables
+from . import outcomes, sizing as sizing_module, tables
 
 GUARD = 0.2
 THRESHOLD_VDS = 0.1
@@ -25,6 +25,10 @@ ON = {
 }
 STATES = tuple(ON)
 DEVICES = tuple(sizing_module.DEVICES)
+
+
+class StateLost(ValueError):
+    """A state that the states bench did not find held, whose devices cannot be judged against the table."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -70,8 +74,18 @@ def bias(device, voltages):
     return drive, body
 
 
+def lost(values):
+    """The states whose X the states bench did not find within the band of their level."""
+    return [state for state in STATES if not outcomes.held(state, values[f"{state}_x"], values["supply"])]
+
+
 def judge(chosen, corner_tables, temperature, values):
-    """[Verdict] for every device of the buffer in every state, at one corner and temperature."""
+    """[Verdict] for every device of the buffer in every state, at one corner and temperature. A state that
+    was not held is an error, since its devices would be judged in another state's bias."""
+    missing = lost(values)
+    if missing:
+        raise StateLost(f"the states bench did not hold {', '.join(missing)}: X at "
+                        + ", ".join(f"{values[f'{state}_x']:.4g} V" for state in missing))
     verdicts = []
     for state in STATES:
         voltages = nodes(values, state)

@@ -15,8 +15,8 @@ import optuna
 
 from . import prove, search, trials
 
-# rows that the equations cannot see
-REFINABLE = ("writes", "mc_hold_margin", "mc_read_flips")
+# rows that the equations cannot see, and the sizer's own bound on the read times
+REFINABLE = ("writes", "mc_hold_margin", "mc_read_flips", "read_time")
 # a trial that misses a guard band on the equations scores this much over any trial simulated
 UNSIMULATED = 100 * trials.PENALTY
 
@@ -128,7 +128,7 @@ def refine(chosen, points, settings, corner_tables, folder, cores=1, command="si
             return UNSIMULATED + scored.cost
         try:
             found = trials.judge(candidate, folder / f"trial{trial.number}", points, cores, settings.area_max, command,
-                                 layout=layout)
+                                 layout=layout, read_time=settings.refine.read_time)
         except trials.TrialFailed as error:
             trial.set_user_attr("note", f"failed: {error}")
             record.append((trial.number, "failed", None, f"failed: {error}"))

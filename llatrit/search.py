@@ -113,6 +113,7 @@ class Refine:
     rounds: int
     supply_margin: float = 0.0
     crossings: tuple = ()
+    read_time: float = None  # ns, held on ngspice at every corner point
 
 
 @dataclasses.dataclass(frozen=True)
@@ -134,6 +135,7 @@ GUARDS = {
     "write_push_na": ("writes", "write_push_min_na", "min", 1000.0, "nA"),
     "read_flips": ("read_flips", "read_flips", "max", 1.0, "states"),
     "read_margin_mv": ("read_flips", "read_margin_mv", "min", 100.0, "mV"),
+    "read_time_ns": ("read_time", "read_time_max_ns", "max", 1.0, "ns"),
 }
 # figures held at one temperature only, as their rows are
 AT = {"hold_current_pa": 27.0}
@@ -247,7 +249,7 @@ def read_choices(path, table):
 def read_refine(path, table):
     from . import trials
 
-    found = _table(path, table, "refine", ("trials", "span", "rounds", "supply_margin", "crossings"))
+    found = _table(path, table, "refine", ("trials", "span", "rounds", "supply_margin", "crossings", "read_time_ns"))
     span = found.get("span")
     if isinstance(span, bool) or not isinstance(span, (int, float)) or not 0 < span < 1:
         raise SearchError(f"{path}: refine.span must be a share between 0 and 1, not {span!r}")
@@ -260,8 +262,13 @@ def read_refine(path, table):
             crossings = trials.read_points(found["crossings"], f"{path}: refine.crossings")
         except trials.TrialFailed as error:
             raise SearchError(str(error)) from None
+    read_time = found.get("read_time_ns")
+    if read_time is not None and (isinstance(read_time, bool) or not isinstance(read_time, (int, float))
+                                  or not read_time > 0):
+        raise SearchError(f"{path}: refine.read_time_ns must be a time in ns, not {read_time!r}")
     return Refine(_count(f"{path}: refine.trials", found.get("trials")), float(span),
-                  _count(f"{path}: refine.rounds", found.get("rounds")), float(margin), crossings)
+                  _count(f"{path}: refine.rounds", found.get("rounds")), float(margin), crossings,
+                  None if read_time is None else float(read_time))
 
 
 def read_study(path, table):
@@ -673,10 +680,13 @@ class Proven:
     crossings: object = None  # trials.Trial
     refinement: object = None  # refine.Outcome of the refinement that followed, if any
     points: tuple = ()  # where that refinement ran
+    reads: list = dataclasses.field(default_factory=list)  # the proof's read times, from trials.read_times
+    slow: list = dataclasses.field(default_factory=list)  # trials.Slow of those over the sizer's bound
 
     @property
     def met(self):
-        return self.proof is not None and self.proof.met
+        """Every binding row met in the proof, and every read time within the sizer's bound."""
+        return self.proof is not None and self.proof.met and not self.slow
 
     @property
     def crossings_met(self):
@@ -706,7 +716,19 @@ def prove_in_turn(settings, tried, out, corner_tables, cores, progress, prove_fo
             proven.append(now)
             if proof is None:
                 break
-            if proof.met:
+            if proof.met and settings.refine.read_time is not None:
+                try:
+                    now.reads = trials.read_times(Path(prove_folder) / name / "signoff")
+                    now.slow = trials.slow_of(now.reads, settings.refine.read_time)
+                except trials.TrialFailed as failure:
+                    now.error = str(failure)
+                    progress(f"size: {now.error}")
+                    break
+            if proof.met and now.slow:
+                missed = ["read_time"]
+                points = list(dict.fromkeys(trials.Point(("read",), one.corner, one.temperature) for one in now.slow))
+                where, layout = "in the proof", False
+            elif proof.met:
                 if not settings.refine.crossings:
                     break
                 here = Path(prove_folder) / f"{name}_crossings{round_number + 1}"
@@ -760,6 +782,8 @@ def proven_lines(proven):
     for one in proven:
         if one.proof is None:
             state = f"did not run: {one.error.splitlines()[0]}"
+        elif one.proof.met and one.slow:
+            state = "every binding row met; " + "; ".join(slow.text() for slow in one.slow)
         elif one.proof.met:
             state = "every binding row met"
         else:
@@ -784,6 +808,27 @@ def refinement_lines(proven):
             found.append(f"| {number + 1} | {state} | {'none' if value is None else f'{value:.2f}'} | {note} |")
         found.append("")
     return found[:-1]
+
+
+def read_time_lines(chosen, bound, guard, best, points):
+    """The proof's read times at each corner point beside the equations', against the sizer's bound."""
+    from . import trials
+
+    predicted = {point: index for index, point in enumerate(points)}
+    found = [f"The time from the select edge until a 45 fF bitline passes the cell's own trip point, held at "
+             f"{bound:g} ns or less on ngspice at every point (design review R22), and on the equations to "
+             f"{guard}.", "",
+             "| Point | +1 read, ns | predicted | -1 read, ns | predicted |", "|---|---|---|---|---|"]
+    for corner, temperature, values in chosen.reads:
+        cells = []
+        for name in trials.READ_TIMES:
+            value = values[name]
+            index = predicted.get((corner, 27.0 if temperature is None else temperature))
+            guess = best.figures[name][index] if best.figures is not None and index is not None else None
+            cells += ["never" if value is None else f"{value:.3f}", "none" if guess is None else f"{guess:.3f}"]
+        where = corner if temperature is None else f"{corner} {temperature:g} C"
+        found.append(f"| {where} | {' | '.join(cells)} |")
+    return found
 
 
 def crossing_lines(chosen):
@@ -851,6 +896,9 @@ def main(args):
         sections.append(("Refinement on ngspice", ["Each trial's sizes are held to the guard bands on the equations "
                                                    "first; those that miss are not simulated.", "",
                                                    *refinement_lines(proven)]))
+    if chosen is not None and chosen.reads:
+        sections.append(("Read times", read_time_lines(chosen, settings.refine.read_time, guards.get("read_time", "no bound"),
+                                                       best, settings.points)))
     if chosen is not None and chosen.crossings is not None:
         sections.append(("Crossings", ["The chosen sizing at the crossings, through `signoff sim` on the RC-extracted "
                                        "layout drawn for it.", "", *crossing_lines(chosen)]))
@@ -858,8 +906,16 @@ def main(args):
     record = out.with_suffix(".md")
     prove.write_record(record, proof, command, guesses, guards, unmet, sizing=name, sections=sections)
     print(f"wrote {record}")
-    met = best.feasible and proof is not None and proof.met
+    met = best.feasible and chosen is not None and chosen.met
+    if proof is None:
+        proven_text = "no proof"
+    elif not proof.met:
+        proven_text = "a row unmet in the proof"
+    elif chosen.slow:
+        proven_text = "every binding row met in the proof, a read time over its bound"
+    else:
+        proven_text = "every binding row met in the proof"
     print(f"{name}: {'met' if met else 'not met'}: area model {best.area:.2f} um2, "
           f"{'every guard band held on the equations' if best.feasible else 'a guard band missed on the equations'}, "
-          f"{'no proof' if proof is None else ('every binding row met in the proof' if proof.met else 'a row unmet in the proof')}")
+          f"{proven_text}")
     return 0 if met else 1

@@ -38,6 +38,5 @@ def run(benches, out, corner=None, at=(), samples=0, schematic=True, cores=1, ro
         if not folder.is_dir():
             raise SimulationError(f"{folder} was not written")
         for point in sorted(path for path in folder.iterdir() if path.is_dir()):
-            text = "".join(log.read_text(errors="replace") for log in sorted(point.glob("*.log")))
-            results.setdefault(bench, {})[point.name] = figures.parse(text, where=str(point))
+            results.setdefault(bench, {})[point.name] = figures.of_run(point)
     return results

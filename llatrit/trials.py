@@ -9,16 +9,19 @@ cannot run is a failure with its reason, never a cost.
 import dataclasses
 import math
 import os
+import re
 import subprocess
 import tempfile
 from pathlib import Path
 
-from . import area, netlist, prove
+from . import area, figures, netlist, prove
 
 # a trial that misses a row costs this much more than any cell can measure, for each row missed
 PENALTY = 1e4
 # scale of a figure's pull toward its limit, by unit
-SCALES = {"mV": 100.0, "nA": 1000.0, "pA": 100.0}
+SCALES = {"mV": 100.0, "nA": 1000.0, "pA": 100.0, "ns": 1.0}
+# the read bench's times, which the sizer holds to a bound of its own (design review R22)
+READ_TIMES = ("read_time_pos_ns", "read_time_neg_ns")
 
 
 class TrialFailed(RuntimeError):
@@ -82,6 +85,61 @@ def read_points(entries, where):
     return tuple(found)
 
 
+@dataclasses.dataclass(frozen=True)
+class Slow:
+    """A read time over the sizer's bound at one corner and temperature, or missing where the bitline never
+    passed the cell's trip point."""
+
+    corner: str
+    temperature: float
+    figure: str
+    value: float
+    bound: float
+
+    def text(self):
+        shown = "never" if self.value is None else f"{self.value:.3g} ns"
+        where = self.corner if self.temperature is None else f"{self.corner} {self.temperature:g} C"
+        return f"{self.figure} {shown} at {where}, over {self.bound:g} ns"
+
+
+def point_of(folder_name):
+    """(corner, temperature or None, sample or None) of a signoff run folder such as ss_temp_125."""
+    corner = folder_name.split("_")[0]
+    temperature = re.search(r"_temp_(-?[\d.]+)", folder_name)
+    sample = re.search(r"_sample_(\d+)", folder_name)
+    return (corner, None if temperature is None else float(temperature.group(1)),
+            None if sample is None else int(sample.group(1)))
+
+
+def read_times(folder):
+    """[(corner, temperature or None, {figure: value or None})] of every read bench run without mismatch in a
+    signoff folder. A run whose log does not read is an error."""
+    found = []
+    runs = Path(folder) / "spec" / "read"
+    for point in sorted(path for path in runs.glob("*") if path.is_dir()):
+        corner, temperature, sample = point_of(point.name)
+        if sample is not None:
+            continue
+        try:
+            values = figures.of_run(point)
+        except (OSError, figures.FigureError) as error:
+            raise TrialFailed(f"the read times of {point} cannot be read: {error}") from None
+        found.append((corner, temperature, {name: values.get(name) for name in READ_TIMES}))
+    if not found:
+        raise TrialFailed(f"{runs} holds no run of the read bench")
+    return found
+
+
+def slow_of(times, bound):
+    """[Slow] of the read times over bound, or missing."""
+    return [Slow(corner, temperature, name, value, bound) for corner, temperature, values in times
+            for name, value in values.items() if value is None or value > bound]
+
+
+def slow_reads(folder, bound):
+    return slow_of(read_times(folder), bound)
+
+
 @dataclasses.dataclass
 class Trial:
     sizing: object
@@ -89,6 +147,7 @@ class Trial:
     area_max: float
     rows: list  # (Point, Row) for every row signoff judged
     runs: int
+    slow: list = dataclasses.field(default_factory=list)  # Slow, where read times were held
 
     @property
     def unmet(self):
@@ -96,17 +155,24 @@ class Trial:
 
     @property
     def met(self):
-        return not self.unmet and self.area <= self.area_max
+        return not self.unmet and not self.slow and self.area <= self.area_max
 
     @property
     def cost(self):
         if self.met:
             return self.area
-        return PENALTY * len(self.unmet) + sum(pull(row) for _, row in self.unmet) + max(0.0, self.area - self.area_max)
+        late = sum(PENALTY + (1.0 if one.value is None else pull_time(one)) for one in self.slow)
+        return (PENALTY * len(self.unmet) + sum(pull(row) for _, row in self.unmet) + late
+                + max(0.0, self.area - self.area_max))
 
     def missed(self):
-        return "; ".join(f"{row.name} {prove.shown(row.worst, row.unit)} at {row.where or point.text()}"
-                         for point, row in self.unmet) or "none"
+        return "; ".join([f"{row.name} {prove.shown(row.worst, row.unit)} at {row.where or point.text()}"
+                          for point, row in self.unmet] + [one.text() for one in self.slow]) or "none"
+
+
+def pull_time(slow):
+    """Between 0 and 1, less as a read time comes down toward its bound."""
+    return 1.0 / (1.0 + math.exp(-max(-50.0, min(50.0, slow.value - slow.bound))))
 
 
 def pull(row):
@@ -138,9 +204,9 @@ def draw(path, gds):
 
 
 def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff", config=prove.CONFIG,
-          layout=False):
-    """A Trial of one sizing at each point, its runs in folder, on the schematic or on the RC-extracted layout.
-    A run that fails raises TrialFailed."""
+          layout=False, read_time=None):
+    """A Trial of one sizing at each point, its runs in folder, on the schematic or on the RC-extracted layout,
+    with the read times held to read_time in ns where it is given. A run that fails raises TrialFailed."""
     from . import search
 
     folder = Path(folder)
@@ -157,7 +223,7 @@ def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff",
     except area.AreaError as error:
         raise TrialFailed(f"no area: {error}") from None
     entries = prove.specification(config)
-    rows, runs = [], 0
+    rows, runs, slow = [], 0, []
     for index, point in enumerate(points):
         out, log = folder / f"point{index}", folder / f"point{index}.log"
         try:
@@ -176,6 +242,8 @@ def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff",
             raise TrialFailed(f"signoff exited {code} at {point.text()} though every row is met; "
                               f"the end of {log}:\n{prove.log_tail(log, 5)}")
         rows += [(point, row) for row in found.values()]
+        if read_time is not None and "read" in point.benches and not point.samples:
+            slow += slow_reads(out, read_time)
     if runs == 0:
         raise TrialFailed(f"signoff left no ngspice run in {folder}")
-    return Trial(chosen, cell, area_max, rows, runs)
+    return Trial(chosen, cell, area_max, rows, runs, slow)

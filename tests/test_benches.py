@@ -2,7 +2,7 @@
 
 import pytest
 
-from llatrit import simulate
+from llatrit import equations, predict, simulate, sizing
 
 POINT = "tt_temp_27"
 
@@ -19,6 +19,11 @@ def typical():
 
 def test_series_source_loses_each_state_at_its_printed_margin(typical):
     hold, series = typical["hold"], typical["hold_series"]
+    # each loop started in the state it is meant to lose
+    assert series["start_neg_v"] == pytest.approx(0, abs=0.33)
+    assert series["start_mid_low_v"] == pytest.approx(1.65, abs=0.33)
+    assert series["start_mid_high_v"] == pytest.approx(1.65, abs=0.33)
+    assert series["start_pos_v"] == pytest.approx(3.3, abs=0.33)
     assert series["loss_neg_mv"] == pytest.approx(hold["margin_neg_mv"], abs=5)
     assert series["loss_pos_mv"] == pytest.approx(hold["margin_pos_mv"], abs=5)
     assert min(series["loss_mid_low_mv"], series["loss_mid_high_mv"]) == pytest.approx(hold["margin_mid_mv"], abs=5)
@@ -53,6 +58,7 @@ def test_leak_currents_sum_to_under_one_percent(leak):
 
 def test_leak_states_hold_their_levels(leak):
     for point, values in leak.items():
+        assert values["states_held"] == 3, point
         assert values["x_neg_mv"] == pytest.approx(0, abs=50), point
         assert values["x_mid_mv"] == pytest.approx(1650, abs=50), point
         assert values["x_pos_mv"] == pytest.approx(3300, abs=50), point
@@ -62,3 +68,38 @@ def test_leak_maximum_is_the_largest_state(leak):
     for values in leak.values():
         states = [values[f"hold_current_{state}_pa"] for state in ("neg", "mid", "pos")]
         assert values["hold_current_max_pa"] == pytest.approx(max(states))
+
+
+@pytest.fixture(scope="module")
+def reads():
+    found = figures_of(["read"], "reads", corner="tt", at=[("temp", "-40,27,125")], cores=2, variant="sized")["read"]
+    return {float(point.split("_temp_")[1]): values for point, values in found.items()}
+
+
+def test_each_read_cell_s_own_trip_points_match_the_open_buffer(reads, tmp_path):
+    # without mismatch every cell's forced sweep gives the trip points of one DC sweep of trit_buffer
+    chosen = sizing.load("sizing/sized.toml")
+    for temperature, values in reads.items():
+        swept = predict.measure(predict.Case("sized", chosen, "tt", temperature), tmp_path / f"trip{temperature:g}")
+        for cell in ("neg", "mid", "pos"):
+            assert values[f"trip_low_{cell}_v"] == pytest.approx(swept["trip_low"], abs=2e-3), temperature
+            assert values[f"trip_high_{cell}_v"] == pytest.approx(swept["trip_high"], abs=2e-3), temperature
+
+
+def test_read_times_match_the_equations(reads):
+    # the hand equation integrates the 45 fF bitline's charge over the access current at each level
+    chosen = sizing.load("sizing/sized.toml")
+    points = [("tt", temperature) for temperature in sorted(reads)]
+    found = equations.evaluate(chosen, equations.load_tables("build/tables", ["tt"]), points)
+    assert found.made, found.reason
+    for index, (_, temperature) in enumerate(points):
+        for state in ("pos", "neg"):
+            measured = reads[temperature][f"read_time_{state}_ns"]
+            assert found.value[f"read_time_{state}_ns"][index] == pytest.approx(measured, rel=0.1), (state, temperature)
+
+
+def test_the_read_swings_are_printed_at_every_point(reads):
+    for temperature, values in reads.items():
+        assert values["swing_pos_mv"] > 1000, temperature
+        assert values["swing_neg_mv"] > 1000, temperature
+        assert values["outcome_errors"] == 0, temperature

@@ -9,26 +9,40 @@ POINTS = [(process, temperature) for process in kit.PROCESSES for temperature in
 
 
 @pytest.fixture(scope="module", params=["first", "rail", "sized"])
-def verdicts(request):
+def states(request):
     variant = request.param
     runs = simulate.run(["states"], f"build/tests/states/{variant}", at=[("temp", "-40,27,125")], cores=2,
                         schematic=False, variant=variant)["states"]
-    chosen = sizing.load(f"sizing/{variant}.toml")
     by_point = {(point.split("_temp_")[0], float(point.split("_temp_")[1])): values for point, values in runs.items()}
     assert sorted(by_point) == sorted(POINTS)
+    return variant, by_point
+
+
+@pytest.fixture(scope="module")
+def verdicts(states):
+    variant, by_point = states
+    chosen = sizing.load(f"sizing/{variant}.toml")
     found = {}
     for process, temperature in POINTS:
         values = by_point[(process, temperature)]
+        if onoff.lost(values):
+            continue
         for verdict in onoff.judge(chosen, tables.load("build/tables", process), temperature, values):
             found[(process, temperature, verdict.state, verdict.device)] = verdict
     return found
+
+
+@pytest.mark.parametrize("process, temperature", POINTS)
+def test_every_state_is_held(states, process, temperature):
+    assert onoff.lost(states[1][(process, temperature)]) == []
 
 
 @pytest.mark.parametrize("state", onoff.STATES)
 @pytest.mark.parametrize("device", onoff.DEVICES)
 @pytest.mark.parametrize("process, temperature", POINTS)
 def test_each_device_is_in_its_state_with_guard(verdicts, process, temperature, state, device):
-    verdict = verdicts[(process, temperature, state, device)]
+    verdict = verdicts.get((process, temperature, state, device))
+    assert verdict is not None, f"{state} was not held at {process} {temperature:g} C"
     assert verdict.held, str(verdict)
 
 
@@ -48,6 +62,18 @@ def synthetic(**changes):
 @pytest.fixture(scope="module")
 def unit():
     return unit_sizing()
+
+
+@pytest.mark.parametrize("changes, lost", [({"mid_x": 1.65 + 0.34}, ["mid"]), ({"neg_x": 0.541, "mid_x": 0.541,
+                                                                                 "pos_x": 0.541}, ["pos", "mid", "neg"])])
+def test_a_state_that_was_not_held_is_not_judged(small, unit, changes, lost):
+    assert onoff.lost(synthetic(**changes)) == lost
+    with pytest.raises(onoff.StateLost, match=lost[0]):
+        onoff.judge(unit, small, 27.0, synthetic(**changes))
+
+
+def test_a_state_just_inside_its_band_is_judged(small, unit):
+    assert onoff.lost(synthetic(mid_x=1.65 + 0.32)) == []
 
 
 def test_ideal_levels_hold_every_device(small, unit):

@@ -113,7 +113,7 @@ def test_no_samples_leaves_the_monte_carlo_rows_out_and_the_sizing_unproven(tmp_
     rows = [entry["name"] for entry in SPEC if entry["name"] in WANTED and not entry.get("samples")]
     proof = prove.prove(FIRST, tmp_path / "out", samples=0, command=fake_signoff(tmp_path / "bin", table_text(rows), 0),
                         progress=lambda line: None)
-    assert proof.left_out == ("mc_hold_margin", "mc_read_flips", "mc_writes")
+    assert proof.left_out == ("mc_hold_margin", "mc_read_flips", "mc_read_outcomes", "mc_writes")
     assert not proof.met
 
 
@@ -195,7 +195,8 @@ def test_an_escaped_bar_stays_in_its_cell():
 
 def test_the_rows_are_those_of_the_four_benches_without_area():
     assert WANTED == ["hold_margin", "mc_hold_margin", "restore_current", "hold_current", "writes", "read_flips",
-                      "mc_read_flips", "hold_current_stretch", "mc_writes"]
+                      "mc_read_flips", "read_outcomes", "mc_read_outcomes", "states_held", "hold_current_stretch",
+                      "mc_writes"]
 
 
 # counting runs
@@ -293,7 +294,7 @@ def test_a_real_proof_of_a_starved_sizing():
     assert [row.name for row in proof.unmet] == ["restore_current"]
     # 15 points of each of hold, write and read at five corners and three temperatures, and 5 of leak
     assert proof.runs == 50
-    assert not proof.met and proof.left_out == ("mc_hold_margin", "mc_read_flips", "mc_writes")
+    assert not proof.met and proof.left_out == ("mc_hold_margin", "mc_read_flips", "mc_read_outcomes", "mc_writes")
     assert not Path("cells/starved").exists()
 
 

@@ -98,6 +98,8 @@ def test_a_sizing_met_at_the_crossings_wins_over_a_smaller_one_missed_there_in_e
     ("runs = 40", "runs = -1", "study.runs"),
     ('benches = ["hold"]', 'benches = ["noise"]', "benches must name"),
     ("[choices]", "[choice]", "unknown keys choice"),
+    ("read_time_ns = 5.0", "read_time_ns = 0", "refine.read_time_ns"),
+    ("read_time_ns = 5.0", 'read_time_ns = "5 ns"', "refine.read_time_ns"),
 ])
 def test_garbled_study_settings_are_refused(tmp_path, old, new, says):
     text = open(REFINE).read()
@@ -327,3 +329,62 @@ def test_a_missing_or_garbled_history_fails(tmp_path, text, says):
         path.write_text(text)
     with pytest.raises(study.StudyError, match=says):
         study.read_history(path)
+
+
+# read times held on ngspice
+
+def read_run(folder, point, text):
+    place = folder / "spec" / "read" / point
+    place.mkdir(parents=True)
+    (place / "run.log").write_text("flips = 0\n")
+    (place / "post.log").write_text(text)
+
+
+def test_read_times_over_the_bound_or_missing_are_slow(tmp_path):
+    read_run(tmp_path, "ss_temp_125", "read_time_pos_ns = 5.2\nread_time_neg_ns = 3.1\n")
+    read_run(tmp_path, "ff_temp_-40", "read_time_pos_ns = 4.9\n")
+    read_run(tmp_path, "tt_sample_3", "read_time_pos_ns = 9.0\nread_time_neg_ns = 9.0\n")
+    found = trials.slow_reads(tmp_path, 5.0)
+    assert [(one.corner, one.temperature, one.figure, one.value) for one in found] == [
+        ("ff", -40.0, "read_time_neg_ns", None), ("ss", 125.0, "read_time_pos_ns", 5.2)]
+    assert "never" in found[0].text() and "5.2 ns at ss 125 C" in found[1].text()
+
+
+@pytest.mark.parametrize("first, second", [(4.9, 5.1), (5.1, 4.9)])
+def test_a_read_time_just_past_the_bound_is_slow_in_either_order(tmp_path, first, second):
+    read_run(tmp_path, "ss_temp_125", f"read_time_pos_ns = {first}\nread_time_neg_ns = {second}\n")
+    found = trials.slow_reads(tmp_path, 5.0)
+    assert [(one.figure, one.value) for one in found] == [
+        ("read_time_pos_ns" if first > second else "read_time_neg_ns", 5.1)]
+
+
+def test_a_garbled_read_log_or_no_read_run_fails(tmp_path):
+    with pytest.raises(trials.TrialFailed, match="no run of the read bench"):
+        trials.slow_reads(tmp_path, 5.0)
+    read_run(tmp_path, "tt", "read_time_pos_ns = fast\n")
+    with pytest.raises(trials.TrialFailed, match="cannot be read"):
+        trials.slow_reads(tmp_path, 5.0)
+
+
+def test_a_slow_trial_is_not_met_and_costs_more_than_a_met_one():
+    point = trials.Point(("read",), "ss", 125.0)
+    met_row = row("read_flips", "at most 0", 0.0, "states", "met on the schematic")
+    slow = trials.Trial(None, 70.0, 250.0, [(point, met_row)], 1,
+                        [trials.Slow("ss", 125.0, "read_time_pos_ns", 5.5, 5.0)])
+    slower = trials.Trial(None, 70.0, 250.0, [(point, met_row)], 1,
+                          [trials.Slow("ss", 125.0, "read_time_pos_ns", 7.5, 5.0)])
+    never = trials.Trial(None, 70.0, 250.0, [(point, met_row)], 1,
+                         [trials.Slow("ss", 125.0, "read_time_pos_ns", None, 5.0)])
+    met = trials.Trial(None, 90.0, 250.0, [(point, met_row)], 1)
+    assert not slow.met and met.met
+    assert met.cost < slow.cost < slower.cost < never.cost
+    assert "read_time_pos_ns 5.5 ns at ss 125 C" in slow.missed()
+
+
+def test_a_proof_with_a_slow_read_is_not_chosen_over_a_met_one():
+    met = prove.Proof("x", [], 10, "")
+    quick = search.Proven("quick", None, 80.0, met, 10)
+    slow = search.Proven("slow", None, 70.0, met, 10, slow=[trials.Slow("ss", 125.0, "read_time_pos_ns", 5.5, 5.0)])
+    assert not slow.met
+    assert search.chosen_of([slow, quick]).source == "quick"
+    assert search.chosen_of([quick, slow]).source == "quick"

@@ -31,6 +31,7 @@ span = 0.1
 rounds = 1
 supply_margin = 0.1
 crossings = [{benches = ["write"], corner = "ss", temp = -40, vdd = 3.0}]
+read_time_ns = 5.0
 
 [study]
 seeds = [7]

@@ -6,16 +6,19 @@ Every binding row of the sizing sized is met in its proof through signoff.
 
 | Row | Limit | Guard band | Predicted | Predicted at | Proven | Proven at | Status |
 |---|---|---|---|---|---|---|---|
-| hold_margin | at least 100 mV | margin_min_mv at least 200 mV | 467.21 mV | fs 125 C | 468.31 mV | fs temp=125 | met on the schematic |
-| mc_hold_margin | at least 50 mV |  | 532.85 mV | tt 27 C, no mismatch | 512.98 mV | tt sample 6 | met on the schematic |
-| restore_current | at least 1000 nA | restore_min_na at least 5000 nA | 5000.1 nA | ss -40 C | 5125.4 nA | ss temp=-40 | met on the schematic |
-| hold_current | at most 1000 pA | hold_current_max_pa at most 200 pA at 27 C | 3.5689 pA | ff 27 C | 3.5602 pA | ff | met on the schematic |
+| hold_margin | at least 100 mV | margin_min_mv at least 200 mV | 490.04 mV | fs 125 C | 491.96 mV | fs temp=125 | met on the schematic |
+| mc_hold_margin | at least 50 mV |  | 557.34 mV | tt 27 C, no mismatch | 535.17 mV | tt sample 6 | met on the schematic |
+| restore_current | at least 1000 nA | restore_min_na at least 5000 nA | 5001.3 nA | ss -40 C | 5128.4 nA | ss temp=-40 | met on the schematic |
+| hold_current | at most 1000 pA | hold_current_max_pa at most 200 pA at 27 C | 4.1809 pA | ff 27 C | 4.0737 pA | ff | met on the schematic |
 | writes | at least 6 of 6 | writes_ok at least 6 of 6; write_push_min_na at least 5000 nA | 6 of 6 | tt -40 C | 6 of 6 | tt temp=-40 | met on the schematic |
 | read_flips | at most 0 states | read_flips at most 0 states; read_margin_mv at least 100 mV | 0 states | tt -40 C | 0 states | tt temp=-40 | met on the schematic |
 | mc_read_flips | at most 0 states |  | 0 states | tt 27 C, no mismatch | 0 states | tt sample 1 | met on the schematic |
+| read_outcomes | at most 0 states |  | none |  | 0 states | tt temp=-40 | met on the schematic |
+| mc_read_outcomes | at most 0 states |  | none |  | 0 states | tt sample 1 | met on the schematic |
+| states_held | at least 3 of 3 |  | none |  | 3 of 3 | tt | met on the schematic |
 | area | at most 250 um2 | area model at most 250 um2, the objective | 78.477 um2 | area model |  |  | judged on the layout by signoff run |
 | area_stretch | at most 120 um2 |  | 78.477 um2 | area model |  |  | judged on the layout by signoff run |
-| hold_current_stretch | at most 100 pA |  | 3.5689 pA | ff 27 C | 3.5602 pA | ff | met on the schematic (stretch) |
+| hold_current_stretch | at most 100 pA |  | 4.1809 pA | ff 27 C | 4.0737 pA | ff | met on the schematic (stretch) |
 | mc_writes | at least 6 of 6 |  | 6 of 6 | tt 27 C, no mismatch | 6 of 6 | tt sample 1 | met on the schematic (stretch) |
 
 The proof took 210 ngspice runs.
@@ -26,7 +29,7 @@ The optuna study's trials, each a search on the equations.
 
 | Trial | Bodies of N1, N3, P2 | Stacks | Value | Outcome |
 |---|---|---|---|---|
-| 1 | rrr | none | 78.48 | area 78.48 um2, 678 evaluations |
+| 1 | rrr | none | 78.48 | area 78.48 um2, 714 evaluations |
 | 2 | mmr | N2 2, N4 2, P1 2, P2 2, P3 2, P4 2, TP 2 | 119.46 | not searched, its least area 119.46 um2 is not below the best found, 78.48 um2 |
 | 3 | mmm | N1 2, N2 2, N3 2, N4 2, P1 2, P3 2, P4 2 | 124.12 | not searched, its least area 124.12 um2 is not below the best found, 78.48 um2 |
 | 4 | rmr | N3 2, N4 2, P4 2, TN 2, TP 2 | 112.36 | not searched, its least area 112.36 um2 is not below the best found, 78.48 um2 |
@@ -49,41 +52,29 @@ The choices taken to the proof, least area first. A met proof is run at the cros
 
 | Sizing | Area model, um2 | Proof | Crossings | ngspice runs |
 |---|---|---|---|---|
-| rrr | 78.48 | every binding row met | missed writes 5 of 6 at ss temp=-40.0 vdd=3.0 | 224 |
-| rrr, refined on ngspice (round 1) | 78.48 | every binding row met | every row met | 216 |
+| rrr | 78.48 | every binding row met | every row met | 216 |
 
-## Refinement on ngspice
+## Read times
 
-Each trial's sizes are held to the guard bands on the equations first; those that miss are not simulated.
+The time from the select edge until a 45 fF bitline passes the cell's own trip point, held at 5 ns or less on ngspice at every point (design review R22), and on the equations to read_time_max_ns at most 4.5 ns.
 
-After the proof of rrr, at write at ss -40 C 2.9 V:
-
-| Trial | State | Value | Outcome |
-|---|---|---|---|
-| 1 | complete | 10000.01 | missed writes 5 of 6 at ss temp=-40.0 vdd=2.9 |
-| 2 | complete | 10000.01 | missed writes 5 of 6 at ss temp=-40.0 vdd=2.9 |
-| 3 | complete | 1010000.00 | held back: a guard band missed on the equations |
-| 4 | complete | 10000.01 | missed writes 5 of 6 at ss temp=-40.0 vdd=2.9 |
-| 5 | complete | 10000.01 | missed writes 5 of 6 at ss temp=-40.0 vdd=2.9 |
-| 6 | complete | 1010010.94 | held back: a guard band missed on the equations |
-| 7 | complete | 1010001.33 | held back: a guard band missed on the equations |
-| 8 | complete | 10000.01 | missed writes 5 of 6 at ss temp=-40.0 vdd=2.9 |
-| 9 | complete | 10000.01 | missed writes 5 of 6 at ss temp=-40.0 vdd=2.9 |
-| 10 | complete | 78.48 | met at every point |
-| 11 | complete | 1010000.77 | held back: a guard band missed on the equations |
-| 12 | complete | 1010001.20 | held back: a guard band missed on the equations |
-| 13 | complete | 1010000.28 | held back: a guard band missed on the equations |
-| 14 | complete | 1010000.60 | held back: a guard band missed on the equations |
-| 15 | complete | 1010000.79 | held back: a guard band missed on the equations |
-| 16 | complete | 1010000.53 | held back: a guard band missed on the equations |
-| 17 | complete | 1010000.50 | held back: a guard band missed on the equations |
-| 18 | complete | 1010000.88 | held back: a guard band missed on the equations |
-| 19 | complete | 1010010.41 | held back: a guard band missed on the equations |
-| 20 | complete | 1010000.01 | held back: a guard band missed on the equations |
-| 21 | complete | 1010000.99 | held back: a guard band missed on the equations |
-| 22 | complete | 81.32 | met at every point |
-| 23 | complete | 1010000.85 | held back: a guard band missed on the equations |
-| 24 | complete | 1010000.47 | held back: a guard band missed on the equations |
+| Point | +1 read, ns | predicted | -1 read, ns | predicted |
+|---|---|---|---|---|
+| ff -40 C | 2.267 | 2.214 | 1.520 | 1.482 |
+| ff 125 C | 2.889 | 2.858 | 2.523 | 2.484 |
+| ff 27 C | 2.531 | 2.484 | 1.917 | 1.874 |
+| fs -40 C | 3.129 | 3.074 | 1.746 | 1.715 |
+| fs 125 C | 3.770 | 3.733 | 2.854 | 2.823 |
+| fs 27 C | 3.413 | 3.364 | 2.183 | 2.155 |
+| sf -40 C | 2.740 | 2.678 | 1.930 | 1.894 |
+| sf 125 C | 3.427 | 3.386 | 3.069 | 3.037 |
+| sf 27 C | 3.033 | 2.978 | 2.388 | 2.359 |
+| ss -40 C | 3.784 | 3.739 | 2.265 | 2.233 |
+| ss 125 C | 4.500 | 4.476 | 3.524 | 3.493 |
+| ss 27 C | 4.111 | 4.077 | 2.784 | 2.754 |
+| tt -40 C | 2.930 | 2.893 | 1.830 | 1.794 |
+| tt 125 C | 3.597 | 3.573 | 2.953 | 2.914 |
+| tt 27 C | 3.219 | 3.186 | 2.278 | 2.242 |
 
 ## Crossings
 
@@ -91,11 +82,13 @@ The chosen sizing at the crossings, through `signoff sim` on the RC-extracted la
 
 | Point | Row | Worst | Status |
 |---|---|---|---|
-| ss -40 C 3 V | hold_margin | 468.23 mV | met |
-| ss -40 C 3 V | restore_current | 2754.2 nA | met |
+| ss -40 C 3 V | hold_margin | 498.95 mV | met |
+| ss -40 C 3 V | restore_current | 2752.4 nA | met |
 | ss -40 C 3 V | writes | 6 of 6 | met |
 | ss -40 C 3 V | read_flips | 0 states | met |
-| ff 125 C 3 V | hold_margin | 460.62 mV | met |
-| ff 125 C 3 V | restore_current | 7157 nA | met |
+| ss -40 C 3 V | read_outcomes | 0 states | met |
+| ff 125 C 3 V | hold_margin | 485.38 mV | met |
+| ff 125 C 3 V | restore_current | 7164.7 nA | met |
 | ff 125 C 3 V | writes | 6 of 6 | met |
 | ff 125 C 3 V | read_flips | 0 states | met |
+| ff 125 C 3 V | read_outcomes | 0 states | met |

@@ -57,10 +57,12 @@ let band = 0.1 * supply
 let x = v(xcell.x)
 let writes_ok = 0
 
+* X is read 1.1 ns before each select pulse, before its driver moves and its SELB can open early.
+
 * neg to mid: the source before the pulse, then X after each move
-meas tran source_neg_to_mid_v find v(xcell.x) at=42.9n
+meas tran source_neg_to_mid_v find v(xcell.x) at=41.9n
 meas tran pushed_neg_to_mid_v find v(xcell.x) at=68.4n
-meas tran level_neg_to_mid_v find v(xcell.x) at=82.9n
+meas tran level_neg_to_mid_v find v(xcell.x) at=81.9n
 let started = abs(source_neg_to_mid_v - 0) lt band
 let held = (abs(pushed_neg_to_mid_v - supply/2) lt band) * (abs(level_neg_to_mid_v - supply/2) lt band)
 let writes_ok = writes_ok + started * held
@@ -71,9 +73,9 @@ if started
 end
 
 * mid to pos: the source before the pulse, then X after each move
-meas tran source_mid_to_pos_v find v(xcell.x) at=82.9n
+meas tran source_mid_to_pos_v find v(xcell.x) at=81.9n
 meas tran pushed_mid_to_pos_v find v(xcell.x) at=108.4n
-meas tran level_mid_to_pos_v find v(xcell.x) at=122.9n
+meas tran level_mid_to_pos_v find v(xcell.x) at=121.9n
 let started = abs(source_mid_to_pos_v - supply/2) lt band
 let held = (abs(pushed_mid_to_pos_v - supply) lt band) * (abs(level_mid_to_pos_v - supply) lt band)
 let writes_ok = writes_ok + started * held
@@ -84,9 +86,9 @@ if started
 end
 
 * pos to neg: the source before the pulse, then X after each move
-meas tran source_pos_to_neg_v find v(xcell.x) at=122.9n
+meas tran source_pos_to_neg_v find v(xcell.x) at=121.9n
 meas tran pushed_pos_to_neg_v find v(xcell.x) at=148.4n
-meas tran level_pos_to_neg_v find v(xcell.x) at=162.9n
+meas tran level_pos_to_neg_v find v(xcell.x) at=161.9n
 let started = abs(source_pos_to_neg_v - supply) lt band
 let held = (abs(pushed_pos_to_neg_v - 0) lt band) * (abs(level_pos_to_neg_v - 0) lt band)
 let writes_ok = writes_ok + started * held
@@ -97,9 +99,9 @@ if started
 end
 
 * neg to pos: the source before the pulse, then X after each move
-meas tran source_neg_to_pos_v find v(xcell.x) at=162.9n
+meas tran source_neg_to_pos_v find v(xcell.x) at=161.9n
 meas tran pushed_neg_to_pos_v find v(xcell.x) at=188.4n
-meas tran level_neg_to_pos_v find v(xcell.x) at=202.9n
+meas tran level_neg_to_pos_v find v(xcell.x) at=201.9n
 let started = abs(source_neg_to_pos_v - 0) lt band
 let held = (abs(pushed_neg_to_pos_v - supply) lt band) * (abs(level_neg_to_pos_v - supply) lt band)
 let writes_ok = writes_ok + started * held
@@ -110,9 +112,9 @@ if started
 end
 
 * pos to mid: the source before the pulse, then X after each move
-meas tran source_pos_to_mid_v find v(xcell.x) at=202.9n
+meas tran source_pos_to_mid_v find v(xcell.x) at=201.9n
 meas tran pushed_pos_to_mid_v find v(xcell.x) at=228.4n
-meas tran level_pos_to_mid_v find v(xcell.x) at=242.9n
+meas tran level_pos_to_mid_v find v(xcell.x) at=241.9n
 let started = abs(source_pos_to_mid_v - supply) lt band
 let held = (abs(pushed_pos_to_mid_v - supply/2) lt band) * (abs(level_pos_to_mid_v - supply/2) lt band)
 let writes_ok = writes_ok + started * held
@@ -123,9 +125,9 @@ if started
 end
 
 * mid to neg: the source before the pulse, then X after each move
-meas tran source_mid_to_neg_v find v(xcell.x) at=242.9n
+meas tran source_mid_to_neg_v find v(xcell.x) at=241.9n
 meas tran pushed_mid_to_neg_v find v(xcell.x) at=268.4n
-meas tran level_mid_to_neg_v find v(xcell.x) at=282.9n
+meas tran level_mid_to_neg_v find v(xcell.x) at=281.9n
 let started = abs(source_mid_to_neg_v - supply/2) lt band
 let held = (abs(pushed_mid_to_neg_v - 0) lt band) * (abs(level_mid_to_neg_v - 0) lt band)
 let writes_ok = writes_ok + started * held

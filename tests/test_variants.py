@@ -22,8 +22,11 @@ def test_writes_land_with_selb_half_a_nanosecond_early_or_late(variant):
 
 @pytest.mark.parametrize("variant", VARIANTS)
 def test_no_state_flips_against_a_bitline_held_at_mid_rail(variant):
-    runs = simulate.run(["read"], f"build/tests/held_{variant}", at=[("held", 1)], cores=2, variant=variant)["read"]
+    # A held bitline leaves no outcome, so signoff's read_outcomes row misses by design and its exit is not read.
+    runs = simulate.run(["read"], f"build/tests/held_{variant}", at=[("held", 1)], cores=2, variant=variant,
+                        check=False)["read"]
     assert len(runs) == 15
     for point, values in runs.items():
+        assert abs(values["swing_pos_mv"]) < 10 and abs(values["swing_neg_mv"]) < 10, point
         assert values["flips"] == 0, point
         assert values["margin_mv"] > 0, point

@@ -49,11 +49,11 @@ built.
 | sizing/ | sizings, as TOML: first.toml and rail.toml are the two signed-off hand sizings |
 | llatrit/ | the package: sizing files, netlist templates, the floorplan and area model, the hold curve's classification, device tables, equations, the prediction check, the search and its optuna studies, the proof |
 | cells/ | the netlists of each variant (cells/first, cells/rail), emitted by `make cells` (committed, and rebuilt by CI) |
-| benches/ | ngspice decks: hold, write, read, leak, and the second simulations of the tests |
+| benches/ | ngspice decks: hold, write, read, leak, and the second simulations of the tests; llatrit/outcomes.py reads what the read and leak decks leave, and doc/benches.md says what each bench judges |
 | layout/ | the KLayout script that draws the floorplan with the kit's PCells |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the tests; tests/cases holds inputs of ours and tests/fixtures files from elsewhere |
-| doc/ | the design review table and the reports on layout, crossings, Monte Carlo and predictions |
+| doc/ | the design review table, what each bench judges, and the reports on layout, crossings, Monte Carlo and predictions |
 
 ## Commands
 

@@ -23,8 +23,9 @@ R1 and R5 explain why both are read.
 
 One cell is written -1, then 0, +1, -1, +1, 0 and -1, each with a 10 ns select pulse and the bitline driven
 through 1 kohm onto 60 fF. A transition counts only when X was within a tenth of the supply of its source
-level just before its pulse (source_*_v). Its settle time, the last moment X was outside the target's band,
-is printed only then.
+level 1.1 ns before its pulse (source_*_v), before the driver moves and before a SELB that opens early
+(design review R4) can reach X. Its settle time, the last moment X was outside the target's band, is printed
+only then.
 
 After release, with both selects idle, a current of 0.5 uA moves X toward the middle of the supply for 10 ns
 and then back for 10 ns, and X is read after each move has settled (pushed_*_v, then level_*_v). The

@@ -7,28 +7,32 @@ specification's 40 samples instead.
 
 ## The sized variant
 
-This is the sizing that `make size` chose, sizing/sized.toml, with every body on its rail and TP widened by
-the refinement at the cold crossing. Its layout was extracted with wire resistance and capacitance
-(parasitics = "rc"). The run was
+This is the sizing that `make size` chose, sizing/sized.toml, with every body on its rail. The search's guard on
+the read time (design review R22) widened P3 and TP and narrowed N2 against the sizing before it, at the same area. Its layout was extracted with
+wire resistance and capacitance (parasitics = "rc"). The run was
 
-    taskset -c 6,7 make mc VARIANT=sized JOBS=2
+    taskset -c 4,5,6,7 make mc VARIANT=sized JOBS=4
 
-which rebuilt the netlists and the layout first. It took 1611 s on two cores.
+which rebuilt the netlists and the layout first. It took 1147 s on four cores shared with other work.
 
 | row | limit | over 500 samples | spread |
 |---|---|---|---|
-| mc_hold_margin (hold.margin_min_mv) | at least 50 mV | least 508.8 mV (sample 46) | 508.8 to 559.1 mV, mean 533.3 mV, sigma 9.0 mV |
-| hold.restore_min_na, no row | | least 6667 nA (sample 220) | 6667 to 8346 nA, sigma 234 nA |
+| mc_hold_margin (hold.margin_min_mv) | at least 50 mV | least 525.3 mV (sample 288) | 525.3 to 593.1 mV, mean 559.7 mV, sigma 12.0 mV |
+| hold.restore_min_na, no row | | least 7000 nA (sample 441) | 7000 to 8206 nA, sigma 231 nA |
 | mc_read_flips (read.flips) | at most 0 | 0 in every sample | |
-| read.margin_mv, no row | | least 221.8 mV (sample 31) | 221.8 to 299.3 mV, sigma 13.4 mV |
+| mc_read_outcomes (read.outcome_errors) | at most 0 | 0 in every sample | |
+| read.margin_mv, no row | | least 242.2 mV (sample 50) | 242.2 to 339.6 mV, sigma 15.0 mV |
+| read.read_time_pos_ns, no row | | greatest 3.46 ns (sample 428) | 3.04 to 3.46 ns, sigma 0.07 ns |
+| read.read_time_neg_ns, no row | | greatest 2.58 ns (sample 49) | 2.08 to 2.58 ns, sigma 0.07 ns |
+| read.swing_pos_mv, no row | | least 1585 mV (sample 78) | 1585 to 1610 mV |
 | mc_writes (write.writes_ok), stretch | 6 of 6 | 6 in every sample | |
 
-The least hold margin sits 2.7 sigma below the sample mean and 459 mV above the 50 mV limit. Against the rail
-variant, the least restoring current is less than half (6667 nA against 14851 nA) and the least read margin
-is 115 mV smaller, with a wider spread. Every sample writes all six transitions. The slowest is +1 over 0,
-which settles in 0.91 to 1.39 ns over the samples, against 0.71 to 0.87 ns for rail. The same run on the
-equations' optimum, before TP was widened, gave the same hold and read figures and 1.29 to 2.59 ns for this
-write.
+The least hold margin sits 2.9 sigma below the sample mean and 475 mV above the 50 mV limit. Every read
+leaves its outcome on the bitline, with the +1 read swinging at least 1585 mV of the 1650 mV to the supply,
+and the read margin is taken against each sample's own trip points. Every sample writes all six transitions.
+The slowest is +1 over 0, which settles in 0.71 to 1.01 ns over the samples. An earlier run on the sizing
+found before that guard (TP at 0.39 um) gave a least hold margin
+of 508.8 mV and a least read margin of 221.8 mV, with the trip points then taken from a separate instance.
 
 ## The rail variant
 

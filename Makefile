@@ -1,9 +1,9 @@
 # Cells, layouts and sign-off of the llatrit trit cell.
 
-# Each signed-off variant is a sizing: first has N1, N3 and P2 on the mid rail, rail every body on its own rail,
-# and sized is the one that make size searches for and proves.
+# Each signed-off variant is a sizing: first has N1, N3 and P2 on the mid rail, and sized is the one that make
+# size searches for and proves. sizing/rail.toml, every body on its rail, stays as a case of the tests.
 VARIANT ?= first
-VARIANTS := first rail sized
+VARIANTS := first sized
 SIZED := sized
 SIZING ?= sizing/$(VARIANT).toml
 PYTHON ?= .venv/bin/python
@@ -92,7 +92,7 @@ mc: rebuild layout
 
 test: tables
 	for variant in $(VARIANTS); do $(MAKE) rebuild layout VARIANT=$$variant || exit 1; done
-	$(VENV_PATH) $(PYTHON) -m pytest -q
+	$(VENV_PATH) $(PYTHON) -m pytest -q --durations=20
 
 clean:
 	rm -rf build spec

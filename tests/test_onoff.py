@@ -8,7 +8,7 @@ from llatrit import kit, onoff, simulate, sizing, tables
 POINTS = [(process, temperature) for process in kit.PROCESSES for temperature in kit.TEMPERATURES]
 
 
-@pytest.fixture(scope="module", params=["first", "rail", "sized"])
+@pytest.fixture(scope="module", params=["first", "sized"])
 def states(request):
     variant = request.param
     runs = simulate.run(["states"], f"build/tests/states/{variant}", at=[("temp", "-40,27,125")], cores=2,

@@ -4,7 +4,7 @@ import pytest
 
 from llatrit import simulate
 
-VARIANTS = ["first", "rail", "sized"]
+VARIANTS = ["first", "sized"]
 
 
 @pytest.mark.parametrize("variant", VARIANTS)

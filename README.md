@@ -11,12 +11,14 @@ A trit is held as 0 V, 1.65 V or 3.3 V on the storage node of a tristable buffer
 through an n and a p pass device from one bitline. The design is described in doc/ and in the project's
 architecture notes; the specification's limits are the locked signoff/trit_cell.limits.toml.
 
-Three sizings are signed off, each as a variant of trit_cell. `first` puts the bodies of N1, N3 and P2 on the
-mid rail, in an isolated island; `rail` puts every body on its own rail and needs no island. Both are hand
-sizings. `sized` is the sizer's own: `make size` searches the sizes on the hand equations, proves the sizing it
+Two sizings are signed off, each as a variant of trit_cell. `first` is a hand sizing that puts the bodies of
+N1, N3 and P2 on the mid rail, in an isolated island. `sized` is the sizer's own, with every body on its rail
+and no island: `make size` searches the sizes on the hand equations, proves the sizing it
 finds with `signoff sim` at every corner and Monte Carlo sample, runs it at the two 3.0 V crossings on its
 extracted layout, refines it on ngspice where the equations cannot see a miss, and writes it to
-sizing/sized.toml with its record, sizing/sized.md. doc/layout.md sets the variants side by side, and doc/search.md describes the search.
+sizing/sized.toml with its record, sizing/sized.md. sizing/rail.toml, a hand sizing with every body on its
+rail, was signed off until `sized` replaced it, and stays as a case of the tests. doc/layout.md sets the
+variants side by side, and doc/search.md describes the search.
 
 ## What the equations save
 
@@ -37,7 +39,7 @@ doc/search.md gives the study, made by `make study`.
 | signoff | the project's sign-off command |
 | the ihp-sg13g2 kit under PDK_ROOT | models, PCells, DRC deck |
 
-`signoff run signoff/trit_cell.toml -D variant=first` (or `rail`) is the sign-off of one variant. Its last
+`signoff run signoff/trit_cell.toml -D variant=first` (or `sized`) is the sign-off of one variant. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending, which lists every row of the specification not yet met and every part not yet
 built.
@@ -46,9 +48,9 @@ built.
 
 | path | holds |
 |---|---|
-| sizing/ | sizings, as TOML: first.toml and rail.toml are the two signed-off hand sizings |
+| sizing/ | sizings, as TOML: first.toml is the signed-off hand sizing, sized.toml the sizer's, rail.toml a former hand variant kept as a case |
 | llatrit/ | the package: sizing files, netlist templates, the floorplan and area model, the hold curve's classification, device tables, equations, the prediction check, the search and its optuna studies, the proof |
-| cells/ | the netlists of each variant (cells/first, cells/rail), emitted by `make cells` (committed, and rebuilt by CI) |
+| cells/ | the netlists of each variant (cells/first, cells/sized), emitted by `make cells` (committed, and rebuilt by CI) |
 | benches/ | ngspice decks: hold, write, read, leak, and the second simulations of the tests; llatrit/outcomes.py reads what the read and leak decks leave, and doc/benches.md says what each bench judges |
 | layout/ | the KLayout script that draws the floorplan with the kit's PCells |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
@@ -57,7 +59,7 @@ built.
 
 ## Commands
 
-`VARIANT=rail` (default `first`) picks the sizing of the commands that take one.
+`VARIANT=sized` (default `first`) picks the sizing of the commands that take one.
 
 | command | does |
 |---|---|
@@ -78,8 +80,8 @@ built.
 | `llatrit prove SIZING` | proves any sizing with `signoff sim` and writes its record beside it |
 | `llatrit study [--method guided\|alone] [--seed S]` | one run of the study; `--summary` writes its table and plot |
 | `llatrit area SIZING [--drawn build/first/gds/drawn.toml]` | the cell's width, height and area from the floorplan, beside the drawn cell |
-| `llatrit compare first rail sized` | the variants side by side, from the last sign-off runs and their 125 C leak runs |
-| `signoff sim signoff/trit_cell.toml hold --schematic --corner tt -D variant=rail` | one bench while designing |
+| `llatrit compare first sized` | the variants side by side, from the last sign-off runs and their 125 C leak runs |
+| `signoff sim signoff/trit_cell.toml hold --schematic --corner tt -D variant=sized` | one bench while designing |
 
 A device in a sizing takes `w` and `l` in um, `ng` fingers and `stack`, a series stack of 1 to 3 equal gates.
 The bodies of N1, N3 and P2 are each `mid` or `rail`.

@@ -10,7 +10,6 @@ number it did not solve.
 import dataclasses
 
 import numpy as np
-from scipy.optimize import elementwise
 
 from . import hold, kit, tables
 
@@ -50,31 +49,109 @@ class NoRoot(Exception):
     pass
 
 
+def chandrupatla(balance, low, high, args, tolerance):
+    """(root, status, value at the lower end, value at the upper end) of balance in each bracket.
+
+    The same steps as scipy.optimize.elementwise.find_root with xatol = tolerance and the other tolerances
+    zero, number for number, without its general machinery, which cost more than the balances themselves.
+    A status of 0 is a root, -1 a bracket with no sign change, -2 no root within ITERATIONS steps and -3 a
+    value that is not a number."""
+    count = len(low)
+    x1, x2 = low.copy(), high.copy()
+    f1, f2 = np.asarray(balance(x1, *args), float).copy(), np.asarray(balance(x2, *args), float).copy()
+    root, status = np.zeros(count), np.ones(count, np.int32)
+    lower, upper = np.zeros(count), np.zeros(count)
+    active = np.arange(count)
+    x3 = f3 = None
+    t = 0.5
+    steps = 0
+    while True:
+        # termination
+        smaller = np.abs(f1) < np.abs(f2)
+        xmin, fmin = np.where(smaller, x1, x2), np.where(smaller, f1, f2)
+        stop = fmin == 0
+        code = np.where(stop, 0, 1).astype(np.int32)
+        unsigned = (np.sign(f1) == np.sign(f2)) & ~stop
+        code[unsigned] = -1
+        xmin[unsigned] = np.nan
+        stop |= unsigned
+        invalid = ~(np.isfinite(x1) & np.isfinite(x2)) | (np.isnan(f1) & np.isnan(f2))
+        invalid &= ~stop
+        code[invalid] = -3
+        xmin[invalid] = np.nan
+        stop |= invalid
+        dx = np.abs(x2 - x1)
+        near = dx < tolerance + np.abs(xmin) * 0.0
+        code[near] = 0
+        stop |= near
+        if stop.any():
+            done = active[stop]
+            root[done], status[done] = xmin[stop], code[stop]
+            ordered = x1[stop] < x2[stop]
+            lower[done] = np.where(ordered, f1[stop], f2[stop])
+            upper[done] = np.where(ordered, f2[stop], f1[stop])
+            keep = ~stop
+            active, x1, x2, f1, f2, dx = active[keep], x1[keep], x2[keep], f1[keep], f2[keep], dx[keep]
+            xmin = xmin[keep]
+            args = tuple(arg[keep] for arg in args)
+            if x3 is not None:
+                x3, f3 = x3[keep], f3[keep]
+        if not len(active):
+            break
+        if steps == ITERATIONS:
+            root[active], status[active] = xmin, -2
+            ordered = x1 < x2
+            lower[active], upper[active] = np.where(ordered, f1, f2), np.where(ordered, f2, f1)
+            break
+
+        # next abscissa, after the first step by inverse quadratic interpolation
+        if steps:
+            tol = np.abs(xmin) * 0.0 + tolerance
+            with np.errstate(divide="ignore", invalid="ignore"):
+                xi1 = (x1 - x2) / (x3 - x2)
+                phi1 = (f1 - f2) / (f3 - f2)
+                alpha = (x3 - x1) / (x2 - x1)
+                inverse = ((1 - np.sqrt(1 - xi1)) < phi1) & (phi1 < np.sqrt(xi1))
+                t = np.full_like(alpha, 0.5)
+                g1, g2, g3, ga = f1[inverse], f2[inverse], f3[inverse], alpha[inverse]
+                t[inverse] = g1 / (g1 - g2) * g3 / (g3 - g2) - ga * g1 / (g3 - g1) * g2 / (g2 - g3)
+                least = 0.5 * tol / dx
+                t = np.clip(t, least, 1 - least)
+        x = x1 + t * (x2 - x1)
+        f = np.asarray(balance(x, *args), float)
+        steps += 1
+
+        # keep the bracket
+        x3, f3 = x2.copy(), f2.copy()
+        same = np.sign(f) == np.sign(f1)
+        x3[same], f3[same] = x1[same], f1[same]
+        x2[~same], f2[~same] = x1[~same], f1[~same]
+        x1, f1 = x, f
+    return root, status, lower, upper
+
+
 def roots(balance, low, high, args, what, tolerance=None):
     """The root of balance(x, *args) in each bracket [low, high], where it must change sign, to within tolerance.
 
     Every argument is an array of elements, and balance sees only the elements still unsolved, with their own
-    args (Chandrupatla's method, scipy.optimize.elementwise.find_root). A bracket already narrower than the
-    tolerance is its own root, whatever the signs at its ends read after rounding. what(element) names an
-    element in an error."""
+    args (Chandrupatla's method). A bracket already narrower than the tolerance is its own root, whatever the
+    signs at its ends read after rounding. what(element) names an element in an error."""
     tolerance = TOLERANCE if tolerance is None else tolerance
     low, high, *args = (np.array(value, float) for value in np.broadcast_arrays(low, high, *args))
     root = 0.5 * (low + high)
     open_ = high - low > tolerance
     if not open_.any():
         return root
-    found = elementwise.find_root(balance, (low[open_], high[open_]), args=tuple(arg[open_] for arg in args),
-                                  tolerances={"xatol": tolerance, "xrtol": 0.0, "fatol": 0.0, "frtol": 0.0},
-                                  maxiter=ITERATIONS)
-    if np.any(found.status != 0):
-        bad = int(np.nonzero(found.status != 0)[0][0])
+    found, status, lower, upper = chandrupatla(balance, low[open_], high[open_], tuple(arg[open_] for arg in args),
+                                               tolerance)
+    if np.any(status != 0):
+        bad = int(np.nonzero(status != 0)[0][0])
         element = int(np.nonzero(open_)[0][bad])
-        if found.status[bad] == -1:
-            ends = found.f_bracket[0][bad], found.f_bracket[1][bad]
+        if status[bad] == -1:
             raise NoRoot(f"{what(element)}: no sign change between {low[element]:.4g} and {high[element]:.4g} V "
-                         f"({ends[0]:.3g} and {ends[1]:.3g} A)")
+                         f"({lower[bad]:.3g} and {upper[bad]:.3g} A)")
         raise NoRoot(f"{what(element)}: no root within {tolerance:g} V after {ITERATIONS} steps")
-    root[open_] = found.x
+    root[open_] = found
     return root
 
 
@@ -150,6 +227,8 @@ class Circuit:
             high, low = np.where(forward, source, drain), np.where(forward, drain, source)
             drive, channel, bias = high - gate, high - low, body - high
         for axis, values, what in ((table.body, bias, "vsb"), (table.gate, drive, "vgs"), (table.drain, channel, "vds")):
+            if tables.inside(axis, values):
+                continue
             past = tables.outside(axis, values)
             if past.any():
                 element = int(np.nonzero(past)[0][0])

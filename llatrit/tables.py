@@ -150,16 +150,17 @@ _STEPS = {}
 
 def _fraction(axis, values):
     """Lower index and weight of each value on an axis that it must not leave (the caller checks)."""
-    key = axis.tobytes()
-    if key not in _STEPS:
+    key = id(axis)
+    if key not in _STEPS or _STEPS[key][0] is not axis:
         steps = np.diff(axis)
-        _STEPS[key] = float(steps[0]) if np.allclose(steps, steps[0], rtol=1e-9, atol=0) else None
-    step = _STEPS[key]
+        even = float(steps[0]) if np.allclose(steps, steps[0], rtol=1e-9, atol=0) else None
+        _STEPS[key] = (axis, even, steps)
+    _, step, steps = _STEPS[key]
     if step is not None:
         index = np.minimum(np.maximum(((values - axis[0]) / step).astype(np.intp), 0), len(axis) - 2)
     else:
         index = np.minimum(np.maximum(np.searchsorted(axis, values, side="right") - 1, 0), len(axis) - 2)
-    weight = np.minimum(np.maximum((values - axis[index]) / (axis[index + 1] - axis[index]), 0.0), 1.0)
+    weight = np.minimum(np.maximum((values - axis[index]) / steps[index], 0.0), 1.0)
     return index, weight
 
 
@@ -170,6 +171,12 @@ def _blend(low, high, share):
     with np.errstate(divide="ignore", invalid="ignore"):
         geometric = np.exp(np.log(np.where(positive, low, 1.0)) * (1 - share) + np.log(np.where(positive, high, 1.0)) * share)
     return np.where(positive, geometric, low * (1 - share) + high * share)
+
+
+def inside(axis, values):
+    """Whether every value lies on the axis, checked at less cost than outside."""
+    tolerance = 1e-9 * max(1.0, abs(axis[-1] - axis[0]))
+    return bool(values.min() >= axis[0] - tolerance and values.max() <= axis[-1] + tolerance) if values.size else True
 
 
 def outside(axis, values):

@@ -108,6 +108,29 @@ def test_a_bracket_narrower_than_the_tolerance_is_its_own_root():
     assert found[0] == pytest.approx(1.65, abs=1e-12)
 
 
+def test_the_root_finder_takes_scipys_steps_number_for_number():
+    # A cubic with one root per bracket, a flat stretch that stops on a zero, a bracket with no sign change,
+    # and one that needs every step; the roots and the bracket ends agree bit for bit.
+    from scipy.optimize import elementwise
+
+    def balance(x, shift, scale):
+        return scale * (x - shift) ** 3 + 1e-3 * (x - shift)
+
+    low = np.array([-1.0, 0.0, 0.5, 2.0, -3.0, 0.1])
+    high = np.array([1.0, 2.0, 3.3, 2.5, 3.0, 0.2])
+    shift = np.array([0.3, 1.7, 0.5, 3.0, -2.999, 0.15])
+    scale = np.array([1.0, 1e-6, 5.0, 1.0, 1e9, 1.0])
+    for tolerance in (1e-6, 1e-12):
+        found = elementwise.find_root(balance, (low, high), args=(shift, scale), maxiter=equations.ITERATIONS,
+                                      tolerances={"xatol": tolerance, "xrtol": 0.0, "fatol": 0.0, "frtol": 0.0})
+        root, status, lower, upper = equations.chandrupatla(balance, low.copy(), high.copy(), (shift, scale), tolerance)
+        assert status.tolist() == found.status.tolist()
+        assert list(status).count(-1) == 1
+        met = status == 0
+        assert np.array_equal(root[met], found.x[met])
+        assert np.array_equal(lower[~met], found.f_bracket[0][~met]) and np.array_equal(upper[~met], found.f_bracket[1][~met])
+
+
 @pytest.mark.parametrize("offset", [0.0, 2.2e-16, -2.2e-16, 1e-13])
 def test_na_is_found_when_out_lands_on_the_mid_rail(offset):
     # A check on unseen sizings found "na at OUT = 1.65 V: no sign change between 1.65 and 1.65 V" here.

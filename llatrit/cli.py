@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import area, beside, bench, compare, netlist, predict, prove, search, sizing, study, tables
+from . import area, beside, bench, compare, netlist, predict, prove, search_settings, sizer, sizing, study, tables
 
 
 def _netlist(args):
@@ -52,8 +52,8 @@ def main(argv=None):
     side.set_defaults(run=compare.main)
 
     chosen = commands.add_parser("size", help="search the sizes on the equations, prove the sizing found and write its record")
-    search.add_arguments(chosen)
-    chosen.set_defaults(run=search.main)
+    sizer.add_arguments(chosen)
+    chosen.set_defaults(run=sizer.main)
 
     figures = commands.add_parser("beside", help="predicted margins and currents beside signoff sim, over the committed cases")
     beside.add_arguments(figures)
@@ -74,7 +74,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (sizing.SizingError, tables.TableError, area.AreaError, compare.CompareError, search.SearchError,
+    except (sizing.SizingError, tables.TableError, area.AreaError, compare.CompareError, search_settings.SearchError,
             prove.ProofError, study.StudyError) as error:
         print(f"llatrit: {error}", file=sys.stderr)
         return 2

@@ -17,9 +17,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import netlist, sizing as sizing_module
+from . import area, bench_points, equations, netlist, score, sizing as sizing_module
 
-BENCHES = ("hold", "write", "read", "leak")
 CONFIG = "signoff/trit_cell.toml"
 SAMPLES = 40
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -118,7 +117,7 @@ def names_by_about(entries):
 
 def expected_rows(entries, samples):
     """(rows that a run of the benches gives, rows left out for want of samples). The area rows need a layout."""
-    chosen = [entry for entry in entries if entry.get("figure", "").rpartition(".")[0] in BENCHES]
+    chosen = [entry for entry in entries if entry.get("figure", "").rpartition(".")[0] in bench_points.BENCHES]
     if samples == 0:
         return [entry for entry in chosen if not entry.get("samples")], [entry for entry in chosen if entry.get("samples")]
     return chosen, []
@@ -252,7 +251,7 @@ def prove(sizing_path, out="build/prove", cores=1, samples=SAMPLES, command="sig
     netlist.emit(sizing_path, cells_folder)
 
     # signoff
-    code, line = run_signoff(BENCHES, chosen.name, cells_folder, signoff_folder, log, cores,
+    code, line = run_signoff(bench_points.BENCHES, chosen.name, cells_folder, signoff_folder, log, cores,
                              ["--samples", str(samples)], command, config, progress)
 
     # rows
@@ -322,7 +321,7 @@ def write_record(path, proof, command, predicted=None, guards=None, notes=(), co
         value, where = predicted.get(entry["name"], (None, ""))
         if row is not None:
             proof_cells = f"{shown(row.worst, row.unit)} | {row.where} | {row.status}"
-        elif entry.get("figure", "").rpartition(".")[0] not in BENCHES:
+        elif entry.get("figure", "").rpartition(".")[0] not in bench_points.BENCHES:
             proof_cells = " |  | judged on the layout by signoff run"
         else:
             proof_cells = " |  | not proven"
@@ -359,15 +358,13 @@ def shown_path(path):
 
 def predictions(sizing_path, folder):
     """{row: (worst predicted figure, where)} from the equations, or none with a note when they give none."""
-    from . import equations, search
-
     chosen = sizing_module.load(sizing_path)
     found = equations.evaluate(chosen, equations.load_tables(folder))
     if not found.made:
         print(f"llatrit prove: no predictions for the record: {found.reason}", file=sys.stderr)
         return {}
-    score = search.Score(chosen, search.area.model(chosen)["trit_cell"].area, {}, 0.0, figures=found.value)
-    return search.predicted(score, equations.POINTS, specification())
+    best = score.Score(chosen, area.model(chosen)["trit_cell"].area, {}, 0.0, figures=found.value)
+    return score.predicted(best, equations.POINTS, specification())
 
 
 def add_arguments(parser):

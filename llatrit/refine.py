@@ -13,7 +13,7 @@ from pathlib import Path
 
 import optuna
 
-from . import prove, search, trials
+from . import bench_points, prove, score, trials
 
 # rows that the equations cannot see, and the sizer's own bound on the read times
 REFINABLE = ("writes", "mc_hold_margin", "mc_read_flips", "read_time")
@@ -57,13 +57,13 @@ def points_of(proof, entries, samples=prove.SAMPLES):
         bench = bench_of(entry)
         if entry.get("samples"):
             corner = (entry.get("corners") or ["tt"])[0]
-            point = trials.Point((bench,), corner, 27.0, samples)
+            point = bench_points.Point((bench,), corner, 27.0, samples)
         else:
             matched = re.fullmatch(r"(\w+)(?: temp=(-?[\d.]+))?", row.where.strip())
             if not matched:
                 raise prove.ProofError(f"the row {row.name} missed at '{row.where}', which is no corner and temperature")
             temperature = matched.group(2)
-            point = trials.Point((bench,), matched.group(1), None if temperature is None else float(temperature))
+            point = bench_points.Point((bench,), matched.group(1), None if temperature is None else float(temperature))
         if point not in found:
             found.append(point)
     return found
@@ -82,8 +82,8 @@ def guarded(points, margin, config=prove.CONFIG):
 
 
 def around(value, span, least, greatest, step):
-    low = max(least, search.snap(value * (1 - span), step))
-    high = min(greatest, search.snap(value * (1 + span), step))
+    low = max(least, score.snap(value * (1 - span), step))
+    high = min(greatest, score.snap(value * (1 + span), step))
     return low, max(low, high)
 
 
@@ -100,7 +100,7 @@ def refine(chosen, points, settings, corner_tables, folder, cores=1, command="si
     kept = {}
     for name in settings.vary:
         device = chosen.devices[name]
-        kept[f"{name} width"] = search.snap(device.w / device.ng, settings.step)
+        kept[f"{name} width"] = score.snap(device.w / device.ng, settings.step)
         kept[f"{name} length"] = device.l
     for name in settings.vary[:settings.refine.trials]:
         device = chosen.devices[name]
@@ -117,10 +117,10 @@ def refine(chosen, points, settings, corner_tables, folder, cores=1, command="si
             length = trial.suggest_float(f"{name} length", *around(device.l, settings.refine.span,
                                                                      *settings.length[device.model], settings.step),
                                          step=settings.step)
-            devices[name] = dataclasses.replace(device, w=round(search.snap(width, settings.step) * device.ng, 6),
-                                                l=search.snap(length, settings.step))
+            devices[name] = dataclasses.replace(device, w=round(score.snap(width, settings.step) * device.ng, 6),
+                                                l=score.snap(length, settings.step))
         candidate = dataclasses.replace(chosen, devices=devices)
-        scored = search.score(candidate, settings, corner_tables)
+        scored = score.score(candidate, settings, corner_tables)
         if not scored.feasible:
             note = f"held back: {scored.reason or 'a guard band missed on the equations'}"
             trial.set_user_attr("note", note)
@@ -129,7 +129,7 @@ def refine(chosen, points, settings, corner_tables, folder, cores=1, command="si
         try:
             found = trials.judge(candidate, folder / f"trial{trial.number}", points, cores, settings.area_max, command,
                                  layout=layout, read_time=settings.refine.read_time)
-        except trials.TrialFailed as error:
+        except bench_points.TrialFailed as error:
             trial.set_user_attr("note", f"failed: {error}")
             record.append((trial.number, "failed", None, f"failed: {error}"))
             raise
@@ -143,5 +143,5 @@ def refine(chosen, points, settings, corner_tables, folder, cores=1, command="si
                  f"{runs[0]} ngspice runs so far")
         return found.cost
 
-    study.optimize(objective, n_trials=settings.refine.trials, catch=(trials.TrialFailed,))
+    study.optimize(objective, n_trials=settings.refine.trials, catch=(bench_points.TrialFailed,))
     return Outcome(best[0], record, runs[0])

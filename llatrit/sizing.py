@@ -1,4 +1,4 @@
-"""Reading and checking a sizing file."""
+"""Reading, checking and writing a sizing file."""
 
 import dataclasses
 import itertools
@@ -162,3 +162,18 @@ def body_variants(chosen):
     """[(code, sizing)] for all eight body choices."""
     codes = ("".join(letters) for letters in itertools.product("mr", repeat=len(MOVABLE_BODIES)))
     return [(code, with_bodies(chosen, code)) for code in codes]
+
+
+def sizing_toml(chosen, header):
+    """A sizing file: the header's comment lines, then the name, bodies and devices."""
+    lines = [*header, f'name = "{chosen.name}"', "", "[body]"]
+    lines += [f'{device} = "{chosen.bodies[device]}"' for device in MOVABLE_BODIES]
+    lines += ["", "[device]"]
+    for device_name, device in chosen.devices.items():
+        parts = [f"w = {device.w:g}", f"l = {device.l:g}"]
+        if device.ng != 1:
+            parts.append(f"ng = {device.ng}")
+        if device.stack != 1:
+            parts.append(f"stack = {device.stack}")
+        lines.append(f"{device_name} = {{{', '.join(parts)}}}")
+    return "\n".join(lines) + "\n"

@@ -15,7 +15,8 @@ from pathlib import Path
 
 import optuna
 
-from . import area, choices, equations, figures, prove, search, sizing as sizings, tables, trials
+from . import area, bench_points, choices, equations, figures, prove, score, search_settings, sizer, tables, trials
+from . import sizing as sizings
 
 HISTORY = "history.csv"
 COLUMNS = ["method", "seed", "event", "trial", "runs", "area", "state", "note"]
@@ -82,12 +83,12 @@ def guided(settings, seed, tables_folder, out, cores=1, progress=print, command=
     folder = Path(out) / f"guided_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     corner_tables = equations.load_tables(tables_folder, sorted({p for p, _ in settings.points}))
-    tried = choices.study(settings, tables_folder, search.parse_codes(None), {}, cores, progress)
+    tried = choices.study(settings, tables_folder, sizer.parse_codes(None), {}, cores, progress)
     events = [Event("guided", seed, "search", one.number, 0, one.outcome.best.area if one.outcome else math.nan,
                     "met" if one.outcome and one.outcome.best.feasible else "missed", one.note)
               for one in tried if one.outcome is not None]
-    proven = search.prove_in_turn(settings, tried, folder / "guided.toml", corner_tables, cores, progress,
-                                  folder / "prove", command)
+    proven = sizer.prove_in_turn(settings, tried, folder / "guided.toml", corner_tables, cores, progress,
+                                 folder / "prove", command)
     events += proof_events(seed, proven, len(tried))
     write_history(folder / HISTORY, events)
     return events
@@ -116,7 +117,7 @@ def alone(settings, seed, out, cores=1, progress=print, command="signoff"):
     folder.mkdir(parents=True, exist_ok=True)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(direction="minimize", sampler=optuna.samplers.TPESampler(seed=seed))
-    codes, devices = search.parse_codes(None), choices.devices()
+    codes, devices = sizer.parse_codes(None), choices.devices()
     events, spent, best = [], [0], [math.inf]
 
     def happened(event):
@@ -127,21 +128,21 @@ def alone(settings, seed, out, cores=1, progress=print, command="signoff"):
     def candidate(trial):
         code = trial.suggest_categorical("bodies", codes)
         stacks = {device: trial.suggest_categorical(f"stack {device}", list(settings.choices.stacks)) for device in devices}
-        base = search.base_sizing(dataclasses.replace(settings, name="alone"), code, stacks)
+        base = score.base_sizing(dataclasses.replace(settings, name="alone"), code, stacks)
         vector = []
         for name in settings.vary:
             model = base.devices[name].model
             vector += [trial.suggest_float(f"{name} width", *settings.width, step=settings.step),
                        trial.suggest_float(f"{name} length", *settings.length[model], step=settings.step),
                        trial.suggest_int(f"{name} fingers", *settings.fingers)]
-        return search.decode(vector, settings, base)
+        return score.decode(vector, settings, base)
 
     def objective(trial):
         chosen = candidate(trial)
         here = folder / f"trial{trial.number}"
         try:
             found = trials.judge(chosen, here, plan.points, cores, settings.area_max, command)
-        except trials.TrialFailed as error:
+        except bench_points.TrialFailed as error:
             spent[0] += prove.count_runs(here)
             reason = str(error).splitlines()[0]
             trial.set_user_attr("note", reason)
@@ -158,7 +159,7 @@ def alone(settings, seed, out, cores=1, progress=print, command="signoff"):
     def prove_trial(chosen, number, size):
         path = folder / "proofs" / "alone.toml"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(search.sizing_toml(chosen, [f"# Trial {number} of the study on ngspice alone."]))
+        path.write_text(sizings.sizing_toml(chosen, [f"# Trial {number} of the study on ngspice alone."]))
         try:
             proof = prove.prove(str(path), folder / "proofs", cores, command=command, progress=lambda line: None)
         except prove.ProofError as error:
@@ -175,7 +176,7 @@ def alone(settings, seed, out, cores=1, progress=print, command="signoff"):
 
     count = 0
     while count < plan.trials and spent[0] < plan.runs:
-        study.optimize(objective, n_trials=1, catch=(trials.TrialFailed,))
+        study.optimize(objective, n_trials=1, catch=(bench_points.TrialFailed,))
         count += 1
         if count % 10 == 0:
             progress(f"alone {seed}: {count} trials, {spent[0]} ngspice runs, best proven "
@@ -291,7 +292,8 @@ def plot(runs, path, cap, command):
 def add_arguments(parser):
     parser.add_argument("--method", choices=METHODS, action="append", help="run only this method (may be repeated)")
     parser.add_argument("--seed", type=int, action="append", help="run only this seed of the settings (may be repeated)")
-    parser.add_argument("--settings", default=search.SETTINGS, help=f"the search's settings (default: {search.SETTINGS})")
+    parser.add_argument("--settings", default=search_settings.SETTINGS,
+                        help=f"the search's settings (default: {search_settings.SETTINGS})")
     parser.add_argument("--tables", default="build/tables", help="folder of the device tables (default: build/tables)")
     parser.add_argument("--out", default="build/study", help="folder of the runs (default: build/study)")
     parser.add_argument("--cores", type=int, default=1, help="processes for the search and ngspice runs for signoff")
@@ -304,7 +306,7 @@ def main(args):
     def progress(line):
         print(line, file=sys.stderr, flush=True)
 
-    settings = search.read_settings(args.settings)
+    settings = search_settings.read_settings(args.settings)
     if settings.study is None:
         raise StudyError(f"{args.settings} has no [study]")
     if not args.summary:

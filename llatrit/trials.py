@@ -14,7 +14,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import area, figures, netlist, prove
+from . import area, bench_points, figures, netlist, prove, sizing as sizings
 
 # a trial that misses a row costs this much more than any cell can measure, for each row missed
 PENALTY = 1e4
@@ -22,67 +22,6 @@ PENALTY = 1e4
 SCALES = {"mV": 100.0, "nA": 1000.0, "pA": 100.0, "ns": 1.0}
 # the read bench's times, which the sizer holds to a bound of its own (design review R22)
 READ_TIMES = ("read_time_pos_ns", "read_time_neg_ns")
-
-
-class TrialFailed(RuntimeError):
-    pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Point:
-    """Benches run at one process corner, at one temperature or the rows' own, at the corner's supply or
-    another, with or without samples."""
-
-    benches: tuple
-    corner: str
-    temperature: float = None
-    samples: int = 0
-    vdd: float = None
-
-    def arguments(self):
-        found = ["--corner", self.corner, "--samples", str(self.samples)]
-        if self.temperature is not None:
-            found += ["--at", f"temp={self.temperature:g}"]
-        if self.vdd is not None:
-            found += ["--at", f"vdd={self.vdd:g}"]
-        return found
-
-    def text(self):
-        where = self.corner
-        if self.temperature is not None:
-            where += f" {self.temperature:g} C"
-        if self.vdd is not None:
-            where += f" {self.vdd:g} V"
-        if self.samples:
-            where += f" with {self.samples} samples"
-        return f"{', '.join(self.benches)} at {where}"
-
-
-def read_points(entries, where):
-    """Points from a list of tables {benches, corner, temp, samples, vdd}."""
-    if not isinstance(entries, list) or not entries:
-        raise TrialFailed(f"{where} must be a list of points")
-    found = []
-    for index, entry in enumerate(entries):
-        here = f"{where}[{index}]"
-        if not isinstance(entry, dict) or set(entry) - {"benches", "corner", "temp", "samples", "vdd"}:
-            raise TrialFailed(f"{here}: a point has benches, a corner, and a temp, vdd or samples")
-        benches = entry.get("benches")
-        if not isinstance(benches, list) or not benches or set(benches) - set(prove.BENCHES):
-            raise TrialFailed(f"{here}: benches must name some of {', '.join(prove.BENCHES)}")
-        corner, temperature, samples = entry.get("corner"), entry.get("temp"), entry.get("samples", 0)
-        if not isinstance(corner, str) or not corner:
-            raise TrialFailed(f"{here}: no corner")
-        if temperature is not None and (isinstance(temperature, bool) or not isinstance(temperature, (int, float))):
-            raise TrialFailed(f"{here}: temp must be a number")
-        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
-            raise TrialFailed(f"{here}: samples must be a whole count")
-        vdd = entry.get("vdd")
-        if vdd is not None and (isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or vdd <= 0):
-            raise TrialFailed(f"{here}: vdd must be a supply in V")
-        found.append(Point(tuple(benches), corner, None if temperature is None else float(temperature), samples,
-                           None if vdd is None else float(vdd)))
-    return tuple(found)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -123,10 +62,10 @@ def read_times(folder):
         try:
             values = figures.of_run(point)
         except (OSError, figures.FigureError) as error:
-            raise TrialFailed(f"the read times of {point} cannot be read: {error}") from None
+            raise bench_points.TrialFailed(f"the read times of {point} cannot be read: {error}") from None
         found.append((corner, temperature, {name: values.get(name) for name in READ_TIMES}))
     if not found:
-        raise TrialFailed(f"{runs} holds no run of the read bench")
+        raise bench_points.TrialFailed(f"{runs} holds no run of the read bench")
     return found
 
 
@@ -188,7 +127,7 @@ def draw(path, gds):
     """The layout of a sizing, drawn by layout/trit_layout.py into the folder gds."""
     kit = os.environ.get("PDK_ROOT")
     if not kit:
-        raise TrialFailed("PDK_ROOT is not set, so the layout of a trial cannot be drawn")
+        raise bench_points.TrialFailed("PDK_ROOT is not set, so the layout of a trial cannot be drawn")
     log = Path(gds).parent / "layout.log"
     with tempfile.TemporaryDirectory(dir=Path(gds).parent) as scratch, open(log, "w") as stream:
         # The kit's PCell library writes its modules to fixed names in TMPDIR, so each drawing has its own.
@@ -197,22 +136,20 @@ def draw(path, gds):
             code = subprocess.run(["klayout", "-zz", "-r", "layout/trit_layout.py", "-rd", f"sizing={path}",
                                    "-rd", f"out={gds}"], stdout=stream, stderr=subprocess.STDOUT, env=environment).returncode
         except OSError as error:
-            raise TrialFailed(f"cannot start klayout: {error}") from None
+            raise bench_points.TrialFailed(f"cannot start klayout: {error}") from None
     if code != 0 or not (Path(gds) / "trit_cell.gds").is_file():
-        raise TrialFailed(f"the layout of {path} was not drawn (klayout exited {code}); the end of {log}:\n"
-                          f"{prove.log_tail(log, 5)}")
+        raise bench_points.TrialFailed(f"the layout of {path} was not drawn (klayout exited {code}); the end of "
+                                       f"{log}:\n{prove.log_tail(log, 5)}")
 
 
 def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff", config=prove.CONFIG,
           layout=False, read_time=None):
     """A Trial of one sizing at each point, its runs in folder, on the schematic or on the RC-extracted layout,
     with the read times held to read_time in ns where it is given. A run that fails raises TrialFailed."""
-    from . import search
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{chosen.name}.toml"
-    path.write_text(search.sizing_toml(chosen, ["# A trial's sizing, written by llatrit.trials."]))
+    path.write_text(sizings.sizing_toml(chosen, ["# A trial's sizing, written by llatrit.trials."]))
     netlist.emit(path, folder / "cells")
     gds = None
     if layout:
@@ -221,7 +158,7 @@ def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff",
     try:
         cell = area.model(chosen)["trit_cell"].area
     except area.AreaError as error:
-        raise TrialFailed(f"no area: {error}") from None
+        raise bench_points.TrialFailed(f"no area: {error}") from None
     entries = prove.specification(config)
     rows, runs, slow = [], 0, []
     for index, point in enumerate(points):
@@ -230,20 +167,20 @@ def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff",
             code, _ = prove.run_signoff(point.benches, chosen.name, folder / "cells", out, log, cores,
                                         point.arguments(), command, config, progress=lambda line: None, gds=gds)
         except prove.ProofError as error:
-            raise TrialFailed(str(error)) from None
+            raise bench_points.TrialFailed(str(error)) from None
         runs += prove.count_runs(out)
         try:
             found = prove.table_of(code, out, log, entries, f" at {point.text()}", 5)
         except prove.ProofError as error:
-            raise TrialFailed(str(error)) from None
+            raise bench_points.TrialFailed(str(error)) from None
         if not found:
-            raise TrialFailed(f"{out / 'spec' / 'table.md'} has no row")
+            raise bench_points.TrialFailed(f"{out / 'spec' / 'table.md'} has no row")
         if code != 0 and all(row.met for row in found.values() if not row.stretch):
-            raise TrialFailed(f"signoff exited {code} at {point.text()} though every row is met; "
-                              f"the end of {log}:\n{prove.log_tail(log, 5)}")
+            raise bench_points.TrialFailed(f"signoff exited {code} at {point.text()} though every row is met; "
+                                           f"the end of {log}:\n{prove.log_tail(log, 5)}")
         rows += [(point, row) for row in found.values()]
         if read_time is not None and "read" in point.benches and not point.samples:
             slow += slow_reads(out, read_time)
     if runs == 0:
-        raise TrialFailed(f"signoff left no ngspice run in {folder}")
+        raise bench_points.TrialFailed(f"signoff left no ngspice run in {folder}")
     return Trial(chosen, cell, area_max, rows, runs, slow)

@@ -4,13 +4,13 @@ import math
 import numpy as np
 import pytest
 
-from llatrit import cli, equations, search, sizing
+from llatrit import cli, equations, score, search, search_settings, sizing
 
 POINTS = (("tt", 27.0), ("ff", 27.0), ("ss", -40.0))
 
 
 def constraint(kind, bound=100.0, at=None):
-    return search.Constraint("row", "figure", bound, kind, 10.0, "mV", at)
+    return search_settings.Constraint("row", "figure", bound, kind, 10.0, "mV", at)
 
 
 @pytest.mark.parametrize("kind, inside, past", [("min", 100.0, 99.999), ("max", 100.0, 100.001)])
@@ -53,7 +53,7 @@ def test_a_garbled_start_sizing_is_refused(tmp_path):
     settings = tmp_path / "settings.toml"
     settings.write_text(open("tests/cases/search/small.toml").read().replace("sizing/rail.toml", str(broken)))
     with pytest.raises(sizing.SizingError, match="not TOML"):
-        search.read_settings(settings)
+        search_settings.read_settings(settings)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -67,40 +67,40 @@ def test_garbled_settings_are_refused(tmp_path, old, new, message):
     assert old in text
     path = tmp_path / "settings.toml"
     path.write_text(text.replace(old, new))
-    with pytest.raises(search.SearchError, match=message):
-        search.read_settings(path)
+    with pytest.raises(search_settings.SearchError, match=message):
+        search_settings.read_settings(path)
 
 
 def test_missing_settings_are_refused(tmp_path):
-    with pytest.raises(search.SearchError, match="no search settings"):
-        search.read_settings(tmp_path / "none.toml")
+    with pytest.raises(search_settings.SearchError, match="no search settings"):
+        search_settings.read_settings(tmp_path / "none.toml")
 
 
 def test_a_vector_decodes_onto_the_search_step():
-    settings = search.read_settings("tests/cases/search/small.toml")
-    base = search.base_sizing(settings, "rrr", {})
-    chosen = search.decode(np.array([0.734, 0.5049, 2.2, 1.0, 0.4, 1.0]), settings, base)
+    settings = search_settings.read_settings("tests/cases/search/small.toml")
+    base = score.base_sizing(settings, "rrr", {})
+    chosen = score.decode(np.array([0.734, 0.5049, 2.2, 1.0, 0.4, 1.0]), settings, base)
     assert (chosen.devices["N3"].w, chosen.devices["N3"].l, chosen.devices["N3"].ng) == (1.46, 0.5, 2)
     assert chosen.devices["P1"] == base.devices["P1"]
     assert chosen.bodies == {"N1": "rail", "N3": "rail", "P2": "rail"}
 
 
 def test_the_least_area_is_a_bound_on_every_candidate():
-    settings = search.read_settings("sizing/search.toml")
+    settings = search_settings.read_settings("sizing/search.toml")
     least = search.least_area(settings, "rrr", {})
-    base = search.base_sizing(settings, "rrr", {})
-    low, high, _ = search.bounds(settings, base)
+    base = score.base_sizing(settings, "rrr", {})
+    low, high, _ = score.bounds(settings, base)
     draw = np.random.default_rng(3)
     for _ in range(20):
         vector = low + (high - low) * draw.random(len(low))
-        assert search.area.model(search.decode(vector, settings, base))["trit_cell"].area >= least - 1e-9
+        assert search.area.model(score.decode(vector, settings, base))["trit_cell"].area >= least - 1e-9
 
 
 @pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
 def test_the_better_score_wins_in_either_order(first, second):
-    scores = [search.Score(None, 80.0, {}, 0.0), search.Score(None, 70.0, {}, 0.5)]
+    scores = [score.Score(None, 80.0, {}, 0.0), score.Score(None, 70.0, {}, 0.5)]
     assert search.better(scores[first], scores[second]) is scores[0]
-    small = [search.Score(None, 80.0, {}, 0.0), search.Score(None, 70.0, {}, 0.0)]
+    small = [score.Score(None, 80.0, {}, 0.0), score.Score(None, 70.0, {}, 0.0)]
     assert search.better(small[first], small[second]) is small[1]
 
 

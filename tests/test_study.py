@@ -6,14 +6,15 @@ import math
 
 import pytest
 
-from llatrit import choices, equations, prove, refine, search, sizing, study, trials
+from llatrit import bench_points, choices, equations, prove, refine, score, search, search_settings, sizer, sizing
+from llatrit import study, trials
 from test_prove import SPEC, fake_signoff, table_line, table_text
 
 REFINE = "tests/cases/search/refine.toml"
 
 
 def settings_with(path="sizing/search.toml", **changes):
-    found = search.read_settings(path)
+    found = search_settings.read_settings(path)
     return dataclasses.replace(found, choices=dataclasses.replace(found.choices, **changes))
 
 
@@ -22,7 +23,7 @@ def fake_search(calls, reason=""):
     def searcher(settings, folder, code, stacks, cores, progress):
         calls.append((code, tuple(sorted(stacks.items()))))
         size = 70.0 + 10 * code.count("m") + 3 * sum(gates - 1 for gates in stacks.values())
-        best = search.Score(None, size, {}, 0.0 if not reason else 1.0, reason)
+        best = score.Score(None, size, {}, 0.0 if not reason else 1.0, reason)
         return search.Outcome(code, best, "", 100)
     return searcher
 
@@ -38,7 +39,7 @@ def test_the_choice_study_repeats_with_a_fixed_seed():
     found = []
     for _ in range(2):
         calls = []
-        tried = choices.study(settings, "build/tables", search.parse_codes(None), {}, 1, quiet, fake_search(calls))
+        tried = choices.study(settings, "build/tables", sizer.parse_codes(None), {}, 1, quiet, fake_search(calls))
         found.append(([(one.number, one.choice, one.value, one.note) for one in tried], calls))
     assert found[0] == found[1]
     tried, calls = found[0]
@@ -58,13 +59,13 @@ def test_a_fixed_stack_is_never_chosen_otherwise():
 def test_a_choice_with_nothing_feasible_scores_a_penalty_with_its_reason():
     tried = choices.study(settings_with(trials=1), "build/tables", ["rrr"], {}, 1, quiet,
                           fake_search([], reason="no root of OUT"))
-    assert tried[0].value >= 2 * search.PENALTY and "no root of OUT" in tried[0].note
+    assert tried[0].value >= 2 * score.PENALTY and "no root of OUT" in tried[0].note
     assert choices.ranked(tried) == []
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_the_choices_rank_least_area_first_in_either_order(order):
-    made = [choices.Tried(number, choices.Choice(code, ()), size, search.Outcome(code, search.Score(None, size, {}, 0.0)), "")
+    made = [choices.Tried(number, choices.Choice(code, ()), size, search.Outcome(code, score.Score(None, size, {}, 0.0)), "")
             for number, (code, size) in enumerate([("rrm", 80.0), ("rrr", 70.0)])]
     assert [one.choice.code for one in choices.ranked([made[i] for i in order])] == ["rrr", "rrm"]
 
@@ -73,20 +74,20 @@ def test_the_choices_rank_least_area_first_in_either_order(order):
 def test_the_chosen_proof_is_the_met_one_of_least_area_in_either_order(order):
     met = prove.Proof("x", [], 10, "")
     missed = prove.Proof("x", [prove.Row("hold_margin", "", "at least 100", 1.0, "mV", "tt", "missed")], 10, "")
-    made = [search.Proven("a", None, 90.0, met, 10), search.Proven("b", None, 80.0, met, 10),
-            search.Proven("c", None, 70.0, missed, 10)]
-    assert search.chosen_of([made[i] for i in order]).source == "b"
+    made = [sizer.Proven("a", None, 90.0, met, 10), sizer.Proven("b", None, 80.0, met, 10),
+            sizer.Proven("c", None, 70.0, missed, 10)]
+    assert sizer.chosen_of([made[i] for i in order]).source == "b"
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_a_sizing_met_at_the_crossings_wins_over_a_smaller_one_missed_there_in_either_order(order):
-    point = trials.Point(("write",), "ss", -40.0, vdd=3.0)
+    point = bench_points.Point(("write",), "ss", -40.0, vdd=3.0)
     met = prove.Proof("x", [], 10, "")
     crossed = trials.Trial(None, 80.0, 250.0, [(point, row("writes", "at least 6", 6.0, "of 6", "met on the schematic"))], 1)
     missed = trials.Trial(None, 78.0, 250.0, [(point, row("writes", "at least 6", 5.0, "of 6"))], 1)
-    made = [search.Proven("small", None, 78.0, met, 10, crossings=missed),
-            search.Proven("mended", None, 80.0, met, 10, crossings=crossed)]
-    assert search.chosen_of([made[i] for i in order]).source == "mended"
+    made = [sizer.Proven("small", None, 78.0, met, 10, crossings=missed),
+            sizer.Proven("mended", None, 80.0, met, 10, crossings=crossed)]
+    assert sizer.chosen_of([made[i] for i in order]).source == "mended"
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -106,8 +107,8 @@ def test_garbled_study_settings_are_refused(tmp_path, old, new, says):
     assert old in text
     path = tmp_path / "settings.toml"
     path.write_text(text.replace(old, new))
-    with pytest.raises(search.SearchError, match=says):
-        search.read_settings(path)
+    with pytest.raises(search_settings.SearchError, match=says):
+        search_settings.read_settings(path)
 
 
 # ngspice trials
@@ -118,18 +119,18 @@ def rail_sizing():
 
 def test_a_trial_whose_signoff_fails_is_a_failure_with_its_reason(tmp_path):
     command = fake_signoff(tmp_path / "bin", None, 2)
-    with pytest.raises(trials.TrialFailed, match="exited 2 at hold at tt 27 C and left no table"):
-        trials.judge(rail_sizing(), tmp_path / "trial", [trials.Point(("hold",), "tt", 27.0)], command=command)
+    with pytest.raises(bench_points.TrialFailed, match="exited 2 at hold at tt 27 C and left no table"):
+        trials.judge(rail_sizing(), tmp_path / "trial", [bench_points.Point(("hold",), "tt", 27.0)], command=command)
 
 
 def test_a_trial_with_a_missing_signoff_fails(tmp_path):
-    with pytest.raises(trials.TrialFailed, match="no command 'nosignoff'"):
-        trials.judge(rail_sizing(), tmp_path / "trial", [trials.Point(("hold",), "tt", 27.0)], command="nosignoff")
+    with pytest.raises(bench_points.TrialFailed, match="no command 'nosignoff'"):
+        trials.judge(rail_sizing(), tmp_path / "trial", [bench_points.Point(("hold",), "tt", 27.0)], command="nosignoff")
 
 
 def test_a_trial_reads_the_statuses_and_costs_its_area_when_met(tmp_path):
     command = fake_signoff(tmp_path / "bin", table_text(["hold_margin", "restore_current"]), 0)
-    found = trials.judge(rail_sizing(), tmp_path / "trial", [trials.Point(("hold",), "tt", 27.0)], command=command)
+    found = trials.judge(rail_sizing(), tmp_path / "trial", [bench_points.Point(("hold",), "tt", 27.0)], command=command)
     assert found.met and found.cost == found.area and found.runs == 1
 
 
@@ -144,7 +145,7 @@ def test_the_pull_of_a_missed_row_falls_as_its_figure_moves_toward_the_limit(lim
 
 
 def test_a_trial_that_misses_more_rows_costs_more():
-    point = trials.Point(("hold",), "tt", 27.0)
+    point = bench_points.Point(("hold",), "tt", 27.0)
     one = trials.Trial(None, 70.0, 250.0, [(point, row())], 1)
     two = trials.Trial(None, 60.0, 250.0, [(point, row()), (point, row("restore_current", unit="nA"))], 1)
     met = trials.Trial(None, 90.0, 250.0, [(point, row(worst=500.0, status="met on the schematic"))], 1)
@@ -153,7 +154,7 @@ def test_a_trial_that_misses_more_rows_costs_more():
 
 def test_the_runs_of_a_trial_are_counted_from_signoffs_folders(tmp_path):
     # hold and write at tt 27 C, then leak at ff: three ngspice runs
-    points = [trials.Point(("hold", "write"), "tt", 27.0), trials.Point(("leak",), "ff")]
+    points = [bench_points.Point(("hold", "write"), "tt", 27.0), bench_points.Point(("leak",), "ff")]
     found = trials.judge(rail_sizing(), tmp_path / "trial", points, cores=2)
     assert found.runs == 3
     assert {row.name for _, row in found.rows} >= {"hold_margin", "writes", "hold_current"}
@@ -162,7 +163,7 @@ def test_the_runs_of_a_trial_are_counted_from_signoffs_folders(tmp_path):
 
 def test_a_trial_on_the_extracted_layout_draws_and_extracts_its_own_cell(tmp_path):
     chosen = dataclasses.replace(rail_sizing(), name="crossing")
-    found = trials.judge(chosen, tmp_path / "trial", [trials.Point(("write",), "ss", -40.0, vdd=3.0)], cores=2,
+    found = trials.judge(chosen, tmp_path / "trial", [bench_points.Point(("write",), "ss", -40.0, vdd=3.0)], cores=2,
                          layout=True)
     assert (tmp_path / "trial" / "gds" / "trit_cell.gds").is_file()
     assert "Extracted netlists" in (tmp_path / "trial" / "point0.log").read_text()
@@ -171,22 +172,22 @@ def test_a_trial_on_the_extracted_layout_draws_and_extracts_its_own_cell(tmp_pat
 
 def test_a_layout_trial_without_the_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(trials.TrialFailed, match="PDK_ROOT is not set"):
-        trials.judge(rail_sizing(), tmp_path / "trial", [trials.Point(("write",), "tt")], layout=True)
+    with pytest.raises(bench_points.TrialFailed, match="PDK_ROOT is not set"):
+        trials.judge(rail_sizing(), tmp_path / "trial", [bench_points.Point(("write",), "tt")], layout=True)
 
 
 def test_the_record_lists_the_refinement_and_the_crossings():
-    point = trials.Point(("write",), "ss", -40.0, vdd=3.0)
+    point = bench_points.Point(("write",), "ss", -40.0, vdd=3.0)
     met = prove.Proof("x", [], 210, "")
     crossed = trials.Trial(None, 78.0, 250.0, [(point, row("writes", "at least 6", 6.0, "of 6", "met on the schematic"))], 1)
     outcome = refine.Outcome(None, [(0, "failed", None, "failed: signoff exited 2"), (1, "complete", 78.5, "met at every point")], 1)
-    made = [search.Proven("rrr", None, 78.0, met, 224, refinement=outcome, points=(point,)),
-            search.Proven("rrr, refined", None, 78.0, met, 216, crossings=crossed)]
-    lines = search.refinement_lines(made)
+    made = [sizer.Proven("rrr", None, 78.0, met, 224, refinement=outcome, points=(point,)),
+            sizer.Proven("rrr, refined", None, 78.0, met, 216, crossings=crossed)]
+    lines = sizer.refinement_lines(made)
     assert lines[0] == "After the proof of rrr, at write at ss -40 C 3 V:"
     assert lines[-2:] == ["| 1 | failed | none | failed: signoff exited 2 |", "| 2 | complete | 78.50 | met at every point |"]
-    assert search.crossing_lines(made[1])[-1] == "| ss -40 C 3 V | writes | 6 of 6 | met on the schematic |"
-    assert "| rrr, refined | 78.00 | every binding row met | every row met | 216 |" in search.proven_lines(made)
+    assert sizer.crossing_lines(made[1])[-1] == "| ss -40 C 3 V | writes | 6 of 6 | met on the schematic |"
+    assert "| rrr, refined | 78.00 | every binding row met | every row met | 216 |" in sizer.proven_lines(made)
 
 
 # refinement on ngspice
@@ -203,33 +204,33 @@ def test_only_the_rows_the_equations_cannot_see_are_refined():
 
 
 def test_a_crossing_is_refined_with_the_benches_of_its_missed_rows_only():
-    cold = trials.Point(("hold", "write", "read"), "ss", -40.0, vdd=3.0)
-    hot = trials.Point(("hold", "write", "read"), "ff", 125.0, vdd=3.0)
+    cold = bench_points.Point(("hold", "write", "read"), "ss", -40.0, vdd=3.0)
+    hot = bench_points.Point(("hold", "write", "read"), "ff", 125.0, vdd=3.0)
     made = trials.Trial(None, 70.0, 250.0, [(cold, row("writes", "at least 6", 5.0, "of 6")),
                                             (cold, row(status="met on the schematic", worst=400.0)),
                                             (hot, row("read_flips", "at most 0", 0.0, "states", "met on the schematic"))], 6)
-    assert refine.missed_points(made, SPEC) == [trials.Point(("write",), "ss", -40.0, vdd=3.0)]
-    assert trials.Point(("write",), "ss", -40.0, vdd=3.0).arguments()[-2:] == ["--at", "vdd=3"]
+    assert refine.missed_points(made, SPEC) == [bench_points.Point(("write",), "ss", -40.0, vdd=3.0)]
+    assert bench_points.Point(("write",), "ss", -40.0, vdd=3.0).arguments()[-2:] == ["--at", "vdd=3"]
 
 
 def test_the_refinement_runs_below_the_supply_that_missed():
-    points = [trials.Point(("write",), "ss", -40.0, vdd=3.0), trials.Point(("hold",), "tt", 27.0, 40)]
+    points = [bench_points.Point(("write",), "ss", -40.0, vdd=3.0), bench_points.Point(("hold",), "tt", 27.0, 40)]
     assert [point.vdd for point in refine.guarded(points, 0.1)] == [2.9, 3.2]
     with pytest.raises(prove.ProofError, match="corner nocorner has no supply"):
-        refine.guarded([trials.Point(("write",), "nocorner")], 0.1)
+        refine.guarded([bench_points.Point(("write",), "nocorner")], 0.1)
 
 
 def test_the_refinement_runs_where_the_proof_missed():
     points = refine.points_of(missed_proof("writes", "mc_hold_margin"), SPEC, samples=40)
-    assert points == [trials.Point(("write",), "ss", -40.0), trials.Point(("hold",), "tt", 27.0, 40)]
+    assert points == [bench_points.Point(("write",), "ss", -40.0), bench_points.Point(("hold",), "tt", 27.0, 40)]
     with pytest.raises(prove.ProofError, match="no corner and temperature"):
         refine.points_of(missed_proof("writes", where="somewhere, somehow"), SPEC)
 
 
 def refine_run(tmp_path, command):
-    settings = search.read_settings(REFINE)
+    settings = search_settings.read_settings(REFINE)
     corner_tables = equations.load_tables("build/tables", ["tt"])
-    return refine.refine(rail_sizing(), [trials.Point(("write",), "tt", 27.0)], settings, corner_tables,
+    return refine.refine(rail_sizing(), [bench_points.Point(("write",), "tt", 27.0)], settings, corner_tables,
                          tmp_path / "refine", command=command, progress=quiet)
 
 
@@ -247,8 +248,8 @@ def test_the_refinement_repeats_with_a_fixed_seed(tmp_path):
 
 
 def test_a_real_refinement_simulates_only_the_trials_that_hold_the_guard_bands(tmp_path):
-    settings = search.read_settings(REFINE)
-    found = refine.refine(rail_sizing(), [trials.Point(("write",), "ss", -40.0)], settings,
+    settings = search_settings.read_settings(REFINE)
+    found = refine.refine(rail_sizing(), [bench_points.Point(("write",), "ss", -40.0)], settings,
                           equations.load_tables("build/tables", ["tt"]), tmp_path / "refine", cores=2, progress=quiet)
     simulated = [one for one in found.trials if not one[3].startswith("held back")]
     # one write run at ss and -40 C for each trial simulated
@@ -259,7 +260,7 @@ def test_a_real_refinement_simulates_only_the_trials_that_hold_the_guard_bands(t
 # optuna on ngspice alone
 
 def alone_settings():
-    return search.read_settings(REFINE)
+    return search_settings.read_settings(REFINE)
 
 
 def test_a_failed_trial_of_the_study_alone_is_recorded_with_its_reason(tmp_path):
@@ -288,7 +289,7 @@ def shown(one):
 
 def test_the_sizers_runs_at_the_crossings_count_after_its_proof():
     met = prove.Proof("x", [], 210, "")
-    proven = [search.Proven("rrr", None, 78.48, met, 224), search.Proven("rrr, refined", None, 78.48, met, 216)]
+    proven = [sizer.Proven("rrr", None, 78.48, met, 224), sizer.Proven("rrr, refined", None, 78.48, met, 216)]
     events = study.proof_events(1, proven, 16)
     assert [(one.event, one.runs) for one in events] == [("proof", 210), ("proof", 434), ("end", 440)]
     assert study.first_proven(events) == 210
@@ -359,15 +360,15 @@ def test_a_read_time_just_past_the_bound_is_slow_in_either_order(tmp_path, first
 
 
 def test_a_garbled_read_log_or_no_read_run_fails(tmp_path):
-    with pytest.raises(trials.TrialFailed, match="no run of the read bench"):
+    with pytest.raises(bench_points.TrialFailed, match="no run of the read bench"):
         trials.slow_reads(tmp_path, 5.0)
     read_run(tmp_path, "tt", "read_time_pos_ns = fast\n")
-    with pytest.raises(trials.TrialFailed, match="cannot be read"):
+    with pytest.raises(bench_points.TrialFailed, match="cannot be read"):
         trials.slow_reads(tmp_path, 5.0)
 
 
 def test_a_slow_trial_is_not_met_and_costs_more_than_a_met_one():
-    point = trials.Point(("read",), "ss", 125.0)
+    point = bench_points.Point(("read",), "ss", 125.0)
     met_row = row("read_flips", "at most 0", 0.0, "states", "met on the schematic")
     slow = trials.Trial(None, 70.0, 250.0, [(point, met_row)], 1,
                         [trials.Slow("ss", 125.0, "read_time_pos_ns", 5.5, 5.0)])
@@ -383,8 +384,8 @@ def test_a_slow_trial_is_not_met_and_costs_more_than_a_met_one():
 
 def test_a_proof_with_a_slow_read_is_not_chosen_over_a_met_one():
     met = prove.Proof("x", [], 10, "")
-    quick = search.Proven("quick", None, 80.0, met, 10)
-    slow = search.Proven("slow", None, 70.0, met, 10, slow=[trials.Slow("ss", 125.0, "read_time_pos_ns", 5.5, 5.0)])
+    quick = sizer.Proven("quick", None, 80.0, met, 10)
+    slow = sizer.Proven("slow", None, 70.0, met, 10, slow=[trials.Slow("ss", 125.0, "read_time_pos_ns", 5.5, 5.0)])
     assert not slow.met
-    assert search.chosen_of([slow, quick]).source == "quick"
-    assert search.chosen_of([quick, slow]).source == "quick"
+    assert sizer.chosen_of([slow, quick]).source == "quick"
+    assert sizer.chosen_of([quick, slow]).source == "quick"

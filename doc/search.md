@@ -34,7 +34,7 @@ tolerance is taken as its own root. A check of unseen sizings had found no hold 
 
 llatrit/search.py minimises the cell's area from the floorplan (llatrit/area.py) over the finger width,
 length and finger count of all ten devices, for one choice of bodies and stacks. The settings are in
-sizing/search.toml.
+sizing/search.toml, which llatrit/search_settings.py reads.
 
 For one choice, the search has three steps.
 
@@ -112,6 +112,17 @@ Whether or not it is met, the sizing and its record are written. The record give
 band, predicted worst figure and point, proven worst figure and point, and status as signoff gave it, and it
 names every unmet row with its best figure. The command then exits non-zero. The area rows need a layout, so
 they are judged by `signoff run` on the sized variant, which CI runs.
+
+## The sizer's modules
+
+The sizer's modules import one another in one direction. At the bottom, llatrit/search_settings.py reads
+sizing/search.toml, with the signoff points of its studies from llatrit/bench_points.py, and llatrit/score.py
+scores a candidate on the equations and gives the figures that a record predicts. The proof
+(llatrit/prove.py) and the trials on ngspice (llatrit/trials.py) sit above them, and above those the search
+(llatrit/search.py), the choice study (llatrit/choices.py) and the refinement (llatrit/refine.py).
+llatrit/sizer.py runs them in turn for `llatrit size` and writes the record, and llatrit/study.py sits beside
+it. tests/test_imports.py holds these layers and fails on a module that imports one above its own, or on a
+cycle.
 
 ## Predictions beside proofs
 

@@ -1,5 +1,7 @@
 """The area model against the drawn trit_cell, and its refusals."""
 
+import concurrent.futures
+import os
 import subprocess
 import tomllib
 from pathlib import Path
@@ -21,7 +23,7 @@ def cases():
 @pytest.fixture(scope="module")
 def drawn():
     """Each case drawn by make layout into its own folder: {name: (model, drawn)} of trit_cell."""
-    found = {}
+    paths = {}
     for name, entry in cases().items():
         folder = DRAWN / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -30,9 +32,19 @@ def drawn():
         devices = "".join(f"{device} = {{{', '.join(f'{key} = {value}' for key, value in sizes.items())}}}\n"
                           for device, sizes in entry["device"].items())
         path.write_text(f'name = "{name}"\nbody = {{{body}}}\n[device]\n{devices}')
-        done = subprocess.run(["make", "-s", "layout", f"SIZING={path}", f"GDS={folder}", "BODIES=", "STACKED="],
+        paths[name] = (path, folder)
+
+    # one KLayout at a time on each core
+    def draw(name):
+        path, folder = paths[name]
+        return subprocess.run(["make", "-s", "layout", f"SIZING={path}", f"GDS={folder}", "BODIES=", "STACKED="],
                               capture_output=True, text=True)
-        assert done.returncode == 0, f"{name}: make layout failed\n{done.stdout[-800:]}\n{done.stderr[-800:]}"
+
+    with concurrent.futures.ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
+        done = dict(zip(paths, pool.map(draw, paths)))
+    found = {}
+    for name, (path, folder) in paths.items():
+        assert done[name].returncode == 0, f"{name}: make layout failed\n{done[name].stdout[-800:]}\n{done[name].stderr[-800:]}"
         found[name] = (area.model(sizing.load(path))["trit_cell"], area.read_drawn(folder / "drawn.toml")["trit_cell"])
     return found
 

@@ -90,9 +90,10 @@ mc: rebuild layout
 	$(VENV_PATH) signoff sim signoff/trit_cell.toml hold read write -D variant=$(VARIANT) --samples 500 -j $(JOBS) \
 		--out build/mc/$(VARIANT)
 
+# Each test file runs whole on one worker, so that its module fixtures are made once.
 test: tables
 	for variant in $(VARIANTS); do $(MAKE) rebuild layout VARIANT=$$variant || exit 1; done
-	$(VENV_PATH) $(PYTHON) -m pytest -q --durations=20
+	$(VENV_PATH) $(PYTHON) -m pytest -q --durations=20 -n $(JOBS) --dist loadfile
 
 clean:
 	rm -rf build spec

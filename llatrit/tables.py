@@ -19,8 +19,11 @@ import numpy as np
 from . import kit
 
 # Source-body bias from 1.8 V forward to the whole supply reversed: the output stage's solve tries the mid
-# path's node anywhere between X and the mid rail, which takes N3 and P4 that far.
-FULL_BODY = (-1.8, -1.5, -1.2, -0.9, -0.6, -0.3, 0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.65, 1.8, 2.1, 2.4, 2.7, 3.0, 3.3, 3.6)
+# path's node anywhere between X and the mid rail, which takes N3 and P4 that far. Most lookups fall at 0 V,
+# just forward of it and at the mid rail, so the points are closest there. With 0.9 V steps in forward bias
+# the beside check loses 26 of its 60 hold margins. P4's body bias in state 0 lies just past the mid rail,
+# and with no point between 1.65 V and 3.6 V the restoring current of state 0 reads 8 % low.
+FULL_BODY = (-1.8, -1.2, -0.6, -0.3, 0.0, 0.6, 1.2, 1.65, 2.1, 3.6)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -38,9 +41,12 @@ class Grid:
         return np.round(start + step * np.arange(round((stop - start) / step) + 1), 6)
 
 
+# A drain step of 0.2 V takes 2 % off the restoring current of state 0 at tt and 27 C, which
+# tests/test_equations.py holds to 5 %, and a gate step of 0.15 V would take another 2 %. A drain step of
+# 0.3 V loses read margins in the beside check.
 FULL = Grid(widths=(0.3, 0.5, 1.0, 2.0, 4.0, 10.0),
             lengths={kit.NMOS: (0.45, 0.6, 0.8, 1.2, 2.0, 4.0, 10.0), kit.PMOS: (0.4, 0.6, 0.8, 1.2, 2.0, 4.0, 10.0)},
-            gate=(-2.1, 3.6, 0.1), drain=(0.0, 3.6, 0.1), body=FULL_BODY)
+            gate=(-2.1, 3.6, 0.1), drain=(0.0, 3.6, 0.2), body=FULL_BODY)
 
 # The committed table of the unit tests: one corner and temperature, two widths and lengths.
 SMALL = Grid(widths=(0.5, 1.0), lengths={kit.NMOS: (0.45, 0.9), kit.PMOS: (0.4, 0.8)},

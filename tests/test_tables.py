@@ -134,3 +134,67 @@ def test_the_full_tables_interpolate_body_bias_within_three_percent(tmp_path):
     full = tables.load("build/tables", "tt")[(kit.NMOS, 27.0)]
     bias = {"w": 0.75, "l": 0.6, "vgs": 1.55, "vds": 0.85, "vsb": 0.8}
     assert full.current_at(**bias) == pytest.approx(direct(tmp_path, **bias), rel=0.03)
+
+
+MIDPOINTS = """* one device of each kind between the full grid's nodes
+.lib cornerMOShv.lib mos_tt
+vgn gn 0 {n[vgs]}
+vdn dn 0 {n[vds]}
+vbn bn 0 {n_body}
+vmn dn dmn 0
+xn dmn gn 0 bn sg13_hv_nmos w={n[w]}u l={n[l]}u ng=1
+* the p-channel device sees the same magnitudes, mirrored
+vgp gp 0 {p_gate}
+vdp dp 0 {p_drain}
+vbp bp 0 {p[vsb]}
+vmp dmp dp 0
+xp dmp gp 0 bp sg13_hv_pmos w={p[w]}u l={p[l]}u ng=1
+.control
+set num_threads=1
+option temp=27
+op
+print i(vmn) i(vmp)
+.endc
+.end
+"""
+
+# Each bias lies halfway between two nodes of its axis, and the width and length between two devices of the
+# grid. The drain and body biases differ, and so do the width and length, so that a swap of either pair shows.
+MIDDLE = {
+    kit.NMOS: {"w": 1.5, "l": 0.7, "vgs": 1.55, "vds": 2.3, "vsb": 0.9},
+    kit.PMOS: {"w": 3.0, "l": 0.5, "vgs": 1.55, "vds": 2.3, "vsb": 0.9},
+}
+
+
+def halfway(axis, value):
+    above = int(np.searchsorted(axis, value))
+    return 0 < above < len(axis) and value == pytest.approx((axis[above - 1] + axis[above]) / 2, abs=1e-9)
+
+
+def test_the_full_tables_between_their_nodes_land_near_ngspice(tmp_path):
+    loaded = tables.load("build/tables", "tt")
+    for model, bias in MIDDLE.items():
+        table = loaded[(model, 27.0)]
+        assert all(halfway(axis, bias[name]) for axis, name in ((table.widths, "w"), (table.lengths, "l"),
+                   (table.gate, "vgs"), (table.drain, "vds"), (table.body, "vsb"))), f"{model}: not between nodes"
+
+    # both devices in one operating point
+    n, p = MIDDLE[kit.NMOS], MIDDLE[kit.PMOS]
+    shutil.copy(kit.spiceinit(), tmp_path / ".spiceinit")
+    (tmp_path / "middle.sp").write_text(MIDPOINTS.format(n=n, p=p, n_body=-n["vsb"], p_gate=-p["vgs"], p_drain=-p["vds"]))
+    done = subprocess.run(["ngspice", "-b", "middle.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=os.environ | {"PDK": kit.KIT})
+    assert done.returncode == 0, done.stdout[-400:]
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines() if line.startswith("i(vm"))
+    measured = {kit.NMOS: float(printed["i(vmn)"]), kit.PMOS: float(printed["i(vmp)"])}
+
+    # The grid reads 3.6 % low for the n-channel device here and 1.2 % high for the p-channel one. A bound of
+    # 10 % leaves room for that and still fails a factor of two, or a swapped pair of axes, which misses by 57 %
+    # or more at these points.
+    for model, bias in MIDDLE.items():
+        table = loaded[(model, 27.0)]
+        assert table.current_at(**bias) == pytest.approx(measured[model], rel=0.10), model
+        swapped = [bias | {"vgs": bias["vds"], "vds": bias["vgs"]}, bias | {"vds": bias["vsb"], "vsb": bias["vds"]},
+                   bias | {"w": bias["l"], "l": bias["w"]}]
+        for wrong in swapped:
+            assert table.current_at(**wrong) != pytest.approx(measured[model], rel=0.3), (model, wrong)

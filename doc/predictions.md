@@ -14,8 +14,8 @@ them, and a manifest, build/tables/tables.txt.
 | W (um) | 0.3, 0.5, 1, 2, 4, 10 |
 | L (um) | 0.45 (n) or 0.4 (p), 0.6, 0.8, 1.2, 2, 4, 10 |
 | Vgs | -2.1 V to 3.6 V by 0.1 V |
-| Vds | 0 V to 3.6 V by 0.1 V |
-| Vsb | -1.8 V to 3.6 V by 0.3 V, and 1.65 V |
+| Vds | 0 V to 3.6 V by 0.2 V |
+| Vsb | -1.8, -1.2, -0.6, -0.3, 0, 0.6, 1.2, 1.65, 2.1, 3.6 V |
 
 The body axis goes well past the normal 0 V to 1.65 V. The solve of the output stage tries the mid path's node
 na anywhere between X and the mid rail, and that takes N3 to 1.65 V of forward body bias and P4 to the
@@ -24,7 +24,10 @@ linearly in drain bias, and geometrically in gate and body bias wherever both ne
 below threshold it grows exponentially with both. A straight line there was 170 % off at Vgs 0.75 V with
 1.65 V of body bias, where the geometric blend is 4 % off. A lookup outside any axis is an error that names the table and the
 value. At a grid point a table reads within 1 % of a direct ngspice operating point, and off the grid within
-3 % (tests/test_tables.py). The largest error seen in probes is between the two shortest lengths and the
+3 % (tests/test_tables.py). Halfway between the full grid's nodes on every axis, with a width and length
+between its devices, one n-channel device reads 3.6 % low and one p-channel device 1.2 % high. This grid takes
+about 130 s on two cores, where one with the gate and drain by 0.1 V and twice the body points took 438 s, and
+the prediction check and beside check count the same hits on both. The largest error seen in probes is between the two shortest lengths and the
 two narrowest widths, where W 0.3 um and L 0.5 um read 4 % high and W 0.4 um and L 0.5 um 5.6 % high. tests/cases/tables_small is a small table made by `llatrit tables --grid small`,
 for the unit tests.
 

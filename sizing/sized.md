@@ -6,10 +6,10 @@ Every binding row of the sizing sized is met in its proof through signoff.
 
 | Row | Limit | Guard band | Predicted | Predicted at | Proven | Proven at | Status |
 |---|---|---|---|---|---|---|---|
-| hold_margin | at least 100 mV | margin_min_mv at least 200 mV | 490.04 mV | fs 125 C | 491.96 mV | fs temp=125 | met on the schematic |
-| mc_hold_margin | at least 50 mV |  | 557.34 mV | tt 27 C, no mismatch | 535.17 mV | tt sample 6 | met on the schematic |
-| restore_current | at least 1000 nA | restore_min_na at least 5000 nA | 5001.3 nA | ss -40 C | 5128.4 nA | ss temp=-40 | met on the schematic |
-| hold_current | at most 1000 pA | hold_current_max_pa at most 200 pA at 27 C | 4.1809 pA | ff 27 C | 4.0737 pA | ff | met on the schematic |
+| hold_margin | at least 100 mV | margin_min_mv at least 200 mV | 489.54 mV | fs 125 C | 491.96 mV | fs temp=125 | met on the schematic |
+| mc_hold_margin | at least 50 mV |  | 558.2 mV | tt 27 C, no mismatch | 535.17 mV | tt sample 6 | met on the schematic |
+| restore_current | at least 1000 nA | restore_min_na at least 5000 nA | 5030.9 nA | ss -40 C | 5346.6 nA | ss temp=-40 | met on the schematic |
+| hold_current | at most 1000 pA | hold_current_max_pa at most 200 pA at 27 C | 4.2493 pA | ff 27 C | 4.0984 pA | ff | met on the schematic |
 | writes | at least 6 of 6 | writes_ok at least 6 of 6; write_push_min_na at least 5000 nA | 6 of 6 | tt -40 C | 6 of 6 | tt temp=-40 | met on the schematic |
 | read_flips | at most 0 states | read_flips at most 0 states; read_margin_mv at least 100 mV | 0 states | tt -40 C | 0 states | tt temp=-40 | met on the schematic |
 | mc_read_flips | at most 0 states |  | 0 states | tt 27 C, no mismatch | 0 states | tt sample 1 | met on the schematic |
@@ -18,7 +18,7 @@ Every binding row of the sizing sized is met in its proof through signoff.
 | states_held | at least 3 of 3 |  | none |  | 3 of 3 | tt | met on the schematic |
 | area | at most 250 um2 | area model at most 250 um2, the objective | 78.477 um2 | area model |  |  | judged on the layout by signoff run |
 | area_stretch | at most 120 um2 |  | 78.477 um2 | area model |  |  | judged on the layout by signoff run |
-| hold_current_stretch | at most 100 pA |  | 4.1809 pA | ff 27 C | 4.0737 pA | ff | met on the schematic (stretch) |
+| hold_current_stretch | at most 100 pA |  | 4.2493 pA | ff 27 C | 4.0984 pA | ff | met on the schematic (stretch) |
 | mc_writes | at least 6 of 6 |  | 6 of 6 | tt 27 C, no mismatch | 6 of 6 | tt sample 1 | met on the schematic (stretch) |
 
 The proof took 210 ngspice runs.
@@ -60,21 +60,21 @@ The time from the select edge until a 45 fF bitline passes the cell's own trip p
 
 | Point | +1 read, ns | predicted | -1 read, ns | predicted |
 |---|---|---|---|---|
-| ff -40 C | 2.267 | 2.214 | 1.520 | 1.482 |
-| ff 125 C | 2.889 | 2.858 | 2.523 | 2.484 |
-| ff 27 C | 2.531 | 2.484 | 1.917 | 1.874 |
-| fs -40 C | 3.129 | 3.074 | 1.746 | 1.715 |
-| fs 125 C | 3.770 | 3.733 | 2.854 | 2.823 |
-| fs 27 C | 3.413 | 3.364 | 2.183 | 2.155 |
-| sf -40 C | 2.740 | 2.678 | 1.930 | 1.894 |
-| sf 125 C | 3.427 | 3.386 | 3.069 | 3.037 |
-| sf 27 C | 3.033 | 2.978 | 2.388 | 2.359 |
-| ss -40 C | 3.784 | 3.739 | 2.265 | 2.233 |
-| ss 125 C | 4.500 | 4.476 | 3.524 | 3.493 |
-| ss 27 C | 4.111 | 4.077 | 2.784 | 2.754 |
-| tt -40 C | 2.930 | 2.893 | 1.830 | 1.794 |
-| tt 125 C | 3.597 | 3.573 | 2.953 | 2.914 |
-| tt 27 C | 3.219 | 3.186 | 2.278 | 2.242 |
+| ff -40 C | 2.262 | 2.217 | 1.520 | 1.503 |
+| ff 125 C | 2.884 | 2.861 | 2.523 | 2.515 |
+| ff 27 C | 2.525 | 2.484 | 1.917 | 1.899 |
+| fs -40 C | 3.121 | 3.098 | 1.746 | 1.738 |
+| fs 125 C | 3.763 | 3.741 | 2.854 | 2.861 |
+| fs 27 C | 3.405 | 3.383 | 2.183 | 2.183 |
+| sf -40 C | 2.733 | 2.689 | 1.930 | 1.913 |
+| sf 125 C | 3.421 | 3.392 | 3.069 | 3.074 |
+| sf 27 C | 3.026 | 2.984 | 2.388 | 2.386 |
+| ss -40 C | 3.774 | 3.780 | 2.265 | 2.250 |
+| ss 125 C | 4.492 | 4.497 | 3.524 | 3.533 |
+| ss 27 C | 4.102 | 4.112 | 2.784 | 2.781 |
+| tt -40 C | 2.922 | 2.910 | 1.830 | 1.815 |
+| tt 125 C | 3.590 | 3.579 | 2.953 | 2.951 |
+| tt 27 C | 3.212 | 3.198 | 2.278 | 2.270 |
 
 ## Crossings
 
@@ -83,12 +83,12 @@ The chosen sizing at the crossings, through `signoff sim` on the RC-extracted la
 | Point | Row | Worst | Status |
 |---|---|---|---|
 | ss -40 C 3 V | hold_margin | 498.95 mV | met |
-| ss -40 C 3 V | restore_current | 2752.4 nA | met |
+| ss -40 C 3 V | restore_current | 2858.7 nA | met |
 | ss -40 C 3 V | writes | 6 of 6 | met |
 | ss -40 C 3 V | read_flips | 0 states | met |
 | ss -40 C 3 V | read_outcomes | 0 states | met |
 | ff 125 C 3 V | hold_margin | 485.38 mV | met |
-| ff 125 C 3 V | restore_current | 7164.7 nA | met |
+| ff 125 C 3 V | restore_current | 7587.4 nA | met |
 | ff 125 C 3 V | writes | 6 of 6 | met |
 | ff 125 C 3 V | read_flips | 0 states | met |
 | ff 125 C 3 V | read_outcomes | 0 states | met |

@@ -89,5 +89,6 @@ The bodies of N1, N3 and P2 are each `mid` or `rail`.
 CI is `.ci/run`. It installs the Python environment, builds everything from source, sweeps the whole set of
 device tables, and runs the prediction check and `make size`, which must find the committed sizing again. It
 then sets the predictions beside ngspice and runs the tests and the whole sign-off of every variant. Last, it
-prints the variants side by side and signoff/pending. The tests read both the committed small table and the
-full tables in build/tables.
+prints the variants side by side, signoff/pending, and a table of every step's time with the cell's part
+summed apart. The tests read both the committed small table and the full tables in build/tables, and run a
+test file to a core.

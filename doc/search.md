@@ -131,31 +131,30 @@ doc/predictions.md sets the predicted hold margin, restoring current, hold curre
 
 ## The sizer's sizing
 
-The choice study searched one choice, every body on its rail with no stacks, and found 78.48 um2 in 678
+The choice study searched one choice, every body on its rail with no stacks, and found 78.48 um2 in 714
 evaluations. Its other 15 trials drew 13 choices whose least areas (79.07 to 124.12 um2) lie above that, and
-the first choice twice more. sizing/sized.md lists the trials. The equations' optimum met every binding row
-in its proof but missed the write of +1 over 0 at the cold crossing on its extracted layout, and the
-refinement widened TP from 0.3 to 0.39 um at no cost in area. The refined sizing met every row in its proof
-and at both crossings. `make size` on six cores took about 4.5 minutes on this machine, with two proofs of
-210 ngspice runs each, 14 runs at the crossings and 8 in the refinement. `make bench` timed one candidate at
-0.48 s on one core, at best of five.
+the first choice twice more. sizing/sized.md lists the trials. The sizing met every binding row in its first
+proof and at both crossings, so no refinement ran. `make size` on six cores took 3.0 minutes on this machine,
+with one proof of 210 ngspice runs and 6 runs at the crossings. `make bench` times one candidate at about
+0.45 s on one core, at best of seven, against the 0.1 s of the architecture notes' budget.
 
-The output devices N1, P1, P2, P3 and N4, and TN, sit at their least size. N3 and P4 carry the restoring
-current of state 0, N2 is widened for the static read, and TP for the write at the cold crossing.
+The devices P1, N1, P2, N2, N4 and TN sit at their least size. N3 and P4 carry the restoring current of
+state 0, and P3 and TP the +1 read, which the read-time guard holds to 4.5 ns on 45 fF.
 
 | row | limit | predicted worst | proven worst (schematic) |
 |---|---|---|---|
-| hold_margin | at least 100 mV | 467.2 mV (fs 125 C) | 468.3 mV (fs 125 C) |
-| mc_hold_margin | at least 50 mV | 532.9 mV (tt 27 C, no mismatch) | 513.0 mV (tt sample 6) |
-| restore_current | at least 1000 nA | 5000.1 nA (ss -40 C) | 5125.4 nA (ss -40 C) |
-| hold_current | at most 1000 pA | 3.57 pA (ff 27 C) | 3.56 pA (ff 27 C) |
+| hold_margin | at least 100 mV | 489.5 mV (fs 125 C) | 492.0 mV (fs 125 C) |
+| mc_hold_margin | at least 50 mV | 558.2 mV (tt 27 C, no mismatch) | 535.2 mV (tt sample 6) |
+| restore_current | at least 1000 nA | 5030.9 nA (ss -40 C) | 5346.6 nA (ss -40 C) |
+| hold_current | at most 1000 pA | 4.25 pA (ff 27 C) | 4.10 pA (ff 27 C) |
 | writes | 6 of 6 | 6 | 6 |
 | read_flips | 0 | 0 | 0 |
 | area | at most 250 um2 | 78.48 um2 (area model) | judged on the layout by signoff run |
 
-The sized variant is signed off on its RC-extracted layout by CI with every other variant; doc/layout.md
-sets the three side by side. doc/montecarlo.md and doc/crossings.md hold its 500-sample Monte Carlo and its
-crossings.
+These figures come from the `make size` run on the device tables with 0.2 V drain steps and ten body points.
+On the earlier, finer tables the same search found P3 at 0.62 um, N3 at 0.49 um and TP at 0.48 um, at the
+same area. The sized variant is signed off on its RC-extracted layout by CI beside the first variant.
+doc/montecarlo.md and doc/crossings.md hold its 500-sample Monte Carlo and its crossings.
 
 ## The equations against ngspice alone
 

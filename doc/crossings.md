@@ -43,25 +43,27 @@ The mid rail follows the supply, at 1.5 V, since every bench takes it from an id
 | figure | limit | sized, ss -40 C | sized, ff 125 C |
 |---|---|---|---|
 | hold.margin_min_mv | at least 100 | 499.0 | 485.4 |
-| hold.restore_min_na | at least 1000 | 2752 | 7165 |
+| hold.restore_min_na | at least 1000 | 2859 | 7587 |
 | write.writes_ok | 6 of 6 | 6 | 6 |
-| slowest settle, ns | | 1.87 (0 to +1) | 0.87 (+1 to 0) |
+| slowest settle, ns | | 6.27 (0 to +1) | 0.91 (0 to +1, +1 to 0) |
 | read.flips | at most 0 | 0 | 0 |
 | read.outcome_errors | at most 0 | 0 | 0 |
-| read.margin_mv | | 301.3 | 221.3 |
-| read.read_time_pos_ns, 45 fF | | 4.90 | 3.45 |
+| read.margin_mv | | 301.4 | 221.3 |
+| read.read_time_pos_ns, 45 fF | | 4.89 | 3.45 |
 | read.read_time_neg_ns, 45 fF | | 2.83 | 2.95 |
 | leak.states_held | at least 3 | 3 | 3 |
-| leak.hold_current_max_pa | at most 1000 at 27 C | 0.0093 | 435.8 |
-| leak.current_sum_pa | under 1 % of the largest | 0.0015 | 0.0041 |
+| leak.hold_current_max_pa | at most 1000 at 27 C | 0.0103 | 436.0 |
+| leak.current_sum_pa | under 1 % of the largest | 0.0020 | 0.0019 |
 
-Every row holds at both crossings. These runs are of the sizing that the search found under its read-time
-guard, with the read outcomes and each cell's own trip points from the repaired read bench. The write of +1
-over 0 at ss and -40 C now settles in 1.87 ns, against 3.63 ns for the sizing before it (TP at 0.39 um), and
-the +1 read passes its cell's trip point in 4.90 ns, inside the sizer's 5 ns bound even at 3.0 V. The
-restoring current at ss and -40 C, 2752 nA, is about half that of first and rail, though well over the
-limit. At ff and 125 C the hold current of 435.8 pA is below the other variants' and, as for them, over the
-100 pA stretch row.
+Every row holds at both crossings. These runs are of the sizing that the search found on the device tables
+with 0.2 V drain steps, with the read outcomes and each cell's own trip points from the repaired read bench.
+The +1 read passes its cell's trip point in 4.89 ns at ss and -40 C, inside the sizer's 5 ns bound even at
+3.0 V. The write of +1 over 0 there is the slowest of any variant, at 6.27 ns of the 10 ns pulse. On the
+sizing found on the finer tables (P3 at 0.62 um, N3 at 0.49 um and TP at 0.48 um) the same write took
+1.87 ns. We take the wider N3, which holds X at the mid rail harder, and the 0.01 um narrower TP to be the
+cause, since nothing else changed. It is met, but it is the figure to watch in the array's pattern test. The restoring
+current at ss and -40 C, 2859 nA, is about half that of first, though well over the limit. At ff and 125 C
+the hold current of 436.0 pA is below first's and, as for it, over the 100 pA stretch row.
 
 ### The miss that the refinement mended
 

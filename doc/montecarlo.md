@@ -7,32 +7,32 @@ specification's 40 samples instead.
 
 ## The sized variant
 
-This is the sizing that `make size` chose, sizing/sized.toml, with every body on its rail. The search's guard on
-the read time (design review R22) widened P3 and TP and narrowed N2 against the sizing before it, at the same area. Its layout was extracted with
-wire resistance and capacitance (parasitics = "rc"). The run was
+This is the sizing that `make size` chose, sizing/sized.toml, with every body on its rail, found on the device
+tables with 0.2 V drain steps and ten body points. Its layout was extracted with wire resistance and
+capacitance (parasitics = "rc"). The run was
 
     taskset -c 4,5,6,7 make mc VARIANT=sized JOBS=4
 
-which rebuilt the netlists and the layout first. It took 1147 s on four cores shared with other work.
+which rebuilt the netlists and the layout first. It took 1156 s on four cores shared with other work.
 
 | row | limit | over 500 samples | spread |
 |---|---|---|---|
-| mc_hold_margin (hold.margin_min_mv) | at least 50 mV | least 525.3 mV (sample 288) | 525.3 to 593.1 mV, mean 559.7 mV, sigma 12.0 mV |
-| hold.restore_min_na, no row | | least 7000 nA (sample 441) | 7000 to 8206 nA, sigma 231 nA |
+| mc_hold_margin (hold.margin_min_mv) | at least 50 mV | least 517.0 mV (sample 54) | 517.0 to 595.8 mV, mean 559.4 mV, sigma 13.1 mV |
+| hold.restore_min_na, no row | | least 7205 nA (sample 433) | 7205 to 8809 nA, sigma 245 nA |
 | mc_read_flips (read.flips) | at most 0 | 0 in every sample | |
 | mc_read_outcomes (read.outcome_errors) | at most 0 | 0 in every sample | |
-| read.margin_mv, no row | | least 242.2 mV (sample 50) | 242.2 to 339.6 mV, sigma 15.0 mV |
-| read.read_time_pos_ns, no row | | greatest 3.46 ns (sample 428) | 3.04 to 3.46 ns, sigma 0.07 ns |
-| read.read_time_neg_ns, no row | | greatest 2.58 ns (sample 49) | 2.08 to 2.58 ns, sigma 0.07 ns |
-| read.swing_pos_mv, no row | | least 1585 mV (sample 78) | 1585 to 1610 mV |
+| read.margin_mv, no row | | least 245.0 mV (sample 426) | 245.0 to 334.3 mV, sigma 15.1 mV |
+| read.read_time_pos_ns, no row | | greatest 3.44 ns (sample 437) | 3.03 to 3.44 ns, sigma 0.07 ns |
+| read.read_time_neg_ns, no row | | greatest 2.51 ns (sample 329) | 2.12 to 2.51 ns, sigma 0.07 ns |
+| read.swing_pos_mv, no row | | least 1583 mV (sample 236) | 1583 to 1611 mV |
 | mc_writes (write.writes_ok), stretch | 6 of 6 | 6 in every sample | |
 
-The least hold margin sits 2.9 sigma below the sample mean and 475 mV above the 50 mV limit. Every read
-leaves its outcome on the bitline, with the +1 read swinging at least 1585 mV of the 1650 mV to the supply,
+The least hold margin sits 3.2 sigma below the sample mean and 467 mV above the 50 mV limit. Every read
+leaves its outcome on the bitline, with the +1 read swinging at least 1583 mV of the 1650 mV to the supply,
 and the read margin is taken against each sample's own trip points. Every sample writes all six transitions.
-The slowest is +1 over 0, which settles in 0.71 to 1.01 ns over the samples. An earlier run on the sizing
-found before that guard (TP at 0.39 um) gave a least hold margin
-of 508.8 mV and a least read margin of 221.8 mV, with the trip points then taken from a separate instance.
+The slowest is +1 over 0, which settles in 0.91 to 1.51 ns over the samples. The same run on the sizing found
+on the finer tables (P3 at 0.62 um, N3 at 0.49 um, TP at 0.48 um) gave a least hold margin of 525.3 mV, a
+least read margin of 242.2 mV and 0.71 to 1.01 ns for that write.
 
 ## The rail variant
 

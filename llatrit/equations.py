@@ -81,7 +81,7 @@ def chandrupatla(balance, low, high, args, tolerance):
         xmin[invalid] = np.nan
         stop |= invalid
         dx = np.abs(x2 - x1)
-        near = dx < tolerance + np.abs(xmin) * 0.0
+        near = (dx < tolerance) & ~stop
         code[near] = 0
         stop |= near
         if stop.any():
@@ -106,7 +106,6 @@ def chandrupatla(balance, low, high, args, tolerance):
 
         # next abscissa, after the first step by inverse quadratic interpolation
         if steps:
-            tol = np.abs(xmin) * 0.0 + tolerance
             with np.errstate(divide="ignore", invalid="ignore"):
                 xi1 = (x1 - x2) / (x3 - x2)
                 phi1 = (f1 - f2) / (f3 - f2)
@@ -115,7 +114,7 @@ def chandrupatla(balance, low, high, args, tolerance):
                 t = np.full_like(alpha, 0.5)
                 g1, g2, g3, ga = f1[inverse], f2[inverse], f3[inverse], alpha[inverse]
                 t[inverse] = g1 / (g1 - g2) * g3 / (g3 - g2) - ga * g1 / (g3 - g1) * g2 / (g2 - g3)
-                least = 0.5 * tol / dx
+                least = 0.5 * tolerance / dx
                 t = np.clip(t, least, 1 - least)
         x = x1 + t * (x2 - x1)
         f = np.asarray(balance(x, *args), float)

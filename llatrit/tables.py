@@ -81,7 +81,7 @@ class Table:
     def _where(self, axis, value, what, shown=None):
         """Lower index and weight of value on an axis, or an error past either end."""
         low, high = axis[0], axis[-1]
-        tolerance = 1e-9 * max(1.0, abs(high - low))
+        tolerance = _tolerance(low, high)
         if not np.isfinite(value) or value < low - tolerance or value > high + tolerance:
             shown = shown or f"{what} = {value:.6g} (axis {low:g} to {high:g})"
             raise TableError(f"table {self.name}: {shown} is outside its axis")
@@ -156,12 +156,11 @@ _STEPS = {}
 
 def _fraction(axis, values):
     """Lower index and weight of each value on an axis that it must not leave (the caller checks)."""
-    key = id(axis)
-    if key not in _STEPS or _STEPS[key][0] is not axis:
+    key = axis.tobytes()
+    if key not in _STEPS:
         steps = np.diff(axis)
-        even = float(steps[0]) if np.allclose(steps, steps[0], rtol=1e-9, atol=0) else None
-        _STEPS[key] = (axis, even, steps)
-    _, step, steps = _STEPS[key]
+        _STEPS[key] = (float(steps[0]) if np.allclose(steps, steps[0], rtol=1e-9, atol=0) else None, steps)
+    step, steps = _STEPS[key]
     if step is not None:
         index = np.minimum(np.maximum(((values - axis[0]) / step).astype(np.intp), 0), len(axis) - 2)
     else:
@@ -179,15 +178,20 @@ def _blend(low, high, share):
     return np.where(positive, geometric, low * (1 - share) + high * share)
 
 
+def _tolerance(low, high):
+    """How far past an axis's end a value may lie and still be on it."""
+    return 1e-9 * max(1.0, abs(high - low))
+
+
 def inside(axis, values):
     """Whether every value lies on the axis, checked at less cost than outside."""
-    tolerance = 1e-9 * max(1.0, abs(axis[-1] - axis[0]))
+    tolerance = _tolerance(axis[0], axis[-1])
     return bool(values.min() >= axis[0] - tolerance and values.max() <= axis[-1] + tolerance) if values.size else True
 
 
 def outside(axis, values):
     """Mask of the values past either end of an axis."""
-    tolerance = 1e-9 * max(1.0, abs(axis[-1] - axis[0]))
+    tolerance = _tolerance(axis[0], axis[-1])
     return ~np.isfinite(values) | (values < axis[0] - tolerance) | (values > axis[-1] + tolerance)
 
 

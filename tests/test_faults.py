@@ -15,6 +15,10 @@ def patches():
     return sorted({name.replace("$variant", variant) for name in named for variant in VARIANTS})
 
 
+def dry_run(path):
+    return subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(path)], capture_output=True, text=True)
+
+
 def test_every_fault_of_the_configuration_is_a_patch_of_ours():
     found = patches()
     assert "tests/faults/mid_pull_shrunk_sized.patch" in found and "tests/faults/storage_short_mid.patch" in found
@@ -25,13 +29,11 @@ def test_every_fault_of_the_configuration_is_a_patch_of_ours():
 def test_the_patch_says_what_it_is_and_applies(name):
     # A new sizing from make size leaves the sized patch behind; this fails before signoff's faults do.
     assert Path(name).read_text().lower().startswith("deliberate test bug")
-    done = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", name], capture_output=True, text=True)
+    done = dry_run(name)
     assert done.returncode == 0, f"{name} does not apply: {done.stdout.strip()} {done.stderr.strip()}"
 
 
 def test_a_patch_left_behind_by_a_change_fails(tmp_path):
     stale = Path("tests/faults/mid_pull_shrunk_sized.patch").read_text().replace("-N3 = {w = ", "-N3 = {w = 9")
     (tmp_path / "stale.patch").write_text(stale)
-    done = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(tmp_path / "stale.patch")],
-                          capture_output=True, text=True)
-    assert done.returncode != 0
+    assert dry_run(tmp_path / "stale.patch").returncode != 0

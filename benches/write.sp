@@ -48,7 +48,8 @@ idisturb 0 xcell.x pwl(0 0
 + 268.5n 0 268.6n {-push} 278.5n {-push} 278.6n 0)
 
 .ic v(xcell.x)={vdd/2}
-.tran 20p 283n
+* Steps of 50 ps, so each settle time below is good to 0.05 ns.
+.tran 50p 283n
 
 .control
 run

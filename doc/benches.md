@@ -64,6 +64,15 @@ set with a nodeset on X, v1, v2 and na, the values of the ON/OFF table, and solv
 With X alone set, a failed first solve falls back to gmin stepping, which drops the nodesets, and three cells
 then land on one point. states_held counts the cells whose X is within a tenth of the supply of its level.
 
+## Time steps
+
+The write and read transients take steps of at most 50 ps, and the read's forced sweep steps X by 5 mV.
+Against the earlier 20 ps (write), 10 ps and 1 mV (read), `signoff sim` of both benches on the extracted
+sized cell at the fifteen corner points and 40 Monte Carlo samples moved the read margin by at most 0.03 mV,
+a swing by 0.19 mV, a read time by 3 ps and a settle time by 55 ps, and no count. On one core the read bench
+now runs in 1.4 s instead of 5.3 s and the write bench in 1.4 s instead of 3.1 s. The hold sweep keeps its
+1 mV step: at 2 mV one Monte Carlo sample's margin moved by 2 mV, more than the grid alone explains.
+
 ## Broken cells
 
 tests/test_broken.py breaks copies of the sized cell and runs them through `signoff sim` at tt on the

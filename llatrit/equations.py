@@ -164,7 +164,8 @@ class Circuit:
 
     Node voltages are flat arrays of elements, and the array at holds the point of each element, so that one
     solve serves every point and every input at once. Each device is cut from its tables once (Table.slab), on
-    first use. A series stack of s equal gates is read as one device of length s * l, and a length past the
+    first use, as ng fingers of w / ng each: the model's narrow-width effects make two fingers of 1.8 um carry
+    up to a fifth more than one of 3.6 um with the source raised. A series stack of s equal gates is read as one device of length s * l, and a length past the
     table's axis is a TableError, which ends as no prediction."""
 
     def __init__(self, sizing, corner_tables, points=POINTS, vdd=kit.VDD):
@@ -203,7 +204,7 @@ class Circuit:
             cut = []
             for loaded, (_, temperature) in zip(self.tables, self.points):
                 try:
-                    cut.append(loaded[(device.model, temperature)].slab(device.w, length))
+                    cut.append(device.ng * loaded[(device.model, temperature)].slab(device.w / device.ng, length))
                 except tables.TableError as error:
                     if device.stack == 1:
                         raise

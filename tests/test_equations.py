@@ -1,3 +1,7 @@
+import os
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 from conftest import unit_sizing
@@ -79,6 +83,47 @@ def test_a_stack_longer_than_the_table_gives_no_prediction(small):
     found = buffer.trip_high()
     assert not found.made and found.value is None
     assert "P1, 3 gates of l = 0.4 in series" in found.reason and "l = 1.2" in found.reason
+
+
+def test_two_fingers_conduct_like_two_devices_of_half_the_width(small):
+    bias = (1.0, 1.2, 0.0, 0.0)
+    fingers = equations.Buffer(unit_sizing(N4={"w": 1.0, "l": 0.45, "ng": 2}), small, 27.0)
+    half = equations.Buffer(unit_sizing(N4={"w": 0.5, "l": 0.45}), small, 27.0)
+    whole = equations.Buffer(unit_sizing(N4={"w": 1.0, "l": 0.45}), small, 27.0)
+    assert fingers.current("N4", *bias) == pytest.approx(2 * half.current("N4", *bias), rel=1e-12)
+    assert fingers.current("N4", *bias) != pytest.approx(whole.current("N4", *bias), rel=1e-6)
+
+
+FINGERS = """* an access device of two fingers with its source raised, as in a read of a stored -1
+.lib cornerMOShv.lib mos_fs
+vd d 0 1.65
+vg g 0 1.65
+vs s 0 0.5
+vmeter d dm 0
+x1 dm g s 0 sg13_hv_nmos w=3.63u l=0.715u ng=2
+.control
+set num_threads=1
+option temp=27
+op
+print i(vmeter)
+.endc
+.end
+"""
+
+
+def test_two_fingers_with_the_source_raised_land_on_ngspice(tmp_path):
+    # ngspice gives 68.5 uA here, and one finger of the whole width 57.1 uA: the tables read as one finger
+    # would be 17 % low, which made the read margin of a sizing with wide access devices 40 to 75 mV too high
+    shutil.copy(kit.spiceinit(), tmp_path / ".spiceinit")
+    (tmp_path / "fingers.sp").write_text(FINGERS)
+    done = subprocess.run(["ngspice", "-b", "fingers.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=os.environ | {"PDK": kit.KIT})
+    assert done.returncode == 0, done.stdout[-400:]
+    measured = float(next(line for line in done.stdout.splitlines() if line.startswith("i(vmeter)")).split("=")[1])
+    chosen = unit_sizing(TN={"w": 3.63, "l": 0.715, "ng": 2})
+    circuit = equations.Circuit(chosen, equations.load_tables("build/tables", ("fs",)), (("fs", 27.0),))
+    predicted = float(circuit.current("TN", np.zeros(1, int), 0.5, 1.65, 1.65, 0.0)[0])
+    assert -predicted == pytest.approx(measured, rel=0.05)
 
 
 @pytest.fixture(scope="module")

@@ -19,7 +19,9 @@ them, and a manifest, build/tables/tables.txt.
 
 The body axis goes well past the normal 0 V to 1.65 V. The solve of the output stage tries the mid path's node
 na anywhere between X and the mid rail, and that takes N3 to 1.65 V of forward body bias and P4 to the
-whole supply reversed. Current per square is interpolated linearly in W and in 1/L. The current itself is interpolated
+whole supply reversed. Current per square is interpolated linearly in W and in 1/L. A device of ng fingers is
+read as ng devices of w / ng, since the model's narrow-width effects differ between one wide finger and two
+narrow ones. The current itself is interpolated
 linearly in drain bias, and geometrically in gate and body bias wherever both neighbours are positive, since
 below threshold it grows exponentially with both. A straight line there was 170 % off at Vgs 0.75 V with
 1.65 V of body bias, where the geometric blend is 4 % off. A lookup outside any axis is an error that names the table and the
@@ -69,29 +71,50 @@ is P4's in state 0 at ss and -40 C: 1.65 V of drive against a threshold of 1.339
 
 ## Figures beside ngspice
 
-llatrit/beside.py sets four figures of the equations beside `signoff sim`, over the same four committed cases
-at all 15 points. Each case's netlists are emitted into build/beside/CASE/cells, and the hold and leak
-benches run on them. The read bench runs with `--at held=1`, which keeps the precharge on, so that the
-bitline is held at mid rail as in the equations. The figures are read from the line that signoff prints for
-each run, since spec/values.csv carries only the figures that a row judges and has no read margin. A margin
-is a hit within 20 mV, and a current within 20 % of the measurement. The hold current is compared at 27 C
-only, where the leak bench runs. Nothing is gated on the shares. The check fails only when a run cannot be
-made or a figure cannot be read.
+llatrit/beside.py sets four figures of the equations beside `signoff sim` at all 15 points, over the four
+prediction cases and the ten of tests/cases/beside_cases.toml. Those are nine sizings drawn with seed 20261225
+over the whole of the search's bounds, every size and body drawn (`llatrit beside --draw 9`), with wide access
+devices in every third and long pull-downs in the next, and the long-device sizing leak_lost_state. Each case's
+netlists are emitted into build/beside/CASE/cells, and the hold and leak benches run on them. The read bench
+runs with `--at held=1`, which keeps the precharge on, so that the bitline is held at mid rail as in the
+equations. The figures are read from the line that signoff prints for each run, since spec/values.csv carries
+only the figures that a row judges and has no read margin. A margin is a hit within 20 mV, and a current within
+20 % of the measurement. For each figure the report also gives the largest error on the unsafe side: a margin
+or restoring current predicted above its measurement, or a hold current below it. The hold current is compared
+at 27 C only, where the leak bench runs. Nothing is gated on the shares. The check fails only when a run cannot
+be made or a figure cannot be read.
 
-The figures below are from `make beside` (`llatrit beside --cores 2 --plot build/beside.png`, over
-tests/cases/predict_cases.toml) in `.ci/run` on a clean clone of commit 40f388d with two cores.
+The figures below are from `llatrit beside --cores 3` on the tree of the commit that added the drawn cases.
 
-| figure | hit within | share within | worst miss |
+| figure | hit within | share within | largest error on the unsafe side |
 |---|---|---|---|
-| hold margin | 20 mV | 60 of 60 (100 %) | none |
-| restoring current | 20 % | 60 of 60 (100 %) | none |
-| hold current at 27 C | 20 % | 16 of 20 (80 %) | case4 at ss, 0.0432 pA against 0.0883 pA, 51.1 % low |
-| read margin, bitline held | 20 mV | 60 of 60 (100 %) | none |
+| hold margin | 20 mV | 210 of 210 (100 %) | case1 at ff and -40 C, 15.1 mV high |
+| restoring current | 20 % | 210 of 210 (100 %) | drawn4 at ff and -40 C, 2.5 % high |
+| hold current at 27 C | 20 % | 58 of 70 (82.9 %) | case4 at ss, 51.0 % low |
+| read margin, bitline held | 20 mV | 172 of 210 (81.9 %) | leak_lost_state at tt and -40 C, 16.4 mV high |
 
-That makes 196 of 200 within. The four misses are the hold currents at ss, one for each case, all about half
-of what ngspice gives (45 to 51 % low), where the currents are 70 to 90 fA. At the other four corners the
-equations land within 20 %, and for the first sizing within 3 % there (tests/test_equations.py). Most of a stored
--1's hold current is P3's leakage into X, which leaves through N4 to VSS. The equations first held X exactly
-at its level, where N4 carries nothing, and so read the stored -1 about 30 % low at every corner; they now send
-the leakage into X on to the rail of the device that holds the state. What the ss corner lacks at tens of fA
-is not found yet. The plot is build/beside.png.
+### Read margin
+
+Before the drawn cases were read with their fingers, the ten new cases gave 97 of 150 read margins within
+20 mV, and the equations put the margin above ngspice's by up to 76 mV where neither flipped (drawn2 at ff and
+-40 C). At drawn2's ss and 125 C and fs and 27 C they predicted no flip, 45 and 55 mV of margin, where ngspice
+flips the stored -1 within the read. The cause was the fingers. The equations read a device of ng fingers as
+one finger of the whole width, and the model's narrow-width effects make two fingers of 1.815 um carry more than
+one of 3.63 um: 4 % more with the source at 0 V and 20 % more with it raised to 0.5 V, as TN's is in a read of
+a stored -1. drawn2's access devices have two fingers each. A device is now read as ng fingers of w / ng each,
+and tests/test_equations.py holds such a device to ngspice. That fix takes the largest unsafe read-margin error
+to 16.4 mV, below the read row's guard band of 100 mV in sizing/search.toml.
+
+The 38 read margins still missed are all points where the equations find that the read flips: no stable point
+is left near the stored level, so the read settles at the far level and the margin is about -1.1 V. That side
+is safe. ngspice's 10 ns read sees two kinds of such a point. At some the flip is slow: leak_lost_state at fs
+and 125 C is -5.3 mV past its trip point at the end of the read, and with the select held at the read level for
+1 us it flips after about 20 ns. At six others X stays up to 36 mV short of its trip point (drawn8 at ss and
+-40 C sits 15 mV short and stays there for 1 us), so ngspice still finds a stable point just before the fold,
+where the equations have already passed it. A margin figure jumps by a volt at the fold, so a small error in
+the currents there gives the largest errors of the table. The worst is drawn8 at ss and -40 C, predicted
+-1177.8 mV against 15.0 mV. This is a listed miss: the equations give the steady state of a read held for
+ever, not the 10 ns of the bench.
+
+The hold current still misses at ss by about half at tens of fA, as before, now on the drawn cases too, and
+is high at fs by up to 58 % (drawn4). The plot is build/beside.png.

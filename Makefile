@@ -60,14 +60,16 @@ predict: tables
 	$(PYTHON) -m llatrit predict --cores $(JOBS) --plot build/predict.png
 
 # predicted hold margin, restoring current, hold current and read margin beside signoff sim, over the same cases
+# and the drawn ones of tests/cases/beside_cases.toml
 beside: tables
 	$(VENV_PATH) $(PYTHON) -m llatrit beside --cores $(JOBS) --plot build/beside.png
 
 # The main job: the search on the equations, the proof in ngspice and the record, then the netlists and layout
-# of the sizing found.
+# of the sizing found, and last its summary.
 size: tables
 	$(VENV_PATH) $(PYTHON) -m llatrit size --out sizing/$(SIZED).toml --cores $(JOBS)
 	$(MAKE) cells rebuild layout VARIANT=$(SIZED)
+	$(PYTHON) -m llatrit summary sizing/$(SIZED).toml
 
 # The sizer beside optuna on ngspice alone, over the seeds of sizing/search.toml, then the table and plot of
 # doc/search.md. It takes about an hour on six cores, so CI does not run it.

@@ -34,10 +34,15 @@ class Point:
         if self.temperature is not None:
             where += f" {self.temperature:g} C"
         if self.vdd is not None:
-            where += f" {self.vdd:g} V"
+            where += f" {volts(self.vdd)}"
         if self.samples:
             where += f" with {self.samples} samples"
         return f"{', '.join(self.benches)} at {where}"
+
+
+def volts(value):
+    """A supply as the specification writes it, 3.0 V rather than 3 V."""
+    return f"{value:.1f} V" if round(value, 1) == value else f"{value:g} V"
 
 
 def read_points(entries, where):

@@ -3,7 +3,8 @@
 import argparse
 import sys
 
-from . import area, beside, bench, compare, netlist, predict, prove, search_settings, sizer, sizing, study, tables
+from . import area, beside, bench, compare, kit, netlist, predict, prove, search_settings, sizer, sizing, study, summary
+from . import tables
 
 
 def _netlist(args):
@@ -59,6 +60,11 @@ def main(argv=None):
     beside.add_arguments(figures)
     figures.set_defaults(run=beside.main)
 
+    summed = commands.add_parser("summary", help="a proven sizing's record, area, proof, netlists and layout, "
+                                                 "with which make size ends")
+    summary.add_arguments(summed)
+    summed.set_defaults(run=summary.main)
+
     proof = commands.add_parser("prove", help="prove a sizing with signoff sim and write its record beside it")
     prove.add_arguments(proof)
     proof.set_defaults(run=prove.main)
@@ -75,7 +81,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (sizing.SizingError, tables.TableError, area.AreaError, compare.CompareError, search_settings.SearchError,
-            prove.ProofError, study.StudyError) as error:
+            prove.ProofError, study.StudyError, kit.KitError, summary.SummaryError) as error:
         print(f"llatrit: {error}", file=sys.stderr)
         return 2
 

@@ -17,7 +17,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import area, bench_points, equations, netlist, score, sizing as sizing_module
+from . import area, bench_points, equations, kit, netlist, score, sizing as sizing_module
 
 CONFIG = "signoff/trit_cell.toml"
 SAMPLES = 40
@@ -25,6 +25,8 @@ HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status
 # seconds between progress lines while signoff works
 POLL = 30
 LOG_LINES = 20
+# what ngspice prints as it starts an analysis, which a deck that stopped while it was read never reaches
+ANALYSIS = re.compile(r"Doing analysis at TEMP")
 
 
 class ProofError(RuntimeError):
@@ -186,21 +188,39 @@ def table_of(code, signoff_folder, log, entries, where="", tail=LOG_LINES):
     return read_table(table, entries)
 
 
-def count_runs(folder):
-    """ngspice runs, from the command lines that signoff leaves beside each run's log."""
-    count = 0
+def started_runs(folder):
+    """(ngspice runs started, those that ran an analysis) in a signoff folder.
+
+    signoff writes each command line beside its run's log before the run starts. A run counts as run only when
+    its log shows ngspice doing an analysis, so that a deck that stopped on a missing model file is not counted."""
+    started = ran = 0
     for path in Path(folder).rglob("*.cmd"):
         try:
-            count += bool(re.search(r"(^|\s)ngspice\s", path.read_text()))
+            if not re.search(r"(^|\s)ngspice\s", path.read_text()):
+                continue
+            started += 1
+            ran += bool(ANALYSIS.search(path.with_suffix("").read_text(errors="replace")))
         except FileNotFoundError:
-            # signoff empties its folder as it starts, which a count while it runs may meet
+            # signoff empties its folder as it starts, and opens a run's log after writing its command line
             continue
-    return count
+    return started, ran
+
+
+def count_runs(folder):
+    """ngspice runs that ran an analysis."""
+    return started_runs(folder)[1]
 
 
 def log_tail(path, count=LOG_LINES):
     lines = Path(path).read_text(errors="replace").splitlines()[-count:]
     return "\n".join(f"  {line}" for line in lines)
+
+
+def cause_of(log):
+    """The first error line of signoff's output, or else its last lines."""
+    text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
+    errors = [line.strip() for line in text.splitlines() if re.search(r"\berror\b|\bfatal\b", line, re.I)]
+    return errors[0] if errors else f"no error line; the end of {log}:\n{log_tail(log)}"
 
 
 def run_signoff(benches, variant, cells_folder, signoff_folder, log, cores, extra=(), command="signoff",
@@ -268,11 +288,24 @@ def prove(sizing_path, out="build/prove", cores=1, samples=SAMPLES, command="sig
     # signoff exits 1 for a missed row, and also for a failed run that no binding row shows.
     if code != 0 and all(row.met for row in rows if not row.stretch):
         raise ProofError(f"signoff exited {code} though every binding row is met; the end of {log}:\n{log_tail(log)}")
-    runs = count_runs(signoff_folder)
+
+    # runs
+    started, runs = started_runs(signoff_folder)
     if runs == 0:
-        raise ProofError(f"signoff left no ngspice run in {signoff_folder}")
-    progress(f"prove: {runs} ngspice runs")
+        stopped = (f"every one of its {plural(started, 'ngspice run')} stopped" if started
+                   else "it started no ngspice run")
+        raise ProofError(f"signoff simulated nothing in {signoff_folder}, as {stopped} before an analysis; "
+                         f"the first error in {log}: {cause_of(log)}")
+    progress(f"prove: {plural(runs, 'ngspice run')}"
+             + f", and {started - runs} more that stopped before their analysis" * (started > runs))
+    blank = [row.name for row in rows if row.worst is None]
+    if blank:
+        progress(f"prove: signoff gave no figure for {', '.join(blank)}; the first error in {log}: {cause_of(log)}")
     return Proof(chosen.name, rows, runs, line, tuple(entry["name"] for entry in left_out))
+
+
+def plural(count, noun):
+    return f"{count} {noun}{'s' * (count != 1)}"
 
 
 # the record
@@ -293,11 +326,12 @@ def limit_text(entry):
 
 
 def write_record(path, proof, command, predicted=None, guards=None, notes=(), config=CONFIG, sizing=None,
-                 sections=()):
+                 sections=(), runs=""):
     """The sizing record: every row of the specification with its guard band, prediction and proof.
 
     proof is None where the proof was not run; notes are lines of the search's own, such as the guard bands
-    that the equations say are missed; sections are (heading, lines) added at the end."""
+    that the equations say are missed; sections are (heading, lines) added at the end; runs is the sentence
+    that counts the ngspice runs, where the proof's own count is not the whole."""
     predicted, guards = predicted or {}, guards or {}
     name = proof.sizing if proof is not None else sizing
     entries = specification(config)
@@ -339,7 +373,7 @@ def write_record(path, proof, command, predicted=None, guards=None, notes=(), co
                 lines.append(f"- The {kind} {row.name} reaches {shown(row.worst, row.unit)} at its worst point "
                              f"({row.where}) and {shown(row.best, row.unit)} at its best, against {row.limit} {row.unit}.")
     if proof is not None:
-        lines += ["", f"The proof took {proof.runs} ngspice runs."]
+        lines += ["", runs or f"The proof took {plural(proof.runs, 'ngspice run')}."]
     for heading, body in sections:
         lines += ["", f"## {heading}", "", *body]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -379,9 +413,10 @@ def add_arguments(parser):
 
 def main(args):
     try:
+        kit.check("ngspice")
         proof = prove(args.sizing, args.out, args.cores, args.samples,
                       progress=lambda line: print(line, file=sys.stderr))
-    except (ProofError, sizing_module.SizingError) as error:
+    except (ProofError, sizing_module.SizingError, kit.KitError) as error:
         print(f"llatrit prove: {error}", file=sys.stderr)
         return 2
     invoked = ["llatrit", "prove", shown_path(args.sizing)] + ["--samples", str(args.samples)] * (args.samples != SAMPLES)

@@ -24,8 +24,19 @@ UNSIMULATED = 100 * trials.PENALTY
 @dataclasses.dataclass
 class Outcome:
     best: object  # trials.Trial met at every point, or None
-    trials: list  # (number, state, value or None, note)
+    trials: list  # Tried
     runs: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Tried:
+    """One trial as the record gives it: held back on the equations, met or missed on ngspice, or failed."""
+
+    number: int
+    state: str
+    area: float  # um2, from the area model
+    missed: int = None  # rows missed at the points, where the trial was simulated
+    note: str = ""
 
 
 def refinable(missed):
@@ -122,21 +133,21 @@ def refine(chosen, points, settings, corner_tables, folder, cores=1, command="si
         candidate = dataclasses.replace(chosen, devices=devices)
         scored = score.score(candidate, settings, corner_tables)
         if not scored.feasible:
-            note = f"held back: {scored.reason or 'a guard band missed on the equations'}"
+            note = f"held back on the equations: {'; '.join(score.misses(scored))}"
             trial.set_user_attr("note", note)
-            record.append((trial.number, "complete", UNSIMULATED + scored.cost, note))
+            record.append(Tried(trial.number, "held back", scored.area, note=note))
             return UNSIMULATED + scored.cost
         try:
             found = trials.judge(candidate, folder / f"trial{trial.number}", points, cores, settings.area_max, command,
                                  layout=layout, read_time=settings.refine.read_time)
         except bench_points.TrialFailed as error:
             trial.set_user_attr("note", f"failed: {error}")
-            record.append((trial.number, "failed", None, f"failed: {error}"))
+            record.append(Tried(trial.number, "failed", scored.area, note=f"failed: {error}"))
             raise
         runs[0] += found.runs
         note = "met at every point" if found.met else f"missed {found.missed()}"
         trial.set_user_attr("note", note)
-        record.append((trial.number, "complete", found.cost, note))
+        record.append(Tried(trial.number, "met" if found.met else "missed", found.area, found.misses, note))
         if found.met and (best[0] is None or found.area < best[0].area):
             best[0] = found
         progress(f"refine: trial {trial.number + 1} of {settings.refine.trials}, area {found.area:.2f} um2, {note}, "

@@ -109,6 +109,18 @@ def score(chosen, settings, corner_tables):
     return Score(chosen, cell, worst, shortfall, "", settings.area_max, found.value)
 
 
+def misses(scored):
+    """What a candidate misses on the equations: each guard band with its worst figure and point, the area
+    bound, or the reason the equations give no figure."""
+    found = [f"{constraint.row}: {constraint.text()}, the equations give {value:.4g} at {point[0]} {point[1]:g} C"
+             for constraint, (value, point) in scored.worst.items() if constraint.shortfall(value) > 0]
+    if scored.area > scored.area_max:
+        found.append(f"area: the area model gives {scored.area:.2f} um2, over {scored.area_max:g} um2")
+    if scored.reason:
+        found.append(f"no prediction: {scored.reason}")
+    return found
+
+
 # the record's predictions
 
 # each bench figure of a row, as the equations name it

@@ -8,10 +8,11 @@ that the equations cannot see are missed, llatrit/refine.py refines the sizes on
 import dataclasses
 import functools
 import itertools
+import math
 import sys
 from pathlib import Path
 
-from . import area, bench_points, choices, equations, prove, refine, score, search, search_settings, tables, trials
+from . import area, bench_points, choices, equations, kit, prove, refine, score, search, search_settings, tables, trials
 from . import sizing as sizings
 
 
@@ -81,9 +82,16 @@ class Proven:
     error: str = ""
     crossings: object = None  # trials.Trial
     refinement: object = None  # refine.Outcome of the refinement that followed, if any
-    points: tuple = ()  # where that refinement ran
+    points: tuple = ()  # the points that missed, where that refinement ran
+    guarded: tuple = ()  # the same points at the supply that the refinement's trials ran at
     reads: list = dataclasses.field(default_factory=list)  # the proof's read times, from trials.read_times
     slow: list = dataclasses.field(default_factory=list)  # trials.Slow of those over the sizer's bound
+    crossing_runs: int = 0
+    refinement_runs: int = 0
+
+    @property
+    def proof_runs(self):
+        return self.runs - self.crossing_runs - self.refinement_runs
 
     @property
     def met(self):
@@ -106,6 +114,8 @@ def prove_in_turn(settings, tried, out, corner_tables, cores, progress, prove_fo
         sizing_now, source = dataclasses.replace(one.outcome.best.sizing, name=name), one.choice.text()
         for round_number in range(settings.refine.rounds + 1):
             Path(out).write_text(sizings.sizing_toml(sizing_now, [f"# The sizing being proven, from {source}."]))
+            progress(f"size: proving {source} with signoff sim at every corner point and {prove.SAMPLES} Monte Carlo "
+                     f"samples, {cores} runs at a time")
             try:
                 proof, error = prove.prove(str(out), prove_folder, cores, command=command, progress=progress), ""
             except prove.ProofError as failure:
@@ -133,15 +143,21 @@ def prove_in_turn(settings, tried, out, corner_tables, cores, progress, prove_fo
                 if not settings.refine.crossings:
                     break
                 here = Path(prove_folder) / f"{name}_crossings{round_number + 1}"
+                progress(f"size: {source} met every binding row in its proof; running it at the crossings on its "
+                         f"extracted layout: {'; '.join(point.text() for point in settings.refine.crossings)}")
                 try:
                     now.crossings = trials.judge(sizing_now, here, settings.refine.crossings, cores, settings.area_max,
-                                                 command, layout=True)
-                    now.runs += now.crossings.runs
+                                                 command, layout=True, progress=lambda line: progress(f"size: {line}"))
+                    now.crossing_runs = now.crossings.runs
                 except bench_points.TrialFailed as failure:
-                    now.runs += prove.count_runs(here)
+                    now.crossing_runs = prove.count_runs(here)
+                    now.runs += now.crossing_runs
                     now.error = f"the crossings did not run: {failure}"
                     progress(f"size: {now.error}")
                     break
+                now.runs += now.crossing_runs
+                outcome = "every row met" if now.crossings.met else f"missed {now.crossings.missed()}"
+                progress(f"size: at the crossings, {outcome}, in {prove.plural(now.crossing_runs, 'ngspice run')}")
                 if now.crossings.met:
                     break
                 missed = [row.name for _, row in now.crossings.unmet]
@@ -153,13 +169,15 @@ def prove_in_turn(settings, tried, out, corner_tables, cores, progress, prove_fo
                 where, layout = "in the proof", False
             if not refine.refinable(missed) or round_number == settings.refine.rounds or settings.refine.trials == 0:
                 break
-            points = refine.guarded(points, settings.refine.supply_margin)
+            guarded = refine.guarded(points, settings.refine.supply_margin)
             progress(f"size: {source} misses {', '.join(missed)} {where}; refining on ngspice at "
-                     f"{'; '.join(point.text() for point in points)}")
-            found = refine.refine(sizing_now, points, settings, corner_tables,
+                     f"{'; '.join(point.text() for point in points)}. "
+                     + guard_sentence(guarded, settings.refine.supply_margin, settings.path))
+            found = refine.refine(sizing_now, guarded, settings, corner_tables,
                                   Path(prove_folder) / f"{name}_refine{round_number + 1}", cores, command, progress, layout)
             now.runs += found.runs
-            now.refinement, now.points = found, tuple(points)
+            now.refinement_runs = found.runs
+            now.refinement, now.points, now.guarded = found, tuple(points), tuple(guarded)
             if found.best is None:
                 progress(f"size: no refinement of {source} met every point in {settings.refine.trials} trials")
                 break
@@ -178,8 +196,18 @@ def chosen_of(proven):
     return proven[-1] if proven else None
 
 
+def guard_sentence(guarded, margin, settings_path):
+    """Where the refinement's supply comes from, in one sentence."""
+    supplies = " and ".join(dict.fromkeys(bench_points.volts(point.vdd) for point in guarded))
+    if not margin:
+        return f"Each trial runs there at {supplies}."
+    return (f"Each trial runs there with the supply {margin:g} V lower, at {supplies}, as a guard band "
+            f"(refine.supply_margin of {settings_path}).")
+
+
 def proven_lines(proven):
-    found = ["| Sizing | Area model, um2 | Proof | Crossings | ngspice runs |", "|---|---|---|---|---|"]
+    found = ["| Sizing | Area model, um2 | Proof | Crossings | Runs in the proof | Runs at the crossings "
+             "| Runs in refinement |", "|---|---|---|---|---|---|---|"]
     for one in proven:
         if one.proof is None:
             state = f"did not run: {one.error.splitlines()[0]}"
@@ -193,20 +221,35 @@ def proven_lines(proven):
             crossed = "every row met" if one.crossings.met else f"missed {one.crossings.missed()}"
         else:
             crossed = one.error.splitlines()[0] if one.error and one.proof is not None else "not run"
-        found.append(f"| {one.source} | {one.area:.2f} | {state} | {crossed} | {one.runs} |")
+        found.append(f"| {one.source} | {one.area:.2f} | {state} | {crossed} | {one.proof_runs} | "
+                     f"{one.crossing_runs} | {one.refinement_runs} |")
     return found
 
 
-def refinement_lines(proven):
+def runs_sentence(proven, chosen):
+    """The runs of the chosen proof and of the whole sizer, as the table of proofs counts them."""
+    proofs, crossings = sum(one.proof_runs for one in proven), sum(one.crossing_runs for one in proven)
+    refined = sum(one.refinement_runs for one in proven)
+    parts = ([f"{proofs} in {'its proof' if len(proven) == 1 else 'proofs'}"]
+             + [f"{crossings} at the crossings"] * bool(crossings) + [f"{refined} in refinement"] * bool(refined))
+    listed = parts[0] if len(parts) == 1 else f"{', '.join(parts[:-1])} and {parts[-1]}"
+    return (f"The proof took {prove.plural(chosen.proof_runs, 'ngspice run')}. The sizer took "
+            f"{proofs + crossings + refined} in all, {listed}, as the table of proofs below gives them.")
+
+
+def refinement_lines(proven, margin, settings_path):
     """The trials of each refinement on ngspice."""
     found = []
     for one in proven:
         if one.refinement is None:
             continue
-        found += [f"After the proof of {one.source}, at {'; '.join(point.text() for point in one.points)}:", "",
-                  "| Trial | State | Value | Outcome |", "|---|---|---|---|"]
-        for number, state, value, note in one.refinement.trials:
-            found.append(f"| {number + 1} | {state} | {'none' if value is None else f'{value:.2f}'} | {note} |")
+        found += [f"After the proof of {one.source}, at {'; '.join(point.text() for point in one.points)}. "
+                  + guard_sentence(one.guarded, margin, settings_path), "",
+                  "| Trial | Area model, um2 | Rows missed on ngspice | Outcome |", "|---|---|---|---|"]
+        for trial in one.refinement.trials:
+            missed = {"held back": "not simulated", "failed": "none, the run failed"}.get(trial.state, trial.missed)
+            shown = "none" if trial.area is None or not math.isfinite(trial.area) else f"{trial.area:.2f}"
+            found.append(f"| {trial.number + 1} | {shown} | {missed} | {trial.note} |")
         found.append("")
     return found[:-1]
 
@@ -234,7 +277,7 @@ def crossing_lines(chosen):
     """Every row at each crossing of the chosen sizing, as signoff gave it."""
     found = ["| Point | Row | Worst | Status |", "|---|---|---|---|"]
     for point, row in chosen.crossings.rows:
-        found.append(f"| {point.corner} {point.temperature:g} C {point.vdd:g} V | {row.name} | "
+        found.append(f"| {point.corner} {point.temperature:g} C {bench_points.volts(point.vdd)} | {row.name} | "
                      f"{'none' if row.worst is None else f'{row.worst:.5g} {row.unit}'} | {row.status} |")
     return found
 
@@ -251,6 +294,10 @@ def main(args):
     settings = dataclasses.replace(settings, name=name)
     codes, stacks = parse_codes(args.bodies), parse_stacks(args.stack)
     command = command_line(args)
+
+    # kit, which the proof and the crossings' layouts need
+    if not args.no_prove:
+        kit.check("ngspice", *["klayout"] * bool(settings.refine.crossings))
     corner_tables = equations.load_tables(args.tables, sorted({p for p, _ in settings.points}))
     for process, loaded in corner_tables.items():
         if isinstance(loaded, tables.TableError):
@@ -258,8 +305,6 @@ def main(args):
 
     # choices
     tried = choices.study(settings, args.tables, codes, stacks, args.cores, progress)
-    for one in tried:
-        print(f"trial {one.number + 1}, {one.choice.text()}: {one.note}")
     ranked = choices.ranked(tried)
     searched = [one.outcome.best for one in tried if one.outcome is not None]
     best = ranked[0].outcome.best if ranked else functools.reduce(search.better, searched, None)
@@ -278,21 +323,18 @@ def main(args):
     # record
     guesses = score.predicted(best, settings.points, prove.specification())
     guards = score.guard_texts(settings)
-    unmet = [f"{constraint.row}: {constraint.text()}, the equations give {value:.4g} at {point[0]} {point[1]:g} C"
-             for constraint, (value, point) in best.worst.items() if constraint.shortfall(value) > 0]
-    if best.area > settings.area_max:
-        unmet.append(f"area: the area model gives {best.area:.2f} um2, over {settings.area_max:g} um2")
-    if best.reason:
-        unmet.append(f"no prediction: {best.reason}")
+    unmet = score.misses(best)
     sections = [("Body and stack choices", ["The optuna study's trials, each a search on the equations.", "",
                                             *choices.lines(tried)])]
     if proven:
         sections.append(("Proofs", ["The choices taken to the proof, least area first. A met proof is run at the "
-                                    "crossings of sizing/search.toml as well.", "", *proven_lines(proven)]))
+                                    "crossings of sizing/search.toml as well. The runs are the ngspice runs that "
+                                    "reached their analysis.", "", *proven_lines(proven)]))
     if any(one.refinement is not None for one in proven):
         sections.append(("Refinement on ngspice", ["Each trial's sizes are held to the guard bands on the equations "
                                                    "first; those that miss are not simulated.", "",
-                                                   *refinement_lines(proven)]))
+                                                   *refinement_lines(proven, settings.refine.supply_margin,
+                                                                     settings.path)]))
     if chosen is not None and chosen.reads:
         sections.append(("Read times", read_time_lines(chosen, settings.refine.read_time, guards.get("read_time", "no bound"),
                                                        best, settings.points)))
@@ -301,7 +343,8 @@ def main(args):
                                        "layout drawn for it.", "", *crossing_lines(chosen)]))
     proof = chosen.proof if chosen is not None else None
     record = out.with_suffix(".md")
-    prove.write_record(record, proof, command, guesses, guards, unmet, sizing=name, sections=sections)
+    prove.write_record(record, proof, command, guesses, guards, unmet, sizing=name, sections=sections,
+                       runs=runs_sentence(proven, chosen) if proof is not None else "")
     print(f"wrote {record}")
     met = best.feasible and chosen is not None and chosen.met
     if proof is None:

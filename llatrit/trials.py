@@ -105,8 +105,14 @@ class Trial:
                 + max(0.0, self.area - self.area_max))
 
     def missed(self):
+        over = [f"area {self.area:.2f} um2, over {self.area_max:g} um2"] * (self.area > self.area_max)
         return "; ".join([f"{row.name} {prove.shown(row.worst, row.unit)} at {row.where or point.text()}"
-                          for point, row in self.unmet] + [one.text() for one in self.slow]) or "none"
+                          for point, row in self.unmet] + [one.text() for one in self.slow] + over) or "none"
+
+    @property
+    def misses(self):
+        """Rows missed, read times over their bound, and the area bound if it is passed."""
+        return len(self.unmet) + len(self.slow) + (self.area > self.area_max)
 
 
 def pull_time(slow):
@@ -143,9 +149,10 @@ def draw(path, gds):
 
 
 def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff", config=prove.CONFIG,
-          layout=False, read_time=None):
+          layout=False, read_time=None, progress=None):
     """A Trial of one sizing at each point, its runs in folder, on the schematic or on the RC-extracted layout,
     with the read times held to read_time in ns where it is given. A run that fails raises TrialFailed."""
+    progress = progress or (lambda line: None)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{chosen.name}.toml"
@@ -154,6 +161,7 @@ def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff",
     gds = None
     if layout:
         gds = folder / "gds"
+        progress(f"drawing the layout into {gds}")
         draw(path, gds)
     try:
         cell = area.model(chosen)["trit_cell"].area
@@ -163,6 +171,8 @@ def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff",
     rows, runs, slow = [], 0, []
     for index, point in enumerate(points):
         out, log = folder / f"point{index}", folder / f"point{index}.log"
+        progress(f"{point.text()}, point {index + 1} of {len(points)}"
+                 + ", extracted from the layout" * layout + f"; signoff's output goes to {log}")
         try:
             code, _ = prove.run_signoff(point.benches, chosen.name, folder / "cells", out, log, cores,
                                         point.arguments(), command, config, progress=lambda line: None, gds=gds)

@@ -31,13 +31,20 @@ def table_text(rows=None, changed=None):
     return "\n".join(lines) + "\n"
 
 
-def fake_signoff(folder, table, code, name="signoff"):
-    """A script that takes signoff's arguments, leaves one ngspice run and the table in --out, and exits with code."""
+def fake_signoff(folder, table, code, name="signoff", ran=1, stopped=0):
+    """A script that takes signoff's arguments, leaves the table in --out, and exits with code. It leaves ran
+    ngspice runs that reached their analysis and stopped runs that ngspice left on a missing model file."""
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / name
-    lines = ["#!/bin/sh", 'while [ $# -gt 0 ]; do [ "$1" = --out ] && out="$2"; shift; done',
-             'mkdir -p "$out/spec/hold/tt_temp_27"',
-             'echo "cd $out && stdbuf -oL ngspice -b run.sp" > "$out/spec/hold/tt_temp_27/run.log.cmd"']
+    lines = ["#!/bin/sh", 'while [ $# -gt 0 ]; do [ "$1" = --out ] && out="$2"; shift; done']
+    for index in range(ran + stopped):
+        run = f'"$out/spec/hold/tt_sample_{index}"'
+        log = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000" if index < ran
+               else "Error: Could not find include file /nokit/models.lib")
+        lines += [f"mkdir -p {run}", f'echo "cd $out && stdbuf -oL ngspice -b run.sp" > {run}/run.log.cmd',
+                  f'echo "{log}" > {run}/run.log']
+    if stopped:
+        lines.append("echo 'hold tt sample 1: ngspice: Error: Could not find include file /nokit/models.lib'")
     if table is not None:
         (folder / "table.md").write_text(table)
         lines.append(f'cp {folder / "table.md"} "$out/spec/table.md"')
@@ -120,7 +127,7 @@ def test_no_samples_leaves_the_monte_carlo_rows_out_and_the_sizing_unproven(tmp_
 def test_a_run_with_no_ngspice_run_fails(tmp_path):
     script = fake_signoff(tmp_path / "bin", table_text(), 0)
     Path(script).write_text(Path(script).read_text().replace("ngspice -b", "true"))
-    with pytest.raises(prove.ProofError, match="no ngspice run"):
+    with pytest.raises(prove.ProofError, match="simulated nothing .* started no ngspice run"):
         prove.prove(FIRST, tmp_path / "out", command=script, progress=lambda line: None)
 
 
@@ -201,13 +208,60 @@ def test_the_rows_are_those_of_the_four_benches_without_area():
 
 # counting runs
 
-def test_only_ngspice_runs_are_counted(tmp_path):
-    for point in ("tt_temp_27", "tt_sample_1"):
+def test_only_ngspice_runs_that_reached_their_analysis_are_counted(tmp_path):
+    logs = {"tt_temp_27": "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n",
+            "tt_sample_1": "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n",
+            "ss_temp_-40": "Error: Could not find include file /nokit/models.lib\n"}
+    for point, text in logs.items():
         folder = tmp_path / "spec" / "hold" / point
         folder.mkdir(parents=True)
         (folder / "run.log.cmd").write_text(f"cd {folder} && stdbuf -oL ngspice -b {folder}/run.sp\n")
+        (folder / "run.log").write_text(text)
         (folder / "post.log.cmd").write_text("cd /project && bash -e -o pipefail -c 'python3 -m llatrit.hold hold.txt'\n")
+    assert prove.started_runs(tmp_path) == (3, 2)
     assert prove.count_runs(tmp_path) == 2
+
+
+def not_measured(*names):
+    """signoff's table with the named rows not measured, as after runs that stopped."""
+    entries = {entry["name"]: entry for entry in SPEC}
+    return table_text(changed={name: table_line(entries[name], "", "not measured") for name in names})
+
+
+def test_a_failed_proof_counts_only_the_runs_that_ran_and_gives_the_cause(tmp_path, monkeypatch, capsys):
+    script = fake_signoff(tmp_path / "bin", not_measured("writes"), 1, ran=1, stopped=2)
+    monkeypatch.setenv("PATH", str(Path(script).parent) + ":" + os.environ["PATH"])
+    record = tmp_path / "first.md"
+    assert prove.main(arguments(FIRST, "--out", str(tmp_path / "out"), "--record", str(record))) == 1
+    err = capsys.readouterr().err
+    assert "prove: 1 ngspice run, and 2 more that stopped before their analysis" in err
+    assert ("signoff gave no figure for writes; the first error in " in err
+            and "signoff.log: hold tt sample 1: ngspice: Error: Could not find include file /nokit/models.lib" in err)
+    assert "The proof took 1 ngspice run." in record.read_text().splitlines()
+
+
+def test_a_proof_in_which_no_run_ran_fails_with_the_cause(tmp_path, monkeypatch, capsys):
+    script = fake_signoff(tmp_path / "bin", not_measured(*WANTED), 1, ran=0, stopped=2)
+    monkeypatch.setenv("PATH", str(Path(script).parent) + ":" + os.environ["PATH"])
+    record = tmp_path / "first.md"
+    assert prove.main(arguments(FIRST, "--out", str(tmp_path / "out"), "--record", str(record))) == 2
+    err = capsys.readouterr().err
+    assert "every one of its 2 ngspice runs stopped before an analysis" in err
+    assert "Error: Could not find include file /nokit/models.lib" in err
+    assert not record.exists()
+
+
+@pytest.mark.parametrize("made, says", [
+    ((), "which holds no ihp-sg13g2 kit"),
+    (("ihp-sg13g2", "libs.tech", "klayout"), "which holds no ihp-sg13g2/libs.tech/ngspice"),
+])
+def test_a_missing_kit_is_named_before_the_proof(tmp_path, monkeypatch, capsys, made, says):
+    (tmp_path / "kit").joinpath(*made).mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    assert prove.main(arguments(FIRST, "--out", str(tmp_path / "out"), "--record", str(tmp_path / "first.md"))) == 2
+    err = capsys.readouterr().err
+    assert err.startswith(f"llatrit prove: PDK_ROOT is {tmp_path / 'kit'}, {says}") and len(err.splitlines()) == 1
+    assert not (tmp_path / "out").exists() and not (tmp_path / "first.md").exists()
 
 
 # the record

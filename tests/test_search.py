@@ -137,3 +137,11 @@ def test_the_size_command_refuses_missing_or_garbled_tables(tmp_path, capsys, co
     assert code == 2
     assert says in capsys.readouterr().err
     assert not (tmp_path / "small.toml").exists()
+
+
+def test_the_size_command_names_a_missing_kit_before_its_search(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    code = cli.main(["size", "--out", str(tmp_path / "small.toml"), "--settings", "tests/cases/search/small.toml"])
+    assert code == 2
+    assert capsys.readouterr().err == f"llatrit: PDK_ROOT is {tmp_path}, which holds no ihp-sg13g2 kit\n"
+    assert not (tmp_path / "small.toml").exists()

@@ -180,14 +180,27 @@ def test_the_record_lists_the_refinement_and_the_crossings():
     point = bench_points.Point(("write",), "ss", -40.0, vdd=3.0)
     met = prove.Proof("x", [], 210, "")
     crossed = trials.Trial(None, 78.0, 250.0, [(point, row("writes", "at least 6", 6.0, "of 6", "met on the schematic"))], 1)
-    outcome = refine.Outcome(None, [(0, "failed", None, "failed: signoff exited 2"), (1, "complete", 78.5, "met at every point")], 1)
-    made = [sizer.Proven("rrr", None, 78.0, met, 224, refinement=outcome, points=(point,)),
-            sizer.Proven("rrr, refined", None, 78.0, met, 216, crossings=crossed)]
-    lines = sizer.refinement_lines(made)
-    assert lines[0] == "After the proof of rrr, at write at ss -40 C 3 V:"
-    assert lines[-2:] == ["| 1 | failed | none | failed: signoff exited 2 |", "| 2 | complete | 78.50 | met at every point |"]
-    assert sizer.crossing_lines(made[1])[-1] == "| ss -40 C 3 V | writes | 6 of 6 | met on the schematic |"
-    assert "| rrr, refined | 78.00 | every binding row met | every row met | 216 |" in sizer.proven_lines(made)
+    outcome = refine.Outcome(None, [refine.Tried(0, "failed", 78.5, note="failed: signoff exited 2"),
+                                    refine.Tried(1, "held back", 79.1, note="held back on the equations: writes: ..."),
+                                    refine.Tried(2, "missed", 78.5, 1, "missed writes 5 of 6 at ss temp=-40"),
+                                    refine.Tried(3, "met", 78.5, 0, "met at every point")], 2)
+    made = [sizer.Proven("rrr", None, 78.0, met, 218, refinement=outcome, points=(point,),
+                         guarded=refine.guarded([point], 0.1), crossing_runs=6, refinement_runs=2),
+            sizer.Proven("rrr, refined", None, 78.0, met, 216, crossings=crossed, crossing_runs=6)]
+    lines = sizer.refinement_lines(made, 0.1, "sizing/search.toml")
+    assert lines[0] == ("After the proof of rrr, at write at ss -40 C 3.0 V. Each trial runs there with the supply 0.1 V "
+                        "lower, at 2.9 V, as a guard band (refine.supply_margin of sizing/search.toml).")
+    assert lines[-4:] == ["| 1 | 78.50 | none, the run failed | failed: signoff exited 2 |",
+                          "| 2 | 79.10 | not simulated | held back on the equations: writes: ... |",
+                          "| 3 | 78.50 | 1 | missed writes 5 of 6 at ss temp=-40 |",
+                          "| 4 | 78.50 | 0 | met at every point |"]
+    assert sizer.crossing_lines(made[1])[-1] == "| ss -40 C 3.0 V | writes | 6 of 6 | met on the schematic |"
+    proofs = sizer.proven_lines(made)
+    assert proofs[2:] == ["| rrr | 78.00 | every binding row met | not run | 210 | 6 | 2 |",
+                          "| rrr, refined | 78.00 | every binding row met | every row met | 210 | 6 | 0 |"]
+    assert sizer.runs_sentence(made, made[1]) == (
+        "The proof took 210 ngspice runs. The sizer took 434 in all, 420 in proofs, 12 at the crossings and 2 in "
+        "refinement, as the table of proofs below gives them.")
 
 
 # refinement on ngspice
@@ -237,7 +250,7 @@ def refine_run(tmp_path, command):
 def test_a_refinement_trial_that_cannot_run_is_recorded_failed(tmp_path):
     found = refine_run(tmp_path, fake_signoff(tmp_path / "bin", None, 2))
     assert found.best is None and found.trials
-    assert all(state == "failed" and value is None and "exited 2" in note for _, state, value, note in found.trials)
+    assert all(one.state == "failed" and one.missed is None and "exited 2" in one.note for one in found.trials)
 
 
 def test_the_refinement_repeats_with_a_fixed_seed(tmp_path):
@@ -251,7 +264,7 @@ def test_a_real_refinement_simulates_only_the_trials_that_hold_the_guard_bands(t
     settings = search_settings.read_settings(REFINE)
     found = refine.refine(rail_sizing(), [bench_points.Point(("write",), "ss", -40.0)], settings,
                           equations.load_tables("build/tables", ["tt"]), tmp_path / "refine", cores=2, progress=quiet)
-    simulated = [one for one in found.trials if not one[3].startswith("held back")]
+    simulated = [one for one in found.trials if one.state != "held back"]
     # one write run at ss and -40 C for each trial simulated
     assert simulated and found.runs == len(simulated) == prove.count_runs(tmp_path / "refine")
     assert found.best is not None and found.best.met and found.best.area <= settings.area_max

@@ -91,8 +91,12 @@ def test_an_interpolated_value_lands_near_a_direct_operating_point(tmp_path, nmo
 
 
 def test_the_committed_small_table_is_what_the_command_makes(tmp_path):
+    lines = []
     tables.build(tables.SMALL, tmp_path, command="llatrit tables --grid small --out tests/cases/tables_small",
-                 progress=lambda line: None, runs=tmp_path / "runs")
+                 progress=lines.append, runs=tmp_path / "runs")
+    assert lines == ["tables: 1 process corner to sweep, 1 at a time",
+                     "tables: tt started, one ngspice run (1 of 1 started)", "tables: tt done (1 of 1 done)"]
+    assert not list(tmp_path.glob(".*partial"))
     fresh, committed = np.load(tmp_path / "tt.npz"), np.load(f"{SMALL}/tt.npz")
     assert set(fresh.files) == set(committed.files)
     for name in committed.files:

@@ -6,6 +6,18 @@ the netlists and layout of the sizing found), then run the tests:
     make size
     make test
 
+`make size JOBS=3` took 184 s on three cores of this machine (in a fresh copy of the
+repository): 50 s for the device tables, 68 s for the search on the equations, 50 s for the proof's 210
+ngspice runs, 7 s for the two crossings and 8 s for the netlists, layout and summary. A loaded machine can take
+several times as long. Each step says as it starts what it runs. The last lines are a summary of the sizing: its file
+and record, its area from the area model and as drawn, each row's worst figure in the proof with its point and
+status as signoff gave them, and the folders of its netlists and layout. The layout's last line before the
+summary, 319.5 um2, is the area of the stacked test cell, not of the sized cell.
+
+The proof and the crossings need the kit. `llatrit size` and `llatrit prove` check for
+$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice before they start and stop with one line naming PDK_ROOT when it is
+missing.
+
 llatrit sizes balanced-ternary SRAM on IHP SG13G2 with the 3.3 V devices and proves every sizing in ngspice.
 A trit is held as 0 V, 1.65 V or 3.3 V on the storage node of a tristable buffer closed on itself, reached
 through an n and a p pass device from one bitline. The design is described in doc/ and in the project's
@@ -66,7 +78,7 @@ built.
 | `make cells` | emits cells/VARIANT/trit_buffer.spice and trit_cell.spice from sizing/VARIANT.toml |
 | `make layout` | draws build/VARIANT/gds: trit_buffer, trit_cell, trit_buffer with each of the eight body choices, and the stacked test sizing |
 | `make area` | prints the area model of the variant's sizing |
-| `make size` | tables, the search, the proof and the record of sizing/sized.toml, then its netlists and layout |
+| `make size` | tables, the search, the proof and the record of sizing/sized.toml, then its netlists and layout, and last its summary |
 | `make bench` | times one candidate's evaluation on the equations at all fifteen corner points |
 | `make beside` | sets the predicted hold margin, restoring current, hold current and read margin beside `signoff sim` |
 | `make tables` | sweeps the hv devices into build/tables, one ngspice run per process corner |
@@ -77,7 +89,8 @@ built.
 | `make test` | the unit tests, the area model against drawn cells, and the benches' second simulations |
 | `llatrit netlist SIZING --out FOLDER` | the netlists of any sizing |
 | `llatrit size --out sizing/NAME.toml` | searches, proves and records a sizing; exits non-zero unless every binding row is met in the proof |
-| `llatrit prove SIZING` | proves any sizing with `signoff sim` and writes its record beside it |
+| `llatrit prove SIZING` | proves any sizing with `signoff sim` and writes its record beside it; a proof whose runs stopped prints the first error of signoff's log |
+| `llatrit summary SIZING` | the summary with which `make size` ends, from the sizing's last proof in build/prove and its layout in build/NAME |
 | `llatrit study [--method guided\|alone] [--seed S]` | one run of the study; `--summary` writes its table and plot |
 | `llatrit area SIZING [--drawn build/first/gds/drawn.toml]` | the cell's width, height and area from the floorplan, beside the drawn cell |
 | `llatrit compare first sized` | the variants side by side, from the last sign-off runs and their 125 C leak runs |

@@ -84,7 +84,7 @@ or restoring current predicted above its measurement, or a hold current below it
 at 27 C only, where the leak bench runs. Nothing is gated on the shares. The check fails only when a run cannot
 be made or a figure cannot be read.
 
-The figures below are from `llatrit beside --cores 3` on the tree of the commit that added the drawn cases.
+The figures below are from `llatrit beside --cores 3` on the tree of commit 6e903d6.
 
 | figure | hit within | share within | largest error on the unsafe side |
 |---|---|---|---|

@@ -84,13 +84,16 @@ the proof's 40 samples at tt for a Monte Carlo row. Its cost is the area when si
 there. Otherwise it is 10^4 for each row missed, less as the row's figure moves the way its limit points.
 The least-area trial met there is proven whole and run at the crossings again, in up to two rounds of 24
 trials. A trial whose signoff run fails is a failed optuna trial with its reason, and optuna learns nothing
-from it.
+from it. The record does not give these costs. For each trial it gives the area, the number of rows missed on
+ngspice, or that the trial was held back on the equations, and each missed row or guard band with its worst
+figure and point.
 
 This is how the sized sizing came about. The equations' optimum, with TP at 0.3 um, met every row in its
 proof. On its extracted layout at ss, -40 C and 3.0 V, though, the write of +1 over 0 did not land within the
-pulse. The refinement ran 24 trials at 2.9 V, of which 8 were simulated. Widening TP to 0.39 um at no cost
-in area was the least-area trial met, and it writes +1 over 0 in 3.63 ns at the 3.0 V crossing. Without the
-supply guard band, widening P1 at the same area was taken first, and it wrote in 9.83 ns of the 10 ns.
+pulse. The refinement ran 24 trials at 2.9 V, 0.1 V below the crossing, of which 8 were simulated. Widening
+TP to 0.39 um at no cost in area was the least-area trial met, and it writes +1 over 0 in 3.63 ns at the
+3.0 V crossing. Without the supply guard band, widening P1 at the same area was taken first, and it wrote in
+9.83 ns of the 10 ns.
 sizing/sized.md lists both proofs and the crossings.
 
 ## Proof
@@ -104,14 +107,27 @@ The configuration's `[vars]` entry `cells` points signoff at the emitted netlist
 exit code and reads each row's status from the spec/table.md that signoff leaves. It judges no figure
 itself. signoff exits 1 when a row is missed, so an exit of 1 with a whole table is a proof with unmet rows.
 Any other failure, a table without one of the benches' rows, or a line that does not read, is an error. The
-ngspice runs are counted from the command files that signoff leaves beside each run. A whole proof takes 210
-runs: 55 each of hold, write and read (15 points and 40 samples), and 45 of leak.
+ngspice runs are counted from the command files that signoff leaves beside each run, and a run counts only
+when its log shows that ngspice began an analysis. A deck that stopped while it was read, as on a missing
+model file, is not counted. A proof in which no run got that far is an error, and one in which signoff gave
+a row no figure prints the first error line of signoff's log. A whole proof takes 210 runs: 55 each of hold,
+write and read (15 points and 40 samples), and 45 of leak.
+
+Both `llatrit prove` and `llatrit size` look for $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice before they start,
+and `llatrit size` also for the kit's klayout folder, which the crossings' layouts need. The search itself
+needs only build/tables, so without this check a missing kit would show only after the search.
 
 `llatrit size` proves the sizing it finds, and calls it met only when every binding row is met in the proof.
 Whether or not it is met, the sizing and its record are written. The record gives each row's limit, guard
 band, predicted worst figure and point, proven worst figure and point, and status as signoff gave it, and it
 names every unmet row with its best figure. The command then exits non-zero. The area rows need a layout, so
-they are judged by `signoff run` on the sized variant, which CI runs.
+they are judged by `signoff run` on the sized variant, which CI runs. The record counts the proof's runs and,
+in its table of proofs, the runs of every proof, crossing and refinement, which add up to the sizer's total.
+
+`make size` ends with `llatrit summary sizing/sized.toml` (llatrit/summary.py), which prints the sizing's
+file and record, its area from the area model and as drawn, every row of its proof with the worst figure,
+point and status from the table that signoff left in build/prove/sized, and the folders of its netlists and
+layout. It holds no figure to a limit, and it refuses a proof whose netlists are not those of the sizing.
 
 ## The sizer's modules
 
@@ -120,9 +136,9 @@ sizing/search.toml, with the signoff points of its studies from llatrit/bench_po
 scores a candidate on the equations and gives the figures that a record predicts. The proof
 (llatrit/prove.py) and the trials on ngspice (llatrit/trials.py) sit above them, and above those the search
 (llatrit/search.py), the choice study (llatrit/choices.py) and the refinement (llatrit/refine.py).
-llatrit/sizer.py runs them in turn for `llatrit size` and writes the record, and llatrit/study.py sits beside
-it. tests/test_imports.py holds these layers and fails on a module that imports one above its own, or on a
-cycle.
+llatrit/sizer.py runs them in turn for `llatrit size` and writes the record, and llatrit/study.py and
+llatrit/summary.py sit beside it. tests/test_imports.py holds these layers and fails on a module that imports
+one above its own, or on a cycle.
 
 ## Predictions beside proofs
 
@@ -134,9 +150,10 @@ doc/predictions.md sets the predicted hold margin, restoring current, hold curre
 The choice study searched one choice, every body on its rail with no stacks, and found 78.48 um2 in 714
 evaluations. Its other 15 trials drew 13 choices whose least areas (79.07 to 124.12 um2) lie above that, and
 the first choice twice more. sizing/sized.md lists the trials. The sizing met every binding row in its first
-proof and at both crossings, so no refinement ran. `make size` on six cores took 3.0 minutes on this machine,
-with one proof of 210 ngspice runs and 6 runs at the crossings. `make bench` times one candidate at about
-0.45 s on one core, at best of seven, against the 0.1 s of the architecture notes' budget.
+proof and at both crossings, so no refinement ran. `make size JOBS=3` on three cores took 184 s on this
+machine, the device tables included, with one proof of 210 ngspice runs and 6 runs at the crossings.
+`make bench` times one candidate at about 0.45 s on one core, at best of seven, against the 0.1 s of the
+architecture notes' budget.
 
 The devices P1, N1, P2, N2, N4 and TN sit at their least size. N3 and P4 carry the restoring current of
 state 0, and P3 and TP the +1 read, which the read-time guard holds to 4.5 ns on 45 fF.

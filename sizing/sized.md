@@ -21,7 +21,7 @@ Every binding row of the sizing sized is met in its proof through signoff.
 | hold_current_stretch | at most 100 pA |  | 4.2493 pA | ff 27 C | 4.0984 pA | ff | met on the schematic (stretch) |
 | mc_writes | at least 6 of 6 |  | 6 of 6 | tt 27 C, no mismatch | 6 of 6 | tt sample 1 | met on the schematic (stretch) |
 
-The proof took 210 ngspice runs.
+The proof took 210 ngspice runs. The sizer took 216 in all, 210 in its proof and 6 at the crossings, as the table of proofs below gives them.
 
 ## Body and stack choices
 
@@ -48,11 +48,11 @@ The optuna study's trials, each a search on the equations.
 
 ## Proofs
 
-The choices taken to the proof, least area first. A met proof is run at the crossings of sizing/search.toml as well.
+The choices taken to the proof, least area first. A met proof is run at the crossings of sizing/search.toml as well. The runs are the ngspice runs that reached their analysis.
 
-| Sizing | Area model, um2 | Proof | Crossings | ngspice runs |
-|---|---|---|---|---|
-| rrr | 78.48 | every binding row met | every row met | 216 |
+| Sizing | Area model, um2 | Proof | Crossings | Runs in the proof | Runs at the crossings | Runs in refinement |
+|---|---|---|---|---|---|---|
+| rrr | 78.48 | every binding row met | every row met | 210 | 6 | 0 |
 
 ## Read times
 
@@ -82,13 +82,13 @@ The chosen sizing at the crossings, through `signoff sim` on the RC-extracted la
 
 | Point | Row | Worst | Status |
 |---|---|---|---|
-| ss -40 C 3 V | hold_margin | 498.95 mV | met |
-| ss -40 C 3 V | restore_current | 2858.7 nA | met |
-| ss -40 C 3 V | writes | 6 of 6 | met |
-| ss -40 C 3 V | read_flips | 0 states | met |
-| ss -40 C 3 V | read_outcomes | 0 states | met |
-| ff 125 C 3 V | hold_margin | 485.38 mV | met |
-| ff 125 C 3 V | restore_current | 7587.4 nA | met |
-| ff 125 C 3 V | writes | 6 of 6 | met |
-| ff 125 C 3 V | read_flips | 0 states | met |
-| ff 125 C 3 V | read_outcomes | 0 states | met |
+| ss -40 C 3.0 V | hold_margin | 498.95 mV | met |
+| ss -40 C 3.0 V | restore_current | 2858.7 nA | met |
+| ss -40 C 3.0 V | writes | 6 of 6 | met |
+| ss -40 C 3.0 V | read_flips | 0 states | met |
+| ss -40 C 3.0 V | read_outcomes | 0 states | met |
+| ff 125 C 3.0 V | hold_margin | 485.38 mV | met |
+| ff 125 C 3.0 V | restore_current | 7587.4 nA | met |
+| ff 125 C 3.0 V | writes | 6 of 6 | met |
+| ff 125 C 3.0 V | read_flips | 0 states | met |
+| ff 125 C 3.0 V | read_outcomes | 0 states | met |

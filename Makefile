@@ -11,12 +11,14 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 JOBS ?= $(shell nproc)
 VENV_PATH := PATH=$(CURDIR)/.venv/bin:$$PATH
 GDS ?= build/$(VARIANT)/gds
-# cells that signoff checks for DRC and LVS only: the body choices and a sizing with every kind of stack
+# cells that signoff checks for DRC and LVS only: the body choices, a sizing with every kind of stack, and a
+# sizing of mixed widths and lengths on the dense cell
 LAYOUT_ONLY := build/$(VARIANT)/layout_only
 STACKED ?= tests/cases/stacked.toml
+DENSE_CASE ?= tests/cases/dense_wide.toml
 BODIES ?= all
 
-.PHONY: all venv cells rebuild layout tables predict beside size study bench signoff mc test area clean
+.PHONY: all venv cells rebuild layout picture tables predict beside size study bench signoff mc test area clean
 
 all: rebuild layout
 
@@ -35,15 +37,30 @@ cells: venv
 rebuild: venv
 	$(PYTHON) -m llatrit netlist $(SIZING) --out build/$(VARIANT)/cells --bodies $(LAYOUT_ONLY)
 	$(PYTHON) -m llatrit netlist $(STACKED) --out $(LAYOUT_ONLY) --suffix _stacked
+	$(PYTHON) -m llatrit netlist $(DENSE_CASE) --out $(LAYOUT_ONLY) --suffix _dense_wide
 
 # The kit's PCell library writes its preprocessed modules to fixed names in TMPDIR, so layouts built at
-# the same time (as signoff's faults do) each get a folder of their own.
+# the same time (as signoff's faults do) each get a folder of their own. FLOORPLAN=auto then redraws
+# trit_buffer and trit_cell as the dense two-row cell wherever the sizing allows it, dense insists on it, and
+# rows keeps the row floorplan; the layout-only cells stay on the row floorplan.
+FLOORPLAN ?= auto
+
 layout: venv
 	mkdir -p $(GDS) build/tmp
 	folder=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX) && \
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$folder klayout -zz -r layout/trit_layout.py -rd sizing=$(SIZING) -rd out=$(GDS) -rd bodies=$(BODIES) \
 	$(if $(STACKED),&& KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$folder klayout -zz -r layout/trit_layout.py -rd sizing=$(STACKED) -rd out=$(GDS) -rd suffix=_stacked); \
 	status=$$?; rm -rf $$folder; exit $$status
+	$(if $(filter-out rows,$(FLOORPLAN)),$(PYTHON) layout/dense_layout.py $(SIZING) --out $(GDS) --floorplan $(FLOORPLAN))
+	$(if $(DENSE_CASE),$(PYTHON) layout/dense_layout.py $(DENSE_CASE) --out $(GDS) --floorplan dense --suffix _dense_wide)
+
+# doc/dense_cell.png: the sized sizing on the row floorplan and on the dense cell, drawn from their GDS
+picture: venv
+	$(MAKE) layout VARIANT=$(SIZED) GDS=build/picture/rows FLOORPLAN=rows BODIES= STACKED= DENSE_CASE=
+	$(MAKE) layout VARIANT=$(SIZED) GDS=build/picture/dense FLOORPLAN=dense BODIES= STACKED= DENSE_CASE=
+	$(PYTHON) layout/picture.py --out doc/dense_cell.png \
+		build/picture/rows/trit_cell.gds "trit_cell of sizing/$(SIZED).toml on the row floorplan" \
+		build/picture/dense/trit_cell.gds "the same sizing on the dense cell"
 
 # the area model of a sizing, beside its drawn size when make layout has drawn it
 area: venv

@@ -1,4 +1,7 @@
-"""Cell area of a sizing, from the floorplan that the layout generator draws, without drawing it."""
+"""Cell area of a sizing, from the floorplan that the layout generator draws, without drawing it.
+
+A sizing that the dense two-row cell can draw (every body on its rail, one gate per device) is priced on it,
+since that is how make layout draws it; any other on the row floorplan, which draws every option."""
 
 import dataclasses
 import math
@@ -6,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import floorplan, sizing as sizings
+from . import dense, floorplan, sizing as sizings
 
 # The architecture holds the area model within this share of the drawn cell.
 AGREEMENT = 0.10
@@ -26,10 +29,18 @@ class Outline:
         return self.width * self.height
 
 
+def drawn_by(chosen):
+    """The floorplan that draws a sizing: dense where it can, else rows."""
+    return "dense" if dense.refuse(chosen) is None else "rows"
+
+
 def model(chosen):
     """{cell: Outline} of trit_buffer and trit_cell as the generator would draw them."""
     try:
-        buffer, cell = floorplan.plan(chosen)
+        if drawn_by(chosen) == "dense":
+            buffer, cell = dense.plan(chosen, "trit_buffer", access=False), dense.plan(chosen)
+        else:
+            buffer, cell = floorplan.plan(chosen)
     except floorplan.PlanError as error:
         raise AreaError(f"{chosen.name}: {error}") from None
     return {drawing.name: Outline(drawing.outline().width, drawing.outline().height) for drawing in (buffer, cell)}

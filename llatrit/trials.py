@@ -11,6 +11,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -130,7 +131,8 @@ def pull(row):
 
 
 def draw(path, gds):
-    """The layout of a sizing, drawn by layout/trit_layout.py into the folder gds."""
+    """The layout of a sizing, drawn into the folder gds as make layout draws it: layout/trit_layout.py on the
+    row floorplan, then layout/dense_layout.py over it wherever the dense cell can draw the sizing."""
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise bench_points.TrialFailed("PDK_ROOT is not set, so the layout of a trial cannot be drawn")
@@ -141,6 +143,9 @@ def draw(path, gds):
         try:
             code = subprocess.run(["klayout", "-zz", "-r", "layout/trit_layout.py", "-rd", f"sizing={path}",
                                    "-rd", f"out={gds}"], stdout=stream, stderr=subprocess.STDOUT, env=environment).returncode
+            if code == 0:
+                code = subprocess.run([sys.executable, "layout/dense_layout.py", str(path), "--out", str(gds)],
+                                      stdout=stream, stderr=subprocess.STDOUT).returncode
         except OSError as error:
             raise bench_points.TrialFailed(f"cannot start klayout: {error}") from None
     if code != 0 or not (Path(gds) / "trit_cell.gds").is_file():

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 from conftest import unit_sizing
 
-from llatrit import area, sizing
+from llatrit import area, floorplan, sizing
 
 CASES = "tests/cases/area_sizings.toml"
 DRAWN = Path("build/tests/area")
@@ -37,7 +37,7 @@ def drawn():
     # one KLayout at a time on each core
     def draw(name):
         path, folder = paths[name]
-        return subprocess.run(["make", "-s", "layout", f"SIZING={path}", f"GDS={folder}", "BODIES=", "STACKED="],
+        return subprocess.run(["make", "-s", "layout", f"SIZING={path}", f"GDS={folder}", "BODIES=", "STACKED=", "DENSE_CASE="],
                               capture_output=True, text=True)
 
     with concurrent.futures.ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
@@ -141,10 +141,13 @@ def test_the_wider_device_of_a_row_sets_the_width_in_either_order():
 
 
 def test_the_rail_bodies_cost_no_island():
-    mid = area.model(sizing.load("sizing/first.toml"))["trit_cell"]
-    rail = area.model(sizing.load("sizing/rail.toml"))["trit_cell"]
+    # on the row floorplan, which draws both
+    mid = floorplan.plan(sizing.load("sizing/first.toml"))[1].outline()
+    rail = floorplan.plan(sizing.load("sizing/rail.toml"))[1].outline()
     assert rail.height == pytest.approx(mid.height)
     assert mid.width - rail.width > 4.0
+    # and the model prices the rail sizing on the dense cell, smaller again
+    assert area.model(sizing.load("sizing/rail.toml"))["trit_cell"].area < 0.5 * rail.width * rail.height
 
 
 def test_the_command_prints_the_area_and_fails_past_the_limit(tmp_path):

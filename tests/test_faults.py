@@ -21,7 +21,7 @@ def dry_run(path):
 
 def test_every_fault_of_the_configuration_is_a_patch_of_ours():
     found = patches()
-    assert "tests/faults/mid_pull_shrunk_sized.patch" in found and "tests/faults/storage_short_mid.patch" in found
+    assert "tests/faults/mid_pull_shrunk_sized.patch" in found and "tests/faults/storage_short_mid_sized.patch" in found
     assert all(Path(name).is_file() for name in found), found
 
 

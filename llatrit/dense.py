@@ -1,0 +1,469 @@
+"""The dense trit_cell and trit_buffer: two device rows with shared diffusion, as an SRAM bitcell is drawn.
+
+The p-channel devices stand in one n-well row and the n-channel devices in the substrate row below it, each
+pair that shares a gate net in one column whose gate runs across both rows. Neighbours on one net share their
+diffusion, and every edge of the cell is a supply or a diffusion break. The gap between the rows holds the
+gate contacts and three levels of wiring, the rows carry Metal2 tracks, and SEL, SELB and MID run along the
+rows on Metal3 with the bitline across them on Metal2. The plan is plain boxes, so the area model reads the
+drawn outline without drawing it.
+"""
+
+import dataclasses
+import math
+
+import numpy as np
+
+from . import kit, templates
+from .floorplan import GRID, SPACING, Box, Drawing, PlanError, on_grid, snap
+
+# The device order, with every body on its rail and one gate each (design review R24). Each column is a p and
+# an n device on one gate net, each device given as (left net, right net); a break follows the marked columns.
+COLUMNS = (
+    (("P2", "MID", "v2"), ("N2", "VSS", "v2")),
+    (("P1", "v1", "VDD"), ("N1", "v1", "MID")),
+    (("P3", "VDD", "X"), ("N3", "MID", "na")),
+    (("P4", "na", "X"), ("N4", "VSS", "X")),
+    (("TP", "X", "BL"), ("TN", "X", "BL")),
+)
+BREAK_AFTER = (0, 2)
+ACCESS_COLUMN = 4
+
+# the hv transistors' own rules, as the kit's PCells draw them
+GATE_TO_CONTACT = 0.11  # Cnt.f
+GATE_EXTENSION = 0.18  # Gat.c
+OXIDE_OVER_ACTIV = 0.27  # TGO.a
+OXIDE_OVER_GATE = 0.34  # TGO.c
+PMOS_IMPLANT_OVER_ACTIV = 0.18  # pSD.c
+PMOS_IMPLANT_OVER_GATE = 0.40  # pSD.i1
+# A shared strip beside a wider neighbour keeps Gat.d from the wider Activ, which reaches to the strip's edge.
+GATE_TO_WIDER = SPACING["Gat.d"] + SPACING["Cnt.c"]
+
+CONTACT = SPACING["Cnt.a"]
+STRIP_HALF = CONTACT / 2 + SPACING["Cnt.c"]  # Activ beyond a strip's centre
+BREAK = 2 * STRIP_HALF + SPACING["Act.b"]  # strip centre to strip centre across a diffusion break
+
+# Pads: contact on GatPoly, Via1 and Via2, each (half width, half height). The gate pad's Metal1 carries a Via1
+# alone, so it is grown to the Metal1 area rule.
+POLY_PAD = CONTACT / 2 + SPACING["Cnt.d"]
+GATE_METAL = (0.15, 0.155)
+VIA1_SIZE = 0.19
+VIA2_SIZE = 0.19
+VIA_METAL1 = (0.145, 0.105)
+VIA_METAL2 = (0.145, 0.10)
+VIA_METAL3 = (0.145, 0.10)
+METAL2_HALF = SPACING["M2.a"] / 2
+METAL3_HALF = 0.10
+STRIP_METAL_HALF = CONTACT / 2
+METAL1_ENDCAP = 0.05  # M1.c1, Metal1 beyond a contact at a strip's ends
+
+# Levels in the gap, over the n row's top edge: a gate contact keeps Cnt.e from either row, and neighbouring
+# levels keep a pad on one clear of a pad on the next by Metal1 and Metal2 spacing, corners included.
+LEVEL_PITCH = 0.45
+LOW_LEVEL = on_grid(SPACING["Cnt.e"] + CONTACT / 2 + 0.005)
+LEVELS = tuple(on_grid(LOW_LEVEL + index * LEVEL_PITCH) for index in range(3))
+GAP = max(on_grid(LEVELS[-1] + LOW_LEVEL), SPACING["NW.c1"] + SPACING["NW.d1"])
+
+# Metal2 tracks over the rows, from the p row's bottom edge up and from the n row's top edge down
+P_TRACKS = {"v1": 0.15, "X": 0.15 + LEVEL_PITCH}
+N_TRACKS = {"v2": -0.20}
+
+# The mos template draws these; one implant, well and oxide over each row replace its own.
+DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1")
+
+RAIL_WIDTH = 0.30
+TIE_WIDTH = CONTACT + 2 * SPACING["Cnt.c"]
+
+
+@dataclasses.dataclass
+class Placed:
+    """One device in its row: its gate's left edge, its strips (indices into Rows.strips) and their nets."""
+
+    name: str
+    model: str
+    width: float
+    length: float
+    left_net: str
+    right_net: str
+    row: int  # 0 the p row, 1 the n row
+    column: int
+    gate_left: float = 0.0
+    left: int = 0
+    right: int = 0
+
+    @property
+    def gate_right(self):
+        return round(self.gate_left + self.length, 6)
+
+
+def owners(rows, row, strip):
+    """The device that draws a strip's contacts: the wider of the two that share it, or the left one if equal."""
+    touching = [device for device in rows.devices.values() if device.row == row and strip in (device.left, device.right)]
+    touching.sort(key=lambda device: (-device.width, device.column))
+    return touching[0].name
+
+
+def refuse(chosen):
+    """The reason the dense cell cannot draw a sizing, or None."""
+    moved = [name for name in chosen.bodies if chosen.body_at_mid(name)]
+    if moved:
+        return (f"the dense cell has no isolated island, so it draws every body on its rail; {', '.join(moved)} "
+                f"{'has' if len(moved) == 1 else 'have'} the mid rail")
+    split = [name for name, device in chosen.devices.items() if device.ng != 1 or device.stack != 1]
+    if split:
+        return (f"the dense cell draws one gate per device; {', '.join(split)} "
+                f"{'has' if len(split) == 1 else 'have'} fingers or a stack")
+    return None
+
+
+def contacts(bottom, top):
+    """Centres of a column of contacts along a strip whose Activ spans bottom to top, as the PCells lay them."""
+    space = SPACING["Cnt.b"]
+    count = max(1, math.floor((top - bottom - 2 * SPACING["Cnt.c"] + space + 1e-9) / (CONTACT + space)))
+    span = count * CONTACT + (count - 1) * space
+    first = on_grid((bottom + top - span) / 2 + CONTACT / 2)
+    return [round(first + index * (CONTACT + space), 6) for index in range(count)]
+
+
+class Rows:
+    """The x of every strip and gate in the two rows, from the sizing and the order of the columns."""
+
+    def __init__(self, chosen, columns, breaks):
+        self.devices = {}
+        self.columns = []
+        self.strips = [0.0]
+        for index, pair in enumerate(columns):
+            placed = []
+            for row, (name, left, right) in enumerate(pair):
+                device = chosen.devices[name]
+                placed.append(Placed(name, device.model, device.w, device.l, left, right, row, index))
+            self.columns.append(placed)
+            self.devices |= {device.name: device for device in placed}
+        self.breaks = tuple(index for index in breaks if index < len(columns) - 1)
+
+        x = 0.0
+        for index, pair in enumerate(self.columns):
+            if index and index - 1 in self.breaks:
+                x = on_grid(x + BREAK)
+                self.strips.append(x)
+            length = max(device.length for device in pair)
+            gate = on_grid(x + CONTACT / 2 + max(self.space(device, "left") for device in pair))
+            x = on_grid(gate + length + max(self.space(device, "right") for device in pair) + CONTACT / 2)
+            self.strips.append(x)
+            for device in pair:
+                device.gate_left = on_grid(gate + (length - device.length) / 2)
+                device.left, device.right = len(self.strips) - 2, len(self.strips) - 1
+
+        # each strip's net and widest Activ in each row
+        self.nets = [[None] * len(self.strips) for _ in range(2)]
+        self.widths = [[0.0] * len(self.strips) for _ in range(2)]
+        for device in self.devices.values():
+            for strip, net in ((device.left, device.left_net), (device.right, device.right_net)):
+                if self.nets[device.row][strip] not in (None, net):
+                    raise PlanError(f"{device.name} shares a strip of {self.nets[device.row][strip]} with its "
+                                    f"neighbour but brings {net}")
+                self.nets[device.row][strip] = net
+                self.widths[device.row][strip] = max(self.widths[device.row][strip], device.width)
+
+    def neighbour(self, device, side):
+        other = device.column - 1 if side == "left" else device.column + 1
+        if not 0 <= other < len(self.columns):
+            return None
+        if min(other, device.column) in self.breaks:
+            return None
+        return self.columns[other][device.row]
+
+    def space(self, device, side):
+        other = self.neighbour(device, side)
+        return GATE_TO_WIDER if other is not None and other.width > device.width + 1e-9 else GATE_TO_CONTACT
+
+    def gate_x(self, column):
+        pair = self.columns[column]
+        return on_grid((min(d.gate_left for d in pair) + max(d.gate_right for d in pair)) / 2)
+
+
+def pad(drawing, layer, x, y, half):
+    drawing.box(layer, Box(on_grid(x - half[0]), on_grid(y - half[1]), on_grid(x + half[0]), on_grid(y + half[1])))
+
+
+def square(drawing, layer, x, y, size):
+    pad(drawing, layer, x, y, (size / 2, size / 2))
+
+
+def via1(drawing, x, y):
+    square(drawing, "Via1", x, y, VIA1_SIZE)
+    pad(drawing, "Metal1", x, y, VIA_METAL1)
+    pad(drawing, "Metal2", x, y, VIA_METAL2)
+
+
+def via2(drawing, x, y):
+    square(drawing, "Via2", x, y, VIA2_SIZE)
+    pad(drawing, "Metal2", x, y, VIA_METAL2)
+    pad(drawing, "Metal3", x, y, VIA_METAL3)
+
+
+def gate_contact(drawing, x, y):
+    """A contact on GatPoly with its Metal1 pad and a Via1 on top."""
+    square(drawing, "GatPoly", x, y, 2 * POLY_PAD)
+    square(drawing, "Cont", x, y, CONTACT)
+    pad(drawing, "Metal1", x, y, GATE_METAL)
+    square(drawing, "Via1", x, y, VIA1_SIZE)
+    pad(drawing, "Metal2", x, y, VIA_METAL2)
+
+
+def vertical(drawing, layer, x, bottom, top, half):
+    low, high = min(bottom, top), max(bottom, top)
+    drawing.box(layer, Box(on_grid(x - half), on_grid(low), on_grid(x + half), on_grid(high)))
+
+
+def horizontal(drawing, layer, y, left, right, half):
+    low, high = min(left, right), max(left, right)
+    drawing.box(layer, Box(on_grid(low), on_grid(y - half), on_grid(high), on_grid(y + half)))
+
+
+@dataclasses.dataclass
+class Geometry:
+    """Where the rows and rails of a dense cell lie, in y."""
+
+    p_bottom: float
+    p_top: float
+    n_top: float
+    n_bottom: float
+    vdd_rail: tuple
+    vss_rail: tuple
+
+    def p_track(self, net):
+        return on_grid(self.p_bottom + P_TRACKS[net])
+
+    def n_track(self, net):
+        return on_grid(self.n_top + N_TRACKS[net])
+
+
+def geometry(rows):
+    p_widths = [device.width for device in rows.devices.values() if device.row == 0]
+    n_widths = [device.width for device in rows.devices.values() if device.row == 1]
+    p_top, n_bottom = GAP + max(p_widths), -max(n_widths)
+
+    # rails clear of every strip that does not drop into them, and of the row tracks' pads
+    reach_up = max(p_top + METAL1_ENDCAP, GAP + max(P_TRACKS.values()) + VIA_METAL1[1])
+    reach_down = min(n_bottom - METAL1_ENDCAP, min(N_TRACKS.values()) - VIA_METAL1[1])
+    vdd_bottom = snap(reach_up + SPACING["M1.b"])
+    vss_top = -snap(-(reach_down - SPACING["M1.b"]))
+    return Geometry(GAP, p_top, 0.0, n_bottom, (vdd_bottom, on_grid(vdd_bottom + RAIL_WIDTH)),
+                    (on_grid(vss_top - RAIL_WIDTH), vss_top))
+
+
+def placed_shapes(drawing, instance, layers):
+    """The boxes of a placed template instance on the given layers, into the drawing."""
+    for layer, (left, bottom, right, top) in templates.shapes(instance):
+        if layer in layers:
+            drawing.box(layer, Box(left, bottom, right, top))
+
+
+def draw_devices(drawing, rows, place):
+    """Each device from the mos template, sharing its end strips with its neighbours; the implants, well and thick
+    oxide over both rows. A shared strip carries the contacts of the wider of its two devices."""
+    library, _ = templates.load()
+    activs = []
+    drawn = {}  # {(row, strip): width} of the device that draws the strip's contacts
+    for device in rows.devices.values():
+        for strip in (device.left, device.right):
+            key = (device.row, strip)
+            if device.width > drawn.get(key, 0.0) + 1e-9:
+                drawn[key] = device.width
+    for device in rows.devices.values():
+        left, right = rows.strips[device.left], rows.strips[device.right]
+        reach = CONTACT / 2 + GATE_TO_CONTACT
+        contacts = tuple(abs(drawn[(device.row, strip)] - device.width) < 1e-9 and owner == device.name
+                         for strip, owner in ((device.left, owners(rows, device.row, device.left)),
+                                              (device.right, owners(rows, device.row, device.right))))
+        params = {"model": device.model, "w": device.width, "l": device.length, "contacts": contacts,
+                  "end_space": (round(device.gate_left - left - reach, 6), round(right - device.gate_right - reach, 6))}
+        instance = library["mos"].generate(name=device.name, params=params)
+        bottom = place.p_bottom if device.row == 0 else -device.width
+        instance.xy = np.array([round(left * 1000), round(bottom * 1000)])
+        placed_shapes(drawing, instance, DEVICE_LAYERS)
+        activs.append((device, Box(on_grid(left - STRIP_HALF), on_grid(bottom), on_grid(right + STRIP_HALF),
+                                   on_grid(bottom + device.width))))
+
+    # {(row, strip): (bottom, top)} of each strip's Metal1, which spans the Activ of the device that draws it
+    metal = {}
+    for (row, strip), width in drawn.items():
+        metal[(row, strip)] = (place.p_bottom, on_grid(place.p_bottom + width)) if row == 0 else (on_grid(-width), 0.0)
+
+    # p row implant and well, thick oxide over both rows
+    p_activ = [box for device, box in activs if device.row == 0]
+    left, right = min(box.left for box in p_activ), max(box.right for box in p_activ)
+    drawing.box("pSD", Box(on_grid(left - PMOS_IMPLANT_OVER_ACTIV), on_grid(place.p_bottom - PMOS_IMPLANT_OVER_GATE),
+                           on_grid(right + PMOS_IMPLANT_OVER_ACTIV), on_grid(place.p_top + PMOS_IMPLANT_OVER_GATE)))
+    every = [box for _, box in activs]
+    left, right = min(box.left for box in every), max(box.right for box in every)
+    drawing.box("ThickGateOx", Box(on_grid(left - OXIDE_OVER_ACTIV),
+                                   on_grid(place.n_bottom - GATE_EXTENSION - OXIDE_OVER_GATE),
+                                   on_grid(right + OXIDE_OVER_ACTIV),
+                                   on_grid(place.p_top + GATE_EXTENSION + OXIDE_OVER_GATE)))
+    return every, metal
+
+
+def plan(chosen, name="trit_cell", access=True):
+    """The dense drawing of trit_cell, or with access=False of trit_buffer with IN and OUT apart."""
+    reason = refuse(chosen)
+    if reason:
+        raise PlanError(f"{chosen.name}: {reason}")
+    columns = COLUMNS if access else COLUMNS[:ACCESS_COLUMN]
+    rows = Rows(chosen, columns, BREAK_AFTER)
+    place = geometry(rows)
+    drawing = Drawing(name)
+    activs, metal = draw_devices(drawing, rows, place)
+    level_low, level_mid, level_high = LEVELS
+    strips, nets = rows.strips, rows.nets
+
+    def strip_end(row, index):
+        """The end of a strip's Metal1 that faces the gap."""
+        return metal[(row, index)][0] if row == 0 else metal[(row, index)][1]
+
+    def far_end(row, index):
+        return metal[(row, index)][1] if row == 0 else metal[(row, index)][0]
+
+    # X's gates joined by a poly bar in the gap, contacted at the first
+    gate_net = {0: "X", 1: "X", 2: "v1", 3: "v2"}
+    x_gates = [rows.gate_x(column) for column, net in gate_net.items() if net == "X"]
+    for column in range(len(columns)):
+        if column == ACCESS_COLUMN:
+            continue
+        p_device, n_device = rows.columns[column]
+        narrow, wide = sorted((p_device, n_device), key=lambda device: device.length)
+        drawing.box("GatPoly", Box(narrow.gate_left, place.n_top, narrow.gate_right, place.p_bottom))
+        # the wider gate stops where the narrower device's own gate extension begins
+        if wide.row == 0:
+            drawing.box("GatPoly", Box(wide.gate_left, on_grid(place.n_top + GATE_EXTENSION), wide.gate_right, place.p_bottom))
+        else:
+            drawing.box("GatPoly", Box(wide.gate_left, place.n_top, wide.gate_right, on_grid(place.p_bottom - GATE_EXTENSION)))
+    bar = Box(on_grid(x_gates[0] - POLY_PAD), on_grid(level_mid - POLY_PAD), on_grid(x_gates[-1] + POLY_PAD),
+              on_grid(level_mid + POLY_PAD))
+    drawing.box("GatPoly", bar)
+
+    # gate contacts: X and v1 on the high level with Metal2 up to their tracks, v2 on the low level down to its
+    contact_x = {"X": x_gates[0], "v1": rows.gate_x(2), "v2": rows.gate_x(3)}
+    gate_contact(drawing, contact_x["X"], level_high)
+    gate_contact(drawing, contact_x["v1"], level_high)
+    gate_contact(drawing, contact_x["v2"], level_low)
+    # each as wide as the via pads it joins, which leaves no notch
+    vertical(drawing, "Metal2", contact_x["v1"], level_high, place.p_track("v1"), VIA_METAL2[0])
+    vertical(drawing, "Metal2", contact_x["v2"], level_low, place.n_track("v2"), VIA_METAL2[0])
+    if access:
+        vertical(drawing, "Metal2", contact_x["X"], level_high, place.p_track("X"), VIA_METAL2[0])
+
+    # strips: through the gap where both rows carry one signal net, to the rails, or to a level in the gap
+    gap_nets = {"MID": level_mid, "na": level_mid}
+    spans = {}
+    for index, x in enumerate(strips):
+        p_net, n_net = nets[0][index], nets[1][index]
+        if p_net == "VDD":
+            vertical(drawing, "Metal1", x, far_end(0, index), place.vdd_rail[0], STRIP_METAL_HALF)
+        if n_net == "VSS":
+            vertical(drawing, "Metal1", x, far_end(1, index), place.vss_rail[1], STRIP_METAL_HALF)
+        if p_net is not None and p_net == n_net:
+            vertical(drawing, "Metal1", x, strip_end(1, index), strip_end(0, index), STRIP_METAL_HALF)
+        for row, net in ((0, p_net), (1, n_net)):
+            if net in gap_nets:
+                vertical(drawing, "Metal1", x, strip_end(row, index), gap_nets[net], STRIP_METAL_HALF)
+                via1(drawing, x, gap_nets[net])
+                spans.setdefault(net, []).append(x)
+
+    # strips onto the row tracks
+    def to_track(net, x, y):
+        via1(drawing, x, y)
+        spans.setdefault(net, []).append(x)
+
+    for index, x in enumerate(strips):
+        p_net, n_net = nets[0][index], nets[1][index]
+        if p_net == "v1" and n_net == "v1":
+            to_track("v1", x, place.p_track("v1"))
+        if p_net == "v2" and n_net == "v2":
+            to_track("v2", x, place.n_track("v2"))
+        if p_net == "X":
+            to_track("X" if access else "OUT", x, place.p_track("X"))
+    spans.setdefault("v1", []).append(contact_x["v1"])
+    spans.setdefault("v2", []).append(contact_x["v2"])
+    if access:
+        spans["X"].append(contact_x["X"])
+
+    # row tracks and gap tracks on Metal2
+    track_y = {"v1": place.p_track("v1"), "v2": place.n_track("v2"), "X": place.p_track("X"), "OUT": place.p_track("X"),
+               "MID": level_mid, "na": level_mid}
+    for net, xs in spans.items():
+        horizontal(drawing, "Metal2", track_y[net], min(xs) - VIA_METAL2[0], max(xs) + VIA_METAL2[0], METAL2_HALF)
+
+    # the strips that reach a row track need Metal1 up to it
+    for index, x in enumerate(strips):
+        for row, net in ((0, nets[0][index]), (1, nets[1][index])):
+            y = {("v1", 0): place.p_track("v1"), ("X", 0): place.p_track("X"), ("v2", 1): place.n_track("v2")}.get((net, row))
+            if y is not None:
+                vertical(drawing, "Metal1", x, strip_end(row, index), y, STRIP_METAL_HALF)
+
+    # rails, and the cell's extent in x
+    every = activs
+    left = min(box.left for box in every) - OXIDE_OVER_ACTIV
+    right = max(box.right for box in every) + OXIDE_OVER_ACTIV
+    tie_right = on_grid(left - SPACING["TGO.b"])
+    tie_left = on_grid(tie_right - TIE_WIDTH)
+    well_left = on_grid(tie_left - SPACING["NW.e"])
+    drawing.box("Metal1", Box(on_grid(tie_left), place.vdd_rail[0], on_grid(right), place.vdd_rail[1]))
+    drawing.box("Metal1", Box(on_grid(tie_left), place.vss_rail[0], on_grid(right), place.vss_rail[1]))
+
+    # ties in a strip at the left edge: an n-well tie under VDD and a substrate tie over VSS
+    well_bottom = on_grid(place.p_bottom - SPACING["NW.c1"])
+    p_right = max(box.right for device, box in zip(rows.devices.values(), activs) if device.row == 0)
+    well_top = on_grid(place.p_top + SPACING["NW.c1"])
+    drawing.box("NWell", Box(well_left, well_bottom, on_grid(p_right + SPACING["NW.c1"]), well_top))
+    tie(drawing, "n", tie_left, on_grid(well_bottom + SPACING["NW.e"]), on_grid(well_top - SPACING["NW.e"]))
+    tie(drawing, "p", tie_left, place.vss_rail[0], on_grid(well_bottom - SPACING["NW.f"]))
+
+    # SEL, SELB and MID along the rows on Metal3, the bitline across them on Metal2
+    if access:
+        pair = rows.columns[ACCESS_COLUMN]
+        p_device, n_device = pair
+        x = rows.gate_x(ACCESS_COLUMN)
+        drawing.box("GatPoly", Box(p_device.gate_left, on_grid(level_high - POLY_PAD), p_device.gate_right, place.p_bottom))
+        drawing.box("GatPoly", Box(n_device.gate_left, place.n_top, n_device.gate_right, on_grid(level_low + POLY_PAD)))
+        for level, reach in ((level_high, 1), (level_low, -1)):
+            gate_contact(drawing, x, level)
+            # the Metal2 pad grown away from the gap to the Metal2 area rule
+            height = snap(SPACING["M2.d"] / (2 * VIA_METAL2[0]))
+            near = level - reach * VIA_METAL2[1]
+            vertical(drawing, "Metal2", x, near, near + reach * height, VIA_METAL2[0])
+            via2(drawing, x, level)
+        bitline = on_grid(strips[-1] + 0.05)
+        pad(drawing, "Metal1", (strips[-1] + bitline) / 2, place.p_track("X"), (VIA_METAL1[0] + (bitline - strips[-1]) / 2, VIA_METAL1[1]))
+        vertical(drawing, "Metal1", strips[-1], place.p_bottom + 0.1, place.p_track("X"), STRIP_METAL_HALF)
+        via1(drawing, bitline, place.p_track("X"))
+        vertical(drawing, "Metal2", bitline, place.vss_rail[0], place.vdd_rail[1], METAL2_HALF)
+        middle = on_grid((min(spans["MID"]) + max(spans["MID"])) / 2)
+        via2(drawing, middle, level_mid)
+        for net, level in (("SELB", level_high), ("MID", level_mid), ("SEL", level_low)):
+            horizontal(drawing, "Metal3", level, tie_left, right, METAL3_HALF)
+        labels = {"BL": ("Metal2", bitline, 0.0), "SEL": ("Metal3", right - 0.2, level_low),
+                  "SELB": ("Metal3", right - 0.2, level_high), "MID": ("Metal3", right - 0.2, level_mid)}
+    else:
+        vertical(drawing, "Metal2", contact_x["X"], level_high, on_grid(level_high + snap(SPACING["M2.d"] / SPACING["M2.a"])), METAL2_HALF)
+        labels = {"IN": ("Metal2", contact_x["X"], level_high), "OUT": ("Metal2", (min(spans["OUT"]) + max(spans["OUT"])) / 2, place.p_track("X")),
+                  "MID": ("Metal2", (min(spans["MID"]) + max(spans["MID"])) / 2, level_mid)}
+    labels |= {"VDD": ("Metal1", (tie_left + right) / 2, sum(place.vdd_rail) / 2),
+               "VSS": ("Metal1", (tie_left + right) / 2, sum(place.vss_rail) / 2)}
+    for net, (layer, x, y) in labels.items():
+        drawing.label(layer, net, x, y)
+    return drawing
+
+
+def tie(drawing, kind, left, bottom, top):
+    """A tie's Activ from bottom to top with its contact column and Metal1, and pSD for a substrate tie."""
+    activ = Box(on_grid(left), on_grid(bottom), on_grid(left + TIE_WIDTH), on_grid(top))
+    if activ.height < TIE_WIDTH:
+        raise PlanError(f"{drawing.name}: no room for the {kind}-tie between {bottom:.3f} and {top:.3f} um")
+    drawing.box("Activ", activ)
+    centres = contacts(activ.bottom, activ.top)
+    for y in centres:
+        square(drawing, "Cont", activ.center_x, y, CONTACT)
+    vertical(drawing, "Metal1", activ.center_x, activ.bottom, activ.top, STRIP_METAL_HALF)
+    if kind == "p":
+        drawing.box("pSD", activ.enlarged(SPACING["pSD.c1"]).rounded())

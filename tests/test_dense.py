@@ -1,0 +1,116 @@
+"""The dense two-row cell: its order, shared diffusion, spacing at breaks and refusals."""
+
+import dataclasses
+
+import pytest
+
+from llatrit import area, dense, floorplan, sizing
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return sizing.load("sizing/sized.toml")
+
+
+def boxes(drawing, layer):
+    return [box for name, box in drawing.shapes if name == layer]
+
+
+def activ_of(drawing, rows, name):
+    """The Activ box drawn for one device: the one whose span holds the device's gate."""
+    device = rows.devices[name]
+    found = [box for box in boxes(drawing, "Activ")
+             if box.left < device.gate_left and device.gate_right < box.right
+             and (box.bottom >= dense.GAP if device.row == 0 else box.top <= 0.0)]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def test_every_edge_is_a_supply_or_a_break(sized):
+    rows = dense.Rows(sized, dense.COLUMNS, dense.BREAK_AFTER)
+    for row, supplies in ((0, {"VDD", "MID"}), (1, {"VSS", "MID"})):
+        for end in (0, -1):
+            assert rows.nets[row][end] in supplies or rows.nets[row][end] == "BL", (row, end)
+    # the bitline's edge is a break: nothing of the row lies beyond its strip
+    assert rows.strips[-1] == max(rows.strips)
+
+
+def test_each_shared_gate_runs_straight_across_both_rows(sized):
+    rows = dense.Rows(sized, dense.COLUMNS, dense.BREAK_AFTER)
+    for p_device, n_device in rows.columns:
+        centre = lambda device: device.gate_left + device.length / 2
+        assert centre(p_device) == pytest.approx(centre(n_device), abs=0.0051)
+        assert sizing.DEVICES.get(p_device.name, sizing.ACCESS.get(p_device.name))[2] in ("IN", "v1", "v2", "SELB")
+
+
+def test_two_neighbours_on_one_net_share_one_diffusion(sized):
+    drawing = dense.plan(sized)
+    rows = dense.Rows(sized, dense.COLUMNS, dense.BREAK_AFTER)
+    # P1 and P3 share VDD, N4 and TN share X: their Activ boxes meet with no gap
+    for left, right in (("P1", "P3"), ("N4", "TN"), ("N1", "N3")):
+        first, second = activ_of(drawing, rows, left), activ_of(drawing, rows, right)
+        assert first.right >= second.left, (left, right)
+
+
+def test_neighbours_on_different_nets_keep_the_activ_space_and_no_more(sized):
+    drawing = dense.plan(sized)
+    rows = dense.Rows(sized, dense.COLUMNS, dense.BREAK_AFTER)
+    for left, right in (("P2", "P1"), ("P3", "P4"), ("N2", "N1"), ("N3", "N4")):
+        space = activ_of(drawing, rows, right).left - activ_of(drawing, rows, left).right
+        assert space == pytest.approx(floorplan.SPACING["Act.b"], abs=1e-6), (left, right)
+
+
+def test_a_gate_beside_a_wider_shared_strip_keeps_gat_d(sized):
+    rows = dense.Rows(sized, dense.COLUMNS, dense.BREAK_AFTER)
+    drawing = dense.plan(sized)
+    # P1 (0.3 um) shares VDD with P3 (0.64 um): P3's Activ reaches to the strip's edge
+    gap = activ_of(drawing, rows, "P3").left - rows.devices["P1"].gate_right
+    assert gap >= floorplan.SPACING["Gat.d"] - 1e-9
+    # equal widths in both rows keep the PCells' gate to contact space
+    even = dataclasses.replace(sized, devices={**sized.devices, "TP": dataclasses.replace(sized.devices["TP"], w=0.94)})
+    rows = dense.Rows(even, dense.COLUMNS, dense.BREAK_AFTER)
+    n4, tn = rows.devices["N4"], rows.devices["TN"]
+    assert tn.gate_left - n4.gate_right == pytest.approx(2 * dense.GATE_TO_CONTACT + dense.CONTACT, abs=0.0051)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"bodies": {"N1": "mid", "N3": "rail", "P2": "rail"}}, "N1 has the mid rail"),
+    ({"ng": ("P4", 2)}, "P4 has fingers or a stack"),
+    ({"stack": ("N3", 2)}, "N3 has fingers or a stack"),
+])
+def test_a_sizing_the_dense_cell_cannot_draw_is_refused_and_priced_on_the_rows(sized, change, words):
+    chosen = sized
+    if "bodies" in change:
+        chosen = sizing.with_bodies(sized, "".join("m" if change["bodies"][name] == "mid" else "r"
+                                                   for name in sizing.MOVABLE_BODIES))
+    for key in ("ng", "stack"):
+        if key in change:
+            name, count = change[key]
+            device = chosen.devices[name]
+            width = device.w * count if key == "ng" else device.w
+            chosen = dataclasses.replace(chosen, devices={**chosen.devices,
+                                                          name: dataclasses.replace(device, w=width, **{key: count})})
+    assert words in dense.refuse(chosen)
+    with pytest.raises(floorplan.PlanError, match=words):
+        dense.plan(chosen)
+    assert area.drawn_by(chosen) == "rows"
+    assert area.model(chosen)["trit_cell"].area == pytest.approx(floorplan.plan(chosen)[1].outline().width
+                                                                 * floorplan.plan(chosen)[1].outline().height)
+
+
+def test_the_area_model_prices_a_drawable_sizing_on_the_dense_cell(sized):
+    outline = dense.plan(sized).outline()
+    assert area.drawn_by(sized) == "dense"
+    assert area.model(sized)["trit_cell"].area == pytest.approx(outline.width * outline.height)
+    assert area.model(sized)["trit_cell"].area < 0.5 * floorplan.plan(sized)[1].outline().width * floorplan.plan(sized)[1].outline().height
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_model_orders_two_sizings_of_unequal_area_as_drawn(sized, order):
+    wider = dataclasses.replace(sized, devices={**sized.devices, "P4": dataclasses.replace(sized.devices["P4"], w=2.0)})
+    pair = [sized, wider][::order]
+    modelled = [area.model(chosen)["trit_cell"].area for chosen in pair]
+    drawn = [dense.plan(chosen).outline() for chosen in pair]
+    drawn = [outline.width * outline.height for outline in drawn]
+    assert (modelled[0] < modelled[1]) == (drawn[0] < drawn[1])
+    assert max(pair, key=lambda chosen: area.model(chosen)["trit_cell"].area) is wider

@@ -11,8 +11,9 @@ repository): 50 s for the device tables, 68 s for the search on the equations, 5
 ngspice runs, 7 s for the two crossings and 8 s for the netlists, layout and summary. A loaded machine can take
 several times as long. Each step says as it starts what it runs. The last lines are a summary of the sizing: its file
 and record, its area from the area model and as drawn, each row's worst figure in the proof with its point and
-status as signoff gave them, and the folders of its netlists and layout. The layout's last line before the
-summary, 319.5 um2, is the area of the stacked test cell, not of the sized cell.
+status as signoff gave them, and the folders of its netlists and layout. The layout's last lines before the
+summary are the dense test case trit_cell_dense_wide, not the sized cell; the summary's area is the sized
+cell's.
 
 The proof and the crossings need the kit. `llatrit size` and `llatrit prove` check for
 $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice before they start and stop with one line naming PDK_ROOT when it is
@@ -24,8 +25,8 @@ through an n and a p pass device from one bitline. The design is described in do
 architecture notes; the specification's limits are the locked signoff/trit_cell.limits.toml.
 
 Two sizings are signed off, each as a variant of trit_cell. `first` is a hand sizing that puts the bodies of
-N1, N3 and P2 on the mid rail, in an isolated island. `sized` is the sizer's own, with every body on its rail
-and no island: `make size` searches the sizes on the hand equations, proves the sizing it
+N1, N3 and P2 on the mid rail, in an isolated island, drawn on the row floorplan. `sized` is the sizer's own,
+with every body on its rail and no island, drawn as the dense two-row cell of 29.4 um2: `make size` searches the sizes on the hand equations, proves the sizing it
 finds with `signoff sim` at every corner and Monte Carlo sample, runs it at the two 3.0 V crossings on its
 extracted layout, refines it on ngspice where the equations cannot see a miss, and writes it to
 sizing/sized.toml with its record, sizing/sized.md. sizing/rail.toml, a hand sizing with every body on its
@@ -38,15 +39,16 @@ The sizer searches on hand equations and spends ngspice runs only on proofs. Bes
 only ngspice, over the same sizes and choices with the same seeds and a cap of 1500 ngspice runs, it reaches
 its first proven sizing in 210 runs against 402 and 426 for optuna alone, which found none within 1500 runs
 with its third seed. Its sizing is 78.48 um2, against 219 and 242 um2 for the best that optuna alone proved.
-doc/search.md gives the study, made by `make study`.
+doc/search.md gives the study, made by `make study` when every sizing was priced on the row floorplan; it
+has not been run again on the dense cell.
 
 ## What it needs
 
 | tool | for |
 |---|---|
-| Python 3.11 with venv | the llatrit package (numpy, scipy, jinja2, optuna), installed into .venv by make |
+| Python 3.11 with venv | the llatrit package (numpy, scipy, jinja2, optuna, laygo2 with pyyaml and matplotlib, and the klayout module), installed into .venv by make |
 | ngspice | every bench |
-| KLayout | the layout generator, run as `klayout -zz` with the kit's PCells |
+| KLayout | the row floorplan's generator and the reading of the kit's PCells, run as `klayout -zz` with the kit's PCells |
 | Magic and Netgen | extraction and LVS, run by signoff |
 | signoff | the project's sign-off command |
 | the ihp-sg13g2 kit under PDK_ROOT | models, PCells, DRC deck |
@@ -64,7 +66,7 @@ built.
 | llatrit/ | the package: sizing files, netlist templates, the floorplan and area model, the hold curve's classification, device tables, equations, the prediction check, the search and its optuna studies, the proof. doc/search.md gives the layers in which the sizer's modules import one another |
 | cells/ | the netlists of each variant (cells/first, cells/sized), emitted by `make cells` (committed, and rebuilt by CI) |
 | benches/ | ngspice decks: hold, write, read, leak, and the second simulations of the tests; llatrit/outcomes.py reads what the read and leak decks leave, and doc/benches.md says what each bench judges |
-| layout/ | the KLayout script that draws the floorplan with the kit's PCells |
+| layout/ | the KLayout script that draws the row floorplan with the kit's PCells, the writer of the dense cell, the picture script, and sg13g2/ with the PCells' measured constants for the laygo2 templates |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the tests; tests/cases holds inputs of ours and tests/fixtures files from elsewhere |
 | doc/ | the design review table, what each bench judges, and the reports on layout, crossings, Monte Carlo and predictions |
@@ -76,7 +78,8 @@ built.
 | command | does |
 |---|---|
 | `make cells` | emits cells/VARIANT/trit_buffer.spice and trit_cell.spice from sizing/VARIANT.toml |
-| `make layout` | draws build/VARIANT/gds: trit_buffer, trit_cell, trit_buffer with each of the eight body choices, and the stacked test sizing |
+| `make layout` | draws build/VARIANT/gds: trit_buffer and trit_cell (dense where the sizing allows, FLOORPLAN=rows or dense to choose), trit_buffer with each of the eight body choices, the stacked test sizing and the dense test case |
+| `make picture` | doc/dense_cell.png, the sized sizing on the row floorplan beside the dense cell |
 | `make area` | prints the area model of the variant's sizing |
 | `make size` | tables, the search, the proof and the record of sizing/sized.toml, then its netlists and layout, and last its summary |
 | `make bench` | times one candidate's evaluation on the equations at all fifteen corner points |

@@ -1,12 +1,77 @@
 # Layout of trit_buffer and trit_cell
 
-The layout is planned in plain Python by llatrit/floorplan.py and drawn by layout/trit_layout.py with
-klayout.db, under `klayout -zz` with the kit's KLAYOUT_PATH (`make layout`). Every transistor, tap, isolation
-box and via is one of the kit's SG13_dev PCells (pmosHV, nmosHV, ptap1, ntap1, isolbox, via_stack), every
-size is read from the sizing file, and every spacing stands in one table, `SPACING`, under the name of the
-rule it meets. The plan carries each PCell's footprint. The drawing script measures every PCell it places
-and stops when one differs from its footprint or reaches beyond it, and it stops when the drawn outline of
-a cell differs from the planned one. So the area model, which reads the plan, reports the drawn cell.
+A sizing with every body on its rail and one gate per device is drawn as the dense cell: two device rows with
+shared diffusion, the way an SRAM bitcell is drawn (llatrit/dense.py, written by layout/dense_layout.py). Any
+other sizing, with a body on the mid rail, fingers or a stack, is drawn on the row floorplan, one row of the
+kit's PCells (llatrit/floorplan.py, drawn by layout/trit_layout.py). `make layout` draws every cell on the row
+floorplan and then redraws trit_buffer and trit_cell dense wherever the sizing allows; the make variable
+FLOORPLAN selects this (auto, the default), insists on the dense cell (dense), or keeps the rows (rows). The
+area model prices each sizing on the floorplan that draws it, so `make size` searches on what is drawn.
+
+## The dense cell
+
+![the sized sizing on the row floorplan and on the dense cell](dense_cell.png)
+
+The picture is made by layout/picture.py from the two GDS files (`make picture`). Both cells are
+sizing/sized.toml.
+
+| cell | width x height (um) | area (um2) | diffusion share |
+|---|---|---|---|
+| trit_cell on the row floorplan | 15.54 x 5.05 | 78.5 | 8.1 % |
+| trit_cell, dense | 7.23 x 4.07 | 29.4 | 19.2 % |
+| trit_buffer, dense | 6.37 x 4.07 | 25.9 | |
+
+The p-channel devices stand in one n-well row over the n-channel devices in the substrate row. Each column
+holds a p and an n device on one gate net, and its gate runs straight across both rows; the access column has
+its gate split, SELB above and SEL below. From left to right, with | for a diffusion break:
+
+| row | order |
+|---|---|
+| p | MID [P2] v2, \| v1 [P1] VDD [P3] X, \| na [P4] X [TP] BL |
+| n | VSS [N2] v2, \| v1 [N1] MID [N3] na, \| VSS [N4] X [TN] BL |
+
+The left edge is MID over VSS, which a mirrored neighbour shares, and the right edge is the bitline's strip
+with a break. The order comes from a search over every pairing of the columns (P1 and P2 may pair with either
+of N1 and N2, since all four gates are X), every order and every orientation: two breaks inside the rows and
+one at an edge is the least any order allows, and this one also lines up the bitline, X, v1 and v2 on strips
+that run straight across both rows. The estimate of the architecture notes ended in v1 and put P4's v2 gate over
+N2's X gate (design review R24).
+
+Neighbours on one net share their strip. Where the two differ in width, the strip's contacts are those of the
+wider device, whose Activ then reaches to the strip's edge, so the narrower device's gate keeps 0.14 um to the
+strip instead of 0.11 um, which holds Gat.d to the wider Activ. The gap between the rows is 1.34 um, a little
+more than the 1.24 um of NW.c1 and NW.d1, so that it holds three levels 0.45 um apart. The upper and lower
+levels carry the gate contacts (X and v1 above, v2 below, SELB and SEL in the access column), the middle one
+MID's and na's Metal2 and a poly bar that joins the two X columns. v1 and X run on Metal2 over the p row, v2
+over the n row. SEL, SELB and MID run along the rows on Metal3, one on each level of the gap, and the bitline
+runs across them on Metal2 at the right edge. VDD and VSS are Metal1 rails at the top and bottom. The ties
+stand in a strip at the left edge, outside the thick oxide: an n-well tie under VDD and a substrate tie over
+VSS. trit_buffer is the same cell without the access column, with IN on the X gates and OUT on the drains of
+P3, P4 and N4 apart, so that the hold margin is measured open-loop on the drawn devices.
+
+### laygo2
+
+The devices, ties and vias are laygo2 templates (llatrit/templates.py), whose every size comes from
+layout/sg13g2/pcells.toml. layout/sg13g2/read_pcells.py measures the kit's SG13_dev PCells under `klayout
+-zz` and writes that file; it redraws 3763 PCell samples from the constants it derives and fails at the first
+that differs. tests/test_templates.py holds each template's size and pins to a live PCell at both ends of
+width, length, finger count and stack. The routing grids take their widths and spaces from the floorplan's one
+spacing table. The dense cell places each device from the mos template and draws the rest as plain boxes.
+What laygo2 could not do: its placement grid is uniform, and the rows' pitch changes at every break and at
+every shared strip of unequal width, so dense.py computes the x of each strip itself; a shared strip of two
+widths needs contacts of one device only, so the template gained the options contacts and end_space, which no
+PCell has; laygo2's own GDS export goes through gdspy, which the project does not use, so layout/dense_layout.py
+writes the GDS with klayout.db. The templates leave out the PCells' pin shapes, text labels, HeatTrans marker
+and the n-well tie's nBuLay, and the dense cell replaces each device's own implant, well and oxide with one
+over each row.
+
+### What it cannot draw
+
+The dense cell refuses a sizing with a body on the mid rail (it has no isolated island), or with fingers or a
+stack, and names the reason; those stay on the row floorplan, which draws every option, and the area model
+prices them there. So the sizer's stack choices are priced on the row floorplan, between 79 and 124 um2 in
+sizing/sized.md, and never reach the search. The dense cell of the same sizes has no room for the island in
+two rows, and stacks and fingers in the rows are not drawn yet.
 
 ## Floorplan
 
@@ -75,10 +140,15 @@ the drawn outline is the plan's by construction; the test also fails a doctored 
 
 ## Checks
 
-Every CI run signs off both variants, and each run checks twelve cells in DRC and LVS: trit_buffer and
-trit_cell, trit_buffer with each of the eight body choices, and trit_buffer_stacked and trit_cell_stacked
-from tests/cases/stacked.toml, which has stacks of two and three gates, with one and two fingers, in every
-region and on the access pair. All twelve are clean in both runs.
+Every CI run signs off both variants, and each run checks fourteen cells in DRC and LVS: trit_buffer and
+trit_cell (on the row floorplan for first, dense for sized), trit_buffer with each of the eight body choices,
+trit_buffer_stacked and trit_cell_stacked from tests/cases/stacked.toml, which has stacks of two and three
+gates, with one and two fingers, in every region and on the access pair, and trit_buffer_dense_wide and
+trit_cell_dense_wide, the dense cell of tests/cases/dense_wide.toml, whose every width and length differs so
+that both rows step their diffusion at shared strips and every column's two gates differ in length.
+
+Beyond CI, six sizings drawn at random with seed 1 over widths of 0.3 to 3 um and lengths to 2 um, every body
+on its rail, were drawn dense and checked by `signoff run --only drc,lvs`; all six were clean.
 
 Beyond CI, two probes were drawn once with a throw-away configuration and checked by `signoff run --only
 drc,lvs`: the fifteen area sizings, and forty sizings drawn at random with a fixed seed over every width,

@@ -61,8 +61,9 @@ searched, and optuna is given that least area. A choice that comes up again is n
 
 The study's first trial is the choice of least possible area, every body on its rail and no stacks, which is
 where a designer would start. With the guard bands of sizing/search.toml, every later choice has a least area
-above the 78.48 um2 that the first one reaches, so the study searches once (sizing/sized.md lists the 16
-trials). A stack of two adds 3.4 to 3.6 um2 at the least, and a mid-rail body needs the island.
+above the 29.43 um2 that the first one reaches on the dense cell, so the study searches once (sizing/sized.md
+lists the 16 trials). A mid-rail body needs the island and a stack or fingers the row floorplan, since the
+dense cell draws neither (doc/layout.md), so each of those choices costs at least 79 um2.
 
 The choices with a feasible sizing go to the proof, least area first, two at most, until one meets every
 binding row.
@@ -147,33 +148,42 @@ doc/predictions.md sets the predicted hold margin, restoring current, hold curre
 
 ## The sizer's sizing
 
-The choice study searched one choice, every body on its rail with no stacks, and found 78.48 um2 in 714
-evaluations. Its other 15 trials drew 13 choices whose least areas (79.07 to 124.12 um2) lie above that, and
-the first choice twice more. sizing/sized.md lists the trials. The sizing met every binding row in its first
-proof and at both crossings, so no refinement ran. `make size JOBS=3` on three cores took 184 s on this
-machine, the device tables included, with one proof of 210 ngspice runs and 6 runs at the crossings.
-`make bench` times one candidate at about 0.45 s on one core, at best of seven, against the 0.1 s of the
-architecture notes' budget.
+The area model prices a sizing with every body on its rail and one gate per device on the dense two-row cell
+(doc/layout.md), and every other on the row floorplan. The choice study searched one choice, every body on its
+rail with no stacks, and found 29.43 um2 in 704 evaluations. Its other 15 trials drew 13 choices, each with a
+mid-rail body or a stack and so priced on the row floorplan, whose least areas (79.07 to 124.12 um2) lie above
+that, and the first choice twice more. sizing/sized.md lists the trials. The sizing met every binding row in
+its first proof and at both crossings, so no refinement ran. `make size JOBS=4` on four cores took about
+4 minutes on this machine, the device tables included, with one proof of 210 ngspice runs and 6 runs at the
+crossings. `make bench` times one candidate at about 0.45 s on one core, at best of seven, against the 0.1 s
+of the architecture notes' budget.
 
-The devices P1, N1, P2, N2, N4 and TN sit at their least size. N3 and P4 carry the restoring current of
-state 0, and P3 and TP the +1 read, which the read-time guard holds to 4.5 ns on 45 fF.
+On the row floorplan the same search had found N3 at 0.61 um and 78.48 um2. The dense cell prices width
+differently: a device's width sets its row's height and its length the row's width, and the rows share one
+width. So the search ends one grid step narrower in N3, with every other size the same, and the dense cell is
+29.43 um2, 2.7 times smaller. The devices P1, N1, P2, N2, N4 and TN sit at their least size. N3 and P4 carry
+the restoring current of state 0, and P3 and TP the +1 read, which the read-time guard holds to 4.5 ns on
+45 fF.
 
 | row | limit | predicted worst | proven worst (schematic) |
 |---|---|---|---|
 | hold_margin | at least 100 mV | 489.5 mV (fs 125 C) | 492.0 mV (fs 125 C) |
 | mc_hold_margin | at least 50 mV | 558.2 mV (tt 27 C, no mismatch) | 535.2 mV (tt sample 6) |
-| restore_current | at least 1000 nA | 5030.9 nA (ss -40 C) | 5346.6 nA (ss -40 C) |
+| restore_current | at least 1000 nA | 5014.6 nA (ss -40 C) | 5331 nA (ss -40 C) |
 | hold_current | at most 1000 pA | 4.25 pA (ff 27 C) | 4.10 pA (ff 27 C) |
 | writes | 6 of 6 | 6 | 6 |
 | read_flips | 0 | 0 | 0 |
-| area | at most 250 um2 | 78.48 um2 (area model) | judged on the layout by signoff run |
+| area | at most 250 um2 | 29.43 um2 (area model) | judged on the layout by signoff run |
 
-These figures come from the `make size` run on the device tables with 0.2 V drain steps and ten body points.
-On the earlier, finer tables the same search found P3 at 0.62 um, N3 at 0.49 um and TP at 0.48 um, at the
-same area. The sized variant is signed off on its RC-extracted layout by CI beside the first variant.
-doc/montecarlo.md and doc/crossings.md hold its 500-sample Monte Carlo and its crossings.
+These figures come from the `make size` run on the dense cell's area model. The sized variant is signed off on
+its RC-extracted dense layout by CI beside the first variant. doc/montecarlo.md and doc/crossings.md hold the
+500-sample Monte Carlo and the crossings of the earlier sizing, with N3 at 0.61 um on the row floorplan; the
+crossings of this sizing on its dense layout are in sizing/sized.md.
 
 ## The equations against ngspice alone
+
+The study below was run before the dense cell, when every sizing was priced on the row floorplan; its areas
+are row-floorplan areas, and it has not been run again.
 
 `make study` (llatrit/study.py) sets the sizer beside an optimiser that sees only ngspice, for the same
 objective and search space, with three seeds each (20261224, 20261225 and 20261226) and the same cap of 1500

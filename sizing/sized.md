@@ -8,7 +8,7 @@ Every binding row of the sizing sized is met in its proof through signoff.
 |---|---|---|---|---|---|---|---|
 | hold_margin | at least 100 mV | margin_min_mv at least 200 mV | 489.54 mV | fs 125 C | 491.96 mV | fs temp=125 | met on the schematic |
 | mc_hold_margin | at least 50 mV |  | 558.2 mV | tt 27 C, no mismatch | 535.17 mV | tt sample 6 | met on the schematic |
-| restore_current | at least 1000 nA | restore_min_na at least 5000 nA | 5030.9 nA | ss -40 C | 5346.6 nA | ss temp=-40 | met on the schematic |
+| restore_current | at least 1000 nA | restore_min_na at least 5000 nA | 5014.6 nA | ss -40 C | 5331 nA | ss temp=-40 | met on the schematic |
 | hold_current | at most 1000 pA | hold_current_max_pa at most 200 pA at 27 C | 4.2493 pA | ff 27 C | 4.0984 pA | ff | met on the schematic |
 | writes | at least 6 of 6 | writes_ok at least 6 of 6; write_push_min_na at least 5000 nA | 6 of 6 | tt -40 C | 6 of 6 | tt temp=-40 | met on the schematic |
 | read_flips | at most 0 states | read_flips at most 0 states; read_margin_mv at least 100 mV | 0 states | tt -40 C | 0 states | tt temp=-40 | met on the schematic |
@@ -16,8 +16,8 @@ Every binding row of the sizing sized is met in its proof through signoff.
 | read_outcomes | at most 0 states |  | none |  | 0 states | tt temp=-40 | met on the schematic |
 | mc_read_outcomes | at most 0 states |  | none |  | 0 states | tt sample 1 | met on the schematic |
 | states_held | at least 3 of 3 |  | none |  | 3 of 3 | tt | met on the schematic |
-| area | at most 250 um2 | area model at most 250 um2, the objective | 78.477 um2 | area model |  |  | judged on the layout by signoff run |
-| area_stretch | at most 120 um2 |  | 78.477 um2 | area model |  |  | judged on the layout by signoff run |
+| area | at most 250 um2 | area model at most 250 um2, the objective | 29.426 um2 | area model |  |  | judged on the layout by signoff run |
+| area_stretch | at most 120 um2 |  | 29.426 um2 | area model |  |  | judged on the layout by signoff run |
 | hold_current_stretch | at most 100 pA |  | 4.2493 pA | ff 27 C | 4.0984 pA | ff | met on the schematic (stretch) |
 | mc_writes | at least 6 of 6 |  | 6 of 6 | tt 27 C, no mismatch | 6 of 6 | tt sample 1 | met on the schematic (stretch) |
 
@@ -29,22 +29,22 @@ The optuna study's trials, each a search on the equations.
 
 | Trial | Bodies of N1, N3, P2 | Stacks | Value | Outcome |
 |---|---|---|---|---|
-| 1 | rrr | none | 78.48 | area 78.48 um2, 714 evaluations |
-| 2 | mmr | N2 2, N4 2, P1 2, P2 2, P3 2, P4 2, TP 2 | 119.46 | not searched, its least area 119.46 um2 is not below the best found, 78.48 um2 |
-| 3 | mmm | N1 2, N2 2, N3 2, N4 2, P1 2, P3 2, P4 2 | 124.12 | not searched, its least area 124.12 um2 is not below the best found, 78.48 um2 |
-| 4 | rmr | N3 2, N4 2, P4 2, TN 2, TP 2 | 112.36 | not searched, its least area 112.36 um2 is not below the best found, 78.48 um2 |
-| 5 | rmm | P1 2, P2 2, P4 2, TN 2, TP 2 | 116.13 | not searched, its least area 116.13 um2 is not below the best found, 78.48 um2 |
-| 6 | mmr | N3 2, P1 2, P3 2 | 104.55 | not searched, its least area 104.55 um2 is not below the best found, 78.48 um2 |
-| 7 | rrr | N1 2, N3 2, N4 2, P2 2 | 82.95 | not searched, its least area 82.95 um2 is not below the best found, 78.48 um2 |
-| 8 | rmm | N1 2, N4 2, TN 2, TP 2 | 112.95 | not searched, its least area 112.95 um2 is not below the best found, 78.48 um2 |
-| 9 | rrr | N1 2, P1 2, P2 2, P4 2, TN 2 | 86.17 | not searched, its least area 86.17 um2 is not below the best found, 78.48 um2 |
-| 10 | mrm | P3 2, P4 2, TP 2 | 108.60 | not searched, its least area 108.60 um2 is not below the best found, 78.48 um2 |
-| 11 | rrr | none | 78.48 | met before, not searched again |
-| 12 | rrr | none | 78.48 | met before, not searched again |
-| 13 | rrr | N4 2, P2 2, P3 2 | 79.07 | not searched, its least area 79.07 um2 is not below the best found, 78.48 um2 |
-| 14 | mmr | N2 2, N4 2 | 101.11 | not searched, its least area 101.11 um2 is not below the best found, 78.48 um2 |
-| 15 | mmr | P4 2, TN 2 | 100.88 | not searched, its least area 100.88 um2 is not below the best found, 78.48 um2 |
-| 16 | rmr | P1 2, P2 2 | 100.64 | not searched, its least area 100.64 um2 is not below the best found, 78.48 um2 |
+| 1 | rrr | none | 29.43 | area 29.43 um2, 704 evaluations |
+| 2 | mmr | N2 2, N4 2, P1 2, P2 2, P3 2, P4 2, TP 2 | 119.46 | not searched, its least area 119.46 um2 is not below the best found, 29.43 um2 |
+| 3 | mmm | N1 2, N2 2, N3 2, N4 2, P1 2, P3 2, P4 2 | 124.12 | not searched, its least area 124.12 um2 is not below the best found, 29.43 um2 |
+| 4 | rmr | N3 2, N4 2, P4 2, TN 2, TP 2 | 112.36 | not searched, its least area 112.36 um2 is not below the best found, 29.43 um2 |
+| 5 | rmm | P1 2, P2 2, P4 2, TN 2, TP 2 | 116.13 | not searched, its least area 116.13 um2 is not below the best found, 29.43 um2 |
+| 6 | mmr | N3 2, P1 2, P3 2 | 104.55 | not searched, its least area 104.55 um2 is not below the best found, 29.43 um2 |
+| 7 | rrr | N1 2, N3 2, N4 2, P2 2 | 82.95 | not searched, its least area 82.95 um2 is not below the best found, 29.43 um2 |
+| 8 | rmm | N1 2, N4 2, TN 2, TP 2 | 112.95 | not searched, its least area 112.95 um2 is not below the best found, 29.43 um2 |
+| 9 | rrr | N1 2, P1 2, P2 2, P4 2, TN 2 | 86.17 | not searched, its least area 86.17 um2 is not below the best found, 29.43 um2 |
+| 10 | mrm | P3 2, P4 2, TP 2 | 108.60 | not searched, its least area 108.60 um2 is not below the best found, 29.43 um2 |
+| 11 | rrr | none | 29.43 | met before, not searched again |
+| 12 | rrr | none | 29.43 | met before, not searched again |
+| 13 | rrr | N4 2, P2 2, P3 2 | 79.07 | not searched, its least area 79.07 um2 is not below the best found, 29.43 um2 |
+| 14 | mmr | N2 2, N4 2 | 101.11 | not searched, its least area 101.11 um2 is not below the best found, 29.43 um2 |
+| 15 | mmr | P4 2, TN 2 | 100.88 | not searched, its least area 100.88 um2 is not below the best found, 29.43 um2 |
+| 16 | rmr | P1 2, P2 2 | 100.64 | not searched, its least area 100.64 um2 is not below the best found, 29.43 um2 |
 
 ## Proofs
 
@@ -52,7 +52,7 @@ The choices taken to the proof, least area first. A met proof is run at the cros
 
 | Sizing | Area model, um2 | Proof | Crossings | Runs in the proof | Runs at the crossings | Runs in refinement |
 |---|---|---|---|---|---|---|
-| rrr | 78.48 | every binding row met | every row met | 210 | 6 | 0 |
+| rrr | 29.43 | every binding row met | every row met | 210 | 6 | 0 |
 
 ## Read times
 
@@ -83,12 +83,12 @@ The chosen sizing at the crossings, through `signoff sim` on the RC-extracted la
 | Point | Row | Worst | Status |
 |---|---|---|---|
 | ss -40 C 3.0 V | hold_margin | 498.95 mV | met |
-| ss -40 C 3.0 V | restore_current | 2858.7 nA | met |
+| ss -40 C 3.0 V | restore_current | 2850.8 nA | met |
 | ss -40 C 3.0 V | writes | 6 of 6 | met |
 | ss -40 C 3.0 V | read_flips | 0 states | met |
 | ss -40 C 3.0 V | read_outcomes | 0 states | met |
 | ff 125 C 3.0 V | hold_margin | 485.38 mV | met |
-| ff 125 C 3.0 V | restore_current | 7587.4 nA | met |
+| ff 125 C 3.0 V | restore_current | 7554.8 nA | met |
 | ff 125 C 3.0 V | writes | 6 of 6 | met |
 | ff 125 C 3.0 V | read_flips | 0 states | met |
 | ff 125 C 3.0 V | read_outcomes | 0 states | met |

@@ -11,11 +11,11 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 JOBS ?= $(shell nproc)
 VENV_PATH := PATH=$(CURDIR)/.venv/bin:$$PATH
 GDS ?= build/$(VARIANT)/gds
-# cells that signoff checks for DRC and LVS only: the body choices, a sizing with every kind of stack, and a
-# sizing of mixed widths and lengths on the dense cell
+# cells that signoff checks for DRC and LVS only: the body choices, a sizing with every kind of stack, and on
+# the dense cell a sizing of mixed widths and lengths and one of stacks
 LAYOUT_ONLY := build/$(VARIANT)/layout_only
 STACKED ?= tests/cases/stacked.toml
-DENSE_CASE ?= tests/cases/dense_wide.toml
+DENSE_CASES ?= dense_wide dense_stacked
 BODIES ?= all
 
 .PHONY: all venv cells rebuild layout picture tables predict beside size study bench signoff mc test area clean
@@ -37,7 +37,7 @@ cells: venv
 rebuild: venv
 	$(PYTHON) -m llatrit netlist $(SIZING) --out build/$(VARIANT)/cells --bodies $(LAYOUT_ONLY)
 	$(PYTHON) -m llatrit netlist $(STACKED) --out $(LAYOUT_ONLY) --suffix _stacked
-	$(PYTHON) -m llatrit netlist $(DENSE_CASE) --out $(LAYOUT_ONLY) --suffix _dense_wide
+	$(foreach case,$(DENSE_CASES),$(PYTHON) -m llatrit netlist tests/cases/$(case).toml --out $(LAYOUT_ONLY) --suffix _$(case) &&) true
 
 # The kit's PCell library writes its preprocessed modules to fixed names in TMPDIR, so layouts built at
 # the same time (as signoff's faults do) each get a folder of their own. FLOORPLAN=auto then redraws
@@ -52,12 +52,12 @@ layout: venv
 	$(if $(STACKED),&& KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$folder klayout -zz -r layout/trit_layout.py -rd sizing=$(STACKED) -rd out=$(GDS) -rd suffix=_stacked); \
 	status=$$?; rm -rf $$folder; exit $$status
 	$(if $(filter-out rows,$(FLOORPLAN)),$(PYTHON) layout/dense_layout.py $(SIZING) --out $(GDS) --floorplan $(FLOORPLAN))
-	$(if $(DENSE_CASE),$(PYTHON) layout/dense_layout.py $(DENSE_CASE) --out $(GDS) --floorplan dense --suffix _dense_wide)
+	$(foreach case,$(DENSE_CASES),$(PYTHON) layout/dense_layout.py tests/cases/$(case).toml --out $(GDS) --floorplan dense --suffix _$(case) &&) true
 
 # doc/dense_cell.png: the sized sizing on the row floorplan and on the dense cell, drawn from their GDS
 picture: venv
-	$(MAKE) layout VARIANT=$(SIZED) GDS=build/picture/rows FLOORPLAN=rows BODIES= STACKED= DENSE_CASE=
-	$(MAKE) layout VARIANT=$(SIZED) GDS=build/picture/dense FLOORPLAN=dense BODIES= STACKED= DENSE_CASE=
+	$(MAKE) layout VARIANT=$(SIZED) GDS=build/picture/rows FLOORPLAN=rows BODIES= STACKED= DENSE_CASES=
+	$(MAKE) layout VARIANT=$(SIZED) GDS=build/picture/dense FLOORPLAN=dense BODIES= STACKED= DENSE_CASES=
 	$(PYTHON) layout/picture.py --out doc/dense_cell.png \
 		build/picture/rows/trit_cell.gds "trit_cell of sizing/$(SIZED).toml on the row floorplan" \
 		build/picture/dense/trit_cell.gds "the same sizing on the dense cell"

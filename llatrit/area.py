@@ -1,6 +1,6 @@
 """Cell area of a sizing, from the floorplan that the layout generator draws, without drawing it.
 
-A sizing that the dense two-row cell can draw (every body on its rail, one gate per device) is priced on it,
+A sizing that the dense two-row cell can draw (every body on its rail, one finger per device) is priced on it,
 since that is how make layout draws it; any other on the row floorplan, which draws every option."""
 
 import dataclasses

@@ -41,11 +41,13 @@ GATE_TO_WIDER = SPACING["Gat.d"] + SPACING["Cnt.c"]
 CONTACT = SPACING["Cnt.a"]
 STRIP_HALF = CONTACT / 2 + SPACING["Cnt.c"]  # Activ beyond a strip's centre
 BREAK = 2 * STRIP_HALF + SPACING["Act.b"]  # strip centre to strip centre across a diffusion break
+INNER = 2 * GATE_TO_CONTACT + CONTACT  # gate to gate across a stack's inner strip
 
 # Pads: contact on GatPoly, Via1 and Via2, each (half width, half height). The gate pad's Metal1 carries a Via1
 # alone, so it is grown to the Metal1 area rule.
 POLY_PAD = CONTACT / 2 + SPACING["Cnt.d"]
 GATE_METAL = (0.15, 0.155)
+GATE_METAL_NARROW = (0.105, 0.215)
 VIA1_SIZE = 0.19
 VIA2_SIZE = 0.19
 VIA_METAL1 = (0.145, 0.105)
@@ -86,13 +88,28 @@ class Placed:
     right_net: str
     row: int  # 0 the p row, 1 the n row
     column: int
+    gates: int = 1  # a series stack's gates, which share their inner strips
     gate_left: float = 0.0
     left: int = 0
     right: int = 0
 
     @property
+    def span(self):
+        """From the first gate's left edge to the last gate's right edge."""
+        return round(self.gates * self.length + (self.gates - 1) * INNER, 6)
+
+    @property
     def gate_right(self):
-        return round(self.gate_left + self.length, 6)
+        return round(self.gate_left + self.span, 6)
+
+    def fingers(self):
+        """(left, right) of each gate."""
+        return [(round(self.gate_left + index * (self.length + INNER), 6),
+                 round(self.gate_left + index * (self.length + INNER) + self.length, 6)) for index in range(self.gates)]
+
+    def inner_strips(self):
+        """The x of each strip between two gates of a stack."""
+        return [round(left - GATE_TO_CONTACT - CONTACT / 2, 6) for left, _ in self.fingers()[1:]]
 
 
 def owners(rows, row, strip):
@@ -108,10 +125,10 @@ def refuse(chosen):
     if moved:
         return (f"the dense cell has no isolated island, so it draws every body on its rail; {', '.join(moved)} "
                 f"{'has' if len(moved) == 1 else 'have'} the mid rail")
-    split = [name for name, device in chosen.devices.items() if device.ng != 1 or device.stack != 1]
+    split = [name for name, device in chosen.devices.items() if device.ng != 1]
     if split:
-        return (f"the dense cell draws one gate per device; {', '.join(split)} "
-                f"{'has' if len(split) == 1 else 'have'} fingers or a stack")
+        return (f"the dense cell draws one finger per device, with its stack in series; {', '.join(split)} "
+                f"{'has' if len(split) == 1 else 'have'} fingers")
     return None
 
 
@@ -135,7 +152,7 @@ class Rows:
             placed = []
             for row, (name, left, right) in enumerate(pair):
                 device = chosen.devices[name]
-                placed.append(Placed(name, device.model, device.w, device.l, left, right, row, index))
+                placed.append(Placed(name, device.model, device.w, device.l, left, right, row, index, device.stack))
             self.columns.append(placed)
             self.devices |= {device.name: device for device in placed}
         self.breaks = tuple(index for index in breaks if index < len(columns) - 1)
@@ -145,12 +162,12 @@ class Rows:
             if index and index - 1 in self.breaks:
                 x = on_grid(x + BREAK)
                 self.strips.append(x)
-            length = max(device.length for device in pair)
+            span = max(device.span for device in pair)
             gate = on_grid(x + CONTACT / 2 + max(self.space(device, "left") for device in pair))
-            x = on_grid(gate + length + max(self.space(device, "right") for device in pair) + CONTACT / 2)
+            x = on_grid(gate + span + max(self.space(device, "right") for device in pair) + CONTACT / 2)
             self.strips.append(x)
             for device in pair:
-                device.gate_left = on_grid(gate + (length - device.length) / 2)
+                device.gate_left = on_grid(gate + (span - device.span) / 2)
                 device.left, device.right = len(self.strips) - 2, len(self.strips) - 1
 
         # each strip's net and widest Activ in each row
@@ -180,6 +197,19 @@ class Rows:
         pair = self.columns[column]
         return on_grid((min(d.gate_left for d in pair) + max(d.gate_right for d in pair)) / 2)
 
+    def crowded(self, x, column, row):
+        """Whether a gate contact at x stands closer to a strip of its row than a wide pad allows."""
+        device = self.columns[column][row]
+        strips = [self.strips[device.left], self.strips[device.right], *device.inner_strips()]
+        return min(abs(x - strip) for strip in strips) < GATE_METAL[0] + STRIP_METAL_HALF + SPACING["M1.b"] - 1e-9
+
+    def contact_x(self, column, row):
+        """The centre of the gate, of the device in the given row, nearest the column's centre: the gate contact
+        sits on a gate, never over a stack's inner strip."""
+        middle = self.gate_x(column)
+        left, right = min(self.columns[column][row].fingers(), key=lambda finger: abs((finger[0] + finger[1]) / 2 - middle))
+        return on_grid((left + right) / 2)
+
 
 def pad(drawing, layer, x, y, half):
     drawing.box(layer, Box(on_grid(x - half[0]), on_grid(y - half[1]), on_grid(x + half[0]), on_grid(y + half[1])))
@@ -201,13 +231,14 @@ def via2(drawing, x, y):
     pad(drawing, "Metal3", x, y, VIA_METAL3)
 
 
-def gate_contact(drawing, x, y):
-    """A contact on GatPoly with its Metal1 pad and a Via1 on top."""
+def gate_contact(drawing, x, y, narrow=False):
+    """A contact on GatPoly with its Metal1 pad and a Via1 on top. A narrow one, for a gate shorter than 0.45 um
+    between two strips, turns its pads upright so that they keep Metal1 spacing from the strips."""
     square(drawing, "GatPoly", x, y, 2 * POLY_PAD)
     square(drawing, "Cont", x, y, CONTACT)
-    pad(drawing, "Metal1", x, y, GATE_METAL)
+    pad(drawing, "Metal1", x, y, GATE_METAL_NARROW if narrow else GATE_METAL)
     square(drawing, "Via1", x, y, VIA1_SIZE)
-    pad(drawing, "Metal2", x, y, VIA_METAL2)
+    pad(drawing, "Metal2", x, y, VIA_METAL2[::-1] if narrow else VIA_METAL2)
 
 
 def vertical(drawing, layer, x, bottom, top, half):
@@ -276,12 +307,21 @@ def draw_devices(drawing, rows, place):
         contacts = tuple(abs(drawn[(device.row, strip)] - device.width) < 1e-9 and owner == device.name
                          for strip, owner in ((device.left, owners(rows, device.row, device.left)),
                                               (device.right, owners(rows, device.row, device.right))))
-        params = {"model": device.model, "w": device.width, "l": device.length, "contacts": contacts,
+        params = {"model": device.model, "w": device.width, "l": device.length, "stack": device.gates, "contacts": contacts,
                   "end_space": (round(device.gate_left - left - reach, 6), round(right - device.gate_right - reach, 6))}
         instance = library["mos"].generate(name=device.name, params=params)
         bottom = place.p_bottom if device.row == 0 else -device.width
         instance.xy = np.array([round(left * 1000), round(bottom * 1000)])
         placed_shapes(drawing, instance, DEVICE_LAYERS)
+
+        # A stack's inner strip joins nothing; its Metal1 is grown into the gap to the Metal1 area rule.
+        shortest = snap(SPACING["M1.d"] / CONTACT)
+        if device.width < shortest:
+            for x in device.inner_strips():
+                if device.row == 0:
+                    vertical(drawing, "Metal1", x, on_grid(place.p_bottom + device.width - shortest), place.p_bottom, STRIP_METAL_HALF)
+                else:
+                    vertical(drawing, "Metal1", x, 0.0, on_grid(shortest - device.width), STRIP_METAL_HALF)
         activs.append((device, Box(on_grid(left - STRIP_HALF), on_grid(bottom), on_grid(right + STRIP_HALF),
                                    on_grid(bottom + device.width))))
 
@@ -326,27 +366,37 @@ def plan(chosen, name="trit_cell", access=True):
 
     # X's gates joined by a poly bar in the gap, contacted at the first
     gate_net = {0: "X", 1: "X", 2: "v1", 3: "v2"}
-    x_gates = [rows.gate_x(column) for column, net in gate_net.items() if net == "X"]
+    x_columns = [column for column, net in gate_net.items() if net == "X"]
     for column in range(len(columns)):
         if column == ACCESS_COLUMN:
             continue
         p_device, n_device = rows.columns[column]
-        narrow, wide = sorted((p_device, n_device), key=lambda device: device.length)
-        drawing.box("GatPoly", Box(narrow.gate_left, place.n_top, narrow.gate_right, place.p_bottom))
-        # the wider gate stops where the narrower device's own gate extension begins
-        if wide.row == 0:
-            drawing.box("GatPoly", Box(wide.gate_left, on_grid(place.n_top + GATE_EXTENSION), wide.gate_right, place.p_bottom))
-        else:
-            drawing.box("GatPoly", Box(wide.gate_left, place.n_top, wide.gate_right, on_grid(place.p_bottom - GATE_EXTENSION)))
-    bar = Box(on_grid(x_gates[0] - POLY_PAD), on_grid(level_mid - POLY_PAD), on_grid(x_gates[-1] + POLY_PAD),
-              on_grid(level_mid + POLY_PAD))
-    drawing.box("GatPoly", bar)
+        if p_device.gates == n_device.gates == 1:
+            narrow, wide = sorted((p_device, n_device), key=lambda device: device.length)
+            drawing.box("GatPoly", Box(narrow.gate_left, place.n_top, narrow.gate_right, place.p_bottom))
+            # the wider gate stops where the narrower device's own gate extension begins
+            if wide.row == 0:
+                drawing.box("GatPoly", Box(wide.gate_left, on_grid(place.n_top + GATE_EXTENSION), wide.gate_right, place.p_bottom))
+            else:
+                drawing.box("GatPoly", Box(wide.gate_left, place.n_top, wide.gate_right, on_grid(place.p_bottom - GATE_EXTENSION)))
+            continue
+        # a stack's gates each reach a poly bar on the middle level, which joins them to the other row's
+        for left, right in p_device.fingers():
+            drawing.box("GatPoly", Box(left, on_grid(level_mid - POLY_PAD), right, place.p_bottom))
+        for left, right in n_device.fingers():
+            drawing.box("GatPoly", Box(left, place.n_top, right, on_grid(level_mid + POLY_PAD)))
+        if column not in x_columns:
+            drawing.box("GatPoly", Box(min(p_device.gate_left, n_device.gate_left), on_grid(level_mid - POLY_PAD),
+                                       max(p_device.gate_right, n_device.gate_right), on_grid(level_mid + POLY_PAD)))
+    x_left = min(device.gate_left for column in x_columns for device in rows.columns[column])
+    x_right = max(device.gate_right for column in x_columns for device in rows.columns[column])
+    drawing.box("GatPoly", Box(x_left, on_grid(level_mid - POLY_PAD), x_right, on_grid(level_mid + POLY_PAD)))
 
     # gate contacts: X and v1 on the high level with Metal2 up to their tracks, v2 on the low level down to its
-    contact_x = {"X": x_gates[0], "v1": rows.gate_x(2), "v2": rows.gate_x(3)}
-    gate_contact(drawing, contact_x["X"], level_high)
-    gate_contact(drawing, contact_x["v1"], level_high)
-    gate_contact(drawing, contact_x["v2"], level_low)
+    contact_x = {"X": rows.contact_x(x_columns[0], 0), "v1": rows.contact_x(2, 0), "v2": rows.contact_x(3, 1)}
+    gate_contact(drawing, contact_x["X"], level_high, rows.crowded(contact_x["X"], x_columns[0], 0))
+    gate_contact(drawing, contact_x["v1"], level_high, rows.crowded(contact_x["v1"], 2, 0))
+    gate_contact(drawing, contact_x["v2"], level_low, rows.crowded(contact_x["v2"], 3, 1))
     # each as wide as the via pads it joins, which leaves no notch
     vertical(drawing, "Metal2", contact_x["v1"], level_high, place.p_track("v1"), VIA_METAL2[0])
     vertical(drawing, "Metal2", contact_x["v2"], level_low, place.n_track("v2"), VIA_METAL2[0])
@@ -423,11 +473,17 @@ def plan(chosen, name="trit_cell", access=True):
     if access:
         pair = rows.columns[ACCESS_COLUMN]
         p_device, n_device = pair
-        x = rows.gate_x(ACCESS_COLUMN)
-        drawing.box("GatPoly", Box(p_device.gate_left, on_grid(level_high - POLY_PAD), p_device.gate_right, place.p_bottom))
-        drawing.box("GatPoly", Box(n_device.gate_left, place.n_top, n_device.gate_right, on_grid(level_low + POLY_PAD)))
-        for level, reach in ((level_high, 1), (level_low, -1)):
-            gate_contact(drawing, x, level)
+        # SELB's gates down to a bar on the high level, SEL's up to one on the low level, each contacted
+        for device, level in ((p_device, level_high), (n_device, level_low)):
+            for left, right in device.fingers():
+                if device.row == 0:
+                    drawing.box("GatPoly", Box(left, on_grid(level - POLY_PAD), right, place.p_bottom))
+                else:
+                    drawing.box("GatPoly", Box(left, place.n_top, right, on_grid(level + POLY_PAD)))
+            drawing.box("GatPoly", Box(device.gate_left, on_grid(level - POLY_PAD), device.gate_right, on_grid(level + POLY_PAD)))
+        for level, reach, row in ((level_high, 1, 0), (level_low, -1, 1)):
+            x = rows.contact_x(ACCESS_COLUMN, row)
+            gate_contact(drawing, x, level, rows.crowded(x, ACCESS_COLUMN, row))
             # the Metal2 pad grown away from the gap to the Metal2 area rule
             height = snap(SPACING["M2.d"] / (2 * VIA_METAL2[0]))
             near = level - reach * VIA_METAL2[1]

@@ -37,7 +37,7 @@ def drawn():
     # one KLayout at a time on each core
     def draw(name):
         path, folder = paths[name]
-        return subprocess.run(["make", "-s", "layout", f"SIZING={path}", f"GDS={folder}", "BODIES=", "STACKED=", "DENSE_CASE="],
+        return subprocess.run(["make", "-s", "layout", f"SIZING={path}", f"GDS={folder}", "BODIES=", "STACKED=", "DENSE_CASES="],
                               capture_output=True, text=True)
 
     with concurrent.futures.ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:

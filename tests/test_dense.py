@@ -75,8 +75,7 @@ def test_a_gate_beside_a_wider_shared_strip_keeps_gat_d(sized):
 
 @pytest.mark.parametrize("change, words", [
     ({"bodies": {"N1": "mid", "N3": "rail", "P2": "rail"}}, "N1 has the mid rail"),
-    ({"ng": ("P4", 2)}, "P4 has fingers or a stack"),
-    ({"stack": ("N3", 2)}, "N3 has fingers or a stack"),
+    ({"ng": ("P4", 2)}, "P4 has fingers"),
 ])
 def test_a_sizing_the_dense_cell_cannot_draw_is_refused_and_priced_on_the_rows(sized, change, words):
     chosen = sized
@@ -114,3 +113,30 @@ def test_the_model_orders_two_sizings_of_unequal_area_as_drawn(sized, order):
     drawn = [outline.width * outline.height for outline in drawn]
     assert (modelled[0] < modelled[1]) == (drawn[0] < drawn[1])
     assert max(pair, key=lambda chosen: area.model(chosen)["trit_cell"].area) is wider
+
+
+def test_a_stack_is_drawn_in_its_row_with_its_gates_in_series(sized):
+    stacked = sizing.load("tests/cases/dense_stacked.toml")
+    assert dense.refuse(stacked) is None and area.drawn_by(stacked) == "dense"
+    rows = dense.Rows(stacked, dense.COLUMNS, dense.BREAK_AFTER)
+    tp = rows.devices["TP"]
+    assert tp.gates == 3 and len(tp.fingers()) == 3 and len(tp.inner_strips()) == 2
+    # gates one inner strip apart, all inside the device's own strips
+    lefts = [left for left, _ in tp.fingers()]
+    assert [round(b - a, 6) for a, b in zip(lefts, lefts[1:])] == [round(tp.length + dense.INNER, 6)] * 2
+    assert rows.strips[tp.left] < tp.gate_left and tp.gate_right < rows.strips[tp.right]
+    # the single-gate device of a stacked column is centred in it
+    p1, n1 = rows.columns[1]
+    assert (p1.gate_left + p1.gate_right) / 2 == pytest.approx((n1.gate_left + n1.gate_right) / 2, abs=0.0051)
+
+
+def test_a_lone_inner_strip_gets_metal1_to_the_area_rule():
+    stacked = sizing.load("tests/cases/dense_stacked.toml")
+    drawing = dense.plan(stacked)
+    rows = dense.Rows(stacked, dense.COLUMNS, dense.BREAK_AFTER)
+    for name in ("P1", "N4", "TP"):
+        device = rows.devices[name]
+        for x in device.inner_strips():
+            metal = [box for box in boxes(drawing, "Metal1") if box.left <= x <= box.right
+                     and (box.bottom >= dense.GAP - 0.6 if device.row == 0 else box.top <= 0.6)]
+            assert sum(box.width * box.height for box in metal) >= floorplan.SPACING["M1.d"] - 1e-9, (name, x)

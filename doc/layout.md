@@ -1,8 +1,8 @@
 # Layout of trit_buffer and trit_cell
 
-A sizing with every body on its rail and one gate per device is drawn as the dense cell: two device rows with
+A sizing with every body on its rail and one finger per device is drawn as the dense cell: two device rows with
 shared diffusion, the way an SRAM bitcell is drawn (llatrit/dense.py, written by layout/dense_layout.py). Any
-other sizing, with a body on the mid rail, fingers or a stack, is drawn on the row floorplan, one row of the
+other sizing, with a body on the mid rail or fingers, is drawn on the row floorplan, one row of the
 kit's PCells (llatrit/floorplan.py, drawn by layout/trit_layout.py). `make layout` draws every cell on the row
 floorplan and then redraws trit_buffer and trit_cell dense wherever the sizing allows; the make variable
 FLOORPLAN selects this (auto, the default), insists on the dense cell (dense), or keeps the rows (rows). The
@@ -65,13 +65,21 @@ writes the GDS with klayout.db. The templates leave out the PCells' pin shapes, 
 and the n-well tie's nBuLay, and the dense cell replaces each device's own implant, well and oxide with one
 over each row.
 
-### What it cannot draw
+### Stacks, and what it cannot draw
 
-The dense cell refuses a sizing with a body on the mid rail (it has no isolated island), or with fingers or a
-stack, and names the reason; those stay on the row floorplan, which draws every option, and the area model
-prices them there. So the sizer's stack choices are priced on the row floorplan, between 79 and 124 um2 in
-sizing/sized.md, and never reach the search. The dense cell of the same sizes has no room for the island in
-two rows, and stacks and fingers in the rows are not drawn yet.
+A series stack stands in its row with its gates one inner strip apart, as the mos template draws it; a lone
+inner strip joins nothing and gets Metal1 grown into the gap to the Metal1 area rule. In a column whose p and n
+devices differ in their count of gates, the shorter is centred in the column, and the gates of a stacked
+column each reach a poly bar on the middle level of the gap, which joins them to the other row's. A gate
+contact stands on a gate, never over an inner strip, and beside a 0.4 um gate between two strips its pads
+stand upright to keep their Metal1 space. tests/cases/dense_stacked.toml, with stacks of two and three gates
+in either row of the X, v1, v2 and access columns, is drawn and checked by every sign-off run.
+
+The dense cell refuses a sizing with a body on the mid rail, since it has no isolated island, or with fingers,
+and names the reason. Those stay on the row floorplan, which draws every option, and the area model prices them
+there, so the sizer's choices with a mid-rail body or fingers cost at least 79 um2 and never reach the search.
+Fingers in the rows are not drawn yet: a device of two fingers ends in the same net at both sides, which the
+order above cannot share.
 
 ## Floorplan
 
@@ -140,7 +148,7 @@ the drawn outline is the plan's by construction; the test also fails a doctored 
 
 ## Checks
 
-Every CI run signs off both variants, and each run checks fourteen cells in DRC and LVS: trit_buffer and
+Every CI run signs off both variants, and each run checks sixteen cells in DRC and LVS: trit_buffer and
 trit_cell (on the row floorplan for first, dense for sized), trit_buffer with each of the eight body choices,
 trit_buffer_stacked and trit_cell_stacked from tests/cases/stacked.toml, which has stacks of two and three
 gates, with one and two fingers, in every region and on the access pair, and trit_buffer_dense_wide and

@@ -62,8 +62,8 @@ searched, and optuna is given that least area. A choice that comes up again is n
 The study's first trial is the choice of least possible area, every body on its rail and no stacks, which is
 where a designer would start. With the guard bands of sizing/search.toml, every later choice has a least area
 above the 29.43 um2 that the first one reaches on the dense cell, so the study searches once (sizing/sized.md
-lists the 16 trials). A mid-rail body needs the island and a stack or fingers the row floorplan, since the
-dense cell draws neither (doc/layout.md), so each of those choices costs at least 79 um2.
+lists the 16 trials). The choices with stacks of two cost 2.7 to 5.9 um2 more at the least on the dense cell, and a mid-rail body
+needs the island, which only the row floorplan draws (doc/layout.md), at 100 um2 or more.
 
 The choices with a feasible sizing go to the proof, least area first, two at most, until one meets every
 binding row.
@@ -148,11 +148,12 @@ doc/predictions.md sets the predicted hold margin, restoring current, hold curre
 
 ## The sizer's sizing
 
-The area model prices a sizing with every body on its rail and one gate per device on the dense two-row cell
-(doc/layout.md), and every other on the row floorplan. The choice study searched one choice, every body on its
-rail with no stacks, and found 29.43 um2 in 704 evaluations. Its other 15 trials drew 13 choices, each with a
-mid-rail body or a stack and so priced on the row floorplan, whose least areas (79.07 to 124.12 um2) lie above
-that, and the first choice twice more. sizing/sized.md lists the trials. The sizing met every binding row in
+The area model prices a sizing with every body on its rail and one finger per device on the dense two-row cell
+(doc/layout.md), stacks included, and every other on the row floorplan. The choice study searched one choice,
+every body on its rail with no stacks, and found 29.43 um2 in 704 evaluations. Its other 15 trials drew 13
+choices whose least areas lie above that: 32.12 to 35.27 um2 for the three with every body on its rail and
+some stacks, priced on the dense cell, and 100.64 to 124.12 um2 for the ten with a mid-rail body, priced on
+the row floorplan. It drew the first choice twice more. sizing/sized.md lists the trials. The sizing met every binding row in
 its first proof and at both crossings, so no refinement ran. `make size JOBS=4` on four cores took about
 4 minutes on this machine, the device tables included, with one proof of 210 ngspice runs and 6 runs at the
 crossings. `make bench` times one candidate at about 0.45 s on one core, at best of seven, against the 0.1 s

@@ -35,13 +35,13 @@ The optuna study's trials, each a search on the equations.
 | 4 | rmr | N3 2, N4 2, P4 2, TN 2, TP 2 | 112.36 | not searched, its least area 112.36 um2 is not below the best found, 29.43 um2 |
 | 5 | rmm | P1 2, P2 2, P4 2, TN 2, TP 2 | 116.13 | not searched, its least area 116.13 um2 is not below the best found, 29.43 um2 |
 | 6 | mmr | N3 2, P1 2, P3 2 | 104.55 | not searched, its least area 104.55 um2 is not below the best found, 29.43 um2 |
-| 7 | rrr | N1 2, N3 2, N4 2, P2 2 | 82.95 | not searched, its least area 82.95 um2 is not below the best found, 29.43 um2 |
+| 7 | rrr | N1 2, N3 2, N4 2, P2 2 | 35.27 | not searched, its least area 35.27 um2 is not below the best found, 29.43 um2 |
 | 8 | rmm | N1 2, N4 2, TN 2, TP 2 | 112.95 | not searched, its least area 112.95 um2 is not below the best found, 29.43 um2 |
-| 9 | rrr | N1 2, P1 2, P2 2, P4 2, TN 2 | 86.17 | not searched, its least area 86.17 um2 is not below the best found, 29.43 um2 |
+| 9 | rrr | N1 2, P1 2, P2 2, P4 2, TN 2 | 34.93 | not searched, its least area 34.93 um2 is not below the best found, 29.43 um2 |
 | 10 | mrm | P3 2, P4 2, TP 2 | 108.60 | not searched, its least area 108.60 um2 is not below the best found, 29.43 um2 |
 | 11 | rrr | none | 29.43 | met before, not searched again |
 | 12 | rrr | none | 29.43 | met before, not searched again |
-| 13 | rrr | N4 2, P2 2, P3 2 | 79.07 | not searched, its least area 79.07 um2 is not below the best found, 29.43 um2 |
+| 13 | rrr | N4 2, P2 2, P3 2 | 32.12 | not searched, its least area 32.12 um2 is not below the best found, 29.43 um2 |
 | 14 | mmr | N2 2, N4 2 | 101.11 | not searched, its least area 101.11 um2 is not below the best found, 29.43 um2 |
 | 15 | mmr | P4 2, TN 2 | 100.88 | not searched, its least area 100.88 um2 is not below the best found, 29.43 um2 |
 | 16 | rmr | P1 2, P2 2 | 100.64 | not searched, its least area 100.64 um2 is not below the best found, 29.43 um2 |

@@ -16,9 +16,13 @@ GDS ?= build/$(VARIANT)/gds
 LAYOUT_ONLY := build/$(VARIANT)/layout_only
 STACKED ?= tests/cases/stacked.toml
 DENSE_CASES ?= dense_wide dense_stacked
+# the 3 x 3 block of dense tiles in every flip, and the 9 x 9 tiling that the rules and the area per trit use
+BLOCK_SIZING ?= sizing/$(SIZED).toml
+# the binary 6T cell, its 3 x 3 block and its 9 x 9 tiling, the reference for the area per trit
+BINARY ?= sizing/binary.toml
 BODIES ?= all
 
-.PHONY: all venv cells rebuild layout picture tables predict beside size study bench signoff mc test area clean
+.PHONY: all venv cells rebuild layout picture tables predict beside size study bench signoff mc test area rules clean
 
 all: rebuild layout
 
@@ -36,6 +40,7 @@ cells: venv
 # fresh netlists, which signoff holds to the committed ones, and those of the layout-only cells
 rebuild: venv
 	$(PYTHON) -m llatrit netlist $(SIZING) --out build/$(VARIANT)/cells --bodies $(LAYOUT_ONLY)
+	$(if $(BLOCK_SIZING),$(PYTHON) -m llatrit netlist $(BLOCK_SIZING) --out $(LAYOUT_ONLY)/block_cells --block $(LAYOUT_ONLY))
 	$(PYTHON) -m llatrit netlist $(STACKED) --out $(LAYOUT_ONLY) --suffix _stacked
 	$(foreach case,$(DENSE_CASES),$(PYTHON) -m llatrit netlist tests/cases/$(case).toml --out $(LAYOUT_ONLY) --suffix _$(case) &&) true
 
@@ -52,19 +57,42 @@ layout: venv
 	$(if $(STACKED),&& KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$folder klayout -zz -r layout/trit_layout.py -rd sizing=$(STACKED) -rd out=$(GDS) -rd suffix=_stacked); \
 	status=$$?; rm -rf $$folder; exit $$status
 	$(if $(filter-out rows,$(FLOORPLAN)),$(PYTHON) layout/dense_layout.py $(SIZING) --out $(GDS) --floorplan $(FLOORPLAN))
+	$(if $(BLOCK_SIZING),$(PYTHON) layout/dense_layout.py $(BLOCK_SIZING) --out $(GDS) --floorplan dense --blocks --suffix _blocks)
 	$(foreach case,$(DENSE_CASES),$(PYTHON) layout/dense_layout.py tests/cases/$(case).toml --out $(GDS) --floorplan dense --suffix _$(case) &&) true
+	$(if $(BINARY),$(PYTHON) layout/binary_layout.py $(BINARY) --out $(GDS) --netlists $(LAYOUT_ONLY))
 
-# doc/dense_cell.png: the sized sizing on the row floorplan and on the dense cell, drawn from their GDS
+# doc/dense_cell.png: the sized sizing on the row floorplan and on the dense cell, and doc/tiles.png and
+# doc/blocks.png: the trit and 6T tiles bare and in their 3 x 3 blocks, each drawn from its GDS
 picture: venv
-	$(MAKE) layout VARIANT=$(SIZED) GDS=build/picture/rows FLOORPLAN=rows BODIES= STACKED= DENSE_CASES=
-	$(MAKE) layout VARIANT=$(SIZED) GDS=build/picture/dense FLOORPLAN=dense BODIES= STACKED= DENSE_CASES=
+	$(MAKE) layout VARIANT=$(SIZED) GDS=build/picture/rows FLOORPLAN=rows BODIES= STACKED= DENSE_CASES= BLOCK_SIZING= BINARY=
+	$(MAKE) layout VARIANT=$(SIZED) GDS=build/picture/dense FLOORPLAN=dense BODIES= STACKED= DENSE_CASES= BLOCK_SIZING= BINARY=
 	$(PYTHON) layout/picture.py --out doc/dense_cell.png \
 		build/picture/rows/trit_cell.gds "trit_cell of sizing/$(SIZED).toml on the row floorplan" \
 		build/picture/dense/trit_cell.gds "the same sizing on the dense cell"
+	$(PYTHON) layout/dense_layout.py sizing/$(SIZED).toml --out build/picture/tiles --floorplan dense --tile
+	$(PYTHON) layout/binary_layout.py $(BINARY) --out build/picture/tiles --tile
+	$(PYTHON) layout/dense_layout.py sizing/$(SIZED).toml --out build/picture/blocks --floorplan dense --blocks
+	$(PYTHON) layout/binary_layout.py $(BINARY) --out build/picture/blocks
+	$(PYTHON) layout/picture.py --out doc/tiles.png \
+		build/picture/tiles/trit_tile.gds "trit_tile of sizing/$(SIZED).toml, bare" \
+		build/picture/dense/trit_cell.gds "trit_cell, the tile with its tap strip" \
+		build/picture/tiles/binary_tile.gds "binary_tile of $(BINARY), bare"
+	$(PYTHON) layout/picture.py --out doc/blocks.png \
+		build/picture/blocks/trit_tile_block.gds "trit_tile_block, 3 x 3 tiles in every flip" \
+		build/picture/blocks/binary_tile_block.gds "binary_tile_block, 3 x 3 6T tiles"
 
 # the area model of a sizing, beside its drawn size when make layout has drawn it
 area: venv
 	$(PYTHON) -m llatrit area $(SIZING)
+
+# Our own LU.b and wide-line spacing measurements on every GDS that make layout drew, each GDS's worst figures
+# printed and written as JSON for the datasheet. Both run before either fails the target.
+rules: venv
+	mkdir -p build/$(VARIANT)/rules
+	status=0; \
+	for rule in latchup wide_metal; do \
+		$(PYTHON) layout/rules/$$rule.py $(GDS)/*.gds --json build/$(VARIANT)/rules/$$rule.json || status=1; \
+	done; exit $$status
 
 # device tables, one ngspice run a process corner
 tables: build/tables/tables.txt

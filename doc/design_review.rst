@@ -175,3 +175,14 @@ table says which part of the work still owes it; those parts also stand in ``sig
        point, and ``llatrit size`` holds the proof's read times to 5 ns on ngspice, refining where they miss.
      - ``tests/test_benches.py`` sets the equations' read times beside the bench within 10 % at tt and every
        temperature. ``sizing/sized.md`` lists the proof's read times at all 15 points.
+   * - R24
+     - moderate
+     - The tile's stated diffusion order cannot be shared. It ends in v1 and BL, which mirrored neighbours
+       would short together, and P4's v2 gate lands over N2's X gate.
+     - The dense cell's order puts MID over VSS at one edge, which a mirrored neighbour shares, and a
+       diffusion break beside the bitline's strip at the other. Its four shared gates run straight across
+       both rows, and the area model prices its two breaks inside the rows (doc/layout.md).
+     - ``trit_tile_block``, the 3 x 3 block of tiles in every flip with its tap strip, and ``trit_tiling``,
+       the 9 x 9 tiling, whose two strips leave every other bitline edge to abut without one, are clean in
+       DRC and LVS in every sign-off run. The fault ``tile_shifted`` moves the block's middle tile by one
+       grid step, which DRC refuses.

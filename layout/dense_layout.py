@@ -44,6 +44,11 @@ def main():
     parser.add_argument("sizing")
     parser.add_argument("--out", required=True, help="folder of the GDS files")
     parser.add_argument("--suffix", default="", help="ending of the cells' names, for a layout-only case")
+    parser.add_argument("--blocks", action="store_true",
+                        help="instead of the cells, the 3 x 3 block trit_tile_block and the 9 x 9 tiling trit_tiling")
+    parser.add_argument("--tile", action="store_true",
+                        help="instead of the cells, the bare tile trit_tile, which has no ties and is drawn only for "
+                             "the pictures")
     parser.add_argument("--floorplan", choices=("auto", "dense"), default="auto",
                         help="auto leaves a sizing that the dense cell cannot draw on the row floorplan")
     args = parser.parse_args()
@@ -58,8 +63,14 @@ def main():
         print(f"dense layout: {args.sizing} stays on the row floorplan: {reason}")
         return
     try:
-        drawings = [dense.plan(chosen, f"trit_buffer{args.suffix}", access=False),
-                    dense.plan(chosen, f"trit_cell{args.suffix}")]
+        if args.tile:
+            drawings = [dense.plan_tile(chosen)[0]]
+        elif args.blocks:
+            drawings = [dense.plan_block(chosen, 3, 3, "trit_tile_block")[0],
+                        dense.plan_block(chosen, 9, 9, "trit_tiling")[0]]
+        else:
+            drawings = [dense.plan(chosen, f"trit_buffer{args.suffix}", access=False),
+                        dense.plan(chosen, f"trit_cell{args.suffix}")]
     except floorplan.PlanError as error:
         sys.exit(f"dense layout: {args.sizing}: {error}")
     folder = pathlib.Path(args.out)
@@ -78,4 +89,5 @@ def main():
     sizes.write_text("\n".join(lines))
 
 
-main()
+if __name__ == "__main__":
+    main()

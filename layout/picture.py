@@ -82,6 +82,9 @@ def main():
     axes.set_xlim(-0.5, offset - 1.0)
     axes.set_ylim(-0.5, tallest + 1.6)
     axes.set_aspect("equal")
+
+    # a figure 12 inches wide, as tall as the cells' shape asks
+    figure.set_size_inches(12, min(9.0, max(3.0, 12 * (tallest + 2.1) / (offset - 0.5))))
     axes.set_xlabel("um")
     figure.tight_layout()
     figure.savefig(args.out, dpi=150)

@@ -8,7 +8,7 @@ from . import tables
 
 
 def _netlist(args):
-    for path in netlist.emit(args.sizing, args.out, args.bodies, args.suffix):
+    for path in netlist.emit(args.sizing, args.out, args.bodies, args.suffix, args.block):
         print(f"wrote {path}")
     return 0
 
@@ -22,6 +22,8 @@ def main(argv=None):
     emit.add_argument("--out", default="cells", help="folder for the netlists (default: cells)")
     emit.add_argument("--bodies", help="also write trit_buffer with each of the eight body choices into this folder")
     emit.add_argument("--suffix", default="", help="end the cells' names with this, as in trit_cell_stacked")
+    emit.add_argument("--block", help="also write trit_tile_block and trit_tiling, the 3 x 3 block and 9 x 9 "
+                      "tiling of dense tiles, into this folder")
     emit.set_defaults(run=_netlist)
 
     sweep = commands.add_parser("tables", help="sweep the hv devices in ngspice into build/tables")
@@ -44,6 +46,8 @@ def main(argv=None):
     size = commands.add_parser("area", help="the cell's area from the floorplan that the layout generator draws")
     size.add_argument("sizing", help="a sizing file, such as sizing/first.toml")
     size.add_argument("--drawn", help="the drawn.toml of make layout, to set the model beside the drawn cell")
+    size.add_argument("--tiling", help="the drawn_blocks.toml of make layout, to set the area per trit beside the "
+                                       "drawn 9 x 9 tiling")
     size.set_defaults(run=area.main)
 
     side = commands.add_parser("compare", help="the signed-off variants side by side, from the last sign-off runs")

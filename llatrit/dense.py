@@ -73,7 +73,17 @@ N_TRACKS = {"v2": -0.20}
 DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1")
 
 RAIL_WIDTH = 0.30
-TIE_WIDTH = CONTACT + 2 * SPACING["Cnt.c"]
+STRIP_WIDTH = on_grid(CONTACT + 2 * SPACING["Cnt.c"] + SPACING["Act.b"])  # a tap strip, the tie and Act.b
+NWELL_OVER_TIE = 0.62  # NW.e1, inside thick oxide
+# A substrate tie inside thick oxide keeps the n-well's space of N+ Activ inside it (NW.d1), for want of a
+# rule of its own.
+NWELL_TO_SUBSTRATE_TIE = 0.62
+# a tile's right edge beyond its last strip: half a diffusion break, so that mirrored neighbours keep Act.b
+EDGE = STRIP_HALF + SPACING["Act.b"] / 2
+# the bitline's Metal2 beside the last strip, keeping half the Metal2 space from the edge and the Metal2 space
+# from the select pads
+BITLINE_OFFSET = 0.05
+TIE_WIDTH = on_grid(CONTACT + 2 * SPACING["Cnt.c"])
 
 
 @dataclasses.dataclass
@@ -344,8 +354,12 @@ def draw_devices(drawing, rows, place):
     return every, metal
 
 
-def plan(chosen, name="trit_cell", access=True):
-    """The dense drawing of trit_cell, or with access=False of trit_buffer with IN and OUT apart."""
+def plan_tile(chosen, name="trit_tile", access=True):
+    """The tile that the array repeats: trit_cell without ties, or with access=False trit_buffer with IN and OUT
+    apart. Returns (drawing, pitch, place): pitch is the box that neighbours abut, from the shared MID and VSS
+    strip at the left to half a diffusion break past the last strip, and from the VSS rail's centre to the VDD
+    rail's; shapes that merge with a mirrored neighbour (wells, implant, oxide, the edge strip, rails) reach
+    beyond it."""
     reason = refuse(chosen)
     if reason:
         raise PlanError(f"{chosen.name}: {reason}")
@@ -451,23 +465,14 @@ def plan(chosen, name="trit_cell", access=True):
             if y is not None:
                 vertical(drawing, "Metal1", x, strip_end(row, index), y, STRIP_METAL_HALF)
 
-    # rails, and the cell's extent in x
-    every = activs
-    left = min(box.left for box in every) - OXIDE_OVER_ACTIV
-    right = max(box.right for box in every) + OXIDE_OVER_ACTIV
-    tie_right = on_grid(left - SPACING["TGO.b"])
-    tie_left = on_grid(tie_right - TIE_WIDTH)
-    well_left = on_grid(tie_left - SPACING["NW.e"])
-    drawing.box("Metal1", Box(on_grid(tie_left), place.vdd_rail[0], on_grid(right), place.vdd_rail[1]))
-    drawing.box("Metal1", Box(on_grid(tie_left), place.vss_rail[0], on_grid(right), place.vss_rail[1]))
-
-    # ties in a strip at the left edge: an n-well tie under VDD and a substrate tie over VSS
-    well_bottom = on_grid(place.p_bottom - SPACING["NW.c1"])
-    p_right = max(box.right for device, box in zip(rows.devices.values(), activs) if device.row == 0)
-    well_top = on_grid(place.p_top + SPACING["NW.c1"])
-    drawing.box("NWell", Box(well_left, well_bottom, on_grid(p_right + SPACING["NW.c1"]), well_top))
-    tie(drawing, "n", tie_left, on_grid(well_bottom + SPACING["NW.e"]), on_grid(well_top - SPACING["NW.e"]))
-    tie(drawing, "p", tie_left, place.vss_rail[0], on_grid(well_bottom - SPACING["NW.f"]))
+    # the pitch, and rails and wells across it
+    pitch = Box(strips[0], on_grid(sum(place.vss_rail) / 2), on_grid(strips[-1] + EDGE), on_grid(sum(place.vdd_rail) / 2))
+    # the rails reach over the shared strip at the left edge, which a mirrored neighbour shares too
+    drawing.box("Metal1", Box(pitch.left - STRIP_METAL_HALF, place.vdd_rail[0], pitch.right, place.vdd_rail[1]))
+    drawing.box("Metal1", Box(pitch.left - STRIP_METAL_HALF, place.vss_rail[0], pitch.right, place.vss_rail[1]))
+    p_activ = [box for device, box in zip(rows.devices.values(), activs) if device.row == 0]
+    drawing.box("NWell", Box(on_grid(min(box.left for box in p_activ) - SPACING["NW.c1"]), on_grid(place.p_bottom - SPACING["NW.c1"]),
+                             on_grid(max(box.right for box in p_activ) + SPACING["NW.c1"]), on_grid(place.p_top + SPACING["NW.c1"])))
 
     # SEL, SELB and MID along the rows on Metal3, the bitline across them on Metal2
     if access:
@@ -489,26 +494,212 @@ def plan(chosen, name="trit_cell", access=True):
             near = level - reach * VIA_METAL2[1]
             vertical(drawing, "Metal2", x, near, near + reach * height, VIA_METAL2[0])
             via2(drawing, x, level)
-        bitline = on_grid(strips[-1] + 0.05)
-        pad(drawing, "Metal1", (strips[-1] + bitline) / 2, place.p_track("X"), (VIA_METAL1[0] + (bitline - strips[-1]) / 2, VIA_METAL1[1]))
-        vertical(drawing, "Metal1", strips[-1], place.p_bottom + 0.1, place.p_track("X"), STRIP_METAL_HALF)
-        via1(drawing, bitline, place.p_track("X"))
-        vertical(drawing, "Metal2", bitline, place.vss_rail[0], place.vdd_rail[1], METAL2_HALF)
+        # The via sits on the strip, so that its Metal1 pad keeps half the Metal1 space from the edge.
+        bitline = on_grid(strips[-1] + BITLINE_OFFSET)
+        vertical(drawing, "Metal1", strips[-1], strip_end(0, len(strips) - 1), place.p_track("X"), STRIP_METAL_HALF)
+        via1(drawing, strips[-1], place.p_track("X"))
+        vertical(drawing, "Metal2", bitline, pitch.bottom, pitch.top, METAL2_HALF)
         middle = on_grid((min(spans["MID"]) + max(spans["MID"])) / 2)
         via2(drawing, middle, level_mid)
-        for net, level in (("SELB", level_high), ("MID", level_mid), ("SEL", level_low)):
-            horizontal(drawing, "Metal3", level, tie_left, right, METAL3_HALF)
-        labels = {"BL": ("Metal2", bitline, 0.0), "SEL": ("Metal3", right - 0.2, level_low),
-                  "SELB": ("Metal3", right - 0.2, level_high), "MID": ("Metal3", right - 0.2, level_mid)}
+        for level in (level_high, level_mid, level_low):
+            horizontal(drawing, "Metal3", level, pitch.left, pitch.right, METAL3_HALF)
+        labels = {"BL": ("Metal2", bitline, 0.0), "SEL": ("Metal3", middle, level_low),
+                  "SELB": ("Metal3", middle, level_high), "MID": ("Metal3", middle, level_mid)}
     else:
         vertical(drawing, "Metal2", contact_x["X"], level_high, on_grid(level_high + snap(SPACING["M2.d"] / SPACING["M2.a"])), METAL2_HALF)
         labels = {"IN": ("Metal2", contact_x["X"], level_high), "OUT": ("Metal2", (min(spans["OUT"]) + max(spans["OUT"])) / 2, place.p_track("X")),
                   "MID": ("Metal2", (min(spans["MID"]) + max(spans["MID"])) / 2, level_mid)}
-    labels |= {"VDD": ("Metal1", (tie_left + right) / 2, sum(place.vdd_rail) / 2),
-               "VSS": ("Metal1", (tie_left + right) / 2, sum(place.vss_rail) / 2)}
+    labels |= {"VDD": ("Metal1", pitch.center_x, pitch.top), "VSS": ("Metal1", pitch.center_x, pitch.bottom)}
     for net, (layer, x, y) in labels.items():
         drawing.label(layer, net, x, y)
+    return drawing, pitch, place
+
+
+def plan_strip(place, pitch, name="trit_tap", access=True):
+    """A tap strip between the bitline edges of two tiles: an n-well tie under VDD and a substrate tie over VSS,
+    inside the thick oxide, with the rails and the Metal3 lines across it and a Metal2 VSS line along it.
+    Returns (drawing, pitch)."""
+    library, _ = templates.load()
+    drawing = Drawing(name)
+    box = Box(0.0, pitch.bottom, STRIP_WIDTH, pitch.top)
+    left = on_grid((STRIP_WIDTH - TIE_WIDTH) / 2)
+
+    # ties from the template, their wells and oxide drawn here; an n-well tie inside thick oxide keeps NW.e1
+    well_bottom = on_grid(place.p_bottom - SPACING["NW.c1"])
+    well_top = on_grid(place.p_top + SPACING["NW.c1"])
+    # the oxide of the tiles beside it, which the ties stay inside
+    oxide = Box(on_grid(left - OXIDE_OVER_ACTIV), on_grid(place.n_bottom - GATE_EXTENSION - OXIDE_OVER_GATE),
+                on_grid(left + TIE_WIDTH + OXIDE_OVER_ACTIV), on_grid(place.p_top + GATE_EXTENSION + OXIDE_OVER_GATE))
+    for kind, bottom, top in (("ntap1", place.p_bottom, place.p_top),
+                              ("ptap1", on_grid(oxide.bottom + OXIDE_OVER_ACTIV), on_grid(well_bottom - NWELL_TO_SUBSTRATE_TIE))):
+        height = on_grid(top - bottom)
+        if height < TIE_WIDTH - 1e-9:
+            raise PlanError(f"{name}: no room for the {kind} between {bottom:.3f} and {top:.3f} um")
+        instance = library["tie"].generate(name=kind, params={"kind": kind, "width": TIE_WIDTH, "height": height})
+        instance.xy = np.array([round(left * 1000), round(bottom * 1000)])
+        placed_shapes(drawing, instance, ("Activ", "Cont", "Metal1", "pSD"))
+        if kind == "ptap1":
+            # the implant down to the VSS edge, where it merges with the mirrored strip's (pSD.b)
+            implant = [box for layer, box in drawing.shapes if layer == "pSD"][-1]
+            drawing.box("pSD", Box(implant.left, box.bottom, implant.right, implant.top))
+        rail = place.vdd_rail if kind == "ntap1" else place.vss_rail
+        vertical(drawing, "Metal1", STRIP_WIDTH / 2, top if kind == "ptap1" else bottom, sum(rail) / 2, STRIP_METAL_HALF)
+    drawing.box("NWell", Box(on_grid(left - NWELL_OVER_TIE), well_bottom, on_grid(left + TIE_WIDTH + NWELL_OVER_TIE), well_top))
+    drawing.box("ThickGateOx", oxide)
+
+    # rails and lines across
+    drawing.box("Metal1", Box(box.left, place.vdd_rail[0], box.right, place.vdd_rail[1]))
+    drawing.box("Metal1", Box(box.left, place.vss_rail[0], box.right, place.vss_rail[1]))
+    if access:
+        for level in LEVELS:
+            horizontal(drawing, "Metal3", level, box.left, box.right, METAL3_HALF)
+
+    # VSS on Metal2 across the VDD rail, which joins the VSS rails of a column of strips by metal, not only
+    # through the substrate
+    vertical(drawing, "Metal2", STRIP_WIDTH / 2, box.bottom, box.top, METAL2_HALF)
+    via1(drawing, STRIP_WIDTH / 2, box.bottom)
+    return drawing, box
+
+
+@dataclasses.dataclass(frozen=True)
+class Placement:
+    """A child's pitch box placed with its lower left corner at (x, y), mirrored about its vertical axis (flip_x)
+    or its horizontal axis (flip_y)."""
+
+    drawing: Drawing
+    pitch: Box
+    x: float
+    y: float
+    flip_x: bool = False
+    flip_y: bool = False
+
+    def point(self, x, y):
+        px = self.x + (self.pitch.right - x if self.flip_x else x - self.pitch.left)
+        py = self.y + (self.pitch.top - y if self.flip_y else y - self.pitch.bottom)
+        return on_grid(px), on_grid(py)
+
+    def box(self, box):
+        (x0, y0), (x1, y1) = self.point(box.left, box.bottom), self.point(box.right, box.top)
+        return Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def flatten(drawing, placement, labels=True):
+    """A placed child's boxes, and with labels its labels, into the drawing."""
+    for layer, box in placement.drawing.shapes:
+        drawing.box(layer, placement.box(box))
+    if labels:
+        for layer, text, x, y in placement.drawing.labels:
+            drawing.label(layer, text, *placement.point(x, y))
+
+
+def plan(chosen, name="trit_cell", access=True, tile_name=None):
+    """The signed-off cell: one tile with its tap strip at the bitline's edge, as the array repeats them. With
+    access=False it is trit_buffer, with IN and OUT apart."""
+    return join(*plan_tile(chosen, tile_name or f"{name}_tile", access), name, access)
+
+
+def join(tile, pitch, place, name, access=True):
+    """A planned tile with its tap strip at the bitline's edge, as one cell."""
+    strip, strip_pitch = plan_strip(place, pitch, f"{name}_tap", access)
+    drawing = Drawing(name)
+    flatten(drawing, Placement(tile, pitch, pitch.left, pitch.bottom))
+    flatten(drawing, Placement(strip, strip_pitch, pitch.right, pitch.bottom), labels=False)
     return drawing
+
+
+def strip_period(tile_width):
+    """Columns from one tap strip to the next: an even count, since strips stand only between two bitline edges,
+    and as many as LU.a and LU.b (20 um) allow from the farthest Activ to a tie."""
+    reach = SPACING["LU.b"] - STRIP_HALF - (STRIP_WIDTH - TIE_WIDTH) / 2
+    half = math.floor(reach / tile_width)
+    if half < 1:
+        raise PlanError(f"a tile {tile_width:.3f} um wide leaves no device within {SPACING['LU.b']:g} um of a tap strip")
+    return 2 * half
+
+
+def strip_boundaries(columns, period):
+    """The boundaries, after column j, that carry a tap strip. Strips stand only at bitline edges, after an even
+    column, and no column lies more than half a period of columns from one."""
+    half = period // 2
+    inner = columns - 2 - columns % 2  # the last even boundary between two columns
+    found, served = [], 0
+    while served < columns:
+        boundary = served + half - 1
+        boundary -= boundary % 2
+        if boundary > inner:
+            # the last inner boundary if it reaches the last column, else the block's right edge, which is a
+            # bitline edge when the count of columns is odd
+            boundary = inner if inner >= 0 and inner + half >= columns - 1 else columns - 1
+        found.append(boundary)
+        served = boundary + half + 1
+    return found
+
+
+def plan_block(chosen, rows=3, columns=3, name="trit_tile_block", labels=True):
+    """A block of tiles in every flip, as the array repeats them: odd columns mirrored about their vertical axis,
+    so that bitline edges and shared MID and VSS edges alternate, and odd rows about their horizontal axis, so
+    that rows share their rails. Tap strips stand between bitline edges (strip_period). Returns (drawing,
+    outline)."""
+    tile, pitch, place = plan_tile(chosen, f"{name}_tile")
+    strip, strip_pitch = plan_strip(place, pitch, f"{name}_tap")
+    boundaries = strip_boundaries(columns, strip_period(pitch.width))
+    drawing = Drawing(name)
+    x_of = []
+    x = 0.0
+    for column in range(columns):
+        x_of.append(x)
+        x = on_grid(x + pitch.width)
+        if column in boundaries:
+            x = on_grid(x + strip_pitch.width)
+    for row in range(rows):
+        y = on_grid(row * pitch.height)
+        for column in range(columns):
+            flatten(drawing, Placement(tile, pitch, x_of[column], y, column % 2 == 1, row % 2 == 1), labels=False)
+            if column in boundaries:
+                flatten(drawing, Placement(strip, strip_pitch, on_grid(x_of[column] + pitch.width), y, False, row % 2 == 1),
+                        labels=False)
+    outline = Box(0.0, 0.0, x, on_grid(rows * pitch.height))
+    if labels:
+        for net, (layer, lx, ly) in block_labels(tile, pitch, rows, columns, x_of).items():
+            drawing.label(layer, net, lx, ly)
+    return drawing, outline
+
+
+def block_labels(tile, pitch, rows, columns, x_of):
+    """{port: (layer, x, y)}: a bitline for each column, a select pair and a MID line for each row, a VDD for each
+    pair of rows that shares its rail, and one VSS, which the tap strips join by metal."""
+    found = {}
+    tile_labels = {text: (layer, x, y) for layer, text, x, y in tile.labels}
+    for column in range(columns):
+        layer, x, y = tile_labels["BL"]
+        found[f"BL{column}"] = (layer, *Placement(tile, pitch, x_of[column], 0.0, column % 2 == 1, False).point(x, y))
+    for row in range(rows):
+        for net in ("SEL", "SELB", "MID"):
+            layer, x, y = tile_labels[net]
+            found[f"{net}{row}"] = (layer, *Placement(tile, pitch, x_of[0], row * pitch.height, False, row % 2 == 1).point(x, y))
+        if row % 2 == 0:
+            layer, x, y = tile_labels["VDD"]
+            found[f"VDD{row // 2}"] = (layer, *Placement(tile, pitch, x_of[0], row * pitch.height, False, False).point(x, y))
+    layer, x, y = tile_labels["VSS"]
+    found["VSS"] = (layer, *Placement(tile, pitch, x_of[0], 0.0, False, False).point(x, y))
+    return found
+
+
+def block_netlist(cells, rows=3, columns=3, name="trit_tile_block"):
+    """The block's schematic: the cell's netlists, then a subcircuit of one trit_cell per tile, on the ports of
+    block_labels. cells is {cell: netlist text} from netlist.render."""
+    ports = [*(f"BL{column}" for column in range(columns)), *(f"SEL{row}" for row in range(rows)),
+             *(f"SELB{row}" for row in range(rows)), *(f"MID{row}" for row in range(rows)),
+             *(f"VDD{index}" for index in range((rows + 1) // 2)), "VSS"]
+    lines = [f"* Generated by `llatrit netlist --block`: {rows} x {columns} trit_cell tiles, with the cell's netlists"]
+    lines += [line for text in (cells["trit_buffer"], cells["trit_cell"]) for line in text.splitlines()
+              if not line.lower().startswith(".include")]
+    lines.append(f".subckt {name} {' '.join(ports)}")
+    for row in range(rows):
+        for column in range(columns):
+            lines.append(f"x{row}_{column} BL{column} SEL{row} SELB{row} VDD{row // 2} MID{row} VSS trit_cell")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
 
 
 def tie(drawing, kind, left, bottom, top):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import sizing as sizing_module
+from . import dense, sizing as sizing_module
 
 CELLS = ("trit_buffer", "trit_cell")
 
@@ -33,12 +33,18 @@ def render_bodies(sizing, source):
             for code, variant in sizing_module.body_variants(sizing)}
 
 
-def emit(sizing_path, folder="cells", bodies=None, suffix=""):
-    """Write the cells' netlists into folder, and the body variants of trit_buffer into bodies if given."""
+def emit(sizing_path, folder="cells", bodies=None, suffix="", block=None):
+    """Write the cells' netlists into folder, the body variants of trit_buffer into bodies if given, and the
+    schematics of the 3 x 3 block of dense tiles, trit_tile_block, and of the 9 x 9 tiling, trit_tiling, into
+    block if given."""
     sizing = sizing_module.load(sizing_path)
     source = Path(sizing_path).as_posix()
     written = []
-    for target, texts in ((folder, render(sizing, source, suffix)), (bodies, bodies and render_bodies(sizing, source))):
+    cells = render(sizing, source)
+    blocks = block and {"trit_tile_block": dense.block_netlist(cells),
+                        "trit_tiling": dense.block_netlist(cells, 9, 9, "trit_tiling")}
+    for target, texts in ((folder, render(sizing, source, suffix)), (bodies, bodies and render_bodies(sizing, source)),
+                          (block, blocks)):
         if target is None:
             continue
         target = Path(target)

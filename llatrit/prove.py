@@ -397,7 +397,9 @@ def predictions(sizing_path, folder):
     if not found.made:
         print(f"llatrit prove: no predictions for the record: {found.reason}", file=sys.stderr)
         return {}
-    best = score.Score(chosen, area.model(chosen)["trit_cell"].area, {}, 0.0, figures=found.value)
+    outlines = area.model(chosen)
+    best = score.Score(chosen, outlines["trit_tile"].per_trit, {}, 0.0, figures=found.value,
+                       cell_area=outlines["trit_cell"].area)
     return score.predicted(best, equations.POINTS, specification())
 
 

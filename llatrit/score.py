@@ -1,8 +1,8 @@
 """A candidate as the search sees it, and the figures that the record predicts.
 
-A candidate is a vector of finger widths, lengths and fingers about a base sizing. Its score is its area from
-the floorplan and the worst of each guarded figure of the equations over the corner points, with a penalty
-where a guard band is missed or the equations give no figure.
+A candidate is a vector of finger widths, lengths and fingers about a base sizing. Its score is its area per trit
+in what the array repeats (area.per_trit) and the worst of each guarded figure of the equations over the corner
+points, with a penalty where a guard band is missed or the equations give no figure.
 """
 
 import dataclasses
@@ -72,41 +72,47 @@ class Score:
     """A candidate as the search sees it."""
 
     sizing: object
-    area: float
+    area: float  # per trit, the objective
     worst: dict  # Constraint -> (value, point)
     shortfall: float
     reason: str = ""
     area_max: float = math.inf
     figures: dict = None
+    cell_area: float = None  # the standalone trit_cell, which the area row limits
+
+    def __post_init__(self):
+        if self.cell_area is None:
+            self.cell_area = self.area
 
     @property
     def feasible(self):
-        return not self.reason and self.shortfall == 0 and self.area <= self.area_max
+        return not self.reason and self.shortfall == 0 and self.cell_area <= self.area_max
 
     @property
     def cost(self):
         if self.reason:
             return 2 * PENALTY + self.area
-        if self.shortfall > 0 or self.area > self.area_max:
-            return PENALTY + self.shortfall + max(0.0, self.area - self.area_max)
+        if self.shortfall > 0 or self.cell_area > self.area_max:
+            return PENALTY + self.shortfall + max(0.0, self.cell_area - self.area_max)
         return self.area
 
 
 def score(chosen, settings, corner_tables):
     """Area and the worst of every constrained figure of one sizing."""
     try:
-        cell = area.model(chosen)["trit_cell"].area
+        outlines = area.model(chosen)
     except area.AreaError as error:
         return Score(chosen, math.inf, {}, math.inf, f"no area: {error}", settings.area_max)
+    tiled, cell = outlines["trit_tile"].per_trit, outlines["trit_cell"].area
     found = equations.evaluate(chosen, corner_tables, settings.points)
     if not found.made:
-        return Score(chosen, cell, {}, math.inf, found.reason, settings.area_max)
+        return Score(chosen, tiled, {}, math.inf, found.reason, settings.area_max, cell_area=cell)
     worst, shortfall = {}, 0.0
     for constraint in settings.constraints:
         value, point = constraint.worst(found.value, settings.points)
         worst[constraint] = (value, point)
         shortfall += constraint.shortfall(value)
-    return Score(chosen, cell, worst, shortfall, "", settings.area_max, found.value)
+    return Score(chosen, tiled, worst, shortfall, "", settings.area_max, found.value, cell)
 
 
 def misses(scored):
@@ -114,8 +120,8 @@ def misses(scored):
     bound, or the reason the equations give no figure."""
     found = [f"{constraint.row}: {constraint.text()}, the equations give {value:.4g} at {point[0]} {point[1]:g} C"
              for constraint, (value, point) in scored.worst.items() if constraint.shortfall(value) > 0]
-    if scored.area > scored.area_max:
-        found.append(f"area: the area model gives {scored.area:.2f} um2, over {scored.area_max:g} um2")
+    if scored.cell_area > scored.area_max:
+        found.append(f"area: the area model gives {scored.cell_area:.2f} um2, over {scored.area_max:g} um2")
     if scored.reason:
         found.append(f"no prediction: {scored.reason}")
     return found
@@ -138,7 +144,7 @@ def predicted(best, points, rows):
     for row in rows:
         kind = "min" if "min" in row else "max"
         if row["figure"].endswith(".area_um2"):
-            found[row["name"]] = (best.area, "area model")
+            found[row["name"]] = (best.cell_area, "area model")
             continue
         name = EQUATION_FIGURES.get(row["figure"])
         if name is None or best.figures is None:
@@ -168,5 +174,5 @@ def guard_texts(settings):
     found = {}
     for constraint in settings.constraints:
         found.setdefault(constraint.row, []).append(constraint.text())
-    found["area"] = [f"area model at most {settings.area_max:g} um2, the objective"]
+    found["area"] = [f"area model at most {settings.area_max:g} um2; its area per trit in the array is the objective"]
     return {row: "; ".join(texts) for row, texts in found.items()}

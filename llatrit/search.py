@@ -54,11 +54,11 @@ class Outcome:
 
 
 def least_area(settings, code, stacks):
-    """Area with every varied device at its least size: no sizing of this body option is smaller."""
+    """Area per trit with every varied device at its least size: no sizing of this body option is smaller."""
     base = score.base_sizing(settings, code, stacks)
     vector = np.concatenate([[settings.width[0], settings.length[base.devices[name].model][0], settings.fingers[0]]
                              for name in settings.vary])
-    return area.model(score.decode(vector, settings, base))["trit_cell"].area
+    return area.per_trit(score.decode(vector, settings, base))
 
 
 def grow(settings, code, stacks, pool, progress):

@@ -66,11 +66,21 @@ def lines(sizing_path, proofs="build/prove", cells=None, build="build"):
         area_text += f", {drawn.area:.2f} um2 drawn ({drawn.width:.2f} x {drawn.height:.2f} um)"
     else:
         area_text += f", not drawn (make layout VARIANT={name} draws it)"
+    tile = area.model(chosen)["trit_tile"]
+    tiled_text = f"{tile.per_trit:.2f} um2 a trit in the area model"
+    if tile.period:
+        tiled_text += f" (tile {tile.width:.3f} x {tile.height:.3f} um, a tap strip every {tile.period} columns)"
+        blocks_path = Path(build) / name / "gds" / "drawn_blocks.toml"
+        if blocks_path.is_file():
+            tiled_text += f", {area.drawn_per_trit(blocks_path):.2f} um2 in the drawn 9 x 9 tiling"
+    else:
+        tiled_text += ", the row floorplan's cell with its own ties"
 
     return [f"Summary of the sizing {name}",
             f"  sizing file  {Path(sizing_path).as_posix()}",
             f"  record       {record.as_posix()}" + " (not written)" * (not record.is_file()),
             f"  area         {area_text}",
+            f"  array        {tiled_text}",
             f"  proof        {prove.plural(runs, 'ngspice run')} in {(proof_folder / 'signoff').as_posix()}, "
             "each row's worst figure and point as signoff gave them:",
             *(f"    {line}" for line in row_lines(rows)),

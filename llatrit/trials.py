@@ -83,11 +83,16 @@ def slow_reads(folder, bound):
 @dataclasses.dataclass
 class Trial:
     sizing: object
-    area: float
+    area: float  # per trit, the objective
     area_max: float
     rows: list  # (Point, Row) for every row signoff judged
     runs: int
     slow: list = dataclasses.field(default_factory=list)  # Slow, where read times were held
+    cell_area: float = None  # the standalone trit_cell, which the area row limits
+
+    def __post_init__(self):
+        if self.cell_area is None:
+            self.cell_area = self.area
 
     @property
     def unmet(self):
@@ -95,7 +100,7 @@ class Trial:
 
     @property
     def met(self):
-        return not self.unmet and not self.slow and self.area <= self.area_max
+        return not self.unmet and not self.slow and self.cell_area <= self.area_max
 
     @property
     def cost(self):
@@ -103,17 +108,17 @@ class Trial:
             return self.area
         late = sum(PENALTY + (1.0 if one.value is None else pull_time(one)) for one in self.slow)
         return (PENALTY * len(self.unmet) + sum(pull(row) for _, row in self.unmet) + late
-                + max(0.0, self.area - self.area_max))
+                + max(0.0, self.cell_area - self.area_max))
 
     def missed(self):
-        over = [f"area {self.area:.2f} um2, over {self.area_max:g} um2"] * (self.area > self.area_max)
+        over = [f"area {self.cell_area:.2f} um2, over {self.area_max:g} um2"] * (self.cell_area > self.area_max)
         return "; ".join([f"{row.name} {prove.shown(row.worst, row.unit)} at {row.where or point.text()}"
                           for point, row in self.unmet] + [one.text() for one in self.slow] + over) or "none"
 
     @property
     def misses(self):
         """Rows missed, read times over their bound, and the area bound if it is passed."""
-        return len(self.unmet) + len(self.slow) + (self.area > self.area_max)
+        return len(self.unmet) + len(self.slow) + (self.cell_area > self.area_max)
 
 
 def pull_time(slow):
@@ -169,9 +174,10 @@ def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff",
         progress(f"drawing the layout into {gds}")
         draw(path, gds)
     try:
-        cell = area.model(chosen)["trit_cell"].area
+        outlines = area.model(chosen)
     except area.AreaError as error:
         raise bench_points.TrialFailed(f"no area: {error}") from None
+    tiled, cell = outlines["trit_tile"].per_trit, outlines["trit_cell"].area
     entries = prove.specification(config)
     rows, runs, slow = [], 0, []
     for index, point in enumerate(points):
@@ -198,4 +204,4 @@ def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff",
             slow += slow_reads(out, read_time)
     if runs == 0:
         raise bench_points.TrialFailed(f"signoff left no ngspice run in {folder}")
-    return Trial(chosen, cell, area_max, rows, runs, slow)
+    return Trial(chosen, tiled, area_max, rows, runs, slow, cell)

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -34,11 +35,12 @@ def drawn():
         path.write_text(f'name = "{name}"\nbody = {{{body}}}\n[device]\n{devices}')
         paths[name] = (path, folder)
 
-    # one KLayout at a time on each core
+    # one KLayout at a time on each core; the dense cases draw their 9 x 9 tiling too
     def draw(name):
         path, folder = paths[name]
-        return subprocess.run(["make", "-s", "layout", f"SIZING={path}", f"GDS={folder}", "BODIES=", "STACKED=", "DENSE_CASES="],
-                              capture_output=True, text=True)
+        blocks = path if area.drawn_by(sizing.load(path)) == "dense" else ""
+        return subprocess.run(["make", "-s", "layout", f"SIZING={path}", f"GDS={folder}", "BODIES=", "STACKED=", "DENSE_CASES=",
+                               f"BLOCK_SIZING={blocks}"], capture_output=True, text=True)
 
     with concurrent.futures.ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
         done = dict(zip(paths, pool.map(draw, paths)))
@@ -46,6 +48,17 @@ def drawn():
     for name, (path, folder) in paths.items():
         assert done[name].returncode == 0, f"{name}: make layout failed\n{done[name].stdout[-800:]}\n{done[name].stderr[-800:]}"
         found[name] = (area.model(sizing.load(path))["trit_cell"], area.read_drawn(folder / "drawn.toml")["trit_cell"])
+    return found
+
+
+@pytest.fixture(scope="module")
+def tiled(drawn):
+    """{name: (model, drawn)} of the area per trit, for the cases that the dense cell draws."""
+    found = {}
+    for name in cases():
+        path = DRAWN / name / "drawn_blocks.toml"
+        if path.is_file():
+            found[name] = (area.per_trit(sizing.load(DRAWN / name / "sizing.toml")), area.drawn_per_trit(path))
     return found
 
 
@@ -161,3 +174,54 @@ def test_the_command_prints_the_area_and_fails_past_the_limit(tmp_path):
     done = subprocess.run([".venv/bin/python", "-m", "llatrit", "area", "sizing/first.toml", "--drawn", str(doctored)],
                           capture_output=True, text=True)
     assert done.returncode == 1 and "more than 10 %" in done.stderr
+
+
+def test_the_dense_cases_draw_their_tiling(tiled):
+    assert {"rail", "smallest_rail", "wide_rail", "stacked_dense"} <= set(tiled)
+
+
+@pytest.mark.parametrize("name", ["rail", "smallest_rail", "wide_rail", "stacked_dense"])
+def test_the_area_per_trit_agrees_with_the_drawn_tiling(tiled, name):
+    modelled, drawn_per_trit = tiled[name]
+    print(f"{name}: {modelled:.3f} um2 a trit modelled, {drawn_per_trit:.3f} um2 in the 9 x 9 tiling")
+    assert area.agrees(modelled, drawn_per_trit)
+
+
+@pytest.mark.parametrize("first, second", [("smallest_rail", "wide_rail"), ("wide_rail", "smallest_rail")])
+def test_unequal_tiles_keep_their_order_either_way(tiled, first, second):
+    assert tiled[first][0] != pytest.approx(tiled[second][0], rel=0.05)
+    assert (tiled[first][0] < tiled[second][0]) == (tiled[first][1] < tiled[second][1])
+
+
+def test_the_area_per_trit_by_hand():
+    # sizing/rail.toml: the tile's pitch and a 0.51 um strip shared by six columns
+    tile = area.model(sizing.load("sizing/rail.toml"))["trit_tile"]
+    assert tile.period == 6 and tile.strip == pytest.approx(0.51)
+    assert tile.per_trit == pytest.approx(tile.height * (tile.width + 0.51 / 6), rel=1e-9)
+    # below the standalone cell, which carries a whole strip
+    assert tile.per_trit < area.model(sizing.load("sizing/rail.toml"))["trit_cell"].area
+
+
+@pytest.mark.parametrize("scale, code", [(1.0999, 0), (1.1001, 1), (0.9001, 0), (0.8999, 1)])
+def test_the_tiling_agreement_stops_at_ten_percent(tmp_path, scale, code):
+    # the drawn tiling doctored so that the model lies just inside or just past 10 % of it, either way
+    modelled = area.per_trit(sizing.load("sizing/rail.toml"))
+    side = (81 * modelled / scale) ** 0.5
+    path = tmp_path / "drawn_blocks.toml"
+    path.write_text(f"[trit_tiling]\nwidth_um = {side:.6f}\nheight_um = {side:.6f}\n")
+    done = subprocess.run([".venv/bin/python", "-m", "llatrit", "area", "sizing/rail.toml", "--tiling", str(path)],
+                          capture_output=True, text=True)
+    assert done.returncode == code, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("sizing_path, text, says", [
+    ("sizing/rail.toml", "[trit_tile_block]\nwidth_um = 18.0\nheight_um = 11.0\n", "no \\[trit_tiling\\]"),
+    ("sizing/rail.toml", "[trit_tiling\n", "not TOML"),
+    ("sizing/first.toml", "[trit_tiling]\nwidth_um = 50.0\nheight_um = 30.0\n", "draws no tiling"),
+])
+def test_a_missing_tiling_or_one_the_floorplan_cannot_draw_fails(tmp_path, sizing_path, text, says):
+    path = tmp_path / "drawn_blocks.toml"
+    path.write_text(text)
+    done = subprocess.run([".venv/bin/python", "-m", "llatrit", "area", sizing_path, "--tiling", str(path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 2 and re.search(says, done.stderr), done.stderr

@@ -140,3 +140,20 @@ def test_a_lone_inner_strip_gets_metal1_to_the_area_rule():
             metal = [box for box in boxes(drawing, "Metal1") if box.left <= x <= box.right
                      and (box.bottom >= dense.GAP - 0.6 if device.row == 0 else box.top <= 0.6)]
             assert sum(box.width * box.height for box in metal) >= floorplan.SPACING["M1.d"] - 1e-9, (name, x)
+
+
+@pytest.mark.parametrize("period", [2, 4, 6, 8, 12])
+def test_every_column_is_within_half_a_period_of_a_strip_at_a_bitline_edge(period):
+    for columns in range(1, 41):
+        found = dense.strip_boundaries(columns, period)
+        # a strip after column j stands between columns j and j + 1, or at the right edge after the last
+        farthest = max(min(abs(column - (j + 0.5)) + 0.5 for j in found) for column in range(columns))
+        assert farthest <= period // 2, (columns, found)
+        assert found == sorted(set(found)) and all(j % 2 == 0 and 0 <= j <= columns - 1 for j in found), found
+
+
+@pytest.mark.parametrize("columns, period, boundaries", [
+    (3, 6, [0]), (9, 6, [2, 6]), (7, 6, [2, 4]), (8, 6, [2, 6]), (9, 2, [0, 2, 4, 6, 8]), (1, 6, [0]),
+])
+def test_strip_places(columns, period, boundaries):
+    assert dense.strip_boundaries(columns, period) == boundaries

@@ -10,8 +10,8 @@ PACKAGE = Path(__file__).resolve().parent.parent / "llatrit"
 # Bottom first. A module may import modules of its own layer or of the layers before it.
 LAYERS = (
     # the devices, the cell and its floorplan, the tables, the equations and the netlists
-    {"__init__", "kit", "sizing", "floorplan", "templates", "dense", "area", "tables", "hold", "equations", "outcomes",
-     "onoff", "figures", "simulate", "netlist"},
+    {"__init__", "kit", "sizing", "floorplan", "templates", "dense", "binary", "area", "tables", "hold", "equations",
+     "outcomes", "onoff", "figures", "simulate", "netlist"},
     # what the sizer reads, and a candidate's score on the equations
     {"bench_points", "search_settings", "score"},
     # signoff: the proof, and the trials of the optuna studies that see ngspice

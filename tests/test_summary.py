@@ -37,8 +37,9 @@ def test_each_row_is_given_as_signoff_gave_it(made):
     assert found[:4] == ["Summary of the sizing first", "  sizing file  sizing/first.toml",
                          "  record       sizing/first.md (not written)",
                          "  area         127.64 um2 in the area model (20.89 x 6.11 um), 127.64 um2 drawn (20.89 x 6.11 um)"]
-    assert found[4].startswith(f"  proof        1 ngspice run in {made}/prove/first/signoff")
-    rows = [line.split() for line in found[6:6 + len(WANTED)]]
+    assert found[4] == "  array        127.64 um2 a trit in the area model, the row floorplan's cell with its own ties"
+    assert found[5].startswith(f"  proof        1 ngspice run in {made}/prove/first/signoff")
+    rows = [line.split() for line in found[7:7 + len(WANTED)]]
     assert [words[0] for words in rows] == WANTED
     assert rows[0] == ["hold_margin", "at", "least", "100", "mV", "704.51", "mV", "tt", "temp=27", "met", "on", "the",
                        "schematic"]

@@ -210,3 +210,18 @@ device.P4 = {w = 0.5, l = 10.0}
 device.N4 = {w = 2.0, l = 0.45}
 device.TN = {w = 0.6, l = 0.45}
 device.TP = {w = 1.0, l = 0.4}
+
+# stacks on the dense cell, one finger each, mixed widths in both rows
+[[sizing]]
+name = "stacked_dense"
+body = {N1 = "rail", N3 = "rail", P2 = "rail"}
+device.P1 = {w = 0.3, l = 0.4, stack = 3}
+device.N1 = {w = 0.3, l = 0.45, stack = 2}
+device.P2 = {w = 0.5, l = 0.4, stack = 2}
+device.N2 = {w = 0.3, l = 0.45, stack = 3}
+device.P3 = {w = 1.0, l = 0.4}
+device.N3 = {w = 1.0, l = 0.45}
+device.P4 = {w = 2.0, l = 0.4}
+device.N4 = {w = 1.0, l = 0.45, stack = 2}
+device.TN = {w = 0.6, l = 0.45}
+device.TP = {w = 1.0, l = 0.4, stack = 2}

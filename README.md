@@ -26,8 +26,10 @@ architecture notes; the specification's limits are the locked signoff/trit_cell.
 
 Two sizings are signed off, each as a variant of trit_cell. `first` is a hand sizing that puts the bodies of
 N1, N3 and P2 on the mid rail, in an isolated island, drawn on the row floorplan. `sized` is the sizer's own,
-with every body on its rail and no island, drawn as the dense two-row cell of 29.4 um2: `make size` searches the sizes on the hand equations, proves the sizing it
-finds with `signoff sim` at every corner and Monte Carlo sample, runs it at the two 3.0 V crossings on its
+with every body on its rail and no island, drawn as the dense two-row cell: a tile of 20.02 um2 that the array
+repeats with a tap strip every six columns, 20.33 um2 a trit, and signed off as one tile with its own strip,
+29.4 um2. `make size` searches the sizes on the hand equations for the least area per trit, proves the sizing
+it finds with `signoff sim` at every corner and Monte Carlo sample, runs it at the two 3.0 V crossings on its
 extracted layout, refines it on ngspice where the equations cannot see a miss, and writes it to
 sizing/sized.toml with its record, sizing/sized.md. sizing/rail.toml, a hand sizing with every body on its
 rail, was signed off until `sized` replaced it, and stays as a case of the tests. doc/layout.md sets the
@@ -66,7 +68,7 @@ built.
 | llatrit/ | the package: sizing files, netlist templates, the floorplan and area model, the hold curve's classification, device tables, equations, the prediction check, the search and its optuna studies, the proof. doc/search.md gives the layers in which the sizer's modules import one another |
 | cells/ | the netlists of each variant (cells/first, cells/sized), emitted by `make cells` (committed, and rebuilt by CI) |
 | benches/ | ngspice decks: hold, write, read, leak, and the second simulations of the tests; llatrit/outcomes.py reads what the read and leak decks leave, and doc/benches.md says what each bench judges |
-| layout/ | the KLayout script that draws the row floorplan with the kit's PCells, the writer of the dense cell, the picture script, and sg13g2/ with the PCells' measured constants for the laygo2 templates |
+| layout/ | the KLayout script that draws the row floorplan with the kit's PCells, the writers of the dense cell, its blocks and the binary 6T reference, the picture script, rules/ with our LU.b and wide-line measurements, and sg13g2/ with the PCells' measured constants for the laygo2 templates |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the tests; tests/cases holds inputs of ours and tests/fixtures files from elsewhere |
 | doc/ | the design review table, what each bench judges, and the reports on layout, crossings, Monte Carlo and predictions |
@@ -78,8 +80,9 @@ built.
 | command | does |
 |---|---|
 | `make cells` | emits cells/VARIANT/trit_buffer.spice and trit_cell.spice from sizing/VARIANT.toml |
-| `make layout` | draws build/VARIANT/gds: trit_buffer and trit_cell (dense where the sizing allows, FLOORPLAN=rows or dense to choose), trit_buffer with each of the eight body choices, the stacked test sizing and the dense test case |
-| `make picture` | doc/dense_cell.png, the sized sizing on the row floorplan beside the dense cell |
+| `make layout` | draws build/VARIANT/gds: trit_buffer and trit_cell (dense where the sizing allows, FLOORPLAN=rows or dense to choose), trit_buffer with each of the eight body choices, the stacked test sizing, the dense test cases, the 3 x 3 block and 9 x 9 tiling of sized tiles, and the binary 6T cell, block and tiling |
+| `make picture` | doc/dense_cell.png, the sized sizing on the row floorplan beside the dense cell, and doc/tiles.png and doc/blocks.png, the trit and 6T tiles bare and in 3 x 3 blocks |
+| `make rules` | our LU.b and wide-line space measurements on every GDS of build/VARIANT/gds, each GDS's worst figure with its place, and JSON in build/VARIANT/rules; fails on a violation or an unreadable GDS |
 | `make area` | prints the area model of the variant's sizing |
 | `make size` | tables, the search, the proof and the record of sizing/sized.toml, then its netlists and layout, and last its summary |
 | `make bench` | times one candidate's evaluation on the equations at all fifteen corner points |
@@ -90,12 +93,12 @@ built.
 | `make mc` | 500 mismatch samples of the hold, read and write rows of the variant |
 | `make study` | the sizer beside optuna on ngspice alone, three seeds each, then doc/search_study.csv and its plot (about an hour on six cores; not in CI) |
 | `make test` | the unit tests, the area model against drawn cells, and the benches' second simulations |
-| `llatrit netlist SIZING --out FOLDER` | the netlists of any sizing |
+| `llatrit netlist SIZING --out FOLDER` | the netlists of any sizing; with `--block FOLDER` also those of its 3 x 3 block and 9 x 9 tiling |
 | `llatrit size --out sizing/NAME.toml` | searches, proves and records a sizing; exits non-zero unless every binding row is met in the proof |
 | `llatrit prove SIZING` | proves any sizing with `signoff sim` and writes its record beside it; a proof whose runs stopped prints the first error of signoff's log |
 | `llatrit summary SIZING` | the summary with which `make size` ends, from the sizing's last proof in build/prove and its layout in build/NAME |
 | `llatrit study [--method guided\|alone] [--seed S]` | one run of the study; `--summary` writes its table and plot |
-| `llatrit area SIZING [--drawn build/first/gds/drawn.toml]` | the cell's width, height and area from the floorplan, beside the drawn cell |
+| `llatrit area SIZING [--drawn build/first/gds/drawn.toml] [--tiling build/sized/gds/drawn_blocks.toml]` | the cell's width, height and area from the floorplan, and for a dense sizing the tile and its area per trit, beside the drawn cell and the drawn 9 x 9 tiling |
 | `llatrit compare first sized` | the variants side by side, from the last sign-off runs and their 125 C leak runs |
 | `signoff sim signoff/trit_cell.toml hold --schematic --corner tt -D variant=sized` | one bench while designing |
 
@@ -105,6 +108,6 @@ The bodies of N1, N3 and P2 are each `mid` or `rail`.
 CI is `.ci/run`. It installs the Python environment, builds everything from source, sweeps the whole set of
 device tables, and runs the prediction check and `make size`, which must find the committed sizing again. It
 then sets the predictions beside ngspice and runs the tests and the whole sign-off of every variant. Last, it
-prints the variants side by side, signoff/pending, and a table of every step's time with the cell's part
-summed apart. The tests read both the committed small table and the full tables in build/tables, and run a
-test file to a core.
+prints the variants side by side, runs `make rules` on both variants, and prints signoff/pending and a table
+of every step's time with the cell's part summed apart. The tests read both the committed small table and the
+full tables in build/tables, and run a test file to a core.

@@ -1,12 +1,15 @@
 # Layout of trit_buffer and trit_cell
 
 A sizing with every body on its rail and one finger per device is drawn as the dense cell: two device rows with
-shared diffusion, the way an SRAM bitcell is drawn (llatrit/dense.py, written by layout/dense_layout.py). Any
-other sizing, with a body on the mid rail or fingers, is drawn on the row floorplan, one row of the
-kit's PCells (llatrit/floorplan.py, drawn by layout/trit_layout.py). `make layout` draws every cell on the row
-floorplan and then redraws trit_buffer and trit_cell dense wherever the sizing allows; the make variable
-FLOORPLAN selects this (auto, the default), insists on the dense cell (dense), or keeps the rows (rows). The
-area model prices each sizing on the floorplan that draws it, so `make size` searches on what is drawn.
+shared diffusion, the way an SRAM bitcell is drawn (llatrit/dense.py, written by layout/dense_layout.py). The
+array repeats it as a tile without ties, mirrored about its rails and edges, with a tap strip every few
+columns; the signed-off trit_cell is one such tile with its own tap strip. Any other sizing, with a body on the
+mid rail or fingers, is drawn on the row floorplan, one row of the kit's PCells (llatrit/floorplan.py, drawn by
+layout/trit_layout.py). `make layout` draws every cell on the row floorplan and then redraws trit_buffer and
+trit_cell dense wherever the sizing allows; the make variable FLOORPLAN selects this (auto, the default),
+insists on the dense cell (dense), or keeps the rows (rows). The area model prices each sizing on the
+floorplan that draws it, a dense sizing by its area per trit in the array, so `make size` searches on what the
+array will hold.
 
 ## The dense cell
 
@@ -18,8 +21,8 @@ sizing/sized.toml.
 | cell | width x height (um) | area (um2) | diffusion share |
 |---|---|---|---|
 | trit_cell on the row floorplan | 15.54 x 5.05 | 78.5 | 8.1 % |
-| trit_cell, dense | 7.23 x 4.07 | 29.4 | 19.2 % |
-| trit_buffer, dense | 6.37 x 4.07 | 25.9 | |
+| trit_cell, dense | 7.28 x 4.04 | 29.4 | 17.8 % |
+| trit_buffer, dense | 6.42 x 4.04 | 25.9 | 17.6 % |
 
 The p-channel devices stand in one n-well row over the n-channel devices in the substrate row. Each column
 holds a p and an n device on one gate net, and its gate runs straight across both rows; the access column has
@@ -31,23 +34,161 @@ its gate split, SELB above and SEL below. From left to right, with | for a diffu
 | n | VSS [N2] v2, \| v1 [N1] MID [N3] na, \| VSS [N4] X [TN] BL |
 
 The left edge is MID over VSS, which a mirrored neighbour shares, and the right edge is the bitline's strip
-with a break. The order comes from a search over every pairing of the columns (P1 and P2 may pair with either
-of N1 and N2, since all four gates are X), every order and every orientation: two breaks inside the rows and
-one at an edge is the least any order allows, and this one also lines up the bitline, X, v1 and v2 on strips
-that run straight across both rows. The estimate of the architecture notes ended in v1 and put P4's v2 gate over
-N2's X gate (design review R24).
+with half a diffusion break. The order comes from a search over every pairing of the columns (P1 and P2 may
+pair with either of N1 and N2, since all four gates are X), every order and every orientation: two breaks
+inside the rows and one at an edge is the least any order allows, and this one also lines up the bitline, X,
+v1 and v2 on strips that run straight across both rows. The estimate of the architecture notes ended in v1 and
+put P4's v2 gate over N2's X gate (design review R24).
 
 Neighbours on one net share their strip. Where the two differ in width, the strip's contacts are those of the
 wider device, whose Activ then reaches to the strip's edge, so the narrower device's gate keeps 0.14 um to the
-strip instead of 0.11 um, which holds Gat.d to the wider Activ. The gap between the rows is 1.34 um, a little
+strip instead of 0.11 um, which holds Gat.d to the wider Activ. The gap between the rows is 1.35 um, a little
 more than the 1.24 um of NW.c1 and NW.d1, so that it holds three levels 0.45 um apart. The upper and lower
 levels carry the gate contacts (X and v1 above, v2 below, SELB and SEL in the access column), the middle one
 MID's and na's Metal2 and a poly bar that joins the two X columns. v1 and X run on Metal2 over the p row, v2
 over the n row. SEL, SELB and MID run along the rows on Metal3, one on each level of the gap, and the bitline
 runs across them on Metal2 at the right edge. VDD and VSS are Metal1 rails at the top and bottom. The ties
-stand in a strip at the left edge, outside the thick oxide: an n-well tie under VDD and a substrate tie over
-VSS. trit_buffer is the same cell without the access column, with IN on the X gates and OUT on the drains of
-P3, P4 and N4 apart, so that the hold margin is measured open-loop on the drawn devices.
+stand in a tap strip 0.51 um wide beside the bitline, described below. trit_buffer is the same cell without
+the access column, with IN on the X gates and OUT on the drains of P3, P4 and N4 apart, so that the hold
+margin is measured open-loop on the drawn devices.
+
+## The tile that the array repeats
+
+![the trit tile bare, the signed-off trit_cell, and the 6T tile bare](tiles.png)
+
+![the 3 x 3 blocks of trit tiles and of 6T tiles](blocks.png)
+
+Both pictures are made by layout/picture.py from GDS that `make picture` draws. The sizes printed over each
+cell are the outlines of all its shapes. The wells, implants, oxide, rails and edge strips reach beyond the
+pitch by design, since they merge with a neighbour's.
+
+The tile (llatrit/dense.py, plan_tile) is the dense cell without ties. Its pitch runs from the centre of the
+shared MID and VSS strip at the left edge to half a diffusion break past the bitline's strip, and from the
+centre of the VSS rail to the centre of the VDD rail: 5.485 x 3.650 um, 20.02 um2 at sizing/sized.toml. The
+array places it in every flip. Odd columns are mirrored about their vertical axis, so that a column's MID and
+VSS edge abuts its neighbour's and the two share that diffusion strip, and bitline edges meet bitline edges
+across a diffusion break. Odd rows are mirrored about their horizontal axis, so that neighbouring rows share
+the VDD rail and the n-well, or the VSS rail. The bitline runs across the rows on Metal2 and joins by
+abutment; SEL, SELB and MID run along the rows on Metal3, and VDD and VSS on their Metal1 rails.
+
+A tap strip (plan_strip) stands between two bitline edges: an n-well tie under VDD and a substrate tie over
+VSS, 0.30 um of Activ in a strip 0.51 um wide, inside the tiles' thick oxide, with the rails and the Metal3
+lines drawn across it and a Metal2 VSS line along it. The Metal2 line joins the VSS rails of every row by metal,
+not only through the substrate. The strip's substrate implant reaches down to the VSS edge, where it merges
+with the mirrored strip below it (pSD.b). The ties inside the thick oxide keep 0.62 um of n-well beyond the
+n-well tie and 0.62 um from the n-well to the substrate tie; the kit's deck holds both as drawn.
+
+A strip serves three columns on each side. LU.a and LU.b allow 20 um from any Activ to a tie. The tie's
+Activ stands 0.105 um inside the strip's edge, and the farthest Activ, the MID and VSS strip at a tile's far
+edge, reaches 0.15 um past the tile's pitch. That leaves 19.745 um for whole tiles, which is three: a fourth
+would put that Activ 22.2 um from the tie. Our LU.b measurement below gives 16.71 um in the 9 x 9 tiling,
+which is 0.105 + 3 x 5.485 + 0.15 um. So strips stand at most six columns apart,
+and only at bitline edges, after an even column counted from zero, since the MID and VSS edge is shared
+diffusion that a strip would cut. The strips of a block are placed so that no column is more than three
+columns from one: after the first column in a 3 x 3 block, and after the third and the seventh in a 9 x 9
+tiling. The other bitline edges abut with no strip between them.
+
+### The signed-off form and the array
+
+trit_cell, the cell that every row of the specification is judged on, is one tile with its own tap strip at
+the bitline edge (plan), 7.28 x 4.04 um, and trit_buffer is the same tile without its access column, with its
+strip. Their devices, gaps, rails and wiring are the tile's, drawn by the same code, so the extracted devices
+and the wiring capacitance inside a cell are those the array will have. What differs from the array:
+
+| | signed-off trit_cell | in the array |
+|---|---|---|
+| ties | one strip beside each cell | one strip every six columns at most |
+| neighbours | none; the MID and VSS edge strip is the cell's alone | that strip shared with the mirrored neighbour, whose junction adds to it |
+| bitline | one cell's drain on it, the bench's 45 fF load beside it | nine cells' drains and the bitline's own wire |
+| select and supply lines | one cell long | nine cells long, with the periphery's drive |
+| coupling | none to other cells | to the neighbours' storage nodes and lines |
+
+So the signed-off form sees its own devices fully and the array's load only as the bench's lumped bitline
+capacitance. The array's own benches, with the whole bitline and the disturbed neighbours, come with the
+array.
+
+### The 3 x 3 block and the 9 x 9 tiling
+
+trit_tile_block is 3 x 3 tiles in every flip with one tap strip, 18.25 x 11.34 um, and trit_tiling is 9 x 9
+tiles with two strips, 51.67 x 33.24 um, 1717.5 um2 or 21.20 um2 a trit (`make layout`, drawn at
+sizing/sized.toml). Both are listed for DRC and LVS in every sign-off run, and both are clean. Their
+schematics (llatrit/dense.py, block_netlist) name a bitline for each column, SEL, SELB and MID for each row, a
+VDD for each pair of rows that shares its rail, and one VSS, which the strips' Metal2 lines join. The fault
+tile_shifted moves the block's middle tile right by one 5 nm grid step, and DRC refuses it.
+
+`llatrit area` prices a dense sizing at the tile's pitch with its share of one strip every six columns,
+3.650 x (5.485 + 0.51 / 6) = 20.33 um2 a trit, and with `--tiling` sets that beside the drawn 9 x 9 tiling.
+The model is 4.1 % under the drawn tiling, whose edges carry the outer halves of the edge strips and rails and
+whose two strips serve nine columns rather than twelve. tests/test_area.py draws the tiling of four sizings
+and holds each within 10 %.
+
+### Area per trit and per bit
+
+From `make layout` at sizing/sized.toml and sizing/binary.toml. The ratio sets a trit beside 1.585 bits
+(log2 3) of 6T tiles: above 1 a trit is the dearer way to store the same information.
+
+| cell | width x height (um) | area (um2) | um2 a trit or bit | ratio to 1.585 6T |
+|---|---|---|---|---|
+| trit_cell, standalone with its strip | 7.28 x 4.04 | 29.41 | 29.41 | 1.08 |
+| trit tile, pitch | 5.485 x 3.650 | 20.02 | 20.33 with strips | 1.15 |
+| trit_tiling, 9 x 9 drawn | 51.67 x 33.24 | 1717.5 | 21.20 | 1.16 |
+| binary_cell, standalone with its strip | 5.08 x 3.39 | 17.22 | 17.22 | |
+| 6T tile, pitch | 3.890 x 2.825 | 10.99 | 11.13 with strips | |
+| binary_tiling, 9 x 9 drawn | 35.85 x 25.99 | 931.7 | 11.50 | |
+
+The ratios of the last three trit rows are against the 6T row of the same kind (standalone, pitch with
+strips, drawn tiling). At pitch, a trit costs 15 % more area than the 1.585 bits it holds would in 6T cells
+on the same devices and rules.
+
+### The binary reference
+
+The 6T cell (llatrit/binary.py, drawn by layout/binary_layout.py) is drawn on the same templates, rules, gap
+and tap strips as the trit tile, with the hv devices at the sizes of sizing/binary.toml. The n row is one
+unbroken diffusion, BL, AX1, Q, PD1, VSS, PD2, QB, AX2, BLB, and the p row holds the two pull-ups over the
+pull-downs whose gates they share. Both edges are bitlines ending in half a diffusion break, so a strip may
+stand at any column boundary. The cross-coupling stays on Metal1 in the gap, the word line runs along the row
+on Metal3 and the bitlines across it on Metal2.
+
+| device | W (um) | L (um) |
+|---|---|---|
+| pull-down | 0.60 | 0.45 |
+| access | 0.40 | 0.45 |
+| pull-up | 0.30 | 0.40 |
+
+The pull-down is 1.5 times the access device's W / L, the least cell ratio a 6T designer takes for a read that
+leaves the cell as it was, and binary.py refuses a smaller one. The pull-up is at the least width and length,
+weak beside the access device for a write. binary_cell (one tile with its strip), binary_tile_block (3 x 3)
+and binary_tiling (9 x 9) are clean in DRC and LVS in every sign-off run. Its hold and read benches come with
+the binary comparison, which is still open in signoff/pending.
+
+## Our measurements of LU.b and the wide-line spaces
+
+The kit's deck run by signoff is the sign-off. Two of its rules are also measured by our own scripts in
+layout/rules/, so that the datasheet can give margins: latchup.py gives the farthest point of N+ Activ outside
+an n-well from a substrate tie (LU.b), and wide_metal.py the least space beside a wide line on Metal1 to
+Metal5 and TopMetal2 over the kit's run lengths (M1.e, M1.f, M2.e to M5.f, TM2.bR). The kit's LU.b flags only
+an N+ area of which no part comes within 20 um of a tie, so it passes an area whose far end is past 20 um;
+ours reports the farthest point. `make rules` runs both on every GDS of the variant and writes their figures
+as JSON to build/VARIANT/rules; CI runs it on both variants. tests/test_rules.py holds both to small GDS cases
+drawn by layout/rules/cases.py, just inside and just past each limit, and sets the kit's deck beside them on
+one case of each.
+
+LU.b from `make rules VARIANT=sized` (limit 20 um):
+
+| cell | farthest N+ Activ from a tie (um) | margin (um) |
+|---|---|---|
+| trit_cell, dense | 5.740 | 14.260 |
+| trit_tile_block | 10.970 | 9.030 |
+| trit_tiling | 16.710 | 3.290 |
+| trit_cell_dense_stacked | 11.300 | 8.700 |
+| binary_cell | 3.890 | 16.110 |
+| binary_tile_block | 7.780 | 12.220 |
+| binary_tiling | 19.450 | 0.550 |
+| trit_cell on the row floorplan (first) | 9.101 | 10.899 |
+
+No cell of either variant holds a Metal line wider than the wide-line rules' widths next to another line over
+their runs, so wide_metal.py finds no space to measure in any of them: the rails are 0.30 um, at M1.e's width
+and not past it.
 
 ### laygo2
 
@@ -117,7 +258,7 @@ back, so that each finger joins two neighbouring nodes. With one finger per gate
 strip, which gets only enough Metal1 for the area rule; with more fingers an inner node lies on several
 strips, which are joined on an extra Metal2 track above the others.
 
-## Areas
+## Areas on the row floorplan
 
 The eight body choices of trit_buffer at the first sizing's sizes, from `make layout` (both variants draw
 them; the two sizings differ only in their bodies). The letters are the bodies of N1, N3 and P2: m on the
@@ -140,23 +281,32 @@ and TP, which gives 127.6 um2 for first and 94.9 um2 for rail. The rail variant 
 
 ## Area model
 
-`llatrit area SIZING` prints the cell's area, width and height from the plan, without drawing. tests/test_area.py
-draws the fifteen sizings of tests/cases/area_sizings.toml with `make layout` and holds the model to each drawn
-trit_cell. They span both body options and the mixed ones, stacks of two and three with and without fingers,
-up to four fingers, widths from 0.3 to 10 um and lengths to 10 um. The worst disagreement is 0.000 %, since
-the drawn outline is the plan's by construction; the test also fails a doctored drawn size just past 10 %.
+`llatrit area SIZING` prints the cell's area, width and height from the plan, without drawing, and for a
+dense sizing the tile's pitch, the strip period and the area per trit in the array, which is what `make size`
+minimises. tests/test_area.py draws the fifteen sizings of tests/cases/area_sizings.toml and the dense
+stacked case with `make layout` and holds the model to each drawn trit_cell. They span both body options and
+the mixed ones, stacks of two and three with and without fingers, up to four fingers, widths from 0.3 to 10 um
+and lengths to 10 um. The worst disagreement is 0.000 %, since the drawn outline is the plan's by
+construction; the test also fails a doctored drawn size just past 10 %. For the four dense sizings it draws
+the 9 x 9 tiling as well and holds the area per trit to it: the model is 2.4 to 4.1 % under the drawn tiling
+in each, and `llatrit area --tiling` fails past 10 %, which the test shows with drawn tilings just inside and
+just past it and with tilings of two unequal tiles in both orders.
 
 ## Checks
 
-Every CI run signs off both variants, and each run checks sixteen cells in DRC and LVS: trit_buffer and
+Every CI run signs off both variants, and each run checks twenty-one cells in DRC and LVS: trit_buffer and
 trit_cell (on the row floorplan for first, dense for sized), trit_buffer with each of the eight body choices,
 trit_buffer_stacked and trit_cell_stacked from tests/cases/stacked.toml, which has stacks of two and three
-gates, with one and two fingers, in every region and on the access pair, and trit_buffer_dense_wide and
+gates, with one and two fingers, in every region and on the access pair, trit_buffer_dense_wide and
 trit_cell_dense_wide, the dense cell of tests/cases/dense_wide.toml, whose every width and length differs so
-that both rows step their diffusion at shared strips and every column's two gates differ in length.
+that both rows step their diffusion at shared strips and every column's two gates differ in length, the
+same two cells of tests/cases/dense_stacked.toml, trit_tile_block and trit_tiling, and binary_cell,
+binary_tile_block and binary_tiling. The layout-only cells are the same in both variants, so each run checks
+them again; DRC and LVS of all twenty-one cells take about ten seconds a run.
 
 Beyond CI, six sizings drawn at random with seed 1 over widths of 0.3 to 3 um and lengths to 2 um, every body
-on its rail, were drawn dense and checked by `signoff run --only drc,lvs`; all six were clean.
+on its rail, were drawn dense and checked by `signoff run --only drc,lvs`; all six were clean. They were drawn
+before the tap strip moved to the bitline edge and have not been drawn again.
 
 Beyond CI, two probes were drawn once with a throw-away configuration and checked by `signoff run --only
 drc,lvs`: the fifteen area sizings, and forty sizings drawn at random with a fixed seed over every width,

@@ -16,8 +16,8 @@ Every binding row of the sizing sized is met in its proof through signoff.
 | read_outcomes | at most 0 states |  | none |  | 0 states | tt temp=-40 | met on the schematic |
 | mc_read_outcomes | at most 0 states |  | none |  | 0 states | tt sample 1 | met on the schematic |
 | states_held | at least 3 of 3 |  | none |  | 3 of 3 | tt | met on the schematic |
-| area | at most 250 um2 | area model at most 250 um2, the objective | 29.426 um2 | area model |  |  | judged on the layout by signoff run |
-| area_stretch | at most 120 um2 |  | 29.426 um2 | area model |  |  | judged on the layout by signoff run |
+| area | at most 250 um2 | area model at most 250 um2; its area per trit in the array is the objective | 29.411 um2 | area model |  |  | judged on the layout by signoff run |
+| area_stretch | at most 120 um2 |  | 29.411 um2 | area model |  |  | judged on the layout by signoff run |
 | hold_current_stretch | at most 100 pA |  | 4.2493 pA | ff 27 C | 4.0984 pA | ff | met on the schematic (stretch) |
 | mc_writes | at least 6 of 6 |  | 6 of 6 | tt 27 C, no mismatch | 6 of 6 | tt sample 1 | met on the schematic (stretch) |
 
@@ -29,30 +29,30 @@ The optuna study's trials, each a search on the equations.
 
 | Trial | Bodies of N1, N3, P2 | Stacks | Value | Outcome |
 |---|---|---|---|---|
-| 1 | rrr | none | 29.43 | area 29.43 um2, 704 evaluations |
-| 2 | mmr | N2 2, N4 2, P1 2, P2 2, P3 2, P4 2, TP 2 | 119.46 | not searched, its least area 119.46 um2 is not below the best found, 29.43 um2 |
-| 3 | mmm | N1 2, N2 2, N3 2, N4 2, P1 2, P3 2, P4 2 | 124.12 | not searched, its least area 124.12 um2 is not below the best found, 29.43 um2 |
-| 4 | rmr | N3 2, N4 2, P4 2, TN 2, TP 2 | 112.36 | not searched, its least area 112.36 um2 is not below the best found, 29.43 um2 |
-| 5 | rmm | P1 2, P2 2, P4 2, TN 2, TP 2 | 116.13 | not searched, its least area 116.13 um2 is not below the best found, 29.43 um2 |
-| 6 | mmr | N3 2, P1 2, P3 2 | 104.55 | not searched, its least area 104.55 um2 is not below the best found, 29.43 um2 |
-| 7 | rrr | N1 2, N3 2, N4 2, P2 2 | 35.27 | not searched, its least area 35.27 um2 is not below the best found, 29.43 um2 |
-| 8 | rmm | N1 2, N4 2, TN 2, TP 2 | 112.95 | not searched, its least area 112.95 um2 is not below the best found, 29.43 um2 |
-| 9 | rrr | N1 2, P1 2, P2 2, P4 2, TN 2 | 34.93 | not searched, its least area 34.93 um2 is not below the best found, 29.43 um2 |
-| 10 | mrm | P3 2, P4 2, TP 2 | 108.60 | not searched, its least area 108.60 um2 is not below the best found, 29.43 um2 |
-| 11 | rrr | none | 29.43 | met before, not searched again |
-| 12 | rrr | none | 29.43 | met before, not searched again |
-| 13 | rrr | N4 2, P2 2, P3 2 | 32.12 | not searched, its least area 32.12 um2 is not below the best found, 29.43 um2 |
-| 14 | mmr | N2 2, N4 2 | 101.11 | not searched, its least area 101.11 um2 is not below the best found, 29.43 um2 |
-| 15 | mmr | P4 2, TN 2 | 100.88 | not searched, its least area 100.88 um2 is not below the best found, 29.43 um2 |
-| 16 | rmr | P1 2, P2 2 | 100.64 | not searched, its least area 100.64 um2 is not below the best found, 29.43 um2 |
+| 1 | rrr | none | 20.33 | area 20.33 um2, 704 evaluations |
+| 2 | mmr | N2 2, N4 2, P1 2, P2 2, P3 2, P4 2, TP 2 | 119.46 | not searched, its least area 119.46 um2 is not below the best found, 20.33 um2 |
+| 3 | mmm | N1 2, N2 2, N3 2, N4 2, P1 2, P3 2, P4 2 | 124.12 | not searched, its least area 124.12 um2 is not below the best found, 20.33 um2 |
+| 4 | rmr | N3 2, N4 2, P4 2, TN 2, TP 2 | 112.36 | not searched, its least area 112.36 um2 is not below the best found, 20.33 um2 |
+| 5 | rmm | P1 2, P2 2, P4 2, TN 2, TP 2 | 116.13 | not searched, its least area 116.13 um2 is not below the best found, 20.33 um2 |
+| 6 | mmr | N3 2, P1 2, P3 2 | 104.55 | not searched, its least area 104.55 um2 is not below the best found, 20.33 um2 |
+| 7 | rrr | N1 2, N3 2, N4 2, P2 2 | 26.89 | not searched, its least area 26.89 um2 is not below the best found, 20.33 um2 |
+| 8 | rmm | N1 2, N4 2, TN 2, TP 2 | 112.95 | not searched, its least area 112.95 um2 is not below the best found, 20.33 um2 |
+| 9 | rrr | N1 2, P1 2, P2 2, P4 2, TN 2 | 26.58 | not searched, its least area 26.58 um2 is not below the best found, 20.33 um2 |
+| 10 | mrm | P3 2, P4 2, TP 2 | 108.60 | not searched, its least area 108.60 um2 is not below the best found, 20.33 um2 |
+| 11 | rrr | none | 20.33 | met before, not searched again |
+| 12 | rrr | none | 20.33 | met before, not searched again |
+| 13 | rrr | N4 2, P2 2, P3 2 | 24.04 | not searched, its least area 24.04 um2 is not below the best found, 20.33 um2 |
+| 14 | mmr | N2 2, N4 2 | 101.11 | not searched, its least area 101.11 um2 is not below the best found, 20.33 um2 |
+| 15 | mmr | P4 2, TN 2 | 100.88 | not searched, its least area 100.88 um2 is not below the best found, 20.33 um2 |
+| 16 | rmr | P1 2, P2 2 | 100.64 | not searched, its least area 100.64 um2 is not below the best found, 20.33 um2 |
 
 ## Proofs
 
 The choices taken to the proof, least area first. A met proof is run at the crossings of sizing/search.toml as well. The runs are the ngspice runs that reached their analysis.
 
-| Sizing | Area model, um2 | Proof | Crossings | Runs in the proof | Runs at the crossings | Runs in refinement |
+| Sizing | Area per trit, um2 | Proof | Crossings | Runs in the proof | Runs at the crossings | Runs in refinement |
 |---|---|---|---|---|---|---|
-| rrr | 29.43 | every binding row met | every row met | 210 | 6 | 0 |
+| rrr | 20.33 | every binding row met | every row met | 210 | 6 | 0 |
 
 ## Read times
 

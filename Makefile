@@ -20,9 +20,13 @@ DENSE_CASES ?= dense_wide dense_stacked
 BLOCK_SIZING ?= sizing/$(SIZED).toml
 # the binary 6T cell, its 3 x 3 block and its 9 x 9 tiling, the reference for the area per trit
 BINARY ?= sizing/binary.toml
+# the bare tile, which has no ties and is drawn apart from the cells for its LEF
+TILE := build/$(VARIANT)/tile
+LEF ?= build/$(VARIANT)/lef
 BODIES ?= all
 
-.PHONY: all venv cells rebuild layout picture tables predict beside size study bench signoff mc test area rules clean
+.PHONY: all venv cells rebuild layout picture tables predict beside size study bench signoff mc test area rules lef symbol \
+	verilog datasheet clean
 
 all: rebuild layout
 
@@ -57,7 +61,8 @@ layout: venv
 	$(if $(STACKED),&& KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$folder klayout -zz -r layout/trit_layout.py -rd sizing=$(STACKED) -rd out=$(GDS) -rd suffix=_stacked); \
 	status=$$?; rm -rf $$folder; exit $$status
 	$(if $(filter-out rows,$(FLOORPLAN)),$(PYTHON) layout/dense_layout.py $(SIZING) --out $(GDS) --floorplan $(FLOORPLAN))
-	$(if $(BLOCK_SIZING),$(PYTHON) layout/dense_layout.py $(BLOCK_SIZING) --out $(GDS) --floorplan dense --blocks --suffix _blocks)
+	$(if $(BLOCK_SIZING),$(PYTHON) layout/dense_layout.py $(BLOCK_SIZING) --out $(GDS) --floorplan auto --blocks --suffix _blocks)
+	$(if $(BLOCK_SIZING),$(PYTHON) layout/dense_layout.py $(BLOCK_SIZING) --out $(TILE) --floorplan auto --tile)
 	$(foreach case,$(DENSE_CASES),$(PYTHON) layout/dense_layout.py tests/cases/$(case).toml --out $(GDS) --floorplan dense --suffix _$(case) &&) true
 	$(if $(BINARY),$(PYTHON) layout/binary_layout.py $(BINARY) --out $(GDS) --netlists $(LAYOUT_ONLY))
 
@@ -94,6 +99,31 @@ rules: venv
 		$(PYTHON) layout/rules/$$rule.py $(GDS)/*.gds --json build/$(VARIANT)/rules/$$rule.json || status=1; \
 	done; exit $$status
 
+# LEF abstracts of trit_buffer, trit_cell and the bare tile, sized to its pitch, from the variant's GDS; make lef
+# LEF=lef/VARIANT rewrites the committed ones, which signoff holds to these
+lef: venv
+	mkdir -p $(LEF)
+	$(foreach cell,trit_buffer trit_cell,$(PYTHON) layout/lef.py $(GDS)/$(cell).gds build/$(VARIANT)/cells/$(cell).spice \
+		--out $(LEF)/$(cell).lef &&) true
+	$(PYTHON) layout/lef.py $(TILE)/trit_tile.gds $(LAYOUT_ONLY)/trit_tile.spice --pitch $(BLOCK_SIZING) \
+		--out $(LEF)/trit_tile.lef
+
+# xschem/trit_cell.sch from the sized sizing, under the symbols of xschem/, and xschem's netlist of it in
+# build/xschem, held to the jinja2 netlists of the same sizing
+symbol: venv
+	$(PYTHON) -m llatrit netlist sizing/$(SIZED).toml --out build/xschem/cells
+	$(PYTHON) layout/xschem_views.py sizing/$(SIZED).toml --views xschem --out build/xschem --cells build/xschem/cells
+
+# the behavioural model through its testbench, and beside the write and read benches at tt
+verilog: venv
+	$(VENV_PATH) $(PYTHON) -m pytest -q tests/test_verilog.py
+
+# doc/datasheet.md and its plots, from the sized variant's last signoff run, make rules and
+# doc/montecarlo_sized.csv
+datasheet: venv
+	$(MAKE) rules VARIANT=$(SIZED)
+	$(VENV_PATH) $(PYTHON) -m llatrit datasheet --variant $(SIZED) --cores $(JOBS)
+
 # device tables, one ngspice run a process corner
 tables: build/tables/tables.txt
 
@@ -128,7 +158,7 @@ bench: tables
 
 signoff: tables
 	for variant in $(VARIANTS); do \
-		$(MAKE) rebuild layout VARIANT=$$variant || exit 1; \
+		$(MAKE) rebuild layout lef VARIANT=$$variant || exit 1; \
 		$(VENV_PATH) signoff run signoff/trit_cell.toml -D variant=$$variant -j $(JOBS) || exit 1; \
 	done
 
@@ -136,6 +166,8 @@ signoff: tables
 mc: rebuild layout
 	$(VENV_PATH) signoff sim signoff/trit_cell.toml hold read write -D variant=$(VARIANT) --samples 500 -j $(JOBS) \
 		--out build/mc/$(VARIANT)
+	$(if $(filter $(SIZED),$(VARIANT)),$(PYTHON) -m llatrit datasheet --summarise build/mc/$(VARIANT) \
+		--montecarlo doc/montecarlo_$(VARIANT).csv)
 
 # Each test file runs whole on one worker, so that its module fixtures are made once.
 test: tables

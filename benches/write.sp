@@ -53,6 +53,12 @@ idisturb 0 xcell.x pwl(0 0
 
 .control
 run
+
+* the waveforms, for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata write_tran.txt v(sel) v(selb) v(bl) v(xcell.x)
+
 meas tran supply find v(vdd) at=1n
 let band = 0.1 * supply
 let x = v(xcell.x)

@@ -60,7 +60,10 @@ def main():
     if reason:
         if args.floorplan == "dense":
             sys.exit(f"dense layout: {args.sizing}: {reason}")
-        print(f"dense layout: {args.sizing} stays on the row floorplan: {reason}")
+        if args.tile or args.blocks:
+            print(f"dense layout: {args.sizing} has no tile, so no tile, block or tiling is drawn: {reason}")
+        else:
+            print(f"dense layout: {args.sizing} stays on the row floorplan: {reason}")
         return
     try:
         if args.tile:

@@ -3,8 +3,8 @@
 import argparse
 import sys
 
-from . import area, beside, bench, compare, kit, netlist, predict, prove, search_settings, sizer, sizing, study, summary
-from . import tables
+from . import area, beside, bench, compare, datasheet, kit, netlist, predict, prove, search_settings, sizer, sizing, study
+from . import summary, tables
 
 
 def _netlist(args):
@@ -81,11 +81,17 @@ def main(argv=None):
     study.add_arguments(side_by_side)
     side_by_side.set_defaults(run=study.main)
 
+    sheet = commands.add_parser("datasheet", help="doc/datasheet.md of trit_cell from the last signoff run, with "
+                                                  "its plots, Monte Carlo, crossings, area and rule margins")
+    datasheet.add_arguments(sheet)
+    sheet.set_defaults(run=datasheet.main)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (sizing.SizingError, tables.TableError, area.AreaError, compare.CompareError, search_settings.SearchError,
-            prove.ProofError, study.StudyError, kit.KitError, summary.SummaryError) as error:
+            prove.ProofError, study.StudyError, kit.KitError, summary.SummaryError,
+            datasheet.DatasheetError) as error:
         print(f"llatrit: {error}", file=sys.stderr)
         return 2
 

@@ -139,6 +139,13 @@ def refuse(chosen):
     if split:
         return (f"the dense cell draws one finger per device, with its stack in series; {', '.join(split)} "
                 f"{'has' if len(split) == 1 else 'have'} fingers")
+
+    # a tile too wide for the tap strip at its bitline edge to reach its far edge
+    rows = Rows(chosen, COLUMNS, BREAK_AFTER)
+    width = on_grid(rows.strips[-1] + EDGE - rows.strips[0])
+    if width > strip_reach():
+        return (f"the dense tile is {width:.3f} um wide, so its far edge lies beyond LU.a and LU.b "
+                f"({SPACING['LU.b']:g} um) of the tap strip at its bitline edge")
     return None
 
 
@@ -607,11 +614,16 @@ def join(tile, pitch, place, name, access=True):
     return drawing
 
 
+def strip_reach():
+    """The widest run of tiles that one tap strip serves on one side: LU.a and LU.b (20 um) less the tie's inset
+    in its strip and the edge diffusion that reaches past a tile's pitch."""
+    return SPACING["LU.b"] - STRIP_HALF - (STRIP_WIDTH - TIE_WIDTH) / 2
+
+
 def strip_period(tile_width):
     """Columns from one tap strip to the next: an even count, since strips stand only between two bitline edges,
     and as many as LU.a and LU.b (20 um) allow from the farthest Activ to a tie."""
-    reach = SPACING["LU.b"] - STRIP_HALF - (STRIP_WIDTH - TIE_WIDTH) / 2
-    half = math.floor(reach / tile_width)
+    half = math.floor(strip_reach() / tile_width)
     if half < 1:
         raise PlanError(f"a tile {tile_width:.3f} um wide leaves no device within {SPACING['LU.b']:g} um of a tap strip")
     return 2 * half

@@ -1,5 +1,6 @@
 """Cell netlists from a sizing, through the jinja2 templates."""
 
+import dataclasses
 from pathlib import Path
 
 import jinja2
@@ -33,15 +34,27 @@ def render_bodies(sizing, source):
             for code, variant in sizing_module.body_variants(sizing)}
 
 
+def render_tile(sizing, source):
+    """{"trit_tile": text}: trit_cell flattened, with IN and OUT on X and each body on its untied well."""
+    joined = {"IN": "X", "OUT": "X"}
+    devices = [dataclasses.replace(device, drain=joined.get(device.drain, device.drain),
+                                   gate=joined.get(device.gate, device.gate),
+                                   source=joined.get(device.source, device.source),
+                                   body="NW" if device.body == "VDD" else "SUB")
+               for device in (*sizing.buffer, *sizing.access)]
+    template = environment().get_template("trit_tile.spice.j2")
+    return {"trit_tile": template.render(source=source, name="trit_tile", devices=devices)}
+
+
 def emit(sizing_path, folder="cells", bodies=None, suffix="", block=None):
     """Write the cells' netlists into folder, the body variants of trit_buffer into bodies if given, and the
-    schematics of the 3 x 3 block of dense tiles, trit_tile_block, and of the 9 x 9 tiling, trit_tiling, into
-    block if given."""
+    schematics of the bare tile, trit_tile, of the 3 x 3 block of dense tiles, trit_tile_block, and of the 9 x 9
+    tiling, trit_tiling, into block if given."""
     sizing = sizing_module.load(sizing_path)
     source = Path(sizing_path).as_posix()
     written = []
     cells = render(sizing, source)
-    blocks = block and {"trit_tile_block": dense.block_netlist(cells),
+    blocks = block and {**render_tile(sizing, source), "trit_tile_block": dense.block_netlist(cells),
                         "trit_tiling": dense.block_netlist(cells, 9, 9, "trit_tiling")}
     for target, texts in ((folder, render(sizing, source, suffix)), (bodies, bodies and render_bodies(sizing, source)),
                           (block, blocks)):

@@ -76,6 +76,7 @@ def test_a_gate_beside_a_wider_shared_strip_keeps_gat_d(sized):
 @pytest.mark.parametrize("change, words", [
     ({"bodies": {"N1": "mid", "N3": "rail", "P2": "rail"}}, "N1 has the mid rail"),
     ({"ng": ("P4", 2)}, "P4 has fingers"),
+    ({"length": {"N3": 10.0, "P4": 10.0}}, "beyond LU.a and LU.b"),
 ])
 def test_a_sizing_the_dense_cell_cannot_draw_is_refused_and_priced_on_the_rows(sized, change, words):
     chosen = sized
@@ -89,6 +90,9 @@ def test_a_sizing_the_dense_cell_cannot_draw_is_refused_and_priced_on_the_rows(s
             width = device.w * count if key == "ng" else device.w
             chosen = dataclasses.replace(chosen, devices={**chosen.devices,
                                                           name: dataclasses.replace(device, w=width, **{key: count})})
+    for name, length in change.get("length", {}).items():
+        chosen = dataclasses.replace(chosen, devices={**chosen.devices,
+                                                      name: dataclasses.replace(chosen.devices[name], l=length)})
     assert words in dense.refuse(chosen)
     with pytest.raises(floorplan.PlanError, match=words):
         dense.plan(chosen)
@@ -157,3 +161,14 @@ def test_every_column_is_within_half_a_period_of_a_strip_at_a_bitline_edge(perio
 ])
 def test_strip_places(columns, period, boundaries):
     assert dense.strip_boundaries(columns, period) == boundaries
+
+
+@pytest.mark.parametrize("length, refused", [(7.55, False), (7.6, True)])
+def test_the_widest_tile_that_a_strip_reaches(sized, length, refused):
+    # N3 and P4 stand in two columns, so their length sets the tile's width about the reach of 19.745 um
+    chosen = dataclasses.replace(sized, devices={**sized.devices, **{
+        name: dataclasses.replace(sized.devices[name], l=length) for name in ("N3", "P4")}})
+    width = dense.plan_tile(chosen)[1].width if not refused else None
+    assert (dense.refuse(chosen) is not None) == refused
+    if width is not None:
+        assert width <= dense.strip_reach() and dense.strip_period(width) == 2

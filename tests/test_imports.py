@@ -19,7 +19,7 @@ LAYERS = (
     # the searches: on the equations, over the body and stack choices, and on ngspice
     {"search", "choices", "refine"},
     # the commands
-    {"sizer", "summary", "study", "predict", "beside", "bench", "compare", "cli", "__main__"},
+    {"sizer", "summary", "study", "predict", "beside", "bench", "compare", "datasheet", "cli", "__main__"},
 )
 
 

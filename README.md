@@ -52,6 +52,8 @@ has not been run again on the dense cell.
 | ngspice | every bench |
 | KLayout | the row floorplan's generator and the reading of the kit's PCells, run as `klayout -zz` with the kit's PCells |
 | Magic and Netgen | extraction and LVS, run by signoff |
+| xschem | the symbols and schematic of xschem/, netlisted in batch mode with the kit's rc file |
+| Icarus Verilog (iverilog, vvp) | the behavioural model's testbench |
 | signoff | the project's sign-off command |
 | the ihp-sg13g2 kit under PDK_ROOT | models, PCells, DRC deck |
 
@@ -66,7 +68,9 @@ built.
 |---|---|
 | sizing/ | sizings, as TOML: first.toml is the signed-off hand sizing, sized.toml the sizer's, rail.toml a former hand variant kept as a case |
 | llatrit/ | the package: sizing files, netlist templates, the floorplan and area model, the hold curve's classification, device tables, equations, the prediction check, the search and its optuna studies, the proof. doc/search.md gives the layers in which the sizer's modules import one another |
-| cells/ | the netlists of each variant (cells/first, cells/sized), emitted by `make cells` (committed, and rebuilt by CI) |
+| cells/ | the netlists of each variant (cells/first, cells/sized), emitted by `make cells` (committed, and rebuilt by CI), and trit_cell.v, the cell's behavioural Verilog model |
+| lef/ | the LEF abstracts of trit_buffer, trit_cell and the bare tile for each variant (lef/first, lef/sized), written by `make lef LEF=lef/VARIANT` (committed, and rebuilt by CI) |
+| xschem/ | the xschem symbols of trit_buffer and trit_cell, and trit_cell.sch, written from sizing/sized.toml by layout/xschem_views.py |
 | benches/ | ngspice decks: hold, write, read, leak, and the second simulations of the tests; llatrit/outcomes.py reads what the read and leak decks leave, and doc/benches.md says what each bench judges |
 | layout/ | the KLayout script that draws the row floorplan with the kit's PCells, the writers of the dense cell, its blocks and the binary 6T reference, the picture script, rules/ with our LU.b and wide-line measurements, and sg13g2/ with the PCells' measured constants for the laygo2 templates |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
@@ -80,9 +84,12 @@ built.
 | command | does |
 |---|---|
 | `make cells` | emits cells/VARIANT/trit_buffer.spice and trit_cell.spice from sizing/VARIANT.toml |
-| `make layout` | draws build/VARIANT/gds: trit_buffer and trit_cell (dense where the sizing allows, FLOORPLAN=rows or dense to choose), trit_buffer with each of the eight body choices, the stacked test sizing, the dense test cases, the 3 x 3 block and 9 x 9 tiling of sized tiles, and the binary 6T cell, block and tiling |
+| `make layout` | draws build/VARIANT/gds: trit_buffer and trit_cell (dense where the sizing allows, FLOORPLAN=rows or dense to choose), trit_buffer with each of the eight body choices, the stacked test sizing, the dense test cases, the 3 x 3 block and 9 x 9 tiling of sized tiles, and the binary 6T cell, block and tiling, and in build/VARIANT/tile the bare tile trit_tile |
 | `make picture` | doc/dense_cell.png, the sized sizing on the row floorplan beside the dense cell, and doc/tiles.png and doc/blocks.png, the trit and 6T tiles bare and in 3 x 3 blocks |
 | `make rules` | our LU.b and wide-line space measurements on every GDS of build/VARIANT/gds, each GDS's worst figure with its place, and JSON in build/VARIANT/rules; fails on a violation or an unreadable GDS |
+| `make lef` | writes build/VARIANT/lef/trit_buffer.lef, trit_cell.lef and trit_tile.lef from the variant's GDS, the tile sized to its pitch |
+| `make symbol` | writes xschem/trit_cell.sch, netlists it with xschem into build/xschem and holds that netlist to the jinja2 one |
+| `make verilog` | the behavioural model through its testbench and beside the write and read benches at tt |
 | `make area` | prints the area model of the variant's sizing |
 | `make size` | tables, the search, the proof and the record of sizing/sized.toml, then its netlists and layout, and last its summary |
 | `make bench` | times one candidate's evaluation on the equations at all fifteen corner points |
@@ -90,7 +97,8 @@ built.
 | `make tables` | sweeps the hv devices into build/tables, one ngspice run per process corner |
 | `make predict` | holds the equations' trip points to ngspice over tests/cases/predict_cases.toml |
 | `make signoff` | rebuilds netlists, layouts and tables and signs off every variant |
-| `make mc` | 500 mismatch samples of the hold, read and write rows of the variant |
+| `make mc` | 500 mismatch samples of the hold, read and write rows of the variant; for sized also doc/montecarlo_sized.csv |
+| `make datasheet` | doc/datasheet.md and doc/datasheet_*.png of the sized variant from its last signoff run, with its own bench runs at the worst hold point, at tt and at the two 3.0 V crossings |
 | `make study` | the sizer beside optuna on ngspice alone, three seeds each, then doc/search_study.csv and its plot (about an hour on six cores; not in CI) |
 | `make test` | the unit tests, the area model against drawn cells, and the benches' second simulations |
 | `llatrit netlist SIZING --out FOLDER` | the netlists of any sizing; with `--block FOLDER` also those of its 3 x 3 block and 9 x 9 tiling |
@@ -107,7 +115,8 @@ The bodies of N1, N3 and P2 are each `mid` or `rail`.
 
 CI is `.ci/run`. It installs the Python environment, builds everything from source, sweeps the whole set of
 device tables, and runs the prediction check and `make size`, which must find the committed sizing again. It
-then sets the predictions beside ngspice and runs the tests and the whole sign-off of every variant. Last, it
+then sets the predictions beside ngspice, runs the tests, rebuilds the LEF abstracts and the xschem views, and
+runs the whole sign-off of every variant. Last, it
 prints the variants side by side, runs `make rules` on both variants, and prints signoff/pending and a table
 of every step's time with the cell's part summed apart. The tests read both the committed small table and the
 full tables in build/tables, and run a test file to a core.

@@ -32,6 +32,11 @@ The hold current at ff and 125 C is not judged by the specification, which asks 
 
 ## The sized variant
 
+The runs below are of an earlier sized sizing, drawn on the row floorplan. The current sizing, drawn as the
+dense cell, is run at both crossings by `make datasheet`, and doc/datasheet.md gives its figures: the +1
+read there passes its cell's trip point in 5.008 ns at ss and -40 C, just past the sizer's 5 ns bound, which
+holds at 3.3 V only and is no row of the specification.
+
 The sizing that `make size` chose, sizing/sized.toml, was run at the same two crossings on its extracted
 layout, built by `make cells rebuild layout VARIANT=sized`:
 

@@ -4,7 +4,7 @@ A sizing with every body on its rail and one finger per device is drawn as the d
 shared diffusion, the way an SRAM bitcell is drawn (llatrit/dense.py, written by layout/dense_layout.py). The
 array repeats it as a tile without ties, mirrored about its rails and edges, with a tap strip every few
 columns; the signed-off trit_cell is one such tile with its own tap strip. Any other sizing, with a body on the
-mid rail or fingers, is drawn on the row floorplan, one row of the kit's PCells (llatrit/floorplan.py, drawn by
+mid rail, fingers, or a tile too wide for its tap strip, is drawn on the row floorplan, one row of the kit's PCells (llatrit/floorplan.py, drawn by
 layout/trit_layout.py). `make layout` draws every cell on the row floorplan and then redraws trit_buffer and
 trit_cell dense wherever the sizing allows; the make variable FLOORPLAN selects this (auto, the default),
 insists on the dense cell (dense), or keeps the rows (rows). The area model prices each sizing on the
@@ -82,7 +82,10 @@ A strip serves three columns on each side. LU.a and LU.b allow 20 um from any Ac
 Activ stands 0.105 um inside the strip's edge, and the farthest Activ, the MID and VSS strip at a tile's far
 edge, reaches 0.15 um past the tile's pitch. That leaves 19.745 um for whole tiles, which is three: a fourth
 would put that Activ 22.2 um from the tie. Our LU.b measurement below gives 16.71 um in the 9 x 9 tiling,
-which is 0.105 + 3 x 5.485 + 0.15 um. So strips stand at most six columns apart,
+which is 0.105 + 3 x 5.485 + 0.15 um. A tile wider than 19.745 um leaves its far edge out of the reach of
+the strip at its own bitline edge, so the dense cell refuses it. At the widest tile allowed, the sized sizing
+with N3 and P4 at 7.55 um long, 19.685 um wide, our LU.b measurement gives 19.940 um in the cell, the block and
+the tiling (a probe run once, not in CI). So strips stand at most six columns apart,
 and only at bitline edges, after an even column counted from zero, since the MID and VSS edge is shared
 diffusion that a strip would cut. The strips of a block are placed so that no column is more than three
 columns from one: after the first column in a 3 x 3 block, and after the third and the seventh in a 9 x 9
@@ -217,7 +220,7 @@ stand upright to keep their Metal1 space. tests/cases/dense_stacked.toml, with s
 in either row of the X, v1, v2 and access columns, is drawn and checked by every sign-off run.
 
 The dense cell refuses a sizing with a body on the mid rail, since it has no isolated island, or with fingers,
-and names the reason. Those stay on the row floorplan, which draws every option, and the area model prices them
+or with a tile wider than the 19.745 um that one tap strip reaches (below), and names the reason. Those stay on the row floorplan, which draws every option, and the area model prices them
 there, so the sizer's choices with a mid-rail body or fingers cost at least 79 um2 and never reach the search.
 Fingers in the rows are not drawn yet: a device of two fingers ends in the same net at both sides, which the
 order above cannot share.

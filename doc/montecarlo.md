@@ -7,32 +7,39 @@ specification's 40 samples instead.
 
 ## The sized variant
 
-This is the sizing that `make size` chose, sizing/sized.toml, with every body on its rail, found on the device
-tables with 0.2 V drain steps and ten body points. Its layout was extracted with wire resistance and
-capacitance (parasitics = "rc"). The run was
+This is sizing/sized.toml at commit 3a4a95c, every body on its rail, drawn as the dense two-row cell with its
+own tap strip (doc/layout.md) and extracted with wire resistance and capacitance (parasitics = "rc"). The run
+was
 
-    taskset -c 4,5,6,7 make mc VARIANT=sized JOBS=4
+    taskset -c 5,6,7 make mc VARIANT=sized JOBS=3
 
-which rebuilt the netlists and the layout first. It took 1156 s on four cores shared with other work.
+in a clone of that commit, which rebuilt the netlists and the layout first. It took 631 s on three
+cores, while a CI run used two others. `llatrit datasheet --summarise build/mc/sized` wrote its figures to
+doc/montecarlo_sized.csv, from which doc/datasheet.md takes them.
 
 | row | limit | over 500 samples | spread |
 |---|---|---|---|
-| mc_hold_margin (hold.margin_min_mv) | at least 50 mV | least 517.0 mV (sample 54) | 517.0 to 595.8 mV, mean 559.4 mV, sigma 13.1 mV |
-| hold.restore_min_na, no row | | least 7205 nA (sample 433) | 7205 to 8809 nA, sigma 245 nA |
+| mc_hold_margin (hold.margin_min_mv) | at least 50 mV | least 519.7 mV (sample 290) | 519.7 to 588.6 mV, mean 558.4 mV, sigma 12.3 mV |
+| hold.restore_min_na, no row | | least 7201 nA (sample 144) | 7201 to 8665 nA, sigma 246 nA |
 | mc_read_flips (read.flips) | at most 0 | 0 in every sample | |
 | mc_read_outcomes (read.outcome_errors) | at most 0 | 0 in every sample | |
-| read.margin_mv, no row | | least 245.0 mV (sample 426) | 245.0 to 334.3 mV, sigma 15.1 mV |
-| read.read_time_pos_ns, no row | | greatest 3.44 ns (sample 437) | 3.03 to 3.44 ns, sigma 0.07 ns |
-| read.read_time_neg_ns, no row | | greatest 2.51 ns (sample 329) | 2.12 to 2.51 ns, sigma 0.07 ns |
-| read.swing_pos_mv, no row | | least 1583 mV (sample 236) | 1583 to 1611 mV |
+| read.margin_mv, no row | | least 245.9 mV (sample 43) | 245.9 to 336.5 mV, sigma 15.4 mV |
+| read.read_time_pos_ns, no row | | greatest 3.56 ns (sample 226) | 3.08 to 3.56 ns, sigma 0.07 ns |
+| read.read_time_neg_ns, no row | | greatest 2.56 ns (sample 436) | 2.16 to 2.56 ns, sigma 0.07 ns |
+| read.swing_pos_mv, no row | | least 1579 mV (sample 320) | 1579 to 1611 mV |
 | mc_writes (write.writes_ok), stretch | 6 of 6 | 6 in every sample | |
 
-The least hold margin sits 3.2 sigma below the sample mean and 467 mV above the 50 mV limit. Every read
-leaves its outcome on the bitline, with the +1 read swinging at least 1583 mV of the 1650 mV to the supply,
+The least hold margin sits 3.1 sigma below the sample mean and 470 mV above the 50 mV limit. Every read
+leaves its outcome on the bitline, with the +1 read swinging at least 1579 mV of the 1650 mV to the supply,
 and the read margin is taken against each sample's own trip points. Every sample writes all six transitions.
-The slowest is +1 over 0, which settles in 0.91 to 1.51 ns over the samples. The same run on the sizing found
-on the finer tables (P3 at 0.62 um, N3 at 0.49 um, TP at 0.48 um) gave a least hold margin of 525.3 mV, a
-least read margin of 242.2 mV and 0.71 to 1.01 ns for that write.
+The slowest is -1 to +1, which settles in 0.78 to 1.23 ns over the samples, and +1 over 0 takes 0.68 to
+1.13 ns. The write bench steps by 50 ps, so each settle time lies on a 0.05 ns grid, and +1 to -1 lands in
+the same step in every sample.
+
+The run that this section gave before was of the sizing on the row floorplan, with N3 at 0.61 um, and on the
+write and read benches' finer steps. Against it the least hold margin moved from 517.0 to 519.7 mV, the least
+read margin from 245.0 to 245.9 mV and the slowest +1 read from 3.44 to 3.56 ns, and +1 over 0 went from 0.91
+to 1.51 ns to 0.68 to 1.13 ns. We have not split these between the layout, N3 and the step.
 
 ## The rail variant
 

@@ -1,0 +1,74 @@
+# Views of trit_cell
+
+A designer places the cell from its LEF, draws it into a schematic from its xschem symbol, and simulates a
+system around it with its behavioural Verilog model. The datasheet (doc/datasheet.md) says what it does at
+every corner. Each view is built from the same sources as the cell, and CI rebuilds each and holds it to the
+committed one.
+
+## LEF
+
+`make lef` writes trit_buffer.lef, trit_cell.lef and trit_tile.lef into build/VARIANT/lef from the variant's
+GDS, with layout/lef.py. Each port of the cell's subcircuit becomes a PIN on the metal that its label touches,
+on the label's layer, and all other metal is written as OBS, the same nets' metal on other layers included.
+VDD and MID are power pins and VSS the ground pin. Every macro is CLASS BLOCK with SYMMETRY X Y.
+
+| macro | SIZE (um) | what SIZE is |
+|---|---|---|
+| trit_buffer | 6.42 x 4.04 | the drawn outline, with its tap strip |
+| trit_cell | 7.28 x 4.04 | the drawn outline, with its tap strip |
+| trit_tile | 5.485 x 3.650 | the tile's pitch, which a placer abuts as the array does |
+
+The tile's wells, implants, rails and edge diffusion reach past its pitch by design, so its SIZE is the pitch
+and not its shapes' outline. A pin that reaches a pitch edge carries SHAPE ABUTMENT and a comment naming the
+edges where a mirrored neighbour meets it: BL at the bottom and top, SEL, SELB and MID at the left and right,
+VDD and VSS at the left and right and at their own rail's edge. The committed LEFs stand in lef/first and
+lef/sized, written by `make lef LEF=lef/VARIANT`. The tile is drawn from sizing/sized.toml in both variants, so
+its two LEFs are the same.
+
+signoff's lef check runs on all three (size, each pin on its own net's metal, all metal under a PIN or OBS),
+and its rebuilt check holds the committed LEFs to the ones CI builds. The check does not judge SYMMETRY or
+SHAPE ABUTMENT on a CLASS BLOCK macro, so tests/test_lef.py holds the tile's pitch and abutting edges. signoff
+runs the lef check only on a listed cell, which it then also checks alone in DRC and LVS. The bare tile has no
+ties, so it is listed with a schematic whose bodies sit on its untied wells (LVS passes), and its LU.a and
+LU.b errors alone stand in signoff/pending as a 'tool:' row. The tile is checked with its tap strips in
+trit_tile_block and trit_tiling.
+
+## xschem symbols and schematic
+
+xschem/trit_buffer.sym and xschem/trit_cell.sym are drawn by hand with their pins in the subcircuits' order.
+xschem/trit_cell.sch places the trit_buffer symbol with OUT wired to IN on X, and the kit's sg13_hv_nmos and
+sg13_hv_pmos as TN and TP at the sizes of sizing/sized.toml; layout/xschem_views.py writes it from the sizing.
+`make symbol` rewrites the schematic, netlists it with xschem in batch mode under the kit's rc file, and holds
+that netlist to the one `llatrit netlist` writes: same ports in order, and each device's model, terminals,
+w, l and ng. CI fails when the committed views differ from the rewritten ones. xschem's netlist names
+trit_buffer without defining it, so a simulation of it includes cells/VARIANT/trit_buffer.spice.
+
+## Behavioural Verilog
+
+cells/trit_cell.v carries every pin as a 2-bit signed trit, and the select pair the same way.
+
+| value | code | level |
+|---|---|---|
+| -1 | 2'b11 | 0 V |
+| 0 | 2'b00 | 1.65 V |
+| +1 | 2'b01 | 3.3 V |
+| illegal | 2'b10 | |
+
+| operation | SEL | SELB | the model |
+|---|---|---|---|
+| idle | -1 | +1 | holds X, leaves BL undriven |
+| read | 0 | 0 | drives BL to -1 for a stored -1 and to +1 for a stored +1; leaves it undriven for 0 |
+| write | +1 | -1 | X takes BL's level; an illegal or unknown BL writes x |
+| any other pair | | | X goes to x, BL is driven x |
+
+A stored 0 leaves the bitline undriven on a read, as the silicon leaves the precharged bitline where it was.
+The supplies are trits too, VDD +1, MID 0 and VSS -1, and X goes to x while any of them is off its level. The
+model has no timing. SEL and SELB must move in one step: a skewed edge passes through an illegal pair, which
+the model turns into x, where the silicon with its bitline still held keeps writing.
+
+tests/test_verilog.py runs tests/verilog/trit_cell_tb.v under iverilog: all nine writes, a read of each state
+and the state after it, a stored 0 read against a bitline left high and low, every illegal select pair of
+four-valued bits, and each supply lost. It then runs the write and read benches on the sized netlist at tt
+(`signoff sim ... write read --schematic --corner tt --samples 0`, about 8 s) and holds the model to them:
+each transition's final trit and each read's bitline outcome, at -40, 27 and 125 C. A copy of the model whose
+write does nothing, or whose read drives nothing, fails.

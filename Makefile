@@ -20,8 +20,8 @@ DENSE_CASES ?= dense_wide dense_stacked
 BLOCK_SIZING ?= sizing/$(SIZED).toml
 # the binary 6T cell, its 3 x 3 block and its 9 x 9 tiling, the reference for the area per trit
 BINARY ?= sizing/binary.toml
-# the bare tile, which has no ties and is drawn apart from the cells for its LEF
-TILE := build/$(VARIANT)/tile
+# the bare tile, which has no ties and is drawn apart from the cells for its LEF, so that make rules leaves it out
+TILE = $(GDS)/tile
 LEF ?= build/$(VARIANT)/lef
 BODIES ?= all
 

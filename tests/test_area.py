@@ -40,7 +40,7 @@ def drawn():
         path, folder = paths[name]
         blocks = path if area.drawn_by(sizing.load(path)) == "dense" else ""
         return subprocess.run(["make", "-s", "layout", f"SIZING={path}", f"GDS={folder}", "BODIES=", "STACKED=", "DENSE_CASES=",
-                               f"BLOCK_SIZING={blocks}"], capture_output=True, text=True)
+                               "BINARY=", f"BLOCK_SIZING={blocks}"], capture_output=True, text=True)
 
     with concurrent.futures.ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
         done = dict(zip(paths, pool.map(draw, paths)))

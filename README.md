@@ -84,7 +84,7 @@ built.
 | command | does |
 |---|---|
 | `make cells` | emits cells/VARIANT/trit_buffer.spice and trit_cell.spice from sizing/VARIANT.toml |
-| `make layout` | draws build/VARIANT/gds: trit_buffer and trit_cell (dense where the sizing allows, FLOORPLAN=rows or dense to choose), trit_buffer with each of the eight body choices, the stacked test sizing, the dense test cases, the 3 x 3 block and 9 x 9 tiling of sized tiles, and the binary 6T cell, block and tiling, and in build/VARIANT/tile the bare tile trit_tile |
+| `make layout` | draws build/VARIANT/gds: trit_buffer and trit_cell (dense where the sizing allows, FLOORPLAN=rows or dense to choose), trit_buffer with each of the eight body choices, the stacked test sizing, the dense test cases, the 3 x 3 block and 9 x 9 tiling of sized tiles, and the binary 6T cell, block and tiling, and in build/VARIANT/gds/tile the bare tile trit_tile |
 | `make picture` | doc/dense_cell.png, the sized sizing on the row floorplan beside the dense cell, and doc/tiles.png and doc/blocks.png, the trit and 6T tiles bare and in 3 x 3 blocks |
 | `make rules` | our LU.b and wide-line space measurements on every GDS of build/VARIANT/gds, each GDS's worst figure with its place, and JSON in build/VARIANT/rules; fails on a violation or an unreadable GDS |
 | `make lef` | writes build/VARIANT/lef/trit_buffer.lef, trit_cell.lef and trit_tile.lef from the variant's GDS, the tile sized to its pitch |

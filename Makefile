@@ -169,9 +169,11 @@ mc: rebuild layout
 	$(if $(filter $(SIZED),$(VARIANT)),$(PYTHON) -m llatrit datasheet --summarise build/mc/$(VARIANT) \
 		--montecarlo doc/montecarlo_$(VARIANT).csv)
 
-# Each test file runs whole on one worker, so that its module fixtures are made once.
+# Each test file runs whole on one worker, so that its module fixtures are made once. LAYOUTS= skips the
+# rebuild where the variants' netlists and layouts are fresh, as in CI.
+LAYOUTS ?= $(VARIANTS)
 test: tables
-	for variant in $(VARIANTS); do $(MAKE) rebuild layout VARIANT=$$variant || exit 1; done
+	for variant in $(LAYOUTS); do $(MAKE) rebuild layout VARIANT=$$variant || exit 1; done
 	$(VENV_PATH) $(PYTHON) -m pytest -q --durations=20 -n $(JOBS) --dist loadfile
 
 clean:

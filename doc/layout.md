@@ -297,15 +297,17 @@ just past it and with tilings of two unequal tiles in both orders.
 
 ## Checks
 
-Every CI run signs off both variants, and each run checks twenty-one cells in DRC and LVS: trit_buffer and
+Every CI run signs off both variants, and each run checks twenty-two cells in DRC and LVS: trit_buffer and
 trit_cell (on the row floorplan for first, dense for sized), trit_buffer with each of the eight body choices,
 trit_buffer_stacked and trit_cell_stacked from tests/cases/stacked.toml, which has stacks of two and three
 gates, with one and two fingers, in every region and on the access pair, trit_buffer_dense_wide and
 trit_cell_dense_wide, the dense cell of tests/cases/dense_wide.toml, whose every width and length differs so
 that both rows step their diffusion at shared strips and every column's two gates differ in length, the
-same two cells of tests/cases/dense_stacked.toml, trit_tile_block and trit_tiling, and binary_cell,
-binary_tile_block and binary_tiling. The layout-only cells are the same in both variants, so each run checks
-them again; DRC and LVS of all twenty-one cells take about ten seconds a run.
+same two cells of tests/cases/dense_stacked.toml, trit_tile_block and trit_tiling, binary_cell,
+binary_tile_block and binary_tiling, and the bare tile trit_tile, which is listed for its LEF (doc/views.md)
+and whose LU.a and LU.b errors alone stand in signoff/pending. The layout-only cells are the same in both
+variants, so each run checks them again. In CI, with both runs side by side on two cores, DRC and LVS each
+take about fifty seconds a run.
 
 Beyond CI, six sizings drawn at random with seed 1 over widths of 0.3 to 3 um and lengths to 2 um, every body
 on its rail, were drawn dense and checked by `signoff run --only drc,lvs`; all six were clean. They were drawn

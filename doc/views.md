@@ -2,8 +2,8 @@
 
 A designer places the cell from its LEF, draws it into a schematic from its xschem symbol, and simulates a
 system around it with its behavioural Verilog model. The datasheet (doc/datasheet.md) says what it does at
-every corner. Each view is built from the same sources as the cell, and CI rebuilds each and holds it to the
-committed one.
+every corner. CI rebuilds the LEFs, the schematic and the datasheet from the same sources as the cell and
+holds each to the committed one, and it holds the Verilog model to the transistor benches.
 
 ## LEF
 

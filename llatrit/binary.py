@@ -246,11 +246,7 @@ def plan_strip(place, pitch, name="binary_tap"):
 def plan(sizes, name="binary_cell"):
     """One tile with a tap strip at its BLB edge, which LVS needs to find its wells tied."""
     tile, pitch, place = plan_tile(sizes, f"{name}_tile")
-    strip, strip_pitch = plan_strip(place, pitch, f"{name}_tap")
-    drawing = Drawing(name)
-    dense.flatten(drawing, dense.Placement(tile, pitch, pitch.left, pitch.bottom))
-    dense.flatten(drawing, dense.Placement(strip, strip_pitch, pitch.right, pitch.bottom), labels=False)
-    return drawing
+    return dense.abut(tile, pitch, *plan_strip(place, pitch, f"{name}_tap"), name)
 
 
 def strip_boundaries(columns, period):
@@ -269,26 +265,12 @@ def plan_block(sizes, rows=3, columns=3, name="binary_tile_block"):
     their rails. Returns (drawing, outline)."""
     tile, pitch, place = plan_tile(sizes, f"{name}_tile")
     strip, strip_pitch = plan_strip(place, pitch, f"{name}_tap")
-    boundaries = strip_boundaries(columns, dense.strip_period(pitch.width))
     drawing = Drawing(name)
-    x_of = []
-    x = 0.0
-    for column in range(columns):
-        x_of.append(x)
-        x = on_grid(x + pitch.width)
-        if column in boundaries:
-            x = on_grid(x + strip_pitch.width)
-    for row in range(rows):
-        y = on_grid(row * pitch.height)
-        for column in range(columns):
-            flip_x, flip_y = column % 2 == 1, row % 2 == 1
-            dense.flatten(drawing, dense.Placement(tile, pitch, x_of[column], y, flip_x, flip_y), labels=False)
-            if column in boundaries:
-                strip_x = on_grid(x_of[column] + pitch.width)
-                dense.flatten(drawing, dense.Placement(strip, strip_pitch, strip_x, y, False, flip_y), labels=False)
+    x_of, outline = dense.place_tiles(drawing, tile, pitch, strip, strip_pitch, rows, columns,
+                                      strip_boundaries(columns, dense.strip_period(pitch.width)))
     for net, (layer, lx, ly) in block_labels(tile, pitch, rows, columns, x_of).items():
         drawing.label(layer, net, lx, ly)
-    return drawing, Box(0.0, 0.0, x, on_grid(rows * pitch.height))
+    return drawing, outline
 
 
 def block_labels(tile, pitch, rows, columns, x_of):

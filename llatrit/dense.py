@@ -149,15 +149,6 @@ def refuse(chosen):
     return None
 
 
-def contacts(bottom, top):
-    """Centres of a column of contacts along a strip whose Activ spans bottom to top, as the PCells lay them."""
-    space = SPACING["Cnt.b"]
-    count = max(1, math.floor((top - bottom - 2 * SPACING["Cnt.c"] + space + 1e-9) / (CONTACT + space)))
-    span = count * CONTACT + (count - 1) * space
-    first = on_grid((bottom + top - span) / 2 + CONTACT / 2)
-    return [round(first + index * (CONTACT + space), 6) for index in range(count)]
-
-
 class Rows:
     """The x of every strip and gate in the two rows, from the sizing and the order of the columns."""
 
@@ -607,7 +598,11 @@ def plan(chosen, name="trit_cell", access=True, tile_name=None):
 
 def join(tile, pitch, place, name, access=True):
     """A planned tile with its tap strip at the bitline's edge, as one cell."""
-    strip, strip_pitch = plan_strip(place, pitch, f"{name}_tap", access)
+    return abut(tile, pitch, *plan_strip(place, pitch, f"{name}_tap", access), name)
+
+
+def abut(tile, pitch, strip, strip_pitch, name):
+    """A tile with a strip at its right edge, as one cell with the tile's labels."""
     drawing = Drawing(name)
     flatten(drawing, Placement(tile, pitch, pitch.left, pitch.bottom))
     flatten(drawing, Placement(strip, strip_pitch, pitch.right, pitch.bottom), labels=False)
@@ -654,8 +649,19 @@ def plan_block(chosen, rows=3, columns=3, name="trit_tile_block", labels=True):
     outline)."""
     tile, pitch, place = plan_tile(chosen, f"{name}_tile")
     strip, strip_pitch = plan_strip(place, pitch, f"{name}_tap")
-    boundaries = strip_boundaries(columns, strip_period(pitch.width))
     drawing = Drawing(name)
+    x_of, outline = place_tiles(drawing, tile, pitch, strip, strip_pitch, rows, columns,
+                                strip_boundaries(columns, strip_period(pitch.width)))
+    if labels:
+        for net, (layer, lx, ly) in block_labels(tile, pitch, rows, columns, x_of).items():
+            drawing.label(layer, net, lx, ly)
+    return drawing, outline
+
+
+def place_tiles(drawing, tile, pitch, strip, strip_pitch, rows, columns, boundaries):
+    """Tiles into the drawing in every flip, odd columns mirrored about their vertical axis and odd rows about
+    their horizontal axis, with a strip after each column of boundaries. Returns (x_of, outline): the left edge
+    of each column, and the block's outline."""
     x_of = []
     x = 0.0
     for column in range(columns):
@@ -670,11 +676,7 @@ def plan_block(chosen, rows=3, columns=3, name="trit_tile_block", labels=True):
             if column in boundaries:
                 flatten(drawing, Placement(strip, strip_pitch, on_grid(x_of[column] + pitch.width), y, False, row % 2 == 1),
                         labels=False)
-    outline = Box(0.0, 0.0, x, on_grid(rows * pitch.height))
-    if labels:
-        for net, (layer, lx, ly) in block_labels(tile, pitch, rows, columns, x_of).items():
-            drawing.label(layer, net, lx, ly)
-    return drawing, outline
+    return x_of, Box(0.0, 0.0, x, on_grid(rows * pitch.height))
 
 
 def block_labels(tile, pitch, rows, columns, x_of):
@@ -713,16 +715,3 @@ def block_netlist(cells, rows=3, columns=3, name="trit_tile_block"):
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
-
-def tie(drawing, kind, left, bottom, top):
-    """A tie's Activ from bottom to top with its contact column and Metal1, and pSD for a substrate tie."""
-    activ = Box(on_grid(left), on_grid(bottom), on_grid(left + TIE_WIDTH), on_grid(top))
-    if activ.height < TIE_WIDTH:
-        raise PlanError(f"{drawing.name}: no room for the {kind}-tie between {bottom:.3f} and {top:.3f} um")
-    drawing.box("Activ", activ)
-    centres = contacts(activ.bottom, activ.top)
-    for y in centres:
-        square(drawing, "Cont", activ.center_x, y, CONTACT)
-    vertical(drawing, "Metal1", activ.center_x, activ.bottom, activ.top, STRIP_METAL_HALF)
-    if kind == "p":
-        drawing.box("pSD", activ.enlarged(SPACING["pSD.c1"]).rounded())

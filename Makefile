@@ -25,7 +25,7 @@ TILE = $(GDS)/tile
 LEF ?= build/$(VARIANT)/lef
 BODIES ?= all
 
-.PHONY: all venv cells rebuild layout picture tables predict beside size study bench signoff mc test area rules lef symbol \
+.PHONY: all venv kit cells rebuild layout picture tables predict beside size study bench signoff mc test area rules lef symbol \
 	verilog datasheet clean
 
 all: rebuild layout
@@ -34,8 +34,12 @@ venv: .venv/.installed
 
 .venv/.installed: pyproject.toml
 	python3 -m venv .venv
-	.venv/bin/pip install -q -e ".[test,plot]"
+	PIP_DISABLE_PIP_VERSION_CHECK=1 .venv/bin/pip install -q -e ".[test,plot]"
 	touch $@
+
+# the kit's ngspice and klayout folders under PDK_ROOT, checked before anything uses them
+kit: venv
+	$(PYTHON) -m llatrit kit
 
 # the committed netlists, after a change of sizing
 cells: venv
@@ -49,15 +53,17 @@ rebuild: venv
 	$(foreach case,$(DENSE_CASES),$(PYTHON) -m llatrit netlist tests/cases/$(case).toml --out $(LAYOUT_ONLY) --suffix _$(case) &&) true
 
 # The kit's PCell library writes its preprocessed modules to fixed names in TMPDIR, so layouts built at
-# the same time (as signoff's faults do) each get a folder of their own. FLOORPLAN=auto then redraws
-# trit_buffer and trit_cell as the dense two-row cell wherever the sizing allows it, dense insists on it, and
-# rows keeps the row floorplan; the layout-only cells stay on the row floorplan.
+# the same time (as signoff's faults do) each get a folder of their own. FLOORPLAN=auto draws trit_buffer and
+# trit_cell as the dense two-row cell wherever the sizing allows it and on the row floorplan elsewhere, dense
+# insists on the dense cell, and rows keeps the row floorplan. Each is drawn once, on the floorplan that
+# dense_layout.py --which names; the layout-only cells stay on the row floorplan.
 FLOORPLAN ?= auto
 
-layout: venv
+layout: kit
 	mkdir -p $(GDS) build/tmp
+	cells=$$($(if $(filter-out rows,$(FLOORPLAN)),$(PYTHON) layout/dense_layout.py $(SIZING) --floorplan $(FLOORPLAN) --which,echo rows)) && \
 	folder=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX) && \
-	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$folder klayout -zz -r layout/trit_layout.py -rd sizing=$(SIZING) -rd out=$(GDS) -rd bodies=$(BODIES) \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$folder klayout -zz -r layout/trit_layout.py -rd sizing=$(SIZING) -rd out=$(GDS) -rd bodies=$(BODIES) -rd cells=$$cells \
 	$(if $(STACKED),&& KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$folder klayout -zz -r layout/trit_layout.py -rd sizing=$(STACKED) -rd out=$(GDS) -rd suffix=_stacked); \
 	status=$$?; rm -rf $$folder; exit $$status
 	$(if $(filter-out rows,$(FLOORPLAN)),$(PYTHON) layout/dense_layout.py $(SIZING) --out $(GDS) --floorplan $(FLOORPLAN))
@@ -125,7 +131,7 @@ datasheet: venv
 	$(VENV_PATH) $(PYTHON) -m llatrit datasheet --variant $(SIZED) --cores $(JOBS)
 
 # device tables, one ngspice run a process corner
-tables: build/tables/tables.txt
+tables: kit build/tables/tables.txt
 
 build/tables/tables.txt: llatrit/tables.py .venv/.installed
 	$(PYTHON) -m llatrit tables --cores $(JOBS)
@@ -172,7 +178,7 @@ mc: rebuild layout
 # Each test file runs whole on one worker, so that its module fixtures are made once. LAYOUTS= skips the
 # rebuild where the variants' netlists and layouts are fresh, as in CI.
 LAYOUTS ?= $(VARIANTS)
-test: tables
+test: kit tables
 	for variant in $(LAYOUTS); do $(MAKE) rebuild layout VARIANT=$$variant || exit 1; done
 	$(VENV_PATH) $(PYTHON) -m pytest -q --durations=20 -n $(JOBS) --dist loadfile
 

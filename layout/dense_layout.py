@@ -42,7 +42,7 @@ def write(drawing, folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("sizing")
-    parser.add_argument("--out", required=True, help="folder of the GDS files")
+    parser.add_argument("--out", help="folder of the GDS files; every run but --which needs it")
     parser.add_argument("--suffix", default="", help="ending of the cells' names, for a layout-only case")
     parser.add_argument("--blocks", action="store_true",
                         help="instead of the cells, the 3 x 3 block trit_tile_block and the 9 x 9 tiling trit_tiling")
@@ -51,15 +51,23 @@ def main():
                              "the pictures")
     parser.add_argument("--floorplan", choices=("auto", "dense"), default="auto",
                         help="auto leaves a sizing that the dense cell cannot draw on the row floorplan")
+    parser.add_argument("--which", action="store_true",
+                        help="draw nothing; print dense where the dense cell draws trit_buffer and trit_cell, and "
+                             "rows where the row floorplan does")
     args = parser.parse_args()
     try:
         chosen = sizings.load(args.sizing)
     except sizings.SizingError as error:
         sys.exit(f"dense layout: {error}")
     reason = dense.refuse(chosen)
+    if reason and args.floorplan == "dense":
+        sys.exit(f"dense layout: {args.sizing}: {reason}")
+    if args.which:
+        print("rows" if reason else "dense")
+        return
+    if not args.out:
+        parser.error("--out is needed to draw")
     if reason:
-        if args.floorplan == "dense":
-            sys.exit(f"dense layout: {args.sizing}: {reason}")
         if args.tile or args.blocks:
             print(f"dense layout: {args.sizing} has no tile, so no tile, block or tiling is drawn: {reason}")
         else:

@@ -2,7 +2,8 @@
 
 llatrit/floorplan.py plans every PCell, box and label; this script draws the plan with the kit's SG13_dev PCells
 under `klayout -zz`, checks that each PCell drew the footprint that the plan assumed, and writes one GDS per
-cell. With bodies=all it also draws trit_buffer with each of the eight body choices of N1, N3 and P2.
+cell. With bodies=all it also draws trit_buffer with each of the eight body choices of N1, N3 and P2, and with
+cells=dense it leaves trit_buffer and trit_cell to layout/dense_layout.py, which draws them as the dense cell.
 """
 
 import pathlib
@@ -115,16 +116,19 @@ class Renderer:
                f"area_um2 = {box.width() * box.height():.4f}\n"
 
 
-def main(path, out, bodies, suffix):
+def main(path, out, bodies, suffix, cells):
     if not path or not out:
-        raise LayoutError("run with -rd sizing=FILE -rd out=FOLDER [-rd bodies=all] [-rd suffix=_NAME]")
+        raise LayoutError("run with -rd sizing=FILE -rd out=FOLDER [-rd bodies=all] [-rd suffix=_NAME] [-rd cells=dense]")
     if bodies not in ("", "all"):
         raise LayoutError(f"bodies={bodies}: only 'all' draws the body variants")
+    if cells not in ("rows", "dense"):
+        raise LayoutError(f"cells={cells}: rows draws trit_buffer and trit_cell here, dense leaves them to "
+                          "layout/dense_layout.py")
     chosen = sizings.load(path)
     renderer = Renderer()
     try:
-        buffer, whole = floorplan.plan(chosen, suffix)
-        drawings = [buffer, whole]
+        # the dense cells are drawn by dense_layout.py alone
+        drawings = list(floorplan.plan(chosen, suffix)) if cells == "rows" else []
         if bodies == "all":
             for code, variant in sizings.body_variants(chosen):
                 drawings.append(floorplan.plan_buffer(variant, f"trit_buffer_{code}")[0])
@@ -139,4 +143,5 @@ def main(path, out, bodies, suffix):
     (folder / f"drawn{suffix}.toml").write_text("\n".join(sizes))
 
 
-main(globals().get("sizing"), globals().get("out"), globals().get("bodies", ""), globals().get("suffix", ""))
+main(globals().get("sizing"), globals().get("out"), globals().get("bodies", ""), globals().get("suffix", ""),
+     globals().get("cells", "rows"))

@@ -8,8 +8,15 @@ from . import summary, tables
 
 
 def _netlist(args):
-    for path in netlist.emit(args.sizing, args.out, args.bodies, args.suffix, args.block):
+    out = args.out or f"cells/{sizing.load(args.sizing).name}"
+    for path in netlist.emit(args.sizing, out, args.bodies, args.suffix, args.block):
         print(f"wrote {path}")
+    return 0
+
+
+def _kit(args):
+    kit.check(*args.tools)
+    print(f"kit: {kit.pdk_root()} has libs.tech/{' and '.join(args.tools)}")
     return 0
 
 
@@ -17,71 +24,79 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="llatrit", description="sizing of balanced-ternary SRAM on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    emit = commands.add_parser("netlist", help="emit cells/trit_buffer.spice and cells/trit_cell.spice from a sizing")
+    def command(name, help):
+        return commands.add_parser(name, help=help, description=f"{help[0].upper()}{help[1:]}.")
+
+    emit = command("netlist", help="emit trit_buffer.spice and trit_cell.spice from a sizing")
     emit.add_argument("sizing", help="a sizing file, such as sizing/first.toml")
-    emit.add_argument("--out", default="cells", help="folder for the netlists (default: cells)")
+    emit.add_argument("--out", help="folder for the netlists (default: cells/NAME, NAME the sizing's name)")
     emit.add_argument("--bodies", help="also write trit_buffer with each of the eight body choices into this folder")
     emit.add_argument("--suffix", default="", help="end the cells' names with this, as in trit_cell_stacked")
     emit.add_argument("--block", help="also write trit_tile_block and trit_tiling, the 3 x 3 block and 9 x 9 "
                       "tiling of dense tiles, into this folder")
     emit.set_defaults(run=_netlist)
 
-    sweep = commands.add_parser("tables", help="sweep the hv devices in ngspice into build/tables")
+    found = command("kit", help="check that PDK_ROOT holds the kit's folders that the flow uses")
+    found.add_argument("tools", nargs="*", default=["ngspice", "klayout"],
+                       help="folders under the kit's libs.tech (default: ngspice klayout)")
+    found.set_defaults(run=_kit)
+
+    sweep = command("tables", help="sweep the hv devices in ngspice into build/tables")
     sweep.add_argument("--grid", choices=sorted(tables.GRIDS), default="full", help="the full grid, or the small one of the unit tests")
     sweep.add_argument("--process", action="append", help="only this process corner (may be repeated)")
     sweep.add_argument("--out", default="build/tables", help="folder for the tables (default: build/tables)")
-    sweep.add_argument("--cores", type=int, default=1, help="ngspice runs at once, one thread each")
+    sweep.add_argument("--cores", type=int, default=1, help="ngspice runs at once, one thread each (default: 1)")
     sweep.set_defaults(run=tables.main)
 
-    check = commands.add_parser("predict", help="hold the equations' trip points to ngspice over the committed cases")
+    check = command("predict", help="hold the equations' trip points to ngspice over the committed cases")
     check.add_argument("--cases", default=predict.CASES, help=f"case list (default: {predict.CASES})")
     check.add_argument("--tables", default="build/tables", help="folder of the device tables (default: build/tables)")
     check.add_argument("--work", default="build/runs/predict", help="run folders of the workers")
-    check.add_argument("--cores", type=int, default=1, help="ngspice runs at once, one thread each")
+    check.add_argument("--cores", type=int, default=1, help="ngspice runs at once, one thread each (default: 1)")
     check.add_argument("--plot", help="also draw predicted against measured into this PNG")
     check.add_argument("--draw", type=int, metavar="COUNT", help="draw COUNT sizings into the case list instead")
     check.add_argument("--seed", type=int, default=20261223, help="seed of --draw")
     check.set_defaults(run=predict.main)
 
-    size = commands.add_parser("area", help="the cell's area from the floorplan that the layout generator draws")
+    size = command("area", help="the cell's area from the floorplan that the layout generator draws")
     size.add_argument("sizing", help="a sizing file, such as sizing/first.toml")
     size.add_argument("--drawn", help="the drawn.toml of make layout, to set the model beside the drawn cell")
     size.add_argument("--tiling", help="the drawn_blocks.toml of make layout, to set the area per trit beside the "
                                        "drawn 9 x 9 tiling")
     size.set_defaults(run=area.main)
 
-    side = commands.add_parser("compare", help="the signed-off variants side by side, from the last sign-off runs")
-    side.add_argument("variants", nargs="+", help="variants, such as first rail")
+    side = command("compare", help="the signed-off variants side by side, from the last sign-off runs")
+    side.add_argument("variants", nargs="+", help="variants, such as first sized")
     side.add_argument("--runs", default="build/signoff", help="folder of the signoff runs (default: build/signoff)")
     side.add_argument("--hot", default="build/hot", help="folder of the 125 C leak runs (default: build/hot)")
     side.set_defaults(run=compare.main)
 
-    chosen = commands.add_parser("size", help="search the sizes on the equations, prove the sizing found and write its record")
+    chosen = command("size", help="search the sizes on the equations, prove the sizing found and write its record")
     sizer.add_arguments(chosen)
     chosen.set_defaults(run=sizer.main)
 
-    figures = commands.add_parser("beside", help="predicted margins and currents beside signoff sim, over the committed cases")
+    figures = command("beside", help="predicted margins and currents beside signoff sim, over the committed cases")
     beside.add_arguments(figures)
     figures.set_defaults(run=beside.main)
 
-    summed = commands.add_parser("summary", help="a proven sizing's record, area, proof, netlists and layout, "
+    summed = command("summary", help="a proven sizing's record, area, proof, netlists and layout, "
                                                  "with which make size ends")
     summary.add_arguments(summed)
     summed.set_defaults(run=summary.main)
 
-    proof = commands.add_parser("prove", help="prove a sizing with signoff sim and write its record beside it")
+    proof = command("prove", help="prove a sizing with signoff sim and write its record beside it")
     prove.add_arguments(proof)
     proof.set_defaults(run=prove.main)
 
-    timing = commands.add_parser("bench", help="time one candidate's evaluation on the equations at every corner point")
+    timing = command("bench", help="time one candidate's evaluation on the equations at every corner point")
     bench.add_arguments(timing)
     timing.set_defaults(run=bench.main)
 
-    side_by_side = commands.add_parser("study", help="the sizer beside optuna on ngspice alone, over the seeds of the settings")
+    side_by_side = command("study", help="the sizer beside optuna on ngspice alone, over the seeds of the settings")
     study.add_arguments(side_by_side)
     side_by_side.set_defaults(run=study.main)
 
-    sheet = commands.add_parser("datasheet", help="doc/datasheet.md of trit_cell from the last signoff run, with "
+    sheet = command("datasheet", help="doc/datasheet.md of trit_cell from the last signoff run, with "
                                                   "its plots, Monte Carlo, crossings, area and rule margins")
     datasheet.add_arguments(sheet)
     sheet.set_defaults(run=datasheet.main)

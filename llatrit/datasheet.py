@@ -468,23 +468,6 @@ def wide_lines(path, cells):
 
 # the page
 
-def point_text(where, temperatures):
-    """A point as the page names it, such as 'fs, 125 C' for 'fs temp=125' or 'tt, sample 32'."""
-    words = where.split()
-    if not words:
-        return ""
-    corner, rest = words[0], words[1:]
-    if rest[:1] == ["sample"]:
-        return f"{corner}, sample {' '.join(rest[1:])}"
-    settings = dict(word.split("=", 1) for word in rest if "=" in word)
-    if len(settings) != len(rest):
-        raise DatasheetError(f"'{where}' is not a corner with NAME=VALUE settings")
-    temperature = settings.pop("temp", temperatures.get(corner))
-    parts = [corner] + [f"{float(temperature):g} C"] * (temperature is not None)
-    parts += [f"{float(value):g} V" if name == "vdd" else f"{name} {value}" for name, value in settings.items()]
-    return ", ".join(parts)
-
-
 def number(value):
     """A whole number as it is, anything else to four significant figures without an exponent."""
     return str(int(value)) if value == round(value) and abs(value) < 1e6 else compare.shown(value)
@@ -507,7 +490,7 @@ def spec_rows(lines, temperatures):
         elif line.points > 1 and line.constant:
             at = "every sample" if "sample" in line.where else "every point"
         else:
-            at = point_text(line.where, temperatures)
+            at = prove.point_text(line.where, temperatures)
         found.append({"name": line.name, "about": short_about(line.about), "limit": f"{line.limit} {line.unit}".strip(),
                       "worst": shown(line.worst, line.unit), "at": at, "status": line.status})
     return found
@@ -588,7 +571,7 @@ def build(args):
     run = Path(args.signoff_run or f"build/signoff/trit_cell-{args.variant}")
     pictures = Path(args.out).parent
     work = Path(args.benches)
-    temperatures = {entry["name"]: entry.get("temp") for entry in prove.specification(CONFIG, "corner")}
+    temperatures = prove.corner_temperatures(CONFIG)
     lines = read_spec(run)
     summary = read_summary(args.montecarlo)
     size_rows = areas(args.sizing or f"sizing/{args.variant}.toml", args.binary,
@@ -603,7 +586,7 @@ def build(args):
     margin = next(line for line in lines if line.name == "hold_margin")
     corner, settings = corner_of(margin.where)
     held = simulate(["hold"], args.variant, work / "hold", corner, settings, args.cores)
-    hold_at = point_text(margin.where, temperatures)
+    hold_at = prove.point_text(margin.where, temperatures)
     hold_plot(held["hold"][0], f"hold curve of {args.variant} at {hold_at}, the worst point of the hold margin",
               pictures / "datasheet_hold.png")
 
@@ -654,7 +637,7 @@ def add_arguments(parser):
                         "(default: build/datasheet)")
     parser.add_argument("--out", default="doc/datasheet.md", help="the page; the plots go beside it "
                         "(default: doc/datasheet.md)")
-    parser.add_argument("--cores", type=int, default=1, help="ngspice runs at once, one thread each")
+    parser.add_argument("--cores", type=int, default=1, help="ngspice runs at once, one thread each (default: 1)")
     parser.add_argument("--summarise", metavar="RUN", help="only write the Monte Carlo summary of a make mc run "
                         "folder, such as build/mc/sized, to the --montecarlo file")
 

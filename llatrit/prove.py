@@ -101,6 +101,29 @@ def specification(config=CONFIG, key="spec"):
     return found
 
 
+def corner_temperatures(config=CONFIG):
+    """{corner: its temperature, or None} of a configuration's corners."""
+    return {entry["name"]: entry.get("temp") for entry in specification(config, "corner")}
+
+
+def point_text(where, temperatures):
+    """A point as the records and the datasheet name it, such as 'fs, 125 C' for signoff's 'fs temp=125', 'ff, 27 C'
+    for a corner's own temperature or 'tt, sample 32'."""
+    words = where.split()
+    if not words:
+        return ""
+    corner, rest = words[0], words[1:]
+    if rest[:1] == ["sample"]:
+        return f"{corner}, sample {' '.join(rest[1:])}"
+    settings = dict(word.split("=", 1) for word in rest if "=" in word)
+    if len(settings) != len(rest):
+        raise ProofError(f"'{where}' is not a corner with NAME=VALUE settings")
+    temperature = settings.pop("temp", temperatures.get(corner))
+    parts = [corner] + [f"{float(temperature):g} C"] * (temperature is not None)
+    parts += [f"{float(value):g} V" if name == "vdd" else f"{name} {value}" for name, value in settings.items()]
+    return ", ".join(parts)
+
+
 def about_text(entry):
     """The words by which signoff's table names a row."""
     return entry.get("about") or entry["name"]
@@ -335,6 +358,7 @@ def write_record(path, proof, command, predicted=None, guards=None, notes=(), co
     predicted, guards = predicted or {}, guards or {}
     name = proof.sizing if proof is not None else sizing
     entries = specification(config)
+    temperatures = corner_temperatures(config)
     proven = {row.name: row for row in proof.rows} if proof is not None else {}
     if proof is None:
         verdict = f"The sizing {name} is not proven: its proof was not run."
@@ -354,7 +378,7 @@ def write_record(path, proof, command, predicted=None, guards=None, notes=(), co
         unit = entry.get("unit", "")
         value, where = predicted.get(entry["name"], (None, ""))
         if row is not None:
-            proof_cells = f"{shown(row.worst, row.unit)} | {row.where} | {row.status}"
+            proof_cells = f"{shown(row.worst, row.unit)} | {point_text(row.where, temperatures)} | {row.status}"
         elif entry.get("figure", "").rpartition(".")[0] not in bench_points.BENCHES:
             proof_cells = " |  | judged on the layout by signoff run"
         else:
@@ -371,7 +395,8 @@ def write_record(path, proof, command, predicted=None, guards=None, notes=(), co
                 lines.append(f"- The {kind} {row.name} gave no figure ({row.status}).")
             else:
                 lines.append(f"- The {kind} {row.name} reaches {shown(row.worst, row.unit)} at its worst point "
-                             f"({row.where}) and {shown(row.best, row.unit)} at its best, against {row.limit} {row.unit}.")
+                             f"({point_text(row.where, temperatures)}) and {shown(row.best, row.unit)} at its best, "
+                             f"against {row.limit} {row.unit}.")
     if proof is not None:
         lines += ["", runs or f"The proof took {plural(proof.runs, 'ngspice run')}."]
     for heading, body in sections:
@@ -407,7 +432,7 @@ def add_arguments(parser):
     parser.add_argument("sizing", help="a sizing file, such as sizing/first.toml")
     parser.add_argument("--tables", default="build/tables", help="device tables for the record's predictions")
     parser.add_argument("--out", default="build/prove", help="folder of the proofs (default: build/prove)")
-    parser.add_argument("--cores", type=int, default=1, help="cores for signoff")
+    parser.add_argument("--cores", type=int, default=1, help="cores for signoff (default: 1)")
     parser.add_argument("--samples", type=int, default=SAMPLES,
                         help=f"Monte Carlo samples (default: {SAMPLES}); 0 leaves those rows out and the sizing unproven")
     parser.add_argument("--record", help="the record to write (default: NAME.md beside the sizing)")
@@ -424,7 +449,9 @@ def main(args):
     invoked = ["llatrit", "prove", shown_path(args.sizing)] + ["--samples", str(args.samples)] * (args.samples != SAMPLES)
     record = args.record or Path(args.sizing).with_name(f"{proof.sizing}.md")
     write_record(record, proof, shlex.join(invoked), predictions(args.sizing, args.tables))
+    temperatures = corner_temperatures()
     for row in proof.rows:
-        print(f"{row.name}: {shown(row.worst, row.unit)} at {row.where or 'no point'}, {row.status}")
+        print(f"{row.name}: {shown(row.worst, row.unit)} at {point_text(row.where, temperatures) or 'no point'}, "
+              f"{row.status}")
     print(f"wrote {record}")
     return 0 if proof.met else 1

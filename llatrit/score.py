@@ -165,7 +165,7 @@ def predicted(best, points, rows):
         pick = min if kind == "min" else max
         index = pick(chosen, key=lambda one: values[one])
         process, temperature = points[index]
-        found[row["name"]] = (float(values[index]), f"{process} {temperature:g} C{note}")
+        found[row["name"]] = (float(values[index]), f"{process}, {temperature:g} C{note}")
     return found
 
 

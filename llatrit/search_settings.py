@@ -156,8 +156,11 @@ def read_settings(path=SETTINGS):
     fingers = _pair(f"{path}: bounds.fingers", bounds.get("fingers"), int)
     length = {kit.NMOS: _pair(f"{path}: bounds.length_nmos", bounds.get("length_nmos")),
               kit.PMOS: _pair(f"{path}: bounds.length_pmos", bounds.get("length_pmos"))}
-    if width[0] < kit.WIDTH_RANGE[0] or width[1] > kit.WIDTH_RANGE[1] or fingers[0] < 1:
-        raise SearchError(f"{path}: bounds.width must lie in {kit.WIDTH_RANGE} um, and fingers start at 1")
+    if width[0] < kit.WIDTH_RANGE[0] or width[1] > kit.WIDTH_RANGE[1]:
+        raise SearchError(f"{path}: bounds.width is {list(width)} um; a finger's width must lie in "
+                          f"{kit.WIDTH_RANGE[0]:g} to {kit.WIDTH_RANGE[1]:g} um")
+    if fingers[0] < 1:
+        raise SearchError(f"{path}: bounds.fingers is {list(fingers)}; a device has at least 1 finger")
     for model, (low, high) in length.items():
         if low < kit.LENGTH_RANGE[model][0] or high > kit.LENGTH_RANGE[model][1]:
             raise SearchError(f"{path}: the length bounds of {model} must lie in {kit.LENGTH_RANGE[model]} um")

@@ -53,7 +53,7 @@ def add_arguments(parser):
     parser.add_argument("--bodies", help="body codes the study may choose, such as rrr,rrm (default: all eight)")
     parser.add_argument("--stack", action="append", help="DEVICE=COUNT, a series stack fixed in every choice (may be repeated)")
     parser.add_argument("--tables", default="build/tables", help="folder of the device tables (default: build/tables)")
-    parser.add_argument("--cores", type=int, default=1, help="processes for the search and ngspice runs for the proof")
+    parser.add_argument("--cores", type=int, default=1, help="processes for the search and ngspice runs for the proof (default: 1)")
     parser.add_argument("--no-prove", action="store_true", help="write the sizing and its record without the proof")
 
 
@@ -268,7 +268,7 @@ def read_time_lines(chosen, bound, guard, best, points):
             index = predicted.get((corner, 27.0 if temperature is None else temperature))
             guess = best.figures[name][index] if best.figures is not None and index is not None else None
             cells += ["never" if value is None else f"{value:.3f}", "none" if guess is None else f"{guess:.3f}"]
-        where = corner if temperature is None else f"{corner} {temperature:g} C"
+        where = corner if temperature is None else f"{corner}, {temperature:g} C"
         found.append(f"| {where} | {' | '.join(cells)} |")
     return found
 
@@ -277,7 +277,7 @@ def crossing_lines(chosen):
     """Every row at each crossing of the chosen sizing, as signoff gave it."""
     found = ["| Point | Row | Worst | Status |", "|---|---|---|---|"]
     for point, row in chosen.crossings.rows:
-        found.append(f"| {point.corner} {point.temperature:g} C {bench_points.volts(point.vdd)} | {row.name} | "
+        found.append(f"| {point.corner}, {point.temperature:g} C, {bench_points.volts(point.vdd)} | {row.name} | "
                      f"{'none' if row.worst is None else f'{row.worst:.5g} {row.unit}'} | {row.status} |")
     return found
 
@@ -346,16 +346,23 @@ def main(args):
     prove.write_record(record, proof, command, guesses, guards, unmet, sizing=name, sections=sections,
                        runs=runs_sentence(proven, chosen) if proof is not None else "")
     print(f"wrote {record}")
-    met = best.feasible and chosen is not None and chosen.met
+    met, line = verdict(name, best, proof, chosen.slow if chosen is not None else ())
+    print(line)
+    return 0 if met else 1
+
+
+def verdict(name, best, proof, slow):
+    """(met, the verdict line) of a sizing: best is its Score on the equations, proof its Proof or None, slow the
+    read times over the sizer's bound. make size's summary ends with the same line."""
+    met = best.feasible and proof is not None and proof.met and not slow
     if proof is None:
         proven_text = "no proof"
     elif not proof.met:
         proven_text = "a row unmet in the proof"
-    elif chosen.slow:
+    elif slow:
         proven_text = "every binding row met in the proof, a read time over its bound"
     else:
         proven_text = "every binding row met in the proof"
-    print(f"{name}: {'met' if met else 'not met'}: area model {best.area:.2f} um2 a trit, "
-          f"{'every guard band held on the equations' if best.feasible else 'a guard band missed on the equations'}, "
-          f"{proven_text}")
-    return 0 if met else 1
+    return met, (f"{name}: {'met' if met else 'not met'}: area model {best.area:.2f} um2 a trit, "
+                 f"{'every guard band held on the equations' if best.feasible else 'a guard band missed on the equations'}, "
+                 f"{proven_text}")

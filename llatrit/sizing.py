@@ -121,16 +121,16 @@ def parse(table, where="sizing"):
             raise SizingError(f"{where}: device {name} takes w and l in um, ng if it has fingers and stack "
                               "if it is a series stack")
         low, high = kit.LENGTH_RANGE[model]
-        length = _number(f"{name}.l", entry["l"], low, high)
+        length = _number(f"{where}: {name}.l", entry["l"], low, high)
         fingers = entry.get("ng", 1)
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-            raise SizingError(f"{name}.ng must be a whole number of fingers, not {fingers!r}")
-        width = _number(f"{name}.w", entry["w"], kit.WIDTH_RANGE[0] * fingers, kit.WIDTH_RANGE[1] * fingers)
-        _on_grid(f"{name}.l", length)
-        _on_grid(f"{name}.w / ng", width / fingers)
+            raise SizingError(f"{where}: {name}.ng must be a whole number of fingers, not {fingers!r}")
+        width = _number(f"{where}: {name}.w", entry["w"], kit.WIDTH_RANGE[0] * fingers, kit.WIDTH_RANGE[1] * fingers)
+        _on_grid(f"{where}: {name}.l", length)
+        _on_grid(f"{where}: {name}.w / ng", width / fingers)
         stack = entry.get("stack", 1)
         if isinstance(stack, bool) or not isinstance(stack, int) or stack not in STACKS:
-            raise SizingError(f"{name}.stack must be {', '.join(map(str, STACKS))} gates in series, not {stack!r}")
+            raise SizingError(f"{where}: {name}.stack must be {', '.join(map(str, STACKS))} gates in series, not {stack!r}")
         body = "MID" if bodies.get(name) == "mid" else rail
         devices[name] = Device(name, model, drain, gate, source, body, width, length, fingers, stack)
     return Sizing(str(table.get("name", "unnamed")), devices, bodies)

@@ -296,7 +296,7 @@ def add_arguments(parser):
                         help=f"the search's settings (default: {search_settings.SETTINGS})")
     parser.add_argument("--tables", default="build/tables", help="folder of the device tables (default: build/tables)")
     parser.add_argument("--out", default="build/study", help="folder of the runs (default: build/study)")
-    parser.add_argument("--cores", type=int, default=1, help="processes for the search and ngspice runs for signoff")
+    parser.add_argument("--cores", type=int, default=1, help="processes for the search and ngspice runs for signoff (default: 1)")
     parser.add_argument("--summary", action="store_true", help=f"only summarise the runs into {DATA} and {PLOT}")
     parser.add_argument("--data", default=DATA, help=f"the summary's data (default: {DATA})")
     parser.add_argument("--plot", default=PLOT, help=f"the summary's plot (default: {PLOT})")

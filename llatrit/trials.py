@@ -181,7 +181,7 @@ def judge(chosen, folder, points, cores=1, area_max=math.inf, command="signoff",
     entries = prove.specification(config)
     rows, runs, slow = [], 0, []
     for index, point in enumerate(points):
-        out, log = folder / f"point{index}", folder / f"point{index}.log"
+        out, log = folder / f"point{index + 1}", folder / f"point{index + 1}.log"
         progress(f"{point.text()}, point {index + 1} of {len(points)}"
                  + ", extracted from the layout" * layout + f"; signoff's output goes to {log}")
         try:

@@ -4,6 +4,8 @@ page built from a made-up run with the bench runs stood in for."""
 import argparse
 import json
 import math
+import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -159,7 +161,13 @@ def test_a_table_that_the_values_do_not_bear_out_fails(tmp_path):
     ("ss temp=-40 vdd=3.0", "ss, -40 C, 3 V"), ("", ""),
 ])
 def test_points_are_named_as_the_page_names_them(where, expected):
-    assert datasheet.point_text(where, {"tt": 27, "ff": 27, "ss": 27, "fs": 27}) == expected
+    assert prove.point_text(where, {"tt": 27, "ff": 27, "ss": 27, "fs": 27}) == expected
+
+
+@pytest.mark.parametrize("where", ["fs temp", "ss temp=-40 vdd"])
+def test_a_point_whose_settings_do_not_read_is_refused(where):
+    with pytest.raises(prove.ProofError, match="NAME=VALUE"):
+        prove.point_text(where, {"fs": 27, "ss": 27})
 
 
 @pytest.mark.parametrize("where", ["fs temp", "temp=125"])
@@ -450,6 +458,29 @@ def test_the_identity_names_the_run(tmp_path):
     line = datasheet.identity(run_folder(tmp_path))
     assert line.startswith(datasheet.IDENTITY + "trit_cell-sized: signoff 1.6c, verdict OPEN, inputs ")
     assert line.endswith(" -->")
+
+
+def committed_checkout(line):
+    """The commit that a page's identity line names, or None where it names a checkout with local changes."""
+    match = re.search(r", checkout ([0-9a-f]{7,40})( with local changes)? -->$", line)
+    assert match, line
+    return None if match[2] else match[1]
+
+
+def test_the_committed_page_comes_from_a_run_of_a_committed_checkout():
+    commit = committed_checkout(open("doc/datasheet.md").read().splitlines()[1])
+    assert commit is not None, "doc/datasheet.md was made on a checkout with local changes"
+    known = subprocess.run(["git", "merge-base", "--is-ancestor", commit, "HEAD"], capture_output=True, text=True)
+    assert known.returncode == 0, f"checkout {commit} is not in the history of HEAD: {known.stderr}"
+
+
+@pytest.mark.parametrize("line, commit", [
+    ("<!-- signoff run trit_cell-sized: signoff 1.6c, verdict OPEN, inputs 4fc81843c54e, checkout 3a4a95c -->", "3a4a95c"),
+    ("<!-- signoff run trit_cell-sized: signoff 1.6c, verdict OPEN, inputs 4fc81843c54e, checkout 3a4a95c with local "
+     "changes -->", None),
+])
+def test_an_identity_line_tells_a_committed_checkout_from_local_changes(line, commit):
+    assert committed_checkout(line) == commit
 
 
 def test_a_run_without_its_report_fails(tmp_path):

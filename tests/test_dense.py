@@ -1,6 +1,9 @@
 """The dense two-row cell: its order, shared diffusion, spacing at breaks and refusals."""
 
 import dataclasses
+import re
+import subprocess
+import sys
 
 import pytest
 
@@ -172,3 +175,27 @@ def test_the_widest_tile_that_a_strip_reaches(sized, length, refused):
     assert (dense.refuse(chosen) is not None) == refused
     if width is not None:
         assert width <= dense.strip_reach() and dense.strip_period(width) == 2
+
+
+@pytest.mark.parametrize("path, floorplan", [("sizing/sized.toml", "dense"), ("sizing/first.toml", "rows")])
+def test_the_layout_names_the_floorplan_that_draws_a_sizing(path, floorplan):
+    done = subprocess.run([sys.executable, "layout/dense_layout.py", path, "--which"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == [floorplan]
+
+
+def test_a_sizing_that_the_dense_cell_cannot_draw_stops_where_dense_is_insisted_on():
+    done = subprocess.run([sys.executable, "layout/dense_layout.py", "sizing/first.toml", "--which",
+                           "--floorplan", "dense"], capture_output=True, text=True)
+    assert done.returncode != 0 and "no isolated island" in done.stderr and done.stdout == ""
+
+
+@pytest.mark.parametrize("variant, width", [("sized", "7.280"), ("first", "20.890")])
+def test_make_layout_draws_each_cell_once(tmp_path, variant, width):
+    done = subprocess.run(["make", "layout", f"VARIANT={variant}", f"GDS={tmp_path}", "BODIES=", "STACKED=",
+                           "DENSE_CASES=", "BINARY=", "BLOCK_SIZING="], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-2000:]
+    for cell in ("trit_buffer", "trit_cell"):
+        written = [line for line in done.stdout.splitlines() if line.startswith(f"wrote {tmp_path}/{cell}.gds")]
+        assert len(written) == 1, written
+    assert re.search(rf"wrote {tmp_path}/trit_cell.gds: {width} x ", done.stdout)

@@ -59,7 +59,9 @@ def test_a_garbled_start_sizing_is_refused(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("population = 2", "population = 0", "population must be a whole count"),
     ("step = 0.01", "step = 0.012", "multiple of the 5 nm grid"),
-    ("width = [0.3, 2.0]", "width = [0.2, 2.0]", "bounds.width must lie"),
+    ("width = [0.3, 2.0]", "width = [0.2, 2.0]", r"bounds.width is \[0.2, 2.0\] um; a finger's width must lie in 0.3 to 10 um$"),
+    ("width = [0.3, 2.0]", "width = [0.3, 10.5]", r"bounds.width is \[0.3, 10.5\] um; a finger's width must lie in"),
+    ("fingers = [1, 2]", "fingers = [0, 2]", r"bounds.fingers is \[0, 2\]; a device has at least 1 finger$"),
     ("hold_margin_mv = 200", "hold_margin = 200", "unknown guard hold_margin"),
 ])
 def test_garbled_settings_are_refused(tmp_path, old, new, message):

@@ -166,7 +166,7 @@ def test_a_trial_on_the_extracted_layout_draws_and_extracts_its_own_cell(tmp_pat
     found = trials.judge(chosen, tmp_path / "trial", [bench_points.Point(("write",), "ss", -40.0, vdd=3.0)], cores=2,
                          layout=True)
     assert (tmp_path / "trial" / "gds" / "trit_cell.gds").is_file()
-    assert "Extracted netlists" in (tmp_path / "trial" / "point0.log").read_text()
+    assert "Extracted netlists" in (tmp_path / "trial" / "point1.log").read_text()
     assert found.runs == 1 and [row.name for _, row in found.rows] == ["writes"]
 
 
@@ -194,7 +194,7 @@ def test_the_record_lists_the_refinement_and_the_crossings():
                           "| 2 | 79.10 | not simulated | held back on the equations: writes: ... |",
                           "| 3 | 78.50 | 1 | missed writes 5 of 6 at ss temp=-40 |",
                           "| 4 | 78.50 | 0 | met at every point |"]
-    assert sizer.crossing_lines(made[1])[-1] == "| ss -40 C 3.0 V | writes | 6 of 6 | met on the schematic |"
+    assert sizer.crossing_lines(made[1])[-1] == "| ss, -40 C, 3.0 V | writes | 6 of 6 | met on the schematic |"
     proofs = sizer.proven_lines(made)
     assert proofs[2:] == ["| rrr | 78.00 | every binding row met | not run | 210 | 6 | 2 |",
                           "| rrr, refined | 78.00 | every binding row met | every row met | 210 | 6 | 0 |"]

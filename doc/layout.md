@@ -5,9 +5,9 @@ shared diffusion, the way an SRAM bitcell is drawn (llatrit/dense.py, written by
 array repeats it as a tile without ties, mirrored about its rails and edges, with a tap strip every few
 columns; the signed-off trit_cell is one such tile with its own tap strip. Any other sizing, with a body on the
 mid rail, fingers, or a tile too wide for its tap strip, is drawn on the row floorplan, one row of the kit's PCells (llatrit/floorplan.py, drawn by
-layout/trit_layout.py). `make layout` draws every cell on the row floorplan and then redraws trit_buffer and
-trit_cell dense wherever the sizing allows; the make variable FLOORPLAN selects this (auto, the default),
-insists on the dense cell (dense), or keeps the rows (rows). The area model prices each sizing on the
+layout/trit_layout.py). `make layout` draws trit_buffer and trit_cell once, dense wherever the sizing allows and on the
+row floorplan elsewhere, and the layout-only cells on the row floorplan; the make variable FLOORPLAN selects
+this (auto, the default), insists on the dense cell (dense), or keeps the rows (rows). The area model prices each sizing on the
 floorplan that draws it, a dense sizing by its area per trit in the array, so `make size` searches on what the
 array will hold.
 
@@ -366,7 +366,7 @@ for small sizings whose hold margin binds at fs and 125 C, where 200 mV may be w
 
 ### The sizer's sizing
 
-`make size` chose every body on its rail and shrank the cell to 78.48 um2, 17 % below the rail hand sizing
+`make size` chose every body on its rail and shrank the cell to 78.48 um2, 17 % below the rail sizing set without the sizer
 (doc/search.md). The table below is printed by `llatrit compare first rail sized` at the end of `.ci/run`
 on a clean clone of commit 40f388d, with two cores and an empty HOME. At that commit the sized sizing had TP
 at 0.3 um. The refinement at the cold crossing has since widened TP to 0.39 um at the same area, which the

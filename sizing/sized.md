@@ -6,20 +6,20 @@ Every binding row of the sizing sized is met in its proof through signoff.
 
 | Row | Limit | Guard band | Predicted | Predicted at | Proven | Proven at | Status |
 |---|---|---|---|---|---|---|---|
-| hold_margin | at least 100 mV | margin_min_mv at least 200 mV | 489.54 mV | fs 125 C | 491.96 mV | fs temp=125 | met on the schematic |
-| mc_hold_margin | at least 50 mV |  | 558.2 mV | tt 27 C, no mismatch | 535.17 mV | tt sample 6 | met on the schematic |
-| restore_current | at least 1000 nA | restore_min_na at least 5000 nA | 5014.6 nA | ss -40 C | 5331 nA | ss temp=-40 | met on the schematic |
-| hold_current | at most 1000 pA | hold_current_max_pa at most 200 pA at 27 C | 4.2493 pA | ff 27 C | 4.0984 pA | ff | met on the schematic |
-| writes | at least 6 of 6 | writes_ok at least 6 of 6; write_push_min_na at least 5000 nA | 6 of 6 | tt -40 C | 6 of 6 | tt temp=-40 | met on the schematic |
-| read_flips | at most 0 states | read_flips at most 0 states; read_margin_mv at least 100 mV | 0 states | tt -40 C | 0 states | tt temp=-40 | met on the schematic |
-| mc_read_flips | at most 0 states |  | 0 states | tt 27 C, no mismatch | 0 states | tt sample 1 | met on the schematic |
-| read_outcomes | at most 0 states |  | none |  | 0 states | tt temp=-40 | met on the schematic |
-| mc_read_outcomes | at most 0 states |  | none |  | 0 states | tt sample 1 | met on the schematic |
-| states_held | at least 3 of 3 |  | none |  | 3 of 3 | tt | met on the schematic |
+| hold_margin | at least 100 mV | margin_min_mv at least 200 mV | 489.54 mV | fs, 125 C | 491.96 mV | fs, 125 C | met on the schematic |
+| mc_hold_margin | at least 50 mV |  | 558.2 mV | tt, 27 C, no mismatch | 535.17 mV | tt, sample 6 | met on the schematic |
+| restore_current | at least 1000 nA | restore_min_na at least 5000 nA | 5014.6 nA | ss, -40 C | 5331 nA | ss, -40 C | met on the schematic |
+| hold_current | at most 1000 pA | hold_current_max_pa at most 200 pA at 27 C | 4.2493 pA | ff, 27 C | 4.0984 pA | ff, 27 C | met on the schematic |
+| writes | at least 6 of 6 | writes_ok at least 6 of 6; write_push_min_na at least 5000 nA | 6 of 6 | tt, -40 C | 6 of 6 | tt, -40 C | met on the schematic |
+| read_flips | at most 0 states | read_flips at most 0 states; read_margin_mv at least 100 mV | 0 states | tt, -40 C | 0 states | tt, -40 C | met on the schematic |
+| mc_read_flips | at most 0 states |  | 0 states | tt, 27 C, no mismatch | 0 states | tt, sample 1 | met on the schematic |
+| read_outcomes | at most 0 states |  | none |  | 0 states | tt, -40 C | met on the schematic |
+| mc_read_outcomes | at most 0 states |  | none |  | 0 states | tt, sample 1 | met on the schematic |
+| states_held | at least 3 of 3 |  | none |  | 3 of 3 | tt, 27 C | met on the schematic |
 | area | at most 250 um2 | area model at most 250 um2; its area per trit in the array is the objective | 29.411 um2 | area model |  |  | judged on the layout by signoff run |
 | area_stretch | at most 120 um2 |  | 29.411 um2 | area model |  |  | judged on the layout by signoff run |
-| hold_current_stretch | at most 100 pA |  | 4.2493 pA | ff 27 C | 4.0984 pA | ff | met on the schematic (stretch) |
-| mc_writes | at least 6 of 6 |  | 6 of 6 | tt 27 C, no mismatch | 6 of 6 | tt sample 1 | met on the schematic (stretch) |
+| hold_current_stretch | at most 100 pA |  | 4.2493 pA | ff, 27 C | 4.0984 pA | ff, 27 C | met on the schematic (stretch) |
+| mc_writes | at least 6 of 6 |  | 6 of 6 | tt, 27 C, no mismatch | 6 of 6 | tt, sample 1 | met on the schematic (stretch) |
 
 The proof took 210 ngspice runs. The sizer took 216 in all, 210 in its proof and 6 at the crossings, as the table of proofs below gives them.
 
@@ -60,21 +60,21 @@ The time from the select edge until a 45 fF bitline passes the cell's own trip p
 
 | Point | +1 read, ns | predicted | -1 read, ns | predicted |
 |---|---|---|---|---|
-| ff -40 C | 2.259 | 2.217 | 1.518 | 1.503 |
-| ff 125 C | 2.882 | 2.861 | 2.521 | 2.515 |
-| ff 27 C | 2.523 | 2.484 | 1.915 | 1.899 |
-| fs -40 C | 3.119 | 3.098 | 1.745 | 1.738 |
-| fs 125 C | 3.761 | 3.741 | 2.853 | 2.861 |
-| fs 27 C | 3.403 | 3.383 | 2.181 | 2.183 |
-| sf -40 C | 2.731 | 2.689 | 1.927 | 1.913 |
-| sf 125 C | 3.419 | 3.392 | 3.067 | 3.074 |
-| sf 27 C | 3.024 | 2.984 | 2.386 | 2.386 |
-| ss -40 C | 3.771 | 3.780 | 2.262 | 2.250 |
-| ss 125 C | 4.490 | 4.497 | 3.521 | 3.533 |
-| ss 27 C | 4.100 | 4.112 | 2.782 | 2.781 |
-| tt -40 C | 2.920 | 2.910 | 1.828 | 1.815 |
-| tt 125 C | 3.588 | 3.579 | 2.951 | 2.951 |
-| tt 27 C | 3.210 | 3.198 | 2.275 | 2.270 |
+| ff, -40 C | 2.259 | 2.217 | 1.518 | 1.503 |
+| ff, 125 C | 2.882 | 2.861 | 2.521 | 2.515 |
+| ff, 27 C | 2.523 | 2.484 | 1.915 | 1.899 |
+| fs, -40 C | 3.119 | 3.098 | 1.745 | 1.738 |
+| fs, 125 C | 3.761 | 3.741 | 2.853 | 2.861 |
+| fs, 27 C | 3.403 | 3.383 | 2.181 | 2.183 |
+| sf, -40 C | 2.731 | 2.689 | 1.927 | 1.913 |
+| sf, 125 C | 3.419 | 3.392 | 3.067 | 3.074 |
+| sf, 27 C | 3.024 | 2.984 | 2.386 | 2.386 |
+| ss, -40 C | 3.771 | 3.780 | 2.262 | 2.250 |
+| ss, 125 C | 4.490 | 4.497 | 3.521 | 3.533 |
+| ss, 27 C | 4.100 | 4.112 | 2.782 | 2.781 |
+| tt, -40 C | 2.920 | 2.910 | 1.828 | 1.815 |
+| tt, 125 C | 3.588 | 3.579 | 2.951 | 2.951 |
+| tt, 27 C | 3.210 | 3.198 | 2.275 | 2.270 |
 
 ## Crossings
 
@@ -82,13 +82,13 @@ The chosen sizing at the crossings, through `signoff sim` on the RC-extracted la
 
 | Point | Row | Worst | Status |
 |---|---|---|---|
-| ss -40 C 3.0 V | hold_margin | 498.95 mV | met |
-| ss -40 C 3.0 V | restore_current | 2850.8 nA | met |
-| ss -40 C 3.0 V | writes | 6 of 6 | met |
-| ss -40 C 3.0 V | read_flips | 0 states | met |
-| ss -40 C 3.0 V | read_outcomes | 0 states | met |
-| ff 125 C 3.0 V | hold_margin | 485.38 mV | met |
-| ff 125 C 3.0 V | restore_current | 7554.8 nA | met |
-| ff 125 C 3.0 V | writes | 6 of 6 | met |
-| ff 125 C 3.0 V | read_flips | 0 states | met |
-| ff 125 C 3.0 V | read_outcomes | 0 states | met |
+| ss, -40 C, 3.0 V | hold_margin | 498.95 mV | met |
+| ss, -40 C, 3.0 V | restore_current | 2850.8 nA | met |
+| ss, -40 C, 3.0 V | writes | 6 of 6 | met |
+| ss, -40 C, 3.0 V | read_flips | 0 states | met |
+| ss, -40 C, 3.0 V | read_outcomes | 0 states | met |
+| ff, 125 C, 3.0 V | hold_margin | 485.38 mV | met |
+| ff, 125 C, 3.0 V | restore_current | 7554.8 nA | met |
+| ff, 125 C, 3.0 V | writes | 6 of 6 | met |
+| ff, 125 C, 3.0 V | read_flips | 0 states | met |
+| ff, 125 C, 3.0 V | read_outcomes | 0 states | met |

@@ -72,9 +72,11 @@ is P4's in state 0 at ss and -40 C: 1.65 V of drive against a threshold of 1.339
 ## Figures beside ngspice
 
 llatrit/beside.py sets four figures of the equations beside `signoff sim` at all 15 points, over the four
-prediction cases and the ten of tests/cases/beside_cases.toml. Those are nine sizings drawn with seed 20261225
-over the whole of the search's bounds, every size and body drawn (`llatrit beside --draw 9`), with wide access
-devices in every third and long pull-downs in the next, and the long-device sizing leak_lost_state. Each case's
+prediction cases and the seventeen of tests/cases/beside_cases.toml. Those are nine sizings drawn with seed
+20261225 over the whole of the search's bounds, every size and body drawn (`llatrit beside --draw 9`), with
+wide access devices in every third and long pull-downs in the next; six more drawn the same way from the next
+seed with N1, N3 and P2 on the mid rail (`--mid 6`); the long-device sizing leak_lost_state; and read_kick, a
+mid-body sizing with narrow holders and wide, long access devices. Each case's
 netlists are emitted into build/beside/CASE/cells, and the hold and leak benches run on them. The read bench
 runs with `--at held=1`, which keeps the precharge on, so that the bitline is held at mid rail as in the
 equations. The figures are read from the line that signoff prints for each run, since spec/values.csv carries
@@ -84,14 +86,15 @@ or restoring current predicted above its measurement, or a hold current below it
 at 27 C only, where the leak bench runs. Nothing is gated on the shares. The check fails only when a run cannot
 be made or a figure cannot be read.
 
-The figures below are from `llatrit beside --cores 3` on the tree of commit 6e903d6.
+The figures below are from `llatrit beside --cores 6` on the tree that added the mid-body cases, whose
+equations and tables are those of commit 6e903d6.
 
 | figure | hit within | share within | largest error on the unsafe side |
 |---|---|---|---|
-| hold margin | 20 mV | 210 of 210 (100 %) | case1 at ff and -40 C, 15.1 mV high |
-| restoring current | 20 % | 210 of 210 (100 %) | drawn4 at ff and -40 C, 2.5 % high |
-| hold current at 27 C | 20 % | 58 of 70 (82.9 %) | case4 at ss, 51.0 % low |
-| read margin, bitline held | 20 mV | 172 of 210 (81.9 %) | leak_lost_state at tt and -40 C, 16.4 mV high |
+| hold margin | 20 mV | 315 of 315 (100 %) | case1 at ff and -40 C, 15.1 mV high |
+| restoring current | 20 % | 315 of 315 (100 %) | drawn4 at ff and -40 C, 2.5 % high |
+| hold current at 27 C | 20 % | 88 of 105 (83.8 %) | case4 at ss, 51.0 % low |
+| read margin, bitline held | 20 mV | 256 of 315 (81.3 %) | read_kick at fs and 125 C, 98.9 mV high |
 
 ### Read margin
 
@@ -105,7 +108,8 @@ a stored -1. drawn2's access devices have two fingers each. A device is now read
 and tests/test_equations.py holds such a device to ngspice. That fix takes the largest unsafe read-margin error
 to 16.4 mV, below the read row's guard band of 100 mV in sizing/search.toml.
 
-The 38 read margins still missed are all points where the equations find that the read flips: no stable point
+Of the ten drawn cases' read margins, the 38 still missed are all points where the equations find that the
+read flips: no stable point
 is left near the stored level, so the read settles at the far level and the margin is about -1.1 V. That side
 is safe. ngspice's 10 ns read sees two kinds of such a point. At some the flip is slow: leak_lost_state at fs
 and 125 C is -5.3 mV past its trip point at the end of the read, and with the select held at the read level for
@@ -115,6 +119,42 @@ where the equations have already passed it. A margin figure jumps by a volt at t
 the currents there gives the largest errors of the table. The worst is drawn8 at ss and -40 C, predicted
 -1177.8 mV against 15.0 mV. This is a listed miss: the equations give the steady state of a read held for
 ever, not the 10 ns of the bench.
+
+### Read margin on mid-rail bodies
+
+The six mid-body draws and read_kick were added because sizings kept apart from the project, with N1, N3 and P2
+on the mid rail, read 20 to 74 mV more read margin on the equations than in ngspice, growing with temperature.
+On the committed cases (`llatrit beside --cores 6` on the tree of this change) the ten older drawn cases keep
+112 of 150 read margins within 20 mV with the largest unsafe error 16.4 mV, as before. The six mid draws give
+84 of 90 within 20 mV and 22.5 mV at most on the unsafe side (mid5 at fs and -40 C). read_kick gives none of 15
+within 20 mV: the equations read 70 to 99 mV high at every point, most at 125 C (98.9 mV at fs and 125 C).
+
+Two causes stand behind these, and neither is the bodies themselves.
+
+| cause | case | equations | ngspice | what the equations miss |
+|---|---|---|---|---|
+| the select edge's kick | read_kick, fs, 125 C | 445.0 mV | 346.1 mV at 2.2 ns, 448.3 mV settled | X of the stored -1 peaks at 0.430 V at the end of the 0.2 ns select edge and settles at 0.328 V |
+| the body axis of the tables | mid5, fs, -40 C | 343.1 mV | 320.6 mV, the same settled | X of the stored -1 settles at 0.427 V where the equations give 0.408 V |
+
+The read bench's margin is the least over the whole read, and the select pair moves to the read level in
+0.2 ns. As SEL rises, the channel that forms under a wide and long TN takes its charge from X, which is TN's
+source in a read of -1, and the gate's overlap couples the edge in as well. X jumps past its settled level
+before N4 can pull it back. A weak, hot N4 pulls back slowest, so the kick grows with temperature. The equations
+solve the read's steady state only, from drain currents alone, with no capacitance, so they cannot see it.
+Against ngspice's margin over the last half nanosecond of the read, the largest unsafe error of all seven
+mid-body cases falls from 98.9 mV to 22.5 mV. The kick is small wherever the holders outweigh the access
+devices: the sized cell's TN is 0.3 by 0.45 um, and its read margin is predicted 176.6 mV at fs and 125 C on
+the equations against 198.4 mV on its extracted layout (doc/crossings.md and the sign-off run).
+
+The rest, mid5's 22.5 mV, is the tables'. TN's source sits at 0.41 V there, between the body axis's points at
+0 and 0.6 V, and the current read between them is a few percent off, which moves X by 19 mV.
+
+Both stay as a listed miss. The equations would need capacitances to see the kick, and the tables another body
+point near 0.3 V, which would move every prediction and so the search's sizing. The read row's guard band of
+100 mV in sizing/search.toml stays above the largest unsafe error left, 98.9 mV at read_kick, though by little:
+an access device wider and longer still, against holders as narrow, would pass it. Such a sizing costs area the
+search does not spend, and the proof judges read_flips in ngspice whatever the equations say. The read latch of
+the array, which may use mid-rail bodies, is sized on ngspice (doc/periphery.md).
 
 The hold current still misses at ss by about half at tens of fA, as before, now on the drawn cases too, and
 is high at fs by up to 58 % (drawn4). The plot is build/beside.png.

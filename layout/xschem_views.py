@@ -1,6 +1,7 @@
 """The xschem schematic of trit_cell, written from a sizing, and xschem's netlist of it held to the jinja2 one.
 
-xschem/trit_buffer.sym and xschem/trit_cell.sym are drawn by hand. trit_cell.sch places the trit_buffer symbol
+xschem/trit_buffer.sym and xschem/trit_cell.sym are committed as written, not generated; tests/test_xschem.py
+holds their pins to the subcircuits' order. trit_cell.sch places the trit_buffer symbol
 and the kit's sg13_hv_nmos and sg13_hv_pmos at the sizing's sizes, so it is written by this script. xschem
 netlists it in batch mode with the kit's rc file, and the comparison resolves the trit_buffer instance against
 the jinja2 subcircuit and holds every device's model, nets, w, l, ng and m to the jinja2 netlist.

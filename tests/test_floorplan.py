@@ -1,4 +1,5 @@
-"""The floorplan's footprints, regions and refusals, against the kit's PCells and by hand."""
+"""The floorplan's footprints, regions and refusals, against the kit's PCells as measured and against distances
+worked out from the boxes."""
 
 import pytest
 from conftest import unit_sizing

@@ -6,34 +6,40 @@ the netlists and layout of the sizing found), then run the tests:
     make size
     make test
 
-`make size JOBS=3` took 184 s on three cores of this machine (in a fresh copy of the
-repository): 50 s for the device tables, 68 s for the search on the equations, 50 s for the proof's 210
-ngspice runs, 7 s for the two crossings and 8 s for the netlists, layout and summary. A loaded machine can take
-several times as long. Each step says as it starts what it runs. The last lines are a summary of the sizing: its file
-and record, its area from the area model and as drawn, each row's worst figure in the proof with its point and
-status as signoff gave them, and the folders of its netlists and layout. The layout's last lines before the
-summary are the dense test case trit_cell_dense_wide, not the sized cell; the summary's area is the sized
-cell's.
+In CI's run on a clean clone of commit e903229, with two cores of this machine and nothing else running,
+`make size` took 285 s after 94 s of device tables; load on the machine moves both, by up to a factor of two
+between runs seen here. Each step says as it starts what it runs. The netlists and layouts of the sizing
+found come last, then a summary: the sizing's file and record, its netlists and layout, and a table of each
+row's worst figure in the proof on the schematic netlists with its point and status as signoff gave them,
+beside the area rows, as drawn and in the area model. The rows on the extracted layout are in the sign-off run
+and doc/datasheet.md, as the summary says. Its last line is the sizer's verdict, such as "sized: met: area
+model 20.33 um2 a trit, every guard band held on the equations, every binding row met in the proof".
 
-The proof and the crossings need the kit. `llatrit size` and `llatrit prove` check for
-$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice before they start and stop with one line naming PDK_ROOT when it is
-missing.
+`make test` first checks the kit, makes the device tables if they are missing, and redraws both variants'
+netlists and layouts (34 s on two cores), then runs the tests on every core, a file to a core.
+
+Every step that needs the kit checks $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice and klayout first and stops with
+one line naming PDK_ROOT when either is missing (`llatrit kit` runs that check alone).
 
 llatrit sizes balanced-ternary SRAM on IHP SG13G2 with the 3.3 V devices and proves every sizing in ngspice.
 A trit is held as 0 V, 1.65 V or 3.3 V on the storage node of a tristable buffer closed on itself, reached
 through an n and a p pass device from one bitline. The design is described in doc/ and in the project's
 architecture notes; the specification's limits are the locked signoff/trit_cell.limits.toml.
 
-Two sizings are signed off, each as a variant of trit_cell. `first` is a hand sizing that puts the bodies of
-N1, N3 and P2 on the mid rail, in an isolated island, drawn on the row floorplan. `sized` is the sizer's own,
-with every body on its rail and no island, drawn as the dense two-row cell: a tile of 20.02 um2 that the array
-repeats with a tap strip every six columns, 20.33 um2 a trit, and signed off as one tile with its own strip,
-29.4 um2. `make size` searches the sizes on the hand equations for the least area per trit, proves the sizing
-it finds with `signoff sim` at every corner and Monte Carlo sample, runs it at the two 3.0 V crossings on its
-extracted layout, refines it on ngspice where the equations cannot see a miss, and writes it to
-sizing/sized.toml with its record, sizing/sized.md. sizing/rail.toml, a hand sizing with every body on its
-rail, was signed off until `sized` replaced it, and stays as a case of the tests. doc/layout.md sets the
-variants side by side, and doc/search.md describes the search.
+Two sizings go through sign-off, each as a variant of trit_cell. `first` is a sizing set without the sizer that
+puts the bodies of N1, N3 and P2 on the mid rail, in an isolated island, drawn on the row floorplan. `sized` is
+the sizer's own, with every body on its rail and no island, drawn as the dense two-row cell: a tile of 20.02 um2
+that the array repeats with a tap strip every six columns, 20.33 um2 a trit, and goes through sign-off as one tile with its
+own strip, 29.4 um2. Neither is signed off yet: both runs end SIGNOFF OPEN, and only SIGNOFF PASS is signed
+off. Every row of the specification is met on both, and two items hold each run open, both listed in
+signoff/pending. The fault mid_pull_shrunk_hold cannot fail hold_margin at any legal size (design review R1),
+and the bare tile alone fails LU.a and LU.b, since it has no ties and signoff cannot check it between its
+tap strips (a 'tool:' row). `make size` searches the sizes on the hand equations for the least area per
+trit, proves the sizing it finds with `signoff sim` at every corner and Monte Carlo sample, runs it at the two
+3.0 V crossings on its extracted layout, refines it on ngspice where the equations cannot see a miss, and
+writes it to sizing/sized.toml with its record, sizing/sized.md. sizing/rail.toml, the first sizing with every
+body on its rail, went through sign-off until `sized` replaced it, and stays as a case of the tests.
+doc/layout.md sets the variants side by side, and doc/search.md describes the search.
 
 ## What the equations save
 
@@ -66,7 +72,7 @@ built.
 
 | path | holds |
 |---|---|
-| sizing/ | sizings, as TOML: first.toml is the signed-off hand sizing, sized.toml the sizer's, rail.toml a former hand variant kept as a case |
+| sizing/ | sizings, as TOML: first.toml is the variant set without the sizer, sized.toml the sizer's, rail.toml a former variant kept as a case |
 | llatrit/ | the package: sizing files, netlist templates, the floorplan and area model, the hold curve's classification, device tables, equations, the prediction check, the search and its optuna studies, the proof. doc/search.md gives the layers in which the sizer's modules import one another |
 | cells/ | the netlists of each variant (cells/first, cells/sized), emitted by `make cells` (committed, and rebuilt by CI), and trit_cell.v, the cell's behavioural Verilog model |
 | lef/ | the LEF abstracts of trit_buffer, trit_cell and the bare tile for each variant (lef/first, lef/sized), written by `make lef LEF=lef/VARIANT` (committed, and rebuilt by CI) |
@@ -83,8 +89,9 @@ built.
 
 | command | does |
 |---|---|
+| `make kit` | checks that PDK_ROOT holds the kit's ngspice and klayout folders, as every step that uses them does first |
 | `make cells` | emits cells/VARIANT/trit_buffer.spice and trit_cell.spice from sizing/VARIANT.toml |
-| `make layout` | draws build/VARIANT/gds: trit_buffer and trit_cell (dense where the sizing allows, FLOORPLAN=rows or dense to choose), trit_buffer with each of the eight body choices, the stacked test sizing, the dense test cases, the 3 x 3 block and 9 x 9 tiling of sized tiles, and the binary 6T cell, block and tiling, and in build/VARIANT/gds/tile the bare tile trit_tile |
+| `make layout` | draws build/VARIANT/gds: trit_buffer and trit_cell once (dense where the sizing allows, FLOORPLAN=rows or dense to choose), trit_buffer with each of the eight body choices, the stacked test sizing, the dense test cases, the 3 x 3 block and 9 x 9 tiling of sized tiles, and the binary 6T cell, block and tiling, and in build/VARIANT/gds/tile the bare tile trit_tile |
 | `make picture` | doc/dense_cell.png, the sized sizing on the row floorplan beside the dense cell, and doc/tiles.png and doc/blocks.png, the trit and 6T tiles bare and in 3 x 3 blocks |
 | `make rules` | our LU.b and wide-line space measurements on every GDS of build/VARIANT/gds, each GDS's worst figure with its place, and JSON in build/VARIANT/rules; fails on a violation or an unreadable GDS |
 | `make lef` | writes build/VARIANT/lef/trit_buffer.lef, trit_cell.lef and trit_tile.lef from the variant's GDS, the tile sized to its pitch |
@@ -101,10 +108,10 @@ built.
 | `make datasheet` | doc/datasheet.md and doc/datasheet_*.png of the sized variant from its last signoff run, with its own bench runs at the worst hold point, at tt and at the two 3.0 V crossings |
 | `make study` | the sizer beside optuna on ngspice alone, three seeds each, then doc/search_study.csv and its plot (about an hour on six cores; not in CI) |
 | `make test` | the unit tests, the area model against drawn cells, and the benches' second simulations |
-| `llatrit netlist SIZING --out FOLDER` | the netlists of any sizing; with `--block FOLDER` also those of its 3 x 3 block and 9 x 9 tiling |
+| `llatrit netlist SIZING [--out FOLDER]` | the netlists of any sizing, into cells/NAME unless --out names a folder; with `--block FOLDER` also those of its 3 x 3 block and 9 x 9 tiling |
 | `llatrit size --out sizing/NAME.toml` | searches, proves and records a sizing; exits non-zero unless every binding row is met in the proof |
 | `llatrit prove SIZING` | proves any sizing with `signoff sim` and writes its record beside it; a proof whose runs stopped prints the first error of signoff's log |
-| `llatrit summary SIZING` | the summary with which `make size` ends, from the sizing's last proof in build/prove and its layout in build/NAME |
+| `llatrit summary SIZING` | the summary with which `make size` ends, from the sizing's last proof in build/prove, its layout in build/NAME and the device tables, ending with the sizer's verdict |
 | `llatrit study [--method guided\|alone] [--seed S]` | one run of the study; `--summary` writes its table and plot |
 | `llatrit area SIZING [--drawn build/first/gds/drawn.toml] [--tiling build/sized/gds/drawn_blocks.toml]` | the cell's width, height and area from the floorplan, and for a dense sizing the tile and its area per trit, beside the drawn cell and the drawn 9 x 9 tiling |
 | `llatrit compare first sized` | the variants side by side, from the last sign-off runs and their 125 C leak runs |

@@ -4,7 +4,7 @@
 equations, proves the sizing it finds with `signoff sim`, writes the sizing and its record, and builds the
 sizing's netlists and layout. The sizing is sizing/sized.toml and its record sizing/sized.md. CI runs
 `make size` on every landing, checks that it finds the committed sizing again, and signs the sizing off as
-the variant `sized` of trit_cell beside the two hand sizings.
+the variant `sized` of trit_cell beside the two sizings set without the sizer.
 
 ## Equations
 

@@ -35,7 +35,8 @@ trit_tile_block and trit_tiling.
 
 ## xschem symbols and schematic
 
-xschem/trit_buffer.sym and xschem/trit_cell.sym are drawn by hand with their pins in the subcircuits' order.
+xschem/trit_buffer.sym and xschem/trit_cell.sym are committed as written, not generated, with their pins in the
+subcircuits' order, which tests/test_xschem.py holds by netlisting a schematic that places both.
 xschem/trit_cell.sch places the trit_buffer symbol with OUT wired to IN on X, and the kit's sg13_hv_nmos and
 sg13_hv_pmos as TN and TP at the sizes of sizing/sized.toml; layout/xschem_views.py writes it from the sizing.
 `make symbol` rewrites the schematic, netlists it with xschem in batch mode under the kit's rc file, and holds

@@ -153,20 +153,37 @@ class Rows:
     """The x of every strip and gate in the two rows, from the sizing and the order of the columns."""
 
     def __init__(self, chosen, columns, breaks):
+        placed = []
+        for index, pair in enumerate(columns):
+            placed.append([])
+            for row, (name, left, right) in enumerate(pair):
+                device = chosen.devices[name]
+                placed[-1].append(Placed(name, device.model, device.w, device.l, left, right, row, index, device.stack))
+        self.arrange(placed, breaks)
+
+    @classmethod
+    def of(cls, columns, breaks):
+        """Rows of columns of Placed devices, as arrange takes them."""
+        rows = cls.__new__(cls)
+        rows.arrange(columns, breaks)
+        return rows
+
+    def arrange(self, columns, breaks):
+        """The strips of columns of Placed devices, [p, n] each, either of which may be None where its row has no
+        device in that column, with a diffusion break after each column of breaks."""
         self.devices = {}
         self.columns = []
         self.strips = [0.0]
-        for index, pair in enumerate(columns):
-            placed = []
-            for row, (name, left, right) in enumerate(pair):
-                device = chosen.devices[name]
-                placed.append(Placed(name, device.model, device.w, device.l, left, right, row, index, device.stack))
-            self.columns.append(placed)
-            self.devices |= {device.name: device for device in placed}
+        for pair in columns:
+            self.columns.append(list(pair))
+            self.devices |= {device.name: device for device in pair if device is not None}
         self.breaks = tuple(index for index in breaks if index < len(columns) - 1)
 
         x = 0.0
-        for index, pair in enumerate(self.columns):
+        for index, column in enumerate(self.columns):
+            pair = [device for device in column if device is not None]
+            if not pair:
+                raise PlanError(f"column {index} holds no device")
             if index and index - 1 in self.breaks:
                 x = on_grid(x + BREAK)
                 self.strips.append(x)
@@ -202,7 +219,7 @@ class Rows:
         return GATE_TO_WIDER if other is not None and other.width > device.width + 1e-9 else GATE_TO_CONTACT
 
     def gate_x(self, column):
-        pair = self.columns[column]
+        pair = [device for device in self.columns[column] if device is not None]
         return on_grid((min(d.gate_left for d in pair) + max(d.gate_right for d in pair)) / 2)
 
     def crowded(self, x, column, row):
@@ -227,9 +244,10 @@ def square(drawing, layer, x, y, size):
     pad(drawing, layer, x, y, (size / 2, size / 2))
 
 
-def via1(drawing, x, y):
+def via1(drawing, x, y, metal1=VIA_METAL1):
+    """A Via1 with its pads; metal1 is the Metal1 pad's (half width, half height)."""
     square(drawing, "Via1", x, y, VIA1_SIZE)
-    pad(drawing, "Metal1", x, y, VIA_METAL1)
+    pad(drawing, "Metal1", x, y, metal1)
     pad(drawing, "Metal2", x, y, VIA_METAL2)
 
 
@@ -340,9 +358,10 @@ def draw_devices(drawing, rows, place):
 
     # p row implant and well, thick oxide over both rows
     p_activ = [box for device, box in activs if device.row == 0]
-    left, right = min(box.left for box in p_activ), max(box.right for box in p_activ)
-    drawing.box("pSD", Box(on_grid(left - PMOS_IMPLANT_OVER_ACTIV), on_grid(place.p_bottom - PMOS_IMPLANT_OVER_GATE),
-                           on_grid(right + PMOS_IMPLANT_OVER_ACTIV), on_grid(place.p_top + PMOS_IMPLANT_OVER_GATE)))
+    if p_activ:
+        left, right = min(box.left for box in p_activ), max(box.right for box in p_activ)
+        drawing.box("pSD", Box(on_grid(left - PMOS_IMPLANT_OVER_ACTIV), on_grid(place.p_bottom - PMOS_IMPLANT_OVER_GATE),
+                               on_grid(right + PMOS_IMPLANT_OVER_ACTIV), on_grid(place.p_top + PMOS_IMPLANT_OVER_GATE)))
     every = [box for _, box in activs]
     left, right = min(box.left for box in every), max(box.right for box in every)
     drawing.box("ThickGateOx", Box(on_grid(left - OXIDE_OVER_ACTIV),
@@ -350,6 +369,17 @@ def draw_devices(drawing, rows, place):
                                    on_grid(right + OXIDE_OVER_ACTIV),
                                    on_grid(place.p_top + GATE_EXTENSION + OXIDE_OVER_GATE)))
     return every, metal
+
+
+def cross_gap(drawing, p_device, n_device, place):
+    """The gates of a column's p and n device joined straight across the gap. The wider gate stops where the
+    narrower device's own gate extension begins."""
+    narrow, wide = sorted((p_device, n_device), key=lambda device: device.length)
+    drawing.box("GatPoly", Box(narrow.gate_left, place.n_top, narrow.gate_right, place.p_bottom))
+    if wide.row == 0:
+        drawing.box("GatPoly", Box(wide.gate_left, on_grid(place.n_top + GATE_EXTENSION), wide.gate_right, place.p_bottom))
+    else:
+        drawing.box("GatPoly", Box(wide.gate_left, place.n_top, wide.gate_right, on_grid(place.p_bottom - GATE_EXTENSION)))
 
 
 def plan_tile(chosen, name="trit_tile", access=True):
@@ -384,13 +414,7 @@ def plan_tile(chosen, name="trit_tile", access=True):
             continue
         p_device, n_device = rows.columns[column]
         if p_device.gates == n_device.gates == 1:
-            narrow, wide = sorted((p_device, n_device), key=lambda device: device.length)
-            drawing.box("GatPoly", Box(narrow.gate_left, place.n_top, narrow.gate_right, place.p_bottom))
-            # the wider gate stops where the narrower device's own gate extension begins
-            if wide.row == 0:
-                drawing.box("GatPoly", Box(wide.gate_left, on_grid(place.n_top + GATE_EXTENSION), wide.gate_right, place.p_bottom))
-            else:
-                drawing.box("GatPoly", Box(wide.gate_left, place.n_top, wide.gate_right, on_grid(place.p_bottom - GATE_EXTENSION)))
+            cross_gap(drawing, p_device, n_device, place)
             continue
         # a stack's gates each reach a poly bar on the middle level, which joins them to the other row's
         for left, right in p_device.fingers():

@@ -1,0 +1,1 @@
+"""Periphery blocks of the trit array, drawn in the tile's row frame."""

@@ -1,0 +1,803 @@
+"""Small static CMOS cells of hv devices, laid out in the dense tile's row frame.
+
+A cell's p devices stand in the tile's n-well row and its n devices in the substrate row, in the columns that its
+order gives, on dense.py's strips, breaks and device templates, so that a cell abuts a row of tiles and mirrors
+about its rails as the tiles do. Every net that joins two places, and every port, runs on a Metal2 track along the
+row. Strips and gate contacts reach their tracks on Metal1 at their own x, with a Via1 where they meet, and the
+tracks are found by a search that keeps the p row's and the n row's Metal1 at one x apart. A cell that the frame
+cannot hold is refused with the nets that did not fit.
+"""
+
+import dataclasses
+import functools
+import math
+import tomllib
+from pathlib import Path
+
+from .. import dense, kit, netlist as netlists, sizing as sizings
+from ..floorplan import GRID, SPACING, Box, Drawing, PlanError, floor_grid, on_grid, snap, snap_down
+
+KINDS = {"n": (kit.NMOS, "VSS"), "p": (kit.PMOS, "VDD")}
+SUPPLIES = ("VDD", "VSS")
+EDGES = ("left", "right")
+PORT_KINDS = ("track", "metal3", "rail")
+FRAME_SIZING = Path(__file__).resolve().parents[2] / "sizing" / "sized.toml"
+
+# Every Via1 pad stands upright, so that it keeps the Metal1 space from a column at the next gate or strip.
+VIA_PAD = dense.VIA_METAL1[::-1]
+GATE_HALF = VIA_PAD[0]  # a gate's Metal1 column, as wide as the pads on it
+STRIP_HALF = dense.STRIP_METAL_HALF
+CONTACT_REACH = dense.CONTACT / 2 + dense.METAL1_ENDCAP  # Metal1 beyond a gate contact's centre, in y
+GATE_LENGTH = snap(SPACING["M1.d"] / (2 * GATE_HALF))  # the shortest gate column, for the Metal1 area rule
+STRIP_LENGTH = snap(SPACING["M1.d"] / (2 * STRIP_HALF))
+VIA_SPACE = 0.22  # V1.b
+VIA_PITCH = dense.VIA1_SIZE + VIA_SPACE
+TRACK_PITCH = SPACING["M2.a"] + SPACING["M2.b"]
+TRACK_LENGTH = snap(SPACING["M2.d"] / SPACING["M2.a"])
+TRACK_END = dense.VIA_METAL2[0]  # Metal2 beyond a track's last via
+EDGE_SPACE = SPACING["M2.b"] / 2  # Metal2 kept from a cell's edge, half the space to a neighbour's
+POLY_SPACE = 0.18  # Gat.b
+# steps of the track search before it gives up
+SEARCH_STEPS = 200000
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    """One transistor: kind n has its body on VSS and kind p on VDD; w is the total width of its ng fingers."""
+
+    name: str
+    kind: str
+    w: float
+    l: float
+    drain: str
+    gate: str
+    source: str
+    ng: int = 1
+
+    @property
+    def model(self):
+        return KINDS[self.kind][0]
+
+    @property
+    def body(self):
+        return KINDS[self.kind][1]
+
+    @property
+    def row(self):
+        return 0 if self.kind == "p" else 1
+
+    @property
+    def finger(self):
+        return on_grid(self.w / self.ng)
+
+    @property
+    def nets(self):
+        return (self.drain, self.gate, self.source)
+
+
+@dataclasses.dataclass(frozen=True)
+class Port:
+    """Where a port is labelled: on its Metal2 track, on a Metal3 line at y across the left or right edge (or
+    both, for a line that only passes through), or on its rail (VDD and VSS)."""
+
+    on: str = "track"
+    edge: str = None
+    y: float = None
+
+    def edges(self):
+        return EDGES if self.edge == "both" else (self.edge,)
+
+
+@dataclasses.dataclass(frozen=True)
+class Frame:
+    """The rows, rails and pitch of the cells in y: a dense.Geometry and the pitch's bottom and top."""
+
+    place: dense.Geometry
+    bottom: float
+    top: float
+
+    @property
+    def low(self):
+        """The lowest gate contact in the gap, Cnt.e over the n row."""
+        return on_grid(self.place.n_top + dense.LOW_LEVEL)
+
+    @property
+    def high(self):
+        return on_grid(self.place.p_bottom - dense.LOW_LEVEL)
+
+    def rows(self):
+        """The height of the p row and of the n row."""
+        return (on_grid(self.place.p_top - self.place.p_bottom), on_grid(self.place.n_top - self.place.n_bottom))
+
+    def span(self):
+        """The lowest and the highest track: each Via1 pad M1.b from the rails, and each track half a track pitch
+        inside the pitch, so that a neighbour mirrored about a rail keeps the Metal2 space."""
+        low = max(self.place.vss_rail[1] + SPACING["M1.b"] + VIA_PAD[1], self.bottom + TRACK_PITCH / 2)
+        high = min(self.place.vdd_rail[0] - SPACING["M1.b"] - VIA_PAD[1], self.top - TRACK_PITCH / 2)
+        return snap(low), snap_down(high)
+
+
+@functools.cache
+def tile_frame(path=FRAME_SIZING):
+    """The frame of the dense tile at a sizing, by default sizing/sized.toml's: the same rails, rows and pitch
+    height, so that a cell abuts a row of tiles."""
+    _, pitch, place = dense.plan_tile(sizings.load(path))
+    return Frame(place, pitch.bottom, pitch.top)
+
+
+def tracks(frame, anchors=()):
+    """The y of the frame's Metal2 tracks, at least a track pitch apart: one through each anchor and as many as fit
+    around them, or with no anchor as many as the span holds, centred in it."""
+    low, high = frame.span()
+    anchors = sorted(set(on_grid(y) for y in anchors))
+    for y in anchors:
+        if not low - 1e-9 <= y <= high + 1e-9:
+            raise PlanError(f"a Metal3 port at y = {y:.3f} um lies outside the tracks' span, {low:.3f} to {high:.3f} um")
+    for below, above in zip(anchors, anchors[1:]):
+        if above - below < TRACK_PITCH - 1e-9:
+            raise PlanError(f"Metal3 ports at y = {below:.3f} and {above:.3f} um are closer than the track pitch, "
+                            f"{TRACK_PITCH:.2f} um")
+    if not anchors:
+        count = math.floor(round((high - low) / TRACK_PITCH, 6)) + 1
+        start = on_grid(low + floor_grid((high - low - (count - 1) * TRACK_PITCH) / 2))
+        return [on_grid(start + index * TRACK_PITCH) for index in range(count)]
+    found = list(anchors)
+    y = anchors[0] - TRACK_PITCH
+    while y >= low - 1e-9:
+        found.append(on_grid(y))
+        y -= TRACK_PITCH
+    y = anchors[-1] + TRACK_PITCH
+    while y <= high + 1e-9:
+        found.append(on_grid(y))
+        y += TRACK_PITCH
+    for below, above in zip(anchors, anchors[1:]):
+        y = below + TRACK_PITCH
+        while y <= above - TRACK_PITCH + 1e-9:
+            found.append(on_grid(y))
+            y += TRACK_PITCH
+    return sorted(found)
+
+
+# checks of the input
+
+def number(where, value, low=None, high=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PlanError(f"{where} must be a number in um, not {value!r}")
+    if abs(value / GRID - round(value / GRID)) > 1e-6:
+        raise PlanError(f"{where} = {value:g} um is not on the {1000 * GRID:g} nm grid")
+    if low is not None and not low - 1e-9 <= value <= high + 1e-9:
+        raise PlanError(f"{where} = {value:g} um is outside the model's range {low:g} to {high:g} um")
+    return float(value)
+
+
+def word(where, value):
+    if not isinstance(value, str) or not value or any(character.isspace() for character in value):
+        raise PlanError(f"{where} must be a name without spaces, not {value!r}")
+    return value
+
+
+def check_devices(name, devices, frame):
+    """{name: Device}, each checked against the kit's ranges and the frame's rows."""
+    found, lower = {}, set()
+    heights = frame.rows()
+    for device in devices:
+        if not isinstance(device, Device):
+            raise PlanError(f"{name}: {device!r} is not a Device")
+        where = f"{name}: {device.name}"
+        word(f"{name}: a device name", device.name)
+        if device.name.lower() in lower:
+            raise PlanError(f"{name}: two devices are named {device.name} (names are compared without case)")
+        lower.add(device.name.lower())
+        if device.kind not in KINDS:
+            raise PlanError(f"{where}: kind must be n or p, not {device.kind!r}")
+        for role, net in zip(("drain", "gate", "source"), device.nets):
+            word(f"{where}: {role}", net)
+        if isinstance(device.ng, bool) or not isinstance(device.ng, int) or device.ng < 1:
+            raise PlanError(f"{where}: ng must be a whole number from 1, not {device.ng!r}")
+        number(f"{where}: l", device.l, *kit.LENGTH_RANGE[device.model])
+        number(f"{where}: w", device.w)
+        finger = device.w / device.ng
+        number(f"{where}: w / ng", finger, *kit.WIDTH_RANGE)
+        height = heights[device.row]
+        if finger > height + 1e-9:
+            raise PlanError(f"{where}: a finger {finger:g} um wide does not fit the frame's {device.kind} row, "
+                            f"{height:.3f} um high; give it more fingers")
+        found[device.name] = device
+    if not found:
+        raise PlanError(f"{name}: no devices")
+    return found
+
+
+def check_order(name, devices, order):
+    """The order as a list of (p name or None, n name or None), each device in as many adjacent columns of its own
+    row as it has fingers."""
+    columns = []
+    for index, column in enumerate(order):
+        if not isinstance(column, (tuple, list)) or len(column) != 2:
+            raise PlanError(f"{name}: column {index} must be a (p device, n device) pair, not {column!r}")
+        pair = tuple(entry or None for entry in column)
+        if pair == (None, None):
+            raise PlanError(f"{name}: column {index} holds no device")
+        for row, entry in enumerate(pair):
+            if entry is None:
+                continue
+            if entry not in devices:
+                raise PlanError(f"{name}: column {index} names {entry!r}, which is no device")
+            if devices[entry].row != row:
+                raise PlanError(f"{name}: column {index} puts the {devices[entry].kind} device {entry} in the "
+                                f"{'p' if row == 0 else 'n'} row")
+        columns.append(pair)
+    for device in devices.values():
+        places = [index for index, pair in enumerate(columns) if pair[device.row] == device.name]
+        if not places:
+            raise PlanError(f"{name}: {device.name} stands in no column")
+        if places != list(range(places[0], places[0] + device.ng)):
+            raise PlanError(f"{name}: {device.name} has {device.ng} finger{'s' * (device.ng > 1)}, so it takes "
+                            f"{device.ng} adjacent column{'s' * (device.ng > 1)}, not columns "
+                            f"{', '.join(map(str, places))}")
+    return columns
+
+
+def check_ports(name, devices, ports):
+    used = {net for device in devices.values() for net in device.nets}
+    found = {}
+    for net, port in ports.items():
+        word(f"{name}: a port", net)
+        if not isinstance(port, Port) or port.on not in PORT_KINDS:
+            raise PlanError(f"{name}: the port {net} must be a Port on {', '.join(PORT_KINDS)}, not {port!r}")
+        if (port.on == "rail") != (net in SUPPLIES):
+            raise PlanError(f"{name}: the port {net} is on {port.on}; VDD and VSS, and only they, are on their rails")
+        if port.on == "metal3":
+            if port.edge not in (*EDGES, "both"):
+                raise PlanError(f"{name}: the Metal3 port {net} crosses the left, right or both edges, not {port.edge!r}")
+            number(f"{name}: the Metal3 port {net}'s y", port.y)
+            if net not in used and port.edge != "both":
+                raise PlanError(f"{name}: the Metal3 port {net} joins no device, so it must cross both edges")
+        elif net not in used and net not in SUPPLIES:
+            raise PlanError(f"{name}: the port {net} joins no device")
+        found[net] = port
+    missing = [net for net in SUPPLIES if net not in found]
+    if missing:
+        raise PlanError(f"{name}: the bodies need {' and '.join(missing)} among the ports, on their rails")
+    return found
+
+
+# device order
+
+def finger_nets(device, finger, flipped):
+    """(left, right) net of a finger: a device's fingers alternate source and drain, from its source, or from its
+    drain when flipped."""
+    first, second = (device.drain, device.source) if flipped else (device.source, device.drain)
+    return (first, second) if finger % 2 == 0 else (second, first)
+
+
+def crossed(pair):
+    """Whether a strip carries two different signal nets in its two rows, whose Metal1 then share its x."""
+    p_net, n_net = pair
+    return int(p_net is not None and n_net is not None and p_net != n_net and p_net not in SUPPLIES
+               and n_net not in SUPPLIES)
+
+
+def orient(devices, columns):
+    """The fingers of each column as dense.Placed devices, and the columns after which a break stands. Each
+    device starts from its source or its drain, whichever gives the fewest breaks and then the fewest crossed
+    strips; neighbours on one net share their strip."""
+    slots = []
+    for pair in columns:
+        slot = []
+        for row, entry in enumerate(pair):
+            before = slots[-1][row] if slots else None
+            if entry is None:
+                slot.append(None)
+            elif before is not None and before[0].name == entry:
+                slot.append((before[0], before[1] + 1))
+            else:
+                slot.append((devices[entry], 0))
+        slots.append(slot)
+
+    def nets(slot, state, side):
+        return [finger_nets(*entry, flip)[side] if entry else None for entry, flip in zip(slot, state)]
+
+    def boundary(left, left_state, right, right_state):
+        ends, starts = nets(left, left_state, 1), nets(right, right_state, 0)
+        broken = any(end is not None and start is not None and end != start for end, start in zip(ends, starts))
+        if broken:
+            return 1, crossed(ends) + crossed(starts)
+        return 0, crossed([end if end is not None else start for end, start in zip(ends, starts)])
+
+    def states(slot):
+        return [(p, n) for p in ((False, True) if slot[0] else (False,)) for n in ((False, True) if slot[1] else (False,))]
+
+    # the least (breaks, crossed strips) up to each column, for each flip of its two devices
+    best = [{state: ((0, crossed(nets(slots[0], state, 0))), None) for state in states(slots[0])}]
+    for index in range(1, len(slots)):
+        found = {}
+        for state in states(slots[index]):
+            for before, (cost, _) in best[-1].items():
+                if any(slots[index][row] and slots[index][row][1] > 0 and state[row] != before[row] for row in (0, 1)):
+                    continue
+                step = boundary(slots[index - 1], before, slots[index], state)
+                total = (cost[0] + step[0], cost[1] + step[1])
+                if state not in found or total < found[state][0]:
+                    found[state] = (total, before)
+        best.append(found)
+    last = len(slots) - 1
+    state = min(best[-1], key=lambda key: (best[-1][key][0][0], best[-1][key][0][1] + crossed(nets(slots[last], key, 1))))
+    chosen = [state]
+    for index in range(last, 0, -1):
+        state = best[index][state][1]
+        chosen.append(state)
+    chosen.reverse()
+
+    placed, breaks = [], []
+    for index, (slot, state) in enumerate(zip(slots, chosen)):
+        if index and boundary(slots[index - 1], chosen[index - 1], slot, state)[0]:
+            breaks.append(index - 1)
+        pair = []
+        for row, (entry, flip) in enumerate(zip(slot, state)):
+            if entry is None:
+                pair.append(None)
+                continue
+            device, finger = entry
+            left, right = finger_nets(device, finger, flip)
+            name = device.name if device.ng == 1 else f"{device.name}.{finger + 1}"
+            pair.append(dense.Placed(name, device.model, device.finger, device.l, left, right, row, index))
+        placed.append(pair)
+    return placed, breaks
+
+
+# Metal1 columns
+
+@dataclasses.dataclass(frozen=True)
+class Item:
+    """One Metal1 column: a strip's (base is its own Metal1, bottom and top), a strip pair's through the gap, or a
+    gate contact's. side is the row whose space it takes at its x, or both. A split gate's contact sits on a
+    fixed level; any other gate's follows its track within the gap."""
+
+    net: str
+    x: float
+    side: str
+    base: tuple = None
+    column: int = None
+    contact: float = None
+
+    @property
+    def gate(self):
+        return self.column is not None
+
+
+def contact_level(item, target, frame):
+    if item.contact is not None:
+        return item.contact
+    if target == "VDD":
+        return frame.high
+    if target == "VSS":
+        return frame.low
+    if target is None:
+        return on_grid((frame.low + frame.high) / 2)
+    return min(max(target, frame.low), frame.high)
+
+
+def reach(item, target, frame):
+    """(bottom, top) of an item's Metal1 that reaches target: a track's y, a rail (VDD or VSS), or None for a net
+    that joins nothing else. A short column grows to the Metal1 area rule away from the gap."""
+    place = frame.place
+    if item.gate:
+        contact = contact_level(item, target, frame)
+        bottom, top, least = contact - CONTACT_REACH, contact + CONTACT_REACH, GATE_LENGTH
+    else:
+        (bottom, top), least = item.base, STRIP_LENGTH
+    if target == "VDD":
+        top = max(top, place.vdd_rail[0])
+    elif target == "VSS":
+        bottom = min(bottom, place.vss_rail[1])
+    elif target is not None:
+        bottom, top = min(bottom, target - VIA_PAD[1]), max(top, target + VIA_PAD[1])
+    short = on_grid(least - (top - bottom))
+    if short > 0:
+        if item.side == "p":
+            top += short
+        elif item.side == "n":
+            bottom -= short
+        else:
+            bottom -= floor_grid(short / 2)
+            top += short - floor_grid(short / 2)
+    return on_grid(bottom), on_grid(top)
+
+
+def apart(top_item, top_target, bottom_item, bottom_target, frame):
+    """Whether the p side's column stays M1.b over the n side's at one x."""
+    return reach(top_item, top_target, frame)[0] - reach(bottom_item, bottom_target, frame)[1] >= SPACING["M1.b"] - 1e-9
+
+
+def items_of(rows, owner, metal, frame):
+    """Every Metal1 column of the rows: one for each strip, or one for a strip pair on one net, and one for each
+    gate contact, or two where a column's gates differ."""
+    found = []
+    for index, x in enumerate(rows.strips):
+        p_net, n_net = rows.nets[0][index], rows.nets[1][index]
+        if p_net is not None and p_net == n_net:
+            found.append(Item(p_net, x, "both", (metal[(1, index)][0], metal[(0, index)][1])))
+            continue
+        if p_net is not None:
+            found.append(Item(p_net, x, "p", metal[(0, index)]))
+        if n_net is not None:
+            found.append(Item(n_net, x, "n", metal[(1, index)]))
+    for column, pair in enumerate(rows.columns):
+        x = rows.gate_x(column)
+        gates = [owner[device.name].gate if device is not None else None for device in pair]
+        if None not in gates and gates[0] != gates[1]:
+            found.append(Item(gates[0], x, "p", column=column, contact=frame.high))
+            found.append(Item(gates[1], x, "n", column=column, contact=frame.low))
+        else:
+            found.append(Item(gates[0] or gates[1], x, "both", column=column))
+    return found
+
+
+# tracks
+
+def interval(xs, block):
+    """A net's Metal2 from its first via to its last, grown to the Metal2 area rule inside the block."""
+    left, right = min(xs) - TRACK_END, max(xs) + TRACK_END
+    short = TRACK_LENGTH - (right - left)
+    if short > 1e-9:
+        left, right = left - short / 2, right + short / 2
+        inside = (block.left + EDGE_SPACE, block.right - EDGE_SPACE)
+        if left < inside[0]:
+            left, right = inside[0], inside[0] + TRACK_LENGTH
+        if right > inside[1]:
+            left, right = inside[1] - TRACK_LENGTH, inside[1]
+    return on_grid(snap_down(left)), on_grid(snap(right))
+
+
+def density(spans):
+    """(count, x, nets) at the x where most nets' tracks overlap."""
+    best = (0, None, [])
+    for x in sorted({left for left, _ in spans.values()}):
+        here = sorted(net for net, (left, right) in spans.items() if left <= x + 1e-9 and x - 1e-9 <= right + SPACING["M2.b"])
+        if len(here) > best[0]:
+            best = (len(here), x, here)
+    return best
+
+
+def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame):
+    """{net: track y} for the routed nets. A net may take a track where, at each x that it shares with another
+    net's column, the two columns stay M1.b apart, and where no other net's span on that track comes within the
+    Metal2 space. The search takes the net with the fewest tracks left first, and each net's tracks in order of
+    the Metal1 they add."""
+    domains = {}
+    pairs = []  # (top item, bottom item) of two routed nets at one x
+    for net in routed:
+        domains[net] = [anchored[net]] if net in anchored else list(levels)
+    for top, bottom in sites:
+        top_routed, bottom_routed = top.net in domains, bottom.net in domains
+        if top_routed and bottom_routed:
+            pairs.append((top, bottom))
+        elif top_routed:
+            domains[top.net] = [y for y in domains[top.net] if apart(top, y, bottom, fixed[bottom.net], frame)]
+        elif bottom_routed:
+            domains[bottom.net] = [y for y in domains[bottom.net] if apart(top, fixed[top.net], bottom, y, frame)]
+        elif not apart(top, fixed[top.net], bottom, fixed[bottom.net], frame):
+            raise PlanError(f"{name}: at x = {top.x:.3f} um the Metal1 of {top.net} from the p row and of "
+                            f"{bottom.net} from the n row would meet")
+    for net, domain in domains.items():
+        if not domain:
+            raise PlanError(f"{name}: {net} reaches no Metal2 track past the columns that share its x")
+
+    count, x, nets = density(spans)
+    if count > len(levels):
+        raise PlanError(f"{name}: {count} nets cross x = {x:.3f} um ({', '.join(nets)}), but the frame holds "
+                        f"{len(levels)} Metal2 tracks")
+
+    facing = {net: [] for net in domains}
+    for top, bottom in pairs:
+        facing[top.net].append((top, bottom))
+        facing[bottom.net].append((top, bottom))
+
+    def added(net, y):
+        return sum(item_reach[1] - item_reach[0] for item in net_items[net] for item_reach in [reach(item, y, frame)])
+
+    net_items = {net: [item for item in items if item.net == net] for net in domains}
+    chosen = {}
+
+    def fits(net, y):
+        left, right = spans[net]
+        for other, other_y in chosen.items():
+            if other_y == y:
+                other_left, other_right = spans[other]
+                if left < other_right + SPACING["M2.b"] - 1e-9 and other_left < right + SPACING["M2.b"] - 1e-9:
+                    return False
+        for top, bottom in facing[net]:
+            other = bottom.net if top.net == net else top.net
+            if other not in chosen:
+                continue
+            top_y, bottom_y = (y, chosen[other]) if top.net == net else (chosen[other], y)
+            if not apart(top, top_y, bottom, bottom_y, frame):
+                return False
+        return True
+
+    steps = 0
+
+    def search():
+        nonlocal steps
+        steps += 1
+        if steps > SEARCH_STEPS:
+            raise PlanError(f"{name}: the track search stopped after {SEARCH_STEPS} steps without placing "
+                            f"{', '.join(sorted(net for net in domains if net not in chosen))}")
+        left = [net for net in domains if net not in chosen]
+        if not left:
+            return True
+        options = {net: [y for y in domains[net] if fits(net, y)] for net in left}
+        net = min(left, key=lambda net: (len(options[net]), spans[net][0], net))
+        for y in sorted(options[net], key=lambda y: (added(net, y), y)):
+            chosen[net] = y
+            if search():
+                return True
+            del chosen[net]
+        return False
+
+    if not search():
+        crowded = sorted({pair_item.net for pair in pairs for pair_item in pair} | set(nets))
+        raise PlanError(f"{name}: no choice of the frame's {len(levels)} Metal2 tracks keeps apart the Metal1 "
+                        f"columns of {', '.join(crowded)}")
+    return dict(chosen)
+
+
+# the plan
+
+@dataclasses.dataclass
+class Plan:
+    """A planned cell: its drawing and pitch (with its tap strip, if any), the block's own pitch without the strip,
+    the rows, each routed net's track, and the terminals: (net, layer, x, y) of each strip, gate and rail."""
+
+    drawing: Drawing
+    pitch: Box
+    block: Box
+    rows: dense.Rows
+    tracks: dict
+    levels: list
+    terminals: list
+
+
+def plan(name, devices, order, ports, tap=None, frame=None, tile_edge=None):
+    """(drawing, pitch) of a cell; see plan_cell."""
+    found = plan_cell(name, devices, order, ports, tap, frame, tile_edge)
+    return found.drawing, found.pitch
+
+
+def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None):
+    """A cell of devices (Device) in the row frame, by default the tile's (tile_frame). order lists the columns
+    from left to right as (p device, n device) pairs, either None; a device of ng fingers names ng adjacent
+    columns. ports is {net: Port}. tap puts a tap strip at the left or right end, or none. tile_edge names the
+    edge, if any, that abuts the shared MID and VSS edge of a trit tile, whose strip reaches past its pitch: the
+    cell keeps a whole diffusion break from it there, not half of one. Returns a Plan."""
+    frame = frame or tile_frame()
+    place = frame.place
+    word("a cell name", name)
+    if tap not in (None, *EDGES) or tile_edge not in (None, *EDGES):
+        raise PlanError(f"{name}: tap and tile_edge are left, right or None, not {tap!r} and {tile_edge!r}")
+    if tap is not None and tap == tile_edge:
+        raise PlanError(f"{name}: a tap strip cannot abut a tile's shared MID and VSS edge; put it at the other end")
+    devices = check_devices(name, devices, frame)
+    columns = check_order(name, devices, order)
+    ports = check_ports(name, devices, ports)
+
+    # devices
+    placed, breaks = orient(devices, columns)
+    rows = dense.Rows.of(placed, breaks)
+    owner = {finger.name: devices[finger.name.split(".")[0]] for pair in placed for finger in pair if finger is not None}
+    drawing = Drawing(name)
+    activs, metal = dense.draw_devices(drawing, rows, place)
+    margins = [dense.BREAK if tile_edge == edge else dense.EDGE for edge in EDGES]
+    block = Box(on_grid(rows.strips[0] - margins[0]), frame.bottom, on_grid(rows.strips[-1] + margins[1]), frame.top)
+    if tap is not None and block.width > dense.strip_reach() + 1e-9:
+        raise PlanError(f"{name}: the cell is {block.width:.3f} um wide, beyond the {dense.strip_reach():.3f} um "
+                        f"that one tap strip serves (LU.a, LU.b)")
+
+    # nets: the rails, those that join two places or are ports (on tracks), and the rest (alone)
+    items = items_of(rows, owner, metal, frame)
+    places = {}
+    for item in items:
+        places.setdefault(item.net, set()).add(item.x)
+    routed = [net for net in places if net not in SUPPLIES and (len(places[net]) > 1 or net in ports)]
+    fixed = {net: (net if net in SUPPLIES else None) for net in places if net not in routed}
+    anchored = {net: on_grid(port.y) for net, port in ports.items() if port.on == "metal3" and net in places}
+    levels = tracks(frame, anchored.values())
+    spans = {net: interval(places[net], block) for net in routed}
+    by_x = {}
+    for item in items:
+        by_x.setdefault(item.x, []).append(item)
+    sites = []
+    for x, here in by_x.items():
+        if len(here) == 2:
+            top, bottom = sorted(here, key=lambda item: item.side != "p")
+            if top.net != bottom.net:
+                sites.append((top, bottom))
+    chosen = assign(name, routed, spans, levels, items, sites, fixed, anchored, frame)
+    target = {**fixed, **chosen}
+
+    # gates: poly from each row to its contact, a column's two gates on one net straight across the gap
+    for item in items:
+        if not item.gate:
+            continue
+        level = contact_level(item, target[item.net], frame)
+        pair = [device for device in rows.columns[item.column] if device is not None]
+        if item.side == "both" and len(pair) == 2:
+            dense.cross_gap(drawing, *pair, place)
+        for device in pair:
+            if item.side == "both" and len(pair) == 2 or item.side not in ("both", "pn"[device.row]):
+                continue
+            if device.row == 0:
+                drawing.box("GatPoly", Box(device.gate_left, on_grid(level - dense.POLY_PAD), device.gate_right, place.p_bottom))
+            else:
+                drawing.box("GatPoly", Box(device.gate_left, place.n_top, device.gate_right, on_grid(level + dense.POLY_PAD)))
+        dense.square(drawing, "GatPoly", item.x, level, 2 * dense.POLY_PAD)
+        dense.square(drawing, "Cont", item.x, level, dense.CONTACT)
+
+    # Metal1 columns
+    for item in items:
+        bottom, top = reach(item, target[item.net], frame)
+        if item.gate:
+            drawing.box("Metal1", Box(on_grid(item.x - GATE_HALF), bottom, on_grid(item.x + GATE_HALF), top))
+        elif item.side == "both" or (bottom, top) != tuple(item.base):
+            drawing.box("Metal1", Box(on_grid(item.x - STRIP_HALF), bottom, on_grid(item.x + STRIP_HALF), top))
+
+    # Via1 onto each track, a Metal1 bar instead where the last via stands closer than V1.b allows
+    for net, y in chosen.items():
+        kept = None
+        for x in sorted(places[net]):
+            if kept is not None and x - kept < VIA_PITCH - 1e-9:
+                drawing.box("Metal1", Box(on_grid(kept - VIA_PAD[0]), on_grid(y - VIA_PAD[1]), on_grid(x + VIA_PAD[0]),
+                                          on_grid(y + VIA_PAD[1])))
+                continue
+            dense.via1(drawing, x, y, VIA_PAD)
+            kept = x
+        left, right = spans[net]
+        drawing.box("Metal2", Box(left, on_grid(y - dense.METAL2_HALF), right, on_grid(y + dense.METAL2_HALF)))
+
+    # rails and well across the block
+    drawing.box("Metal1", Box(block.left, place.vdd_rail[0], block.right, place.vdd_rail[1]))
+    drawing.box("Metal1", Box(block.left, place.vss_rail[0], block.right, place.vss_rail[1]))
+    p_activ = [box for box in activs if box.bottom >= place.p_bottom - 1e-9]
+    if p_activ:
+        well = SPACING["NW.c1"]
+        drawing.box("NWell", Box(on_grid(min(block.left, min(box.left for box in p_activ) - well)),
+                                 on_grid(place.p_bottom - well),
+                                 on_grid(max(block.right, max(box.right for box in p_activ) + well)),
+                                 on_grid(place.p_top + well)))
+
+    # the tap strip
+    pitch = block
+    if tap is not None:
+        strip, strip_box = dense.plan_strip(place, block, f"{name}_tap", access=False)
+        x = block.right if tap == "right" else on_grid(block.left - strip_box.width)
+        dense.flatten(drawing, dense.Placement(strip, strip_box, x, block.bottom), labels=False)
+        pitch = Box(min(block.left, x), block.bottom, max(block.right, on_grid(x + strip_box.width)), block.top)
+
+    # Metal3 lines from a Via2 at the track's end to the edge, or across for a line that passes through
+    lines = []
+    for net, port in ports.items():
+        if port.on == "rail":
+            rail = place.vdd_rail if net == "VDD" else place.vss_rail
+            drawing.label("Metal1", net, block.center_x, on_grid(sum(rail) / 2))
+        elif port.on == "track":
+            left, right = spans[net]
+            drawing.label("Metal2", net, on_grid((left + right) / 2), chosen[net])
+        elif net not in chosen:
+            lines.append((net, Box(pitch.left, on_grid(port.y - dense.METAL3_HALF), pitch.right,
+                                   on_grid(port.y + dense.METAL3_HALF))))
+        else:
+            left, right = spans[net]
+            for edge in port.edges():
+                x = on_grid(right - TRACK_END) if edge == "right" else on_grid(left + TRACK_END)
+                dense.via2(drawing, x, port.y)
+                ends = (on_grid(x - dense.VIA_METAL3[0]), pitch.right) if edge == "right" else \
+                    (pitch.left, on_grid(x + dense.VIA_METAL3[0]))
+                lines.append((net, Box(ends[0], on_grid(port.y - dense.METAL3_HALF), ends[1],
+                                       on_grid(port.y + dense.METAL3_HALF))))
+    for index, (net, box) in enumerate(lines):
+        for other_net, other in lines[index + 1:]:
+            if other_net != net and distance(box, other) < SPACING["M2.b"] - 1e-9:
+                raise PlanError(f"{name}: the Metal3 lines of {net} and {other_net} come closer than the Metal3 space")
+        drawing.box("Metal3", box)
+        drawing.label("Metal3", net, on_grid(box.center_x), on_grid(box.center_y))
+
+    # terminals: each strip, gate and rail, where a check finds its net
+    terminals = []
+    for index, x in enumerate(rows.strips):
+        for row in (0, 1):
+            net = rows.nets[row][index]
+            if net is not None:
+                bottom, top = metal[(row, index)]
+                terminals.append((net, "Metal1", x, on_grid((bottom + top) / 2)))
+    for device in rows.devices.values():
+        middle = place.p_bottom + device.width / 2 if device.row == 0 else -device.width / 2
+        terminals.append((owner[device.name].gate, "GatPoly", on_grid((device.gate_left + device.gate_right) / 2),
+                          on_grid(middle)))
+    for net, rail in (("VDD", place.vdd_rail), ("VSS", place.vss_rail)):
+        terminals.append((net, "Metal1", block.center_x, on_grid(sum(rail) / 2)))
+    return Plan(drawing, pitch, block, rows, chosen, levels, terminals)
+
+
+def distance(box, other):
+    """The least distance between two boxes, 0 where they touch or overlap."""
+    dx = max(other.left - box.right, box.left - other.right, 0.0)
+    dy = max(other.bottom - box.top, box.bottom - other.top, 0.0)
+    return math.hypot(dx, dy)
+
+
+# the schematic
+
+def netlist(name, devices, ports, source):
+    """The cell's SPICE netlist from the same devices, through llatrit/templates/block.spice.j2."""
+    template = netlists.environment().get_template("block.spice.j2")
+    return template.render(name=name, ports=list(ports), devices=list(devices), source=source)
+
+
+# cell lists
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    """One cell of a cell list, as plan_cell takes it."""
+
+    name: str
+    devices: tuple
+    order: tuple
+    ports: dict
+    tap: str = None
+    tile_edge: str = None
+
+    def plan(self, frame=None):
+        return plan_cell(self.name, self.devices, self.order, self.ports, self.tap, frame, self.tile_edge)
+
+    def netlist(self, source):
+        return netlist(self.name, self.devices, self.ports, source)
+
+
+def read_port(where, entry):
+    if not isinstance(entry, dict) or set(entry) - {"on", "edge", "y", "level"}:
+        raise PlanError(f"{where} takes on, edge, and y or level, not {entry!r}")
+    y = entry.get("y")
+    if "level" in entry:
+        level = entry["level"]
+        if y is not None or isinstance(level, bool) or level not in range(len(dense.LEVELS)):
+            raise PlanError(f"{where}: level is 0, 1 or 2, one of the tile's Metal3 lines from the bottom, and takes "
+                            f"no y; not {entry!r}")
+        y = dense.LEVELS[level]
+    return Port(entry.get("on", "track"), entry.get("edge"), y)
+
+
+def read_cells(path):
+    """{name: Cell} of a TOML cell list: a table for each cell with tap (left, right or none), tile_edge if any,
+    devices (name, kind, w, l, drain, gate, source and ng), order (pairs of device names, "" for none) and ports
+    ({net: {on, edge, y or level}}, where level names one of the tile's Metal3 lines)."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlanError(f"no cell list {path}")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise PlanError(f"{path} is not TOML ({error})") from None
+    cells = {}
+    for name, entry in table.items():
+        where = f"{path}: {name}"
+        if not isinstance(entry, dict) or set(entry) - {"tap", "tile_edge", "devices", "order", "ports", "about"}:
+            raise PlanError(f"{where} takes about, tap, tile_edge, devices, order and ports")
+        for key in ("tap", "devices", "order", "ports"):
+            if key not in entry:
+                raise PlanError(f"{where} has no {key}")
+        devices = []
+        for device in entry["devices"]:
+            if not isinstance(device, dict) or not {"name", "kind", "w", "l", "drain", "gate", "source"} <= set(device):
+                raise PlanError(f"{where}: a device takes name, kind, w, l, drain, gate, source and ng, not {device!r}")
+            try:
+                devices.append(Device(**device))
+            except TypeError as error:
+                raise PlanError(f"{where}: {error}") from None
+        if not isinstance(entry["ports"], dict):
+            raise PlanError(f"{where}: ports is a table of nets")
+        ports = {net: read_port(f"{where}: port {net}", port) for net, port in entry["ports"].items()}
+        tap = None if entry["tap"] == "none" else entry["tap"]
+        cells[name] = Cell(name, tuple(devices), tuple(tuple(column) for column in entry["order"]), ports, tap,
+                           entry.get("tile_edge"))
+    return cells

@@ -1,0 +1,370 @@
+"""The two-row cell planner: every sample plans, joins each net and only it, and keeps its spaces; refusals."""
+
+import dataclasses
+import hashlib
+import math
+import re
+import subprocess
+import sys
+
+import pytest
+
+from llatrit import dense, sizing
+from llatrit.blocks import rows
+from llatrit.blocks.rows import Device, Port
+from llatrit.floorplan import Box, PlanError
+
+CELLS = "tests/cases/rows_cells.toml"
+RAILS = {"VDD": Port("rail"), "VSS": Port("rail")}
+# same-layer spaces between shapes of different nets, and via and contact spaces between any two
+SPACES = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "GatPoly": 0.18}
+CUT_SPACES = {"Cont": 0.18, "Via1": 0.22, "Via2": 0.22}
+JOINS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Cont": ("GatPoly", "Metal1")}
+# sha256 of sizing/sized.toml's trit_tile, trit_cell, trit_buffer, trit_tile_block and trit_tiling boxes and
+# labels, as drawn before the planner came; rows.py's changes to dense.py leave them as they were
+TILE_HASHES = {
+    "trit_tile": "8bad7c162f3267e71c235a0586b117208ba78c52c2e5a0498c254ba410e35aee",
+    "trit_cell": "a6f0db16f9fbf047e8d8d4ae29dbf1389e917d250116dad241ad12950fec7e03",
+    "trit_buffer": "ca1bcc8a93b37ff8f6e77c5a0e86958049957b5db508ee9fabb7ea915807e536",
+    "trit_tile_block": "40c2b3566af9caf1b5f64576911890c1a1b0ee51d07d07f0d097761d10b796e7",
+    "trit_tiling": "2d89ad29478712e991e345d3873924fd6e82c673377a76c5355281c99534078d",
+}
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return rows.read_cells(CELLS)
+
+
+@pytest.fixture(scope="module")
+def plans(cells):
+    return {name: cell.plan() for name, cell in cells.items()}
+
+
+def distance(box, other):
+    return math.hypot(max(other.left - box.right, box.left - other.right, 0.0),
+                      max(other.bottom - box.top, box.bottom - other.top, 0.0))
+
+
+def components(drawing):
+    """{(layer, index): root} over the conducting layers' boxes, joined where they touch on one layer and where a
+    via or contact overlaps boxes on the two layers it joins."""
+    boxes = [(layer, box) for layer, box in drawing.shapes if layer in SPACES]
+    parent = list(range(len(boxes)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    def join(first, second):
+        parent[root(first)] = root(second)
+
+    for index, (layer, box) in enumerate(boxes):
+        for other in range(index):
+            if boxes[other][0] == layer and distance(box, boxes[other][1]) < 1e-9:
+                join(index, other)
+    for layer, cut in drawing.shapes:
+        if layer in JOINS:
+            touched = [index for index, (name, box) in enumerate(boxes) if name in JOINS[layer] and box.overlaps(cut)]
+            if {boxes[index][0] for index in touched} == set(JOINS[layer]):
+                for index in touched[1:]:
+                    join(index, touched[0])
+    return boxes, root
+
+
+def find(boxes, root, layer, x, y):
+    found = {root(index) for index, (name, box) in enumerate(boxes)
+             if name == layer and box.left - 1e-9 <= x <= box.right + 1e-9 and box.bottom - 1e-9 <= y <= box.top + 1e-9}
+    assert len(found) == 1, (layer, x, y, found)
+    return found.pop()
+
+
+def nets_of(plan):
+    """{root: net} of the plan's terminals and labels, and the roots of each net; a short or an open fails."""
+    boxes, root = components(plan.drawing)
+    found = {}
+    for net, layer, x, y in plan.terminals + [(text, layer, x, y) for layer, text, x, y in plan.drawing.labels]:
+        found.setdefault(net, set()).add(find(boxes, root, layer, x, y))
+    for net, roots in found.items():
+        assert len(roots) == 1, f"{plan.drawing.name}: {net} is open"
+    owner = {}
+    for net, roots in found.items():
+        for item in roots:
+            assert item not in owner, f"{plan.drawing.name}: {net} and {owner[item]} are shorted"
+            owner[item] = net
+    return boxes, root, owner
+
+
+def test_every_sample_plans_and_is_within_the_tile_pitch(plans):
+    assert set(plans) == {"inverter", "nor2", "nor3", "nand2", "tgate", "inverter3", "shifter", "chain", "select"}
+    frame = rows.tile_frame()
+    for name, plan in plans.items():
+        assert plan.pitch.height == pytest.approx(3.65, abs=1e-9), name
+        assert (plan.pitch.bottom, plan.pitch.top) == (frame.bottom, frame.top)
+    assert sum(1 for pair in plans["chain"].rows.columns for device in pair if device is not None) == 20
+
+
+def test_the_frame_holds_seven_tracks_and_six_through_the_tile_lines():
+    frame = rows.tile_frame()
+    free = rows.tracks(frame)
+    assert len(free) == 7
+    through = rows.tracks(frame, dense.LEVELS)
+    assert len(through) == 6 and set(dense.LEVELS) <= set(through)
+    for levels in (free, through):
+        assert min(b - a for a, b in zip(levels, levels[1:])) >= rows.TRACK_PITCH - 1e-9
+
+
+def test_each_net_is_joined_and_no_two_nets_touch(plans):
+    for plan in plans.values():
+        nets_of(plan)
+
+
+def test_shapes_of_different_nets_keep_their_spaces(plans):
+    for name, plan in plans.items():
+        boxes, root, _ = nets_of(plan)
+        for index, (layer, box) in enumerate(boxes):
+            for other in range(index):
+                if boxes[other][0] == layer and root(index) != root(other):
+                    assert distance(box, boxes[other][1]) >= SPACES[layer] - 1e-9, (name, layer, box, boxes[other][1])
+        for layer, space in CUT_SPACES.items():
+            cuts = [box for name_, box in plan.drawing.shapes if name_ == layer]
+            for index, cut in enumerate(cuts):
+                for other in cuts[:index]:
+                    assert cut == other or distance(cut, other) >= space - 1e-9, (name, layer, cut, other)
+
+
+def test_the_planned_nets_are_the_netlists(cells, plans):
+    for name, cell in cells.items():
+        text = cell.netlist(CELLS)
+        assert text.startswith("* Generated by ")
+        lines = [line.split() for line in text.splitlines() if line.startswith("x")]
+        header = next(line.split() for line in text.splitlines() if line.startswith(".subckt"))
+        assert header[1:] == [name, *cell.ports]
+        assert all(not any(word.startswith("m=") for word in line) for line in lines)
+        netlist_nets = {word for line in lines for word in line[1:5]}
+        plan = plans[name]
+        planned = {net for net, _, _, _ in plan.terminals}
+        assert planned == netlist_nets, name
+        # one line a device, with its fingers and total width
+        by_name = {line[0]: line for line in lines}
+        for device in cell.devices:
+            line = by_name[f"x{device.name.lower()}"]
+            assert line[1:6] == [device.drain, device.gate, device.source, device.body, device.model]
+            assert line[6:] == [f"w={device.w:.3f}u", f"l={device.l:.3f}u", f"ng={device.ng}"]
+
+
+def test_the_edge_lines_land_on_the_tile_lines(cells, plans):
+    tile, pitch, _ = dense.plan_tile(sizing.load("sizing/sized.toml"))
+    tile_lines = {text: y for layer, text, x, y in tile.labels if layer == "Metal3"}
+    plan = plans["select"]
+    for net in ("SEL", "SELB", "MID"):
+        lines = [box for layer, box in plan.drawing.shapes if layer == "Metal3" and box.right == plan.pitch.right
+                 and box.bottom < tile_lines[net] < box.top]
+        assert lines, net
+        assert lines[0].center_y == pytest.approx(tile_lines[net], abs=1e-9)
+        assert lines[0].height == pytest.approx(2 * dense.METAL3_HALF, abs=1e-9)
+    assert plan.pitch.height == pytest.approx(pitch.height, abs=1e-9)
+
+
+def test_the_tile_draws_as_it_did():
+    chosen = sizing.load("sizing/sized.toml")
+    drawings = {"trit_tile": dense.plan_tile(chosen)[0], "trit_cell": dense.plan(chosen),
+                "trit_buffer": dense.plan(chosen, "trit_buffer", access=False),
+                "trit_tile_block": dense.plan_block(chosen)[0],
+                "trit_tiling": dense.plan_block(chosen, 9, 9, "trit_tiling")[0]}
+    for name, drawing in drawings.items():
+        shapes = sorted((layer, box.left, box.bottom, box.right, box.top) for layer, box in drawing.shapes)
+        digest = hashlib.sha256(repr((shapes, sorted(drawing.labels))).encode()).hexdigest()
+        assert digest == TILE_HASHES[name], name
+
+
+def inverter(index, a, y, w=0.6):
+    return [Device(f"P{index}", "p", w, 0.4, y, a, "VDD"), Device(f"N{index}", "n", 0.3, 0.45, y, a, "VSS")]
+
+
+@pytest.mark.parametrize("kind, width, refused", [("p", 0.94, False), ("p", 0.945, True), ("n", 0.6, False),
+                                                  ("n", 0.605, True)])
+def test_a_finger_wider_than_its_row_is_refused_by_name(kind, width, refused):
+    devices = [Device("MP", "p", 0.6, 0.4, "Y", "A", "VDD"), Device("MN", "n", 0.3, 0.45, "Y", "A", "VSS")]
+    devices = [dataclasses.replace(device, w=width) if device.kind == kind else device for device in devices]
+    ports = {"A": Port(), "Y": Port(), **RAILS}
+    if refused:
+        with pytest.raises(PlanError, match=rf"M{kind.upper()}: a finger {width:g} um wide does not fit the frame's {kind} row"):
+            rows.plan("wide", devices, [("MP", "MN")], ports, "left")
+    else:
+        rows.plan("wide", devices, [("MP", "MN")], ports, "left")
+
+    # the same width in three fingers fits
+    if kind == "p" and refused:
+        split = [dataclasses.replace(device, ng=3) if device.kind == "p" else device for device in devices]
+        rows.plan("split", split, [("MP", "MN"), ("MP", None), ("MP", None)], ports, "left")
+
+
+def nested(count):
+    """count inverters whose inputs each reach a gate at both ends of the cell, nested, so that all count nets
+    cross the middle."""
+    devices, order = [], []
+    for index in range(count):
+        devices += inverter(index, f"A{index}", f"Y{index}")
+        devices += inverter(index + count, f"A{index}", f"Z{index}")
+    for index in [*range(count), *reversed(range(count, 2 * count))]:
+        order.append((f"P{index}", f"N{index}"))
+    ports = {**{f"A{index}": Port() for index in range(count)}, **RAILS}
+    return devices, order, ports
+
+
+def test_a_cell_needing_more_tracks_than_the_frame_is_refused_by_name():
+    devices, order, ports = nested(7)
+    assert len(set(rows.plan_cell("nested7", devices, order, ports, None).tracks.values())) == 7
+    devices, order, ports = nested(8)
+    with pytest.raises(PlanError, match=r"nested8: (\d+) nets cross .*A0, A1, A2, A3, A4, A5, A6, A7.* holds 7 Metal2 tracks"):
+        rows.plan("nested8", devices, order, ports, None)
+
+
+def test_an_unplaceable_pair_of_columns_names_its_nets():
+    # an n gate tied to VDD across a split column, whose p gate's contact stands in the way
+    devices = [Device("MP", "p", 0.6, 0.4, "Y", "A", "VDD"), Device("MN", "n", 0.3, 0.45, "Y", "VDD", "VSS")]
+    with pytest.raises(PlanError, match=r"A reaches no Metal2 track|VDD from the n row|Metal1 of A from the p row and of VDD"):
+        rows.plan("tied", devices, [("MP", "MN")], {"A": Port(), "Y": Port(), **RAILS}, "left")
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"order": [("MP", "MN"), ("MP", None)]}, "MP has 1 finger, so it takes 1 adjacent column"),
+    ({"order": [("MN", "MP")]}, "puts the n device MN in the p row"),
+    ({"order": [("MP", None)]}, "MN stands in no column"),
+    ({"order": [(None, None), ("MP", "MN")]}, "column 0 holds no device"),
+    ({"ports": {"A": Port(), "Y": Port(), "VDD": Port("rail")}}, "need VSS among the ports"),
+    ({"ports": {"A": Port(), "Y": Port("rail"), **RAILS}}, "VDD and VSS, and only they"),
+    ({"ports": {"A": Port(), "B": Port(), **RAILS}}, "the port B joins no device"),
+    ({"ports": {"A": Port("metal3", "up", 0.225), **RAILS}}, "left, right or both edges"),
+    ({"ports": {"A": Port("metal3", "right", 0.675), "Y": Port("metal3", "right", 0.9), **RAILS}},
+     "closer than the track pitch"),
+    ({"ports": {"A": Port("metal3", "right", 2.4), **RAILS}}, "outside the tracks' span"),
+    ({"tap": "right", "tile_edge": "right"}, "cannot abut a tile's shared"),
+    ({"devices": [Device("MP", "p", 0.6, 0.35, "Y", "A", "VDD"), Device("MN", "n", 0.3, 0.45, "Y", "A", "VSS")]},
+     "MP: l = 0.35 um is outside"),
+    ({"devices": [Device("MP", "p", 0.603, 0.4, "Y", "A", "VDD"), Device("MN", "n", 0.3, 0.45, "Y", "A", "VSS")]},
+     "not on the 5 nm grid"),
+    ({"devices": [Device("MP", "p", 0.6, 0.4, "Y", "A", "VDD"), Device("mp", "n", 0.3, 0.45, "Y", "A", "VSS")]},
+     "two devices are named mp"),
+    ({"devices": [Device("MP", "x", 0.6, 0.4, "Y", "A", "VDD"), Device("MN", "n", 0.3, 0.45, "Y", "A", "VSS")]},
+     "kind must be n or p"),
+    ({"devices": [Device("MP", "p", 0.6, 0.4, "Y", "A", "VDD", 0), Device("MN", "n", 0.3, 0.45, "Y", "A", "VSS")]},
+     "ng must be a whole number"),
+])
+def test_a_garbled_cell_is_refused(change, words):
+    cell = {"devices": inverter("", "A", "Y"), "order": [("P", "N")], "ports": {"A": Port(), "Y": Port(), **RAILS},
+            "tap": "left", "tile_edge": None}
+    cell["devices"] = [dataclasses.replace(device, name=f"M{device.kind.upper()}") for device in cell["devices"]]
+    cell["order"] = [("MP", "MN")]
+    cell |= change
+    with pytest.raises(PlanError, match=re.escape(words)):
+        rows.plan("garbled", cell["devices"], cell["order"], cell["ports"], cell["tap"], tile_edge=cell["tile_edge"])
+
+
+@pytest.mark.parametrize("count, refused", [(18, False), (19, True)])
+def test_a_cell_too_wide_for_its_tap_strip_is_refused(count, refused):
+    # 18 inverters are 19.53 um wide, 19 are 20.87 um
+    devices, order = [], []
+    for index in range(count):
+        devices += inverter(index, "A", f"Y{index}")
+        order.append((f"P{index}", f"N{index}"))
+    ports = {"A": Port(), **RAILS}
+    rows.plan("long", devices, order, ports, None)
+    if refused:
+        with pytest.raises(PlanError, match="beyond the 19.745 um that one tap strip serves"):
+            rows.plan("long", devices, order, ports, "left")
+    else:
+        rows.plan("long", devices, order, ports, "left")
+
+
+@pytest.mark.parametrize("anchors, words", [((2.195,), None), ((2.2,), "outside the tracks' span"),
+                                            ((-0.505,), None), ((-0.51,), "outside the tracks' span"),
+                                            ((0.225, 0.635), None), ((0.225, 0.63), "closer than the track pitch")])
+def test_metal3_lines_anchor_tracks_inside_the_span(anchors, words):
+    frame = rows.tile_frame()
+    assert frame.span() == (-0.505, 2.195)
+    if words:
+        with pytest.raises(PlanError, match=words):
+            rows.tracks(frame, anchors)
+    else:
+        assert set(anchors) <= set(rows.tracks(frame, anchors))
+
+
+@pytest.mark.parametrize("spans, count, nets", [
+    ({"A": (0.0, 1.0), "B": (0.5, 2.0), "C": (3.0, 5.0), "D": (3.5, 4.0), "E": (3.8, 6.0)}, 3, ["C", "D", "E"]),
+    ({"A": (0.0, 2.0), "B": (0.5, 2.0), "C": (0.8, 1.0), "D": (3.5, 4.0), "E": (3.8, 6.0)}, 3, ["A", "B", "C"]),
+])
+def test_the_densest_cut_is_found_on_either_side(spans, count, nets):
+    found, _, names = rows.density(spans)
+    assert (found, names) == (count, nets)
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_a_device_turns_to_share_its_net_with_either_neighbour(first):
+    devices = [*inverter(0, "A", "Y"), Device("P1", "p", 0.6, 0.4, "B", "G", "Y"), Device("N1", "n", 0.3, 0.45, "B", "GB", "Y")]
+    order = [("P0", "N0"), ("P1", "N1")][::1 if first == 0 else -1]
+    ports = {net: Port() for net in ("A", "B", "G", "GB")} | RAILS
+    plan = rows.plan_cell("turned", devices, order, ports, "left")
+    assert plan.rows.breaks == ()
+    assert plan.rows.nets[0][1] == plan.rows.nets[1][1] == "Y"
+    nets_of(plan)
+
+
+def test_neighbours_share_their_strips_and_break_only_between_nets():
+    # two inverters on one output share it, and a transmission gate from C to D, which shares no net with
+    # them, stands beyond a break
+    devices = [*inverter(0, "A", "Y"), *inverter(1, "B", "Y"), Device("P2", "p", 0.6, 0.4, "D", "GB", "C"),
+               Device("N2", "n", 0.3, 0.45, "D", "G", "C")]
+    ports = {net: Port() for net in ("A", "B", "C", "D", "G", "GB", "Y")} | RAILS
+    plan = rows.plan_cell("shared", devices, [("P0", "N0"), ("P1", "N1"), ("P2", "N2")], ports, "left")
+    assert plan.rows.breaks == (1,)
+    for row in ("P", "N"):
+        assert plan.rows.devices[f"{row}0"].right == plan.rows.devices[f"{row}1"].left
+    assert plan.rows.devices["P1"].right != plan.rows.devices["P2"].left
+    assert len(plan.rows.strips) == 5
+    nets_of(plan)
+
+
+def test_a_cell_list_that_is_missing_or_garbled_is_refused(tmp_path):
+    with pytest.raises(PlanError, match="no cell list"):
+        rows.read_cells(tmp_path / "none.toml")
+    path = tmp_path / "bad.toml"
+    path.write_text("[cell\n")
+    with pytest.raises(PlanError, match="is not TOML"):
+        rows.read_cells(path)
+    path.write_text('[cell]\ntap = "left"\norder = []\nports = {}\n')
+    with pytest.raises(PlanError, match="has no devices"):
+        rows.read_cells(path)
+    path.write_text('[cell]\ntap = "left"\norder = []\ndevices = []\nports = {A = {level = 4}}\n')
+    with pytest.raises(PlanError, match="level is 0, 1 or 2"):
+        rows.read_cells(path)
+
+
+def test_the_writer_draws_each_cell_and_its_netlist(tmp_path):
+    result = subprocess.run([sys.executable, "layout/block_layout.py", CELLS, "--out", str(tmp_path / "gds"),
+                             "--netlists", str(tmp_path / "cells"), "--only", "inverter", "--assemblies"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in (tmp_path / "gds").glob("*.gds")) == \
+        ["inverter.gds", "inverter_pair.gds", "inverter_stack.gds"]
+    text = (tmp_path / "cells" / "inverter.spice").read_text()
+    assert text.splitlines()[1] == ".subckt inverter A Y VDD VSS"
+
+
+@pytest.mark.parametrize("arguments, words", [(["--only", "nothing"], "has no cell nothing"),
+                                              (["--cells-missing"], "unrecognized arguments")])
+def test_the_writer_stops_on_a_wrong_cell(tmp_path, arguments, words):
+    result = subprocess.run([sys.executable, "layout/block_layout.py", CELLS, "--out", str(tmp_path), *arguments],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and words in result.stderr
+
+
+def test_the_writer_stops_on_a_garbled_cell_list(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text("[inverter]\ntap = 3\n")
+    result = subprocess.run([sys.executable, "layout/block_layout.py", str(path), "--out", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "block layout:" in result.stderr

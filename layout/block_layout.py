@@ -2,9 +2,10 @@
 
 llatrit/blocks/rows.py plans every box and label; this script writes one GDS per cell and, with --netlists, each
 cell's schematic. --assemblies adds the arrangements that a cell must stand in: two copies side by side
-(CELL_pair), one mirrored about its VDD rail over the other (CELL_stack), and for a cell whose Metal3 lines meet a
-tile row's, three rows of it, in the array's flips, against the 3 x 3 block of tiles of sizing/sized.toml
-(CELL_tiles).
+(CELL_pair), one of them mirrored about its vertical axis so that they meet at the edge away from their tap
+strips (CELL_mirror), one mirrored about its VDD rail over the other (CELL_stack), and for a cell whose Metal3
+lines meet a tile row's, three rows of it in the array's flips against the 3 x 3 block of tiles of
+sizing/sized.toml (CELL_tiles).
 """
 
 import argparse
@@ -20,12 +21,13 @@ from llatrit.floorplan import Drawing, PlanError  # noqa: E402
 TILE_SIZING = "sizing/sized.toml"
 
 
-def placed(drawing, plan, x, y, flip_y, rename, skip=()):
+def placed(drawing, plan, x, y, flip_x, flip_y, rename, skip=()):
     """A plan into the drawing at (x, y), its port labels renamed and those of skip left out."""
-    dense.flatten(drawing, dense.Placement(plan.drawing, plan.pitch, x, y, False, flip_y), labels=False)
+    placement = dense.Placement(plan.drawing, plan.pitch, x, y, flip_x, flip_y)
+    dense.flatten(drawing, placement, labels=False)
     for layer, text, lx, ly in plan.drawing.labels:
         if text not in skip:
-            drawing.label(layer, rename(text), *dense.Placement(plan.drawing, plan.pitch, x, y, False, flip_y).point(lx, ly))
+            drawing.label(layer, rename(text), *placement.point(lx, ly))
 
 
 def top_netlist(name, cell_text, ports, instances, source):
@@ -43,19 +45,29 @@ def indexed(net, index):
     return net if net in rows.SUPPLIES else f"{net}{index}"
 
 
-def pair(cell, plan, source):
-    """Two copies side by side. A Metal3 line at the first's right edge meets one at the second's left edge at the
-    same y, and the two are one net, named by the first."""
-    right = {port.y: net for net, port in cell.ports.items() if port.on == "metal3" and "right" in port.edges()}
-    joined = {net: indexed(right[port.y], 0) for net, port in cell.ports.items()
-              if port.on == "metal3" and "left" in port.edges() and port.y in right}
+def pair(cell, plan, source, mirrored=False):
+    """Two copies side by side, or with mirrored (CELL_mirror) one of them mirrored about its vertical axis so that
+    the two meet at the edge away from their tap strips, since two strips side by side leave their implants
+    closer than pSD.b. A Metal3 line at the left copy's right edge meets one of the right copy's at the same y,
+    and the two are one net, named by the left copy."""
+    flips = (False, False)
+    if mirrored:
+        flips = (True, False) if cell.tap == "right" else (False, True)
+    edges = [("left", "right")[::-1 if flip else 1] for flip in flips]  # each copy's own left and right edge
+    meets = {port.y: net for net, port in cell.ports.items() if port.on == "metal3" and edges[0][1] in port.edges()}
+    joined = {net: indexed(meets[port.y], 0) for net, port in cell.ports.items()
+              if port.on == "metal3" and edges[1][0] in port.edges() and port.y in meets}
     names = [lambda net: indexed(net, 0), lambda net: joined.get(net, indexed(net, 1))]
-    drawing = Drawing(f"{cell.name}_pair")
+    drawing = Drawing(f"{cell.name}_{'mirror' if mirrored else 'pair'}")
     for index in (0, 1):
-        placed(drawing, plan, index * plan.pitch.width, 0.0, False, names[index], joined if index else ())
+        placed(drawing, plan, index * plan.pitch.width, 0.0, flips[index], False, names[index], joined if index else ())
     ports = list(dict.fromkeys(names[index](net) for index in (0, 1) for net in cell.ports))
     instances = [f"x{index} {' '.join(names[index](net) for net in cell.ports)} {cell.name}" for index in (0, 1)]
     return drawing, top_netlist(drawing.name, cell.netlist(source), ports, instances, source)
+
+
+def mirror(cell, plan, source):
+    return pair(cell, plan, source, mirrored=True)
 
 
 def stack(cell, plan, source):
@@ -63,7 +75,8 @@ def stack(cell, plan, source):
     strips' Metal2 lines join the two VSS rails."""
     drawing = Drawing(f"{cell.name}_stack")
     for index in (0, 1):
-        placed(drawing, plan, 0.0, index * plan.pitch.height, index == 1, lambda net, index=index: indexed(net, index))
+        placed(drawing, plan, 0.0, index * plan.pitch.height, False, index == 1,
+               lambda net, index=index: indexed(net, index))
     ports = list(dict.fromkeys(indexed(net, index) for index in (0, 1) for net in cell.ports))
     instances = [f"x{index} {' '.join(indexed(net, index) for net in cell.ports)} {cell.name}" for index in (0, 1)]
     return drawing, top_netlist(drawing.name, cell.netlist(source), ports, instances, source)
@@ -80,7 +93,7 @@ def tiles(cell, plan, source):
         def name(net, row=row):
             return f"VDD{row // 2}" if net == "VDD" else net if net == "VSS" else f"{net}{row}"
 
-        placed(drawing, plan, -plan.pitch.width, row * plan.pitch.height, row % 2 == 1, name,
+        placed(drawing, plan, -plan.pitch.width, row * plan.pitch.height, False, row % 2 == 1, name,
                (*shared, *rows.SUPPLIES))
     dense.flatten(drawing, dense.Placement(block, outline, 0.0, 0.0))
     cells = netlists.render(chosen, TILE_SIZING)
@@ -134,7 +147,7 @@ def main():
         write(plan.drawing, folder)
         texts[cell.name] = cell.netlist(args.cells)
         if args.assemblies:
-            for build in (pair, stack, *((tiles,) if meets_tiles(cell) else ())):
+            for build in (pair, mirror, stack, *((tiles,) if meets_tiles(cell) else ())):
                 drawing, text = build(cell, plan, args.cells)
                 write(drawing, folder)
                 texts[drawing.name] = text

@@ -226,7 +226,7 @@ def test_a_cell_needing_more_tracks_than_the_frame_is_refused_by_name():
 def test_an_unplaceable_pair_of_columns_names_its_nets():
     # an n gate tied to VDD across a split column, whose p gate's contact stands in the way
     devices = [Device("MP", "p", 0.6, 0.4, "Y", "A", "VDD"), Device("MN", "n", 0.3, 0.45, "Y", "VDD", "VSS")]
-    with pytest.raises(PlanError, match=r"A reaches no Metal2 track|VDD from the n row|Metal1 of A from the p row and of VDD"):
+    with pytest.raises(PlanError, match=r"tied: A reaches no Metal2 track past the Metal1 of VDD from the n row at x = 0.415 um"):
         rows.plan("tied", devices, [("MP", "MN")], {"A": Port(), "Y": Port(), **RAILS}, "left")
 
 
@@ -349,7 +349,7 @@ def test_the_writer_draws_each_cell_and_its_netlist(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert sorted(path.name for path in (tmp_path / "gds").glob("*.gds")) == \
-        ["inverter.gds", "inverter_pair.gds", "inverter_stack.gds"]
+        ["inverter.gds", "inverter_mirror.gds", "inverter_pair.gds", "inverter_stack.gds"]
     text = (tmp_path / "cells" / "inverter.spice").read_text()
     assert text.splitlines()[1] == ".subckt inverter A Y VDD VSS"
 

@@ -469,20 +469,25 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame):
     pairs = []  # (top item, bottom item) of two routed nets at one x
     for net in routed:
         domains[net] = [anchored[net]] if net in anchored else list(levels)
+    blockers = {net: [] for net in domains}
     for top, bottom in sites:
         top_routed, bottom_routed = top.net in domains, bottom.net in domains
         if top_routed and bottom_routed:
             pairs.append((top, bottom))
-        elif top_routed:
-            domains[top.net] = [y for y in domains[top.net] if apart(top, y, bottom, fixed[bottom.net], frame)]
-        elif bottom_routed:
-            domains[bottom.net] = [y for y in domains[bottom.net] if apart(top, fixed[top.net], bottom, y, frame)]
+        elif top_routed or bottom_routed:
+            net, other, row = (top.net, bottom.net, "n") if top_routed else (bottom.net, top.net, "p")
+            kept = [y for y in domains[net] if (apart(top, y, bottom, fixed[other], frame) if top_routed
+                                                 else apart(top, fixed[other], bottom, y, frame))]
+            if len(kept) < len(domains[net]):
+                blockers[net].append(f"{other} from the {row} row at x = {top.x:.3f} um")
+            domains[net] = kept
         elif not apart(top, fixed[top.net], bottom, fixed[bottom.net], frame):
             raise PlanError(f"{name}: at x = {top.x:.3f} um the Metal1 of {top.net} from the p row and of "
                             f"{bottom.net} from the n row would meet")
     for net, domain in domains.items():
         if not domain:
-            raise PlanError(f"{name}: {net} reaches no Metal2 track past the columns that share its x")
+            raise PlanError(f"{name}: {net} reaches no Metal2 track past the Metal1 of "
+                            f"{', '.join(blockers[net])}")
 
     count, x, nets = density(spans)
     if count > len(levels):
@@ -655,9 +660,12 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None)
         left, right = spans[net]
         drawing.box("Metal2", Box(left, on_grid(y - dense.METAL2_HALF), right, on_grid(y + dense.METAL2_HALF)))
 
-    # rails and well across the block
+    # Rails, well and oxide across the block. The oxide reaches the pitch's edges, where the devices' own stops
+    # short of a tile edge, so that it merges with a neighbour's (TGO.e).
     drawing.box("Metal1", Box(block.left, place.vdd_rail[0], block.right, place.vdd_rail[1]))
     drawing.box("Metal1", Box(block.left, place.vss_rail[0], block.right, place.vss_rail[1]))
+    drawing.box("ThickGateOx", Box(block.left, on_grid(place.n_bottom - dense.GATE_EXTENSION - dense.OXIDE_OVER_GATE),
+                                   block.right, on_grid(place.p_top + dense.GATE_EXTENSION + dense.OXIDE_OVER_GATE)))
     p_activ = [box for box in activs if box.bottom >= place.p_bottom - 1e-9]
     if p_activ:
         well = SPACING["NW.c1"]

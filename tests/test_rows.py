@@ -97,6 +97,19 @@ def nets_of(plan):
     return boxes, root, owner
 
 
+def spaced(plan):
+    """The quick checks of a plan: each net joined, no two nets touching, and every space kept."""
+    boxes, root, _ = nets_of(plan)
+    for index, (layer, box) in enumerate(boxes):
+        for other in range(index):
+            if boxes[other][0] == layer and root(index) != root(other):
+                assert distance(box, boxes[other][1]) >= SPACES[layer] - 1e-9, (layer, box, boxes[other][1])
+    for layer, space in CUT_SPACES.items():
+        cuts = [box for name, box in plan.drawing.shapes if name == layer]
+        for index, cut in enumerate(cuts):
+            assert all(cut == other or distance(cut, other) >= space - 1e-9 for other in cuts[:index]), (layer, cut)
+
+
 def test_every_sample_plans_and_is_within_the_tile_pitch(plans):
     assert set(plans) == {"inverter", "nor2", "nor3", "nand2", "tgate", "inverter3", "shifter", "chain", "select"}
     frame = rows.tile_frame()
@@ -122,17 +135,8 @@ def test_each_net_is_joined_and_no_two_nets_touch(plans):
 
 
 def test_shapes_of_different_nets_keep_their_spaces(plans):
-    for name, plan in plans.items():
-        boxes, root, _ = nets_of(plan)
-        for index, (layer, box) in enumerate(boxes):
-            for other in range(index):
-                if boxes[other][0] == layer and root(index) != root(other):
-                    assert distance(box, boxes[other][1]) >= SPACES[layer] - 1e-9, (name, layer, box, boxes[other][1])
-        for layer, space in CUT_SPACES.items():
-            cuts = [box for name_, box in plan.drawing.shapes if name_ == layer]
-            for index, cut in enumerate(cuts):
-                for other in cuts[:index]:
-                    assert cut == other or distance(cut, other) >= space - 1e-9, (name, layer, cut, other)
+    for plan in plans.values():
+        spaced(plan)
 
 
 def test_the_planned_nets_are_the_netlists(cells, plans):
@@ -368,3 +372,47 @@ def test_the_writer_stops_on_a_garbled_cell_list(tmp_path):
     result = subprocess.run([sys.executable, "layout/block_layout.py", str(path), "--out", str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "block layout:" in result.stderr
+
+
+@pytest.mark.parametrize("devices, order, ports", [
+    # a diode-connected load beside its mirror: a strip and the next gate on one net share a Via1
+    ([Device("MA", "p", 0.6, 0.4, "G", "G", "VDD"), Device("MB", "p", 0.6, 0.4, "Y", "G", "VDD"),
+      Device("NA", "n", 0.3, 0.45, "G", "A", "VSS"), Device("NB", "n", 0.3, 0.45, "Y", "B", "VSS")],
+     [("MA", "NA"), ("MB", "NB")], {"A": Port(), "B": Port(), "Y": Port()}),
+    # n devices alone, one gate tied to VDD and a five-finger device
+    ([Device("NA", "n", 0.3, 0.45, "Y", "VDD", "VSS"), Device("NB", "n", 1.5, 0.6, "Z", "A", "Y", 5)],
+     [(None, "NA"), *[(None, "NB")] * 5], {"A": Port(), "Z": Port()}),
+    # p devices alone, a gate tied to VSS, and lines out on Metal3 at the left edge and through the cell
+    ([Device("PA", "p", 0.94, 1.0, "Y", "VSS", "VDD"), Device("PB", "p", 0.4, 0.4, "Z", "A", "Y")],
+     [("PA", None), ("PB", None)], {"A": Port("metal3", "left", 1.535), "Z": Port("metal3", "both", -0.185),
+                                    "Y": Port()}),
+    # a column of two devices on one gate beside columns of one device each
+    ([Device("PA", "p", 0.5, 0.4, "Y", "A", "VDD"), Device("NA", "n", 0.5, 0.45, "Y", "A", "VSS"),
+      Device("NB", "n", 0.3, 0.8, "Z", "Y", "VSS"), Device("PB", "p", 0.3, 0.4, "Z", "Y", "VDD")],
+     [("PA", "NA"), (None, "NB"), ("PB", None)], {"A": Port(), "Z": Port()}),
+])
+def test_unusual_cells_join_their_nets_and_keep_their_spaces(devices, order, ports):
+    plan = rows.plan_cell("unusual", devices, order, {**ports, **RAILS}, "right")
+    spaced(plan)
+
+
+@pytest.mark.parametrize("source", ["drain", "source"])
+def test_a_rail_in_the_other_row_is_turned_under_its_own_rail(source):
+    # an n device pulls Z up to VDD; turned either way round, its VDD strip stands under the p device's
+    p_device = Device("P", "p", 0.6, 0.4, "Y", "A", "VDD") if source == "source" else \
+        Device("P", "p", 0.6, 0.4, "VDD", "A", "Y")
+    devices = [p_device, Device("N", "n", 0.3, 0.45, "Z", "B", "VDD")]
+    plan = rows.plan_cell("pullup", devices, [("P", "N")], {"A": Port(), "B": Port(), "Y": Port(), "Z": Port(), **RAILS},
+                          "left")
+    assert [plan.rows.nets[row][plan.rows.nets[0].index("VDD")] for row in (0, 1)] == ["VDD", "VDD"]
+    spaced(plan)
+
+
+def test_a_net_that_must_pass_both_over_and_under_another_is_refused():
+    # one track a net: n3 stands under n2 at one strip and over it at one split gate
+    devices = [Device("M0", "p", 1.8, 0.5, "n2", "n3", "VSS", 3), Device("M1", "n", 0.4, 0.45, "n3", "n2", "VSS"),
+               Device("M2", "p", 0.5, 0.4, "n3", "n1", "VDD"), Device("M3", "n", 1.8, 0.45, "n0", "n3", "VSS", 3)]
+    order = [("M2", "M3"), ("M0", "M3"), ("M0", "M3"), ("M0", "M1")]
+    with pytest.raises(PlanError, match="no choice of the frame's 7 Metal2 tracks keeps apart the Metal1 columns of "
+                                        "n0, n1, n2, n3"):
+        rows.plan("crossed", devices, order, {"n1": Port(), "n2": Port(), "n3": Port(), **RAILS}, "left")

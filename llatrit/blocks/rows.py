@@ -271,17 +271,22 @@ def finger_nets(device, finger, flipped):
     return (first, second) if finger % 2 == 0 else (second, first)
 
 
-def crossed(pair):
-    """Whether a strip carries two different signal nets in its two rows, whose Metal1 then share its x."""
+def strip_cost(pair):
+    """(blocked, crossed) of a strip's two nets. It is blocked where one row's net is the other row's rail (VDD
+    in the n row, VSS in the p row), whose Metal1 must pass the other row's strip of another net; it is crossed
+    where the two rows carry different signal nets, whose Metal1 then share its x."""
     p_net, n_net = pair
-    return int(p_net is not None and n_net is not None and p_net != n_net and p_net not in SUPPLIES
-               and n_net not in SUPPLIES)
+    if p_net is None or n_net is None or p_net == n_net:
+        return 0, 0
+    if p_net == "VSS" or n_net == "VDD":
+        return 1, 0
+    return 0, int(p_net not in SUPPLIES and n_net not in SUPPLIES)
 
 
 def orient(devices, columns):
     """The fingers of each column as dense.Placed devices, and the columns after which a break stands. Each
-    device starts from its source or its drain, whichever gives the fewest breaks and then the fewest crossed
-    strips; neighbours on one net share their strip."""
+    device starts from its source or its drain, whichever gives the fewest blocked strips (strip_cost), then the
+    fewest breaks, then the fewest crossed strips; neighbours on one net share their strip."""
     slots = []
     for pair in columns:
         slot = []
@@ -299,30 +304,38 @@ def orient(devices, columns):
         return [finger_nets(*entry, flip)[side] if entry else None for entry, flip in zip(slot, state)]
 
     def boundary(left, left_state, right, right_state):
+        """(blocked, breaks, crossed) of the strips between two columns."""
         ends, starts = nets(left, left_state, 1), nets(right, right_state, 0)
-        broken = any(end is not None and start is not None and end != start for end, start in zip(ends, starts))
-        if broken:
-            return 1, crossed(ends) + crossed(starts)
-        return 0, crossed([end if end is not None else start for end, start in zip(ends, starts)])
+        if any(end is not None and start is not None and end != start for end, start in zip(ends, starts)):
+            (blocked, crossed), (more, also) = strip_cost(ends), strip_cost(starts)
+            return blocked + more, 1, crossed + also
+        blocked, crossed = strip_cost([end if end is not None else start for end, start in zip(ends, starts)])
+        return blocked, 0, crossed
+
+    def edge(slot, state, side):
+        blocked, crossed = strip_cost(nets(slot, state, side))
+        return blocked, 0, crossed
+
+    def add(first, second):
+        return tuple(a + b for a, b in zip(first, second))
 
     def states(slot):
         return [(p, n) for p in ((False, True) if slot[0] else (False,)) for n in ((False, True) if slot[1] else (False,))]
 
-    # the least (breaks, crossed strips) up to each column, for each flip of its two devices
-    best = [{state: ((0, crossed(nets(slots[0], state, 0))), None) for state in states(slots[0])}]
+    # the least cost up to each column, for each flip of its two devices
+    best = [{state: (edge(slots[0], state, 0), None) for state in states(slots[0])}]
     for index in range(1, len(slots)):
         found = {}
         for state in states(slots[index]):
             for before, (cost, _) in best[-1].items():
                 if any(slots[index][row] and slots[index][row][1] > 0 and state[row] != before[row] for row in (0, 1)):
                     continue
-                step = boundary(slots[index - 1], before, slots[index], state)
-                total = (cost[0] + step[0], cost[1] + step[1])
+                total = add(cost, boundary(slots[index - 1], before, slots[index], state))
                 if state not in found or total < found[state][0]:
                     found[state] = (total, before)
         best.append(found)
     last = len(slots) - 1
-    state = min(best[-1], key=lambda key: (best[-1][key][0][0], best[-1][key][0][1] + crossed(nets(slots[last], key, 1))))
+    state = min(best[-1], key=lambda key: add(best[-1][key][0], edge(slots[last], key, 1)))
     chosen = [state]
     for index in range(last, 0, -1):
         state = best[index][state][1]
@@ -331,7 +344,7 @@ def orient(devices, columns):
 
     placed, breaks = [], []
     for index, (slot, state) in enumerate(zip(slots, chosen)):
-        if index and boundary(slots[index - 1], chosen[index - 1], slot, state)[0]:
+        if index and boundary(slots[index - 1], chosen[index - 1], slot, state)[1]:
             breaks.append(index - 1)
         pair = []
         for row, (entry, flip) in enumerate(zip(slot, state)):
@@ -666,13 +679,13 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None)
     drawing.box("Metal1", Box(block.left, place.vss_rail[0], block.right, place.vss_rail[1]))
     drawing.box("ThickGateOx", Box(block.left, on_grid(place.n_bottom - dense.GATE_EXTENSION - dense.OXIDE_OVER_GATE),
                                    block.right, on_grid(place.p_top + dense.GATE_EXTENSION + dense.OXIDE_OVER_GATE)))
-    p_activ = [box for box in activs if box.bottom >= place.p_bottom - 1e-9]
-    if p_activ:
-        well = SPACING["NW.c1"]
-        drawing.box("NWell", Box(on_grid(min(block.left, min(box.left for box in p_activ) - well)),
-                                 on_grid(place.p_bottom - well),
-                                 on_grid(max(block.right, max(box.right for box in p_activ) + well)),
-                                 on_grid(place.p_top + well)))
+    # The well spans the block even without p devices, so that the wells of a row of cells merge (NW.b).
+    p_activ = [box for box in activs if box.bottom >= place.p_bottom - 1e-9] or [block]
+    well = SPACING["NW.c1"]
+    drawing.box("NWell", Box(on_grid(min(block.left, min(box.left for box in p_activ) - well)),
+                             on_grid(place.p_bottom - well),
+                             on_grid(max(block.right, max(box.right for box in p_activ) + well)),
+                             on_grid(place.p_top + well)))
 
     # the tap strip
     pitch = block
@@ -695,14 +708,17 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None)
             lines.append((net, Box(pitch.left, on_grid(port.y - dense.METAL3_HALF), pitch.right,
                                    on_grid(port.y + dense.METAL3_HALF))))
         else:
+            # a Via2 at the track's end nearest the edge, and the line at least as long as the Metal3 area rule
             left, right = spans[net]
-            for edge in port.edges():
-                x = on_grid(right - TRACK_END) if edge == "right" else on_grid(left + TRACK_END)
-                dense.via2(drawing, x, port.y)
-                ends = (on_grid(x - dense.VIA_METAL3[0]), pitch.right) if edge == "right" else \
-                    (pitch.left, on_grid(x + dense.VIA_METAL3[0]))
-                lines.append((net, Box(ends[0], on_grid(port.y - dense.METAL3_HALF), ends[1],
-                                       on_grid(port.y + dense.METAL3_HALF))))
+            x = on_grid(left + TRACK_END) if port.edge == "left" else on_grid(right - TRACK_END)
+            dense.via2(drawing, x, port.y)
+            ends = [on_grid(x - dense.VIA_METAL3[0]), on_grid(x + dense.VIA_METAL3[0])]
+            if port.edge in ("left", "both"):
+                ends = [pitch.left, max(ends[1], on_grid(pitch.left + TRACK_LENGTH))]
+            if port.edge in ("right", "both"):
+                ends = [min(ends[0], on_grid(pitch.right - TRACK_LENGTH)), pitch.right]
+            lines.append((net, Box(ends[0], on_grid(port.y - dense.METAL3_HALF), ends[1],
+                                   on_grid(port.y + dense.METAL3_HALF))))
     for index, (net, box) in enumerate(lines):
         for other_net, other in lines[index + 1:]:
             if other_net != net and distance(box, other) < SPACING["M2.b"] - 1e-9:

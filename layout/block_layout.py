@@ -82,6 +82,11 @@ def stack(cell, plan, source):
     return drawing, top_netlist(drawing.name, cell.netlist(source), ports, instances, source)
 
 
+def row_net(net, row):
+    """A cell's net in a row of the tile block: VDD is shared by rows 0 and 1, VSS by all."""
+    return f"VDD{row // 2}" if net == "VDD" else net if net == "VSS" else f"{net}{row}"
+
+
 def tiles(cell, plan, source):
     """Three rows of the cell, odd rows mirrored about their horizontal axis, against the left edge of the 3 x 3
     block of tiles, whose SEL, SELB and MID lines they meet. The block's labels name the nets they share."""
@@ -90,21 +95,17 @@ def tiles(cell, plan, source):
     drawing = Drawing(f"{cell.name}_tiles")
     shared = {net for net, port in cell.ports.items() if port.on == "metal3"}
     for row in range(3):
-        def name(net, row=row):
-            return f"VDD{row // 2}" if net == "VDD" else net if net == "VSS" else f"{net}{row}"
-
-        placed(drawing, plan, -plan.pitch.width, row * plan.pitch.height, False, row % 2 == 1, name,
-               (*shared, *rows.SUPPLIES))
+        placed(drawing, plan, -plan.pitch.width, row * plan.pitch.height, False, row % 2 == 1,
+               lambda net, row=row: row_net(net, row), (*shared, *rows.SUPPLIES))
     dense.flatten(drawing, dense.Placement(block, outline, 0.0, 0.0))
     cells = netlists.render(chosen, TILE_SIZING)
     block_text = dense.block_netlist(cells)
-    ports = [*(f"{net}{row}" for net in cell.ports if net not in rows.SUPPLIES and net not in shared for row in range(3)),
-             *(f"BL{column}" for column in range(3)), *(f"{net}{row}" for net in ("SEL", "SELB", "MID") for row in range(3)),
-             "VDD0", "VDD1", "VSS"]
+    own = [net for net in cell.ports if net not in rows.SUPPLIES and net not in shared]
+    ports = [*(f"{net}{row}" for net in own for row in range(3)), *(f"BL{column}" for column in range(3)),
+             *(f"{net}{row}" for net in ("SEL", "SELB", "MID") for row in range(3)), "VDD0", "VDD1", "VSS"]
     instances = []
     for row in range(3):
-        nets = [f"VDD{row // 2}" if net == "VDD" else net if net == "VSS" else f"{net}{row}" for net in cell.ports]
-        instances.append(f"xrow{row} {' '.join(nets)} {cell.name}")
+        instances.append(f"xrow{row} {' '.join(row_net(net, row) for net in cell.ports)} {cell.name}")
     block_ports = [*(f"BL{column}" for column in range(3)), *(f"SEL{row}" for row in range(3)),
                    *(f"SELB{row}" for row in range(3)), *(f"MID{row}" for row in range(3)), "VDD0", "VDD1", "VSS"]
     instances.append(f"xblock {' '.join(block_ports)} trit_tile_block")

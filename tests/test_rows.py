@@ -195,7 +195,8 @@ def test_a_finger_wider_than_its_row_is_refused_by_name(kind, width, refused):
     devices = [dataclasses.replace(device, w=width) if device.kind == kind else device for device in devices]
     ports = {"A": Port(), "Y": Port(), **RAILS}
     if refused:
-        with pytest.raises(PlanError, match=rf"M{kind.upper()}: a finger {width:g} um wide does not fit the frame's {kind} row"):
+        words = rf"M{kind.upper()}: a finger {width:g} um wide does not fit the frame's {kind} row"
+        with pytest.raises(PlanError, match=words):
             rows.plan("wide", devices, [("MP", "MN")], ports, "left")
     else:
         rows.plan("wide", devices, [("MP", "MN")], ports, "left")
@@ -223,14 +224,16 @@ def test_a_cell_needing_more_tracks_than_the_frame_is_refused_by_name():
     devices, order, ports = nested(7)
     assert len(set(rows.plan_cell("nested7", devices, order, ports, None).tracks.values())) == 7
     devices, order, ports = nested(8)
-    with pytest.raises(PlanError, match=r"nested8: (\d+) nets cross .*A0, A1, A2, A3, A4, A5, A6, A7.* holds 7 Metal2 tracks"):
+    words = r"nested8: (\d+) nets cross .*A0, A1, A2, A3, A4, A5, A6, A7.* holds 7 Metal2 tracks"
+    with pytest.raises(PlanError, match=words):
         rows.plan("nested8", devices, order, ports, None)
 
 
 def test_an_unplaceable_pair_of_columns_names_its_nets():
     # an n gate tied to VDD across a split column, whose p gate's contact stands in the way
     devices = [Device("MP", "p", 0.6, 0.4, "Y", "A", "VDD"), Device("MN", "n", 0.3, 0.45, "Y", "VDD", "VSS")]
-    with pytest.raises(PlanError, match=r"tied: A reaches no Metal2 track past the Metal1 of VDD from the n row at x = 0.415 um"):
+    words = r"tied: A reaches no Metal2 track past the Metal1 of VDD from the n row at x = 0.415 um"
+    with pytest.raises(PlanError, match=words):
         rows.plan("tied", devices, [("MP", "MN")], {"A": Port(), "Y": Port(), **RAILS}, "left")
 
 
@@ -308,7 +311,8 @@ def test_the_densest_cut_is_found_on_either_side(spans, count, nets):
 
 @pytest.mark.parametrize("first", [0, 1])
 def test_a_device_turns_to_share_its_net_with_either_neighbour(first):
-    devices = [*inverter(0, "A", "Y"), Device("P1", "p", 0.6, 0.4, "B", "G", "Y"), Device("N1", "n", 0.3, 0.45, "B", "GB", "Y")]
+    devices = [*inverter(0, "A", "Y"), Device("P1", "p", 0.6, 0.4, "B", "G", "Y"),
+               Device("N1", "n", 0.3, 0.45, "B", "GB", "Y")]
     order = [("P0", "N0"), ("P1", "N1")][::1 if first == 0 else -1]
     ports = {net: Port() for net in ("A", "B", "G", "GB")} | RAILS
     plan = rows.plan_cell("turned", devices, order, ports, "left")
@@ -402,8 +406,8 @@ def test_a_rail_in_the_other_row_is_turned_under_its_own_rail(source):
     p_device = Device("P", "p", 0.6, 0.4, "Y", "A", "VDD") if source == "source" else \
         Device("P", "p", 0.6, 0.4, "VDD", "A", "Y")
     devices = [p_device, Device("N", "n", 0.3, 0.45, "Z", "B", "VDD")]
-    plan = rows.plan_cell("pullup", devices, [("P", "N")], {"A": Port(), "B": Port(), "Y": Port(), "Z": Port(), **RAILS},
-                          "left")
+    ports = {"A": Port(), "B": Port(), "Y": Port(), "Z": Port(), **RAILS}
+    plan = rows.plan_cell("pullup", devices, [("P", "N")], ports, "left")
     assert [plan.rows.nets[row][plan.rows.nets[0].index("VDD")] for row in (0, 1)] == ["VDD", "VDD"]
     spaced(plan)
 

@@ -36,7 +36,6 @@ TRACK_PITCH = SPACING["M2.a"] + SPACING["M2.b"]
 TRACK_LENGTH = snap(SPACING["M2.d"] / SPACING["M2.a"])
 TRACK_END = dense.VIA_METAL2[0]  # Metal2 beyond a track's last via
 EDGE_SPACE = SPACING["M2.b"] / 2  # Metal2 kept from a cell's edge, half the space to a neighbour's
-POLY_SPACE = 0.18  # Gat.b
 # steps of the track search before it gives up
 SEARCH_STEPS = 200000
 
@@ -105,7 +104,7 @@ class Frame:
     def high(self):
         return on_grid(self.place.p_bottom - dense.LOW_LEVEL)
 
-    def rows(self):
+    def heights(self):
         """The height of the p row and of the n row."""
         return (on_grid(self.place.p_top - self.place.p_bottom), on_grid(self.place.n_top - self.place.n_bottom))
 
@@ -132,7 +131,8 @@ def tracks(frame, anchors=()):
     anchors = sorted(set(on_grid(y) for y in anchors))
     for y in anchors:
         if not low - 1e-9 <= y <= high + 1e-9:
-            raise PlanError(f"a Metal3 port at y = {y:.3f} um lies outside the tracks' span, {low:.3f} to {high:.3f} um")
+            raise PlanError(f"a Metal3 port at y = {y:.3f} um lies outside the tracks' span, {low:.3f} to "
+                            f"{high:.3f} um")
     for below, above in zip(anchors, anchors[1:]):
         if above - below < TRACK_PITCH - 1e-9:
             raise PlanError(f"Metal3 ports at y = {below:.3f} and {above:.3f} um are closer than the track pitch, "
@@ -179,12 +179,14 @@ def word(where, value):
 def check_devices(name, devices, frame):
     """{name: Device}, each checked against the kit's ranges and the frame's rows."""
     found, lower = {}, set()
-    heights = frame.rows()
+    heights = frame.heights()
     for device in devices:
         if not isinstance(device, Device):
             raise PlanError(f"{name}: {device!r} is not a Device")
         where = f"{name}: {device.name}"
         word(f"{name}: a device name", device.name)
+        if "." in device.name:
+            raise PlanError(f"{where}: a device name takes no '.', which names its fingers")
         if device.name.lower() in lower:
             raise PlanError(f"{name}: two devices are named {device.name} (names are compared without case)")
         lower.add(device.name.lower())
@@ -249,7 +251,8 @@ def check_ports(name, devices, ports):
             raise PlanError(f"{name}: the port {net} is on {port.on}; VDD and VSS, and only they, are on their rails")
         if port.on == "metal3":
             if port.edge not in (*EDGES, "both"):
-                raise PlanError(f"{name}: the Metal3 port {net} crosses the left, right or both edges, not {port.edge!r}")
+                raise PlanError(f"{name}: the Metal3 port {net} crosses the left, right or both edges, not "
+                                f"{port.edge!r}")
             number(f"{name}: the Metal3 port {net}'s y", port.y)
             if net not in used and port.edge != "both":
                 raise PlanError(f"{name}: the Metal3 port {net} joins no device, so it must cross both edges")
@@ -320,7 +323,8 @@ def orient(devices, columns):
         return tuple(a + b for a, b in zip(first, second))
 
     def states(slot):
-        return [(p, n) for p in ((False, True) if slot[0] else (False,)) for n in ((False, True) if slot[1] else (False,))]
+        flips = [(False, True) if entry else (False,) for entry in slot]
+        return [(p, n) for p in flips[0] for n in flips[1]]
 
     # the least cost up to each column, for each flip of its two devices
     best = [{state: (edge(slots[0], state, 0), None) for state in states(slots[0])}]
@@ -467,7 +471,8 @@ def density(spans):
     """(count, x, nets) at the x where most nets' tracks overlap."""
     best = (0, None, [])
     for x in sorted({left for left, _ in spans.values()}):
-        here = sorted(net for net, (left, right) in spans.items() if left <= x + 1e-9 and x - 1e-9 <= right + SPACING["M2.b"])
+        here = sorted(net for net, (left, right) in spans.items()
+                      if left <= x + 1e-9 and x - 1e-9 <= right + SPACING["M2.b"])
         if len(here) > best[0]:
             best = (len(here), x, here)
     return best
@@ -512,10 +517,12 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame):
         facing[top.net].append((top, bottom))
         facing[bottom.net].append((top, bottom))
 
-    def added(net, y):
-        return sum(item_reach[1] - item_reach[0] for item in net_items[net] for item_reach in [reach(item, y, frame)])
-
     net_items = {net: [item for item in items if item.net == net] for net in domains}
+
+    def added(net, y):
+        """The Metal1 that the net's columns take to reach y."""
+        return sum(top - bottom for bottom, top in (reach(item, y, frame) for item in net_items[net]))
+
     chosen = {}
 
     def fits(net, y):
@@ -603,7 +610,8 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None)
     # devices
     placed, breaks = orient(devices, columns)
     rows = dense.Rows.of(placed, breaks)
-    owner = {finger.name: devices[finger.name.split(".")[0]] for pair in placed for finger in pair if finger is not None}
+    owner = {finger.name: devices[finger.name.split(".")[0]] for pair in placed for finger in pair
+             if finger is not None}
     drawing = Drawing(name)
     activs, metal = dense.draw_devices(drawing, rows, place)
     margins = [dense.BREAK if tile_edge == edge else dense.EDGE for edge in EDGES]
@@ -642,13 +650,15 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None)
         pair = [device for device in rows.columns[item.column] if device is not None]
         if item.side == "both" and len(pair) == 2:
             dense.cross_gap(drawing, *pair, place)
-        for device in pair:
-            if item.side == "both" and len(pair) == 2 or item.side not in ("both", "pn"[device.row]):
-                continue
-            if device.row == 0:
-                drawing.box("GatPoly", Box(device.gate_left, on_grid(level - dense.POLY_PAD), device.gate_right, place.p_bottom))
-            else:
-                drawing.box("GatPoly", Box(device.gate_left, place.n_top, device.gate_right, on_grid(level + dense.POLY_PAD)))
+        else:
+            for device in pair:
+                if item.side not in ("both", "pn"[device.row]):
+                    continue
+                if device.row == 0:
+                    bottom, top = on_grid(level - dense.POLY_PAD), place.p_bottom
+                else:
+                    bottom, top = place.n_top, on_grid(level + dense.POLY_PAD)
+                drawing.box("GatPoly", Box(device.gate_left, bottom, device.gate_right, top))
         dense.square(drawing, "GatPoly", item.x, level, 2 * dense.POLY_PAD)
         dense.square(drawing, "Cont", item.x, level, dense.CONTACT)
 

@@ -417,6 +417,6 @@ def test_a_net_that_must_pass_both_over_and_under_another_is_refused():
     devices = [Device("M0", "p", 1.8, 0.5, "n2", "n3", "VSS", 3), Device("M1", "n", 0.4, 0.45, "n3", "n2", "VSS"),
                Device("M2", "p", 0.5, 0.4, "n3", "n1", "VDD"), Device("M3", "n", 1.8, 0.45, "n0", "n3", "VSS", 3)]
     order = [("M2", "M3"), ("M0", "M3"), ("M0", "M3"), ("M0", "M1")]
-    with pytest.raises(PlanError, match="no choice of the frame's 7 Metal2 tracks keeps apart the Metal1 columns of "
-                                        "n0, n1, n2, n3"):
+    with pytest.raises(PlanError, match="crossed: no two tracks for n(2|3) and n(2|3) keep their Metal1 and Metal2 "
+                                        "apart"):
         rows.plan("crossed", devices, order, {"n1": Port(), "n2": Port(), "n3": Port(), **RAILS}, "left")

@@ -516,55 +516,83 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame):
     for top, bottom in pairs:
         facing[top.net].append((top, bottom))
         facing[bottom.net].append((top, bottom))
-
     net_items = {net: [item for item in items if item.net == net] for net in domains}
+
+    def near(net, other):
+        """Whether two nets' spans come within the Metal2 space, so that they cannot share a track."""
+        (left, right), (other_left, other_right) = spans[net], spans[other]
+        return left < other_right + SPACING["M2.b"] - 1e-9 and other_left < right + SPACING["M2.b"] - 1e-9
+
+    neighbours = {net: {other for other in domains if other != net and near(net, other)} for net in domains}
+    for top, bottom in pairs:
+        neighbours[top.net].add(bottom.net)
+        neighbours[bottom.net].add(top.net)
+
+    def consistent(net, y, other, other_y):
+        if y == other_y and near(net, other):
+            return False
+        for top, bottom in facing[net]:
+            if other in (top.net, bottom.net):
+                top_y, bottom_y = (y, other_y) if top.net == net else (other_y, y)
+                if not apart(top, top_y, bottom, bottom_y, frame):
+                    return False
+        return True
+
+    # each net's tracks pruned to those that some track of every neighbour allows (arc consistency)
+    queue = [(net, other) for net in domains for other in neighbours[net]]
+    while queue:
+        net, other = queue.pop()
+        kept = [y for y in domains[net] if any(consistent(net, y, other, other_y) for other_y in domains[other])]
+        if len(kept) < len(domains[net]):
+            if not kept:
+                raise PlanError(f"{name}: no two tracks for {net} and {other} keep their Metal1 and Metal2 apart")
+            domains[net] = kept
+            queue += [(third, net) for third in neighbours[net] if third != other]
 
     def added(net, y):
         """The Metal1 that the net's columns take to reach y."""
         return sum(top - bottom for bottom, top in (reach(item, y, frame) for item in net_items[net]))
 
     chosen = {}
-
-    def fits(net, y):
-        left, right = spans[net]
-        for other, other_y in chosen.items():
-            if other_y == y:
-                other_left, other_right = spans[other]
-                if left < other_right + SPACING["M2.b"] - 1e-9 and other_left < right + SPACING["M2.b"] - 1e-9:
-                    return False
-        for top, bottom in facing[net]:
-            other = bottom.net if top.net == net else top.net
-            if other not in chosen:
-                continue
-            top_y, bottom_y = (y, chosen[other]) if top.net == net else (chosen[other], y)
-            if not apart(top, top_y, bottom, bottom_y, frame):
-                return False
-        return True
-
     steps = 0
 
-    def search():
+    def search(group):
+        """A track for each net of a group, the net with the fewest tracks left first."""
         nonlocal steps
         steps += 1
         if steps > SEARCH_STEPS:
             raise PlanError(f"{name}: the track search stopped after {SEARCH_STEPS} steps without placing "
-                            f"{', '.join(sorted(net for net in domains if net not in chosen))}")
-        left = [net for net in domains if net not in chosen]
+                            f"{', '.join(sorted(net for net in group if net not in chosen))}")
+        left = [net for net in group if net not in chosen]
         if not left:
             return True
-        options = {net: [y for y in domains[net] if fits(net, y)] for net in left}
+        options = {net: [y for y in domains[net]
+                         if all(consistent(net, y, other, chosen[other]) for other in neighbours[net] if other in chosen)]
+                   for net in left}
         net = min(left, key=lambda net: (len(options[net]), spans[net][0], net))
         for y in sorted(options[net], key=lambda y: (added(net, y), y)):
             chosen[net] = y
-            if search():
+            if search(group):
                 return True
             del chosen[net]
         return False
 
-    if not search():
-        crowded = sorted({pair_item.net for pair in pairs for pair_item in pair} | set(nets))
-        raise PlanError(f"{name}: no choice of the frame's {len(levels)} Metal2 tracks keeps apart the Metal1 "
-                        f"columns of {', '.join(crowded)}")
+    # Nets that no constraint joins are placed apart, so that a net that fits nowhere is not retried against
+    # every choice of the others.
+    seen = set()
+    for start in sorted(domains, key=lambda net: spans[net][0]):
+        if start in seen:
+            continue
+        group, stack = [], [start]
+        while stack:
+            net = stack.pop()
+            if net not in seen:
+                seen.add(net)
+                group.append(net)
+                stack += sorted(neighbours[net] - seen)
+        if not search(group):
+            raise PlanError(f"{name}: no choice of the frame's {len(levels)} Metal2 tracks keeps apart the Metal1 "
+                            f"and Metal2 of {', '.join(sorted(group))}")
     return dict(chosen)
 
 

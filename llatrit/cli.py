@@ -5,6 +5,7 @@ import sys
 
 from . import area, beside, bench, compare, datasheet, kit, netlist, predict, prove, search_settings, sizer, sizing, study
 from . import summary, tables
+from .blocks import circuits, size as sizer_of_blocks
 
 
 def _netlist(args):
@@ -96,6 +97,11 @@ def main(argv=None):
     study.add_arguments(side_by_side)
     side_by_side.set_defaults(run=study.main)
 
+    periphery = command("periphery", help="size the row periphery on ngspice for the committed cell and write "
+                                           "sizing/blocks with its record")
+    sizer_of_blocks.add_arguments(periphery)
+    periphery.set_defaults(run=sizer_of_blocks.main)
+
     sheet = command("datasheet", help="doc/datasheet.md of trit_cell from the last signoff run, with "
                                                   "its plots, Monte Carlo, crossings, area and rule margins")
     datasheet.add_arguments(sheet)
@@ -106,7 +112,7 @@ def main(argv=None):
         return args.run(args)
     except (sizing.SizingError, tables.TableError, area.AreaError, compare.CompareError, search_settings.SearchError,
             prove.ProofError, study.StudyError, kit.KitError, summary.SummaryError,
-            datasheet.DatasheetError) as error:
+            datasheet.DatasheetError, circuits.BlockError, sizer_of_blocks.SizeError) as error:
         print(f"llatrit: {error}", file=sys.stderr)
         return 2
 

@@ -9,8 +9,8 @@ import pytest
 
 from llatrit import cli
 
-COMMANDS = ("netlist", "tables", "predict", "area", "compare", "size", "beside", "summary", "prove", "bench",
-            "study", "datasheet")
+COMMANDS = ("netlist", "kit", "tables", "predict", "area", "compare", "size", "beside", "summary", "prove", "bench",
+            "study", "datasheet", "periphery")
 
 
 def help_of(command, capsys):
@@ -33,8 +33,8 @@ def test_every_command_says_what_it_does(command, capsys):
     assert description[0].isupper() and description.endswith(".") and "arguments:" not in description, description
 
 
-@pytest.mark.parametrize("command", [one for one in COMMANDS if one not in ("netlist", "area", "compare", "summary",
-                                                                            "bench")])
+@pytest.mark.parametrize("command", [one for one in COMMANDS if one not in ("netlist", "kit", "area", "compare",
+                                                                            "summary", "bench", "periphery")])
 def test_every_cores_option_gives_its_default(command, capsys):
     assert "--cores CORES" in help_of(command, capsys)
     assert re.search(r"--cores CORES [^-]*\(default: 1\)", help_of(command, capsys))

@@ -1,0 +1,346 @@
+"""The periphery's sizer, `llatrit periphery`: each block widened on ngspice until its bench meets its target at
+the binding points, then proven at every point, and written to sizing/blocks with a record.
+
+A block starts from the base sizes of sizing/periphery.toml. Each round tries every knob, a group of devices
+widened together by one step, through `signoff sim` of the block's bench on its schematic at the binding points,
+and keeps the knob that brings the bench's figure down most. It stops when the figure meets its target or the
+rounds run out. The level shifters' ratio is held on the device tables first, so that no trial starts with a
+shifter that cannot flip. The search is a count of trials with no seed, so the same tables and ngspice give the
+same sizes.
+"""
+
+import argparse
+import dataclasses
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from .. import equations, figures, kit, prove
+from ..floorplan import GRID
+from . import benches, circuits, netlists, rows
+
+SETTINGS = "sizing/periphery.toml"
+CONFIG = "signoff/trit_array.toml"
+
+
+class SizeError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    corner: str
+    temperature: float
+    vdd: float
+
+    def text(self):
+        return f"{self.corner}, {self.temperature:g} C, {self.vdd:.1f} V"
+
+    def arguments(self):
+        return ["--corner", self.corner, "--at", f"temp={self.temperature:g}", "--at", f"vdd={self.vdd:g}"]
+
+
+@dataclasses.dataclass(frozen=True)
+class Target:
+    """One block's target: its bench's figure at most max at every binding point, and its knobs."""
+    block: str
+    bench: str
+    figure: str
+    max: float
+    knobs: dict  # {knob: (device, ...)}
+    base: dict  # {device: (w, l, ng)}
+    also: dict  # {figure: (least, greatest)} that must hold as well, such as a gap; None for no bound
+
+
+@dataclasses.dataclass(frozen=True)
+class Settings:
+    path: str
+    points: tuple
+    rounds: int
+    step: float
+    ratio: float
+    targets: tuple
+
+
+def number(where, value, low=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or \
+            (low is not None and value < low):
+        raise SizeError(f"{where} must be a number{'' if low is None else f' of at least {low:g}'}, not {value!r}")
+    return float(value)
+
+
+def read_settings(path=SETTINGS):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"no periphery settings {path}")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizeError(f"{path}: not TOML ({error})") from None
+    try:
+        points = tuple(Point(entry["corner"], number(f"{path}: points temp", entry["temp"]),
+                             number(f"{path}: points vdd", entry["vdd"], 0.0)) for entry in table["points"])
+        rounds = table["rounds"]
+        step = number(f"{path}: step", table["step"], 1.0)
+        ratio = number(f"{path}: shifter_ratio", table["shifter_ratio"], 1.0)
+        entries = table["block"]
+    except (KeyError, TypeError) as error:
+        raise SizeError(f"{path}: no {error}") from None
+    if isinstance(rounds, bool) or not isinstance(rounds, int) or rounds < 0:
+        raise SizeError(f"{path}: rounds must be a whole count, not {rounds!r}")
+    if not points or any(point.corner not in kit.PROCESSES for point in points):
+        raise SizeError(f"{path}: points name the corners {', '.join(kit.PROCESSES)}")
+    targets = []
+    for name, entry in entries.items():
+        where = f"{path}: block.{name}"
+        if name not in circuits.BLOCKS:
+            raise SizeError(f"{where}: no such block")
+        block = circuits.BLOCKS[name]
+        try:
+            knobs = {knob: tuple(devices) for knob, devices in entry["knobs"].items()}
+            base = entry["base"]
+            target = Target(name, entry["bench"], entry["figure"], number(f"{where}.max", entry["max"]), knobs,
+                            {}, {figure: tuple(bounds) for figure, bounds in entry.get("also", {}).items()})
+        except (KeyError, TypeError, AttributeError) as error:
+            raise SizeError(f"{where}: no {error}") from None
+        if target.bench not in benches.BENCHES:
+            raise SizeError(f"{where}: bench {target.bench} is none of {', '.join(benches.BENCHES)}")
+        unknown = sorted({device for devices in knobs.values() for device in devices} - set(block.roles))
+        if unknown:
+            raise SizeError(f"{where}: the knobs name devices that {name} does not have: {', '.join(unknown)}")
+        sizes = {}
+        for device, (kind, *_) in block.roles.items():
+            width, length = base.get(device, base.get(kind, (None, None)))
+            sizes[device] = (number(f"{where}.base {device} w", width, kit.WIDTH_RANGE[0]),
+                             number(f"{where}.base {device} l", length, 0.0), 1)
+        targets.append(dataclasses.replace(target, base=fingered(sizes, block)))
+    return Settings(str(path), points, rounds, step, ratio, tuple(targets))
+
+
+def fingered(sizes, block):
+    """Sizes with each device cut into as many fingers as its row in the tile's frame needs."""
+    heights = dict(zip("pn", rows.tile_frame().rows()))
+    found = {}
+    for device, (width, length, _) in sizes.items():
+        kind = block.roles[device][0]
+        fingers = max(1, math.ceil(width / heights[kind] - 1e-9))
+        each = math.floor(width / fingers / GRID + 1e-9) * GRID
+        found[device] = (round(each * fingers, 3), length, fingers)
+    return found
+
+
+def widened(sizes, devices, step, block):
+    """Sizes with the named devices widened by step, on the grid."""
+    changed = dict(sizes)
+    for device in devices:
+        width, length, _ = sizes[device]
+        changed[device] = (math.ceil(width * step / GRID - 1e-9) * GRID, length, 1)
+    return fingered(changed, block)
+
+
+# the shifters' ratio on the device tables
+
+SHIFTERS = {"trit_literals": (("PA", "NA", "p"), ("NC", "PC", "n"))}
+
+
+def shifter_ratio(block, sizes, corner_tables, points):
+    """The least ratio, over points, of a level shifter's input device's current at its half-supply drive to its
+    cross-coupled device's at full drive, both at half the supply across them. Below 1 it cannot flip."""
+    least = math.inf
+    for input_device, pair_device, kind in SHIFTERS.get(block.name, ()):
+        for process, temperature, vdd in points:
+            loaded = corner_tables[process]
+            if isinstance(loaded, Exception):
+                raise SizeError(f"the tables of {process} cannot be read: {loaded}")
+            mid = vdd / 2
+            input_width, input_length, input_fingers = sizes[input_device]
+            pair_width, pair_length, pair_fingers = sizes[pair_device]
+            input_model = kit.PMOS if kind == "p" else kit.NMOS
+            pair_model = kit.NMOS if kind == "p" else kit.PMOS
+            drive = input_fingers * loaded[(input_model, temperature)].slab(input_width / input_fingers, input_length)
+            fight = pair_fingers * loaded[(pair_model, temperature)].slab(pair_width / pair_fingers, pair_length)
+            table = loaded[(input_model, temperature)]
+            current = equations.tables.read(drive[None], [0], table.body, table.gate, table.drain, [mid], [mid], [0.0])[0]
+            other = loaded[(pair_model, temperature)]
+            opposed = equations.tables.read(fight[None], [0], other.body, other.gate, other.drain, [vdd], [mid], [0.0])[0]
+            least = min(least, float(current / opposed))
+    return least
+
+
+# trials on ngspice
+
+def run_bench(bench, cells, point, out, signoff="signoff"):
+    """{figure: value} of one bench at one point, on the netlists in cells, through `signoff sim`."""
+    command = [signoff, "sim", CONFIG, bench, "--schematic", "-D", f"cells={cells}", "--samples", "0", "-j", "1",
+               *point.arguments(), "--out", str(out)]
+    path = os.path.dirname(sys.executable) + os.pathsep + os.environ.get("PATH", "")
+    if Path(out).exists():
+        shutil.rmtree(out)
+    done = subprocess.run(command, capture_output=True, text=True, env=os.environ | {"PATH": path})
+    runs = sorted((Path(out) / "spec" / bench).glob("*"))
+    if done.returncode not in (0, 1) or len(runs) != 1:
+        tail = " | ".join((done.stdout + done.stderr).strip().splitlines()[-3:])
+        raise SizeError(f"{bench} at {point.text()} did not run ({done.returncode}): {tail[:300]}")
+    try:
+        return figures.of_run(runs[0])
+    except figures.FigureError as error:
+        raise SizeError(f"{bench} at {point.text()}: {error}") from None
+
+
+@dataclasses.dataclass
+class Trial:
+    number: int
+    knob: str
+    sizes: dict
+    worst: float
+    where: str
+    also: dict
+    note: str = ""
+
+    @property
+    def met(self):
+        return not self.note
+
+
+def evaluate(target, sizes, settings, work, folder_sizes, number, knob, signoff="signoff"):
+    """A Trial of one block's sizes: its netlists beside the other blocks' current ones, its bench at each
+    binding point."""
+    block = circuits.BLOCKS[target.block]
+    folder = Path(work) / f"trial{number}"
+    sizing_folder = folder / "sizing"
+    sizing_folder.mkdir(parents=True, exist_ok=True)
+    for name, their in folder_sizes.items():
+        chosen = sizes if name == target.block else their
+        (sizing_folder / f"{name}.toml").write_text(circuits.sizes_text(circuits.BLOCKS[name], chosen, ["a trial"]))
+    netlists.emit(folder / "cells", sizing_folder)
+    worst, where, also, notes = -math.inf, "", {}, []
+    for index, point in enumerate(settings.points):
+        found = run_bench(target.bench, folder / "cells", point, folder / f"point{index + 1}", signoff)
+        if target.figure not in found:
+            raise SizeError(f"{target.bench} at {point.text()} printed no {target.figure}")
+        if found.get("errors", 0) != 0:
+            notes.append(f"{found['errors']:g} errors at {point.text()}")
+        if found[target.figure] > worst:
+            worst, where = found[target.figure], point.text()
+        for figure, (least, greatest) in target.also.items():
+            value = found.get(figure)
+            if value is None:
+                raise SizeError(f"{target.bench} at {point.text()} printed no {figure}")
+            also[figure] = value if figure not in also else min(also[figure], value)
+            if (least is not None and value < least) or (greatest is not None and value > greatest):
+                notes.append(f"{figure} {value:.4g} at {point.text()}")
+    if worst > target.max:
+        notes.append(f"{target.figure} {worst:.4g} over {target.max:g}")
+    return Trial(number, knob, sizes, worst, where, also, "; ".join(notes))
+
+
+def area(block, sizes):
+    """Gate area, a plain measure of what a knob costs."""
+    return sum(width * length for width, length, _ in sizes.values())
+
+
+def search(target, settings, work, folder_sizes, corner_tables, progress, signoff="signoff"):
+    """(sizes, [Trial]) of one block: widened knob by knob until met or out of rounds."""
+    block = circuits.BLOCKS[target.block]
+    sizes = dict(target.base)
+    ratio = shifter_ratio(block, sizes, corner_tables, shifter_points(settings))
+    if ratio < settings.ratio:
+        raise SizeError(f"{target.block}: the base sizes give a shifter ratio of {ratio:.3g} on the tables, under "
+                        f"{settings.ratio:g}; lengthen the cross-coupled devices in {settings.path}")
+    trials = [evaluate(target, sizes, settings, work, folder_sizes, 0, "base", signoff)]
+    progress(f"periphery: {target.block} base: {target.figure} {trials[-1].worst:.4g} at {trials[-1].where}"
+             + f" ({trials[-1].note})" * bool(trials[-1].note))
+    best = trials[-1]
+    for round_number in range(settings.rounds):
+        if best.met:
+            break
+        tried = []
+        for knob, devices in target.knobs.items():
+            candidate = widened(best.sizes, devices, settings.step, block)
+            if shifter_ratio(block, candidate, corner_tables, shifter_points(settings)) < settings.ratio:
+                continue
+            trial = evaluate(target, candidate, settings, work, folder_sizes, len(trials), knob, signoff)
+            trials.append(trial)
+            tried.append(trial)
+        if not tried:
+            break
+        chosen = min(tried, key=lambda trial: (trial.worst, area(block, trial.sizes)))
+        progress(f"periphery: {target.block} round {round_number + 1}: {chosen.knob} wider, {target.figure} "
+                 f"{chosen.worst:.4g} at {chosen.where}" + f" ({chosen.note})" * bool(chosen.note))
+        if chosen.worst >= best.worst and not (best.note and not chosen.note):
+            break
+        best = chosen
+    return best.sizes, trials
+
+
+def shifter_points(settings):
+    """Every point of the tables and the binding points, where a shifter must flip."""
+    return [(process, temperature, kit.VDD) for process in kit.PROCESSES for temperature in kit.TEMPERATURES] + \
+        [(point.corner, point.temperature, point.vdd) for point in settings.points]
+
+
+# the record
+
+def record_text(settings, results, command):
+    lines = [f"Generated by `{command}`; edit {settings.path}, not this file.", "", "# The row periphery's sizes", "",
+             "Each block starts from the base sizes of the settings and is widened knob by knob on ngspice, "
+             f"through `signoff sim` of its bench on its schematic at {', '.join(p.text() for p in settings.points)}, "
+             "until the bench's figure meets its target.", ""]
+    for target, sizes, trials in results:
+        best = min((trial for trial in trials if trial.sizes == sizes), key=lambda trial: trial.number)
+        lines += [f"## {target.block}", "",
+                  f"Target: {target.bench}.{target.figure} at most {target.max:g} at every binding point"
+                  + "".join(f"; {figure} within {bounds}" for figure, bounds in target.also.items()) + ".",
+                  f"Chosen: trial {best.number}, {target.figure} {best.worst:.4g} at {best.where}"
+                  + (", met." if best.met else f", not met: {best.note}."), "",
+                  "| Trial | Knob widened | Worst figure | At | Notes |", "|---|---|---|---|---|"]
+        for trial in trials:
+            lines.append(f"| {trial.number} | {trial.knob} | {trial.worst:.4g} | {trial.where} | {trial.note or 'met'} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def add_arguments(parser):
+    parser.add_argument("--settings", default=SETTINGS, help=f"targets and knobs (default: {SETTINGS})")
+    parser.add_argument("--tables", default="build/tables", help="device tables (default: build/tables)")
+    parser.add_argument("--out", default=str(circuits.SIZINGS), help="folder of the block sizings (default: "
+                        f"{circuits.SIZINGS})")
+    parser.add_argument("--work", default="build/periphery", help="trial folders (default: build/periphery)")
+
+
+def main(args):
+    def progress(line):
+        print(line, file=sys.stderr, flush=True)
+
+    settings = read_settings(args.settings)
+    kit.check("ngspice")
+    corner_tables = equations.load_tables(args.tables)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    current = {}
+    for name, block in circuits.BLOCKS.items():
+        found = next((target for target in settings.targets if target.block == name), None)
+        current[name] = found.base if found else circuits.read_sizes(out / f"{name}.toml", block)
+    results = []
+    command = "llatrit periphery" + f" --settings {args.settings}" * (args.settings != SETTINGS)
+    for target in settings.targets:
+        progress(f"periphery: sizing {target.block} on the {target.bench} bench")
+        sizes, trials = search(target, settings, Path(args.work) / target.block, current, corner_tables, progress)
+        current[target.block] = sizes
+        results.append((target, sizes, trials))
+    for name, sizes in current.items():
+        header = [f"Generated by `{command}` from {settings.path}; edit the settings, not this file."]
+        (out / f"{name}.toml").write_text(circuits.sizes_text(circuits.BLOCKS[name], sizes, header))
+        print(f"wrote {out / f'{name}.toml'}")
+    record = out / "periphery.md"
+    record.write_text(record_text(settings, results, command))
+    print(f"wrote {record}")
+    unmet = [target.block for target, sizes, trials in results
+             if not next(trial for trial in trials if trial.sizes == sizes).met]
+    print("periphery: " + ("every block meets its target at the binding points" if not unmet
+                           else f"{', '.join(unmet)} miss their targets"))
+    return 1 if unmet else 0

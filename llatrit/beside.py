@@ -17,7 +17,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import equations, figures, kit, netlist, predict, search_settings, simulate, sizing
+from . import equations, figures, kit, netlist, predict, prove, search_settings, simulate, sizing
 
 WIDENED = "tests/cases/beside_cases.toml"
 CASES = (predict.CASES, WIDENED)
@@ -205,20 +205,16 @@ def predictions(chosen, corner_tables):
 
 def corners(config=simulate.CONFIG):
     """{corner: (process, temperature)} from the configuration and the files it includes."""
-    found, files = {}, [Path(config)]
-    while files:
-        path = files.pop()
+    try:
+        entries = prove.specification(config, "corner")
+    except prove.ProofError as error:
+        raise CheckError(f"cannot read {config}: {error}") from None
+    found = {}
+    for entry in entries:
         try:
-            text = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise CheckError(f"cannot read {path}: {error}") from None
-        include = text.get("include", [])
-        files += [Path(name) for name in ([include] if isinstance(include, str) else include)]
-        for entry in text.get("corner", []):
-            try:
-                found[entry["name"]] = (entry["process"], float(entry["temp"]))
-            except (KeyError, TypeError, ValueError):
-                raise CheckError(f"{path}: corner {entry.get('name')} has no process or temperature") from None
+            found[entry["name"]] = (entry["process"], float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise CheckError(f"{config}: corner {entry.get('name')} has no process or temperature") from None
     if not found:
         raise CheckError(f"{config}: no [[corner]] entries")
     return found

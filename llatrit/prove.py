@@ -80,10 +80,17 @@ class Proof:
 
 # rows of the specification
 
+def expanded(text, variables):
+    """A path of a configuration with its $NAME entries of [vars] put in, longest name first."""
+    for name in sorted(variables, key=len, reverse=True):
+        text = text.replace(f"${name}", str(variables[name]))
+    return text
+
+
 def specification(config=CONFIG, key="spec"):
-    """[[spec]] entries, or the entries of another key such as corner, of a signoff configuration and the
-    files that it includes."""
-    found, todo, seen = [], [Path(config)], set()
+    """[[spec]] entries, or the entries of another key such as corner or fault, of a signoff configuration and
+    the files that it includes, with the [vars] of the configuration put into the included paths."""
+    found, todo, seen, variables = [], [Path(config)], set(), None
     while todo:
         path = todo.pop(0)
         if path.resolve() in seen:
@@ -95,8 +102,10 @@ def specification(config=CONFIG, key="spec"):
             table = tomllib.loads(path.read_text())
         except tomllib.TOMLDecodeError as error:
             raise ProofError(f"{path}: not TOML ({error})") from None
+        if variables is None:
+            variables = table.get("vars", {})
         included = table.get("include", [])
-        todo += [Path(other) for other in ([included] if isinstance(included, str) else included)]
+        todo += [Path(expanded(other, variables)) for other in ([included] if isinstance(included, str) else included)]
         found += table.get(key, [])
     return found
 

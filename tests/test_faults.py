@@ -1,17 +1,17 @@
 """Every fault's patch applies to the tree as committed, for every signed-off variant."""
 
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from llatrit import prove
 
 VARIANTS = ["first", "sized"]
 
 
 def patches():
-    config = tomllib.loads(Path("signoff/trit_cell.toml").read_text())
-    named = {fault["patch"] for fault in config["fault"] if "patch" in fault}
+    named = {fault["patch"] for fault in prove.specification("signoff/trit_cell.toml", "fault") if "patch" in fault}
     return sorted({name.replace("$variant", variant) for name in named for variant in VARIANTS})
 
 
@@ -22,6 +22,8 @@ def dry_run(path):
 def test_every_fault_of_the_configuration_is_a_patch_of_ours():
     found = patches()
     assert "tests/faults/mid_pull_shrunk_sized.patch" in found and "tests/faults/storage_short_mid_sized.patch" in found
+    # the tile's fault stands in an included file
+    assert "tests/faults/tile_shifted.patch" in found
     assert all(Path(name).is_file() for name in found), found
 
 

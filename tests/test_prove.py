@@ -363,3 +363,13 @@ def test_a_record_without_a_proof_says_so_and_keeps_the_predictions(tmp_path):
     assert "| hold_margin | at least 100 mV |  | 490 mV | fs, 125 C |  |  | not proven |" in text
     assert "## Missed on the equations" in text and "at least 3000 mV" in text
     assert "ngspice runs" not in text
+
+
+def test_the_specification_follows_an_include_named_by_a_variable(tmp_path):
+    (tmp_path / "rows.toml").write_text('[[spec]]\nname = "deep"\nfigure = "hold.margin_min_mv"\nmin = 1\n')
+    (tmp_path / "top.toml").write_text(f'include = ["$more"]\n[vars]\nmore = "{tmp_path}/rows.toml"\n'
+                                       '[[spec]]\nname = "top"\nfigure = "hold.margin_min_mv"\nmin = 1\n')
+    assert [entry["name"] for entry in prove.specification(tmp_path / "top.toml")] == ["top", "deep"]
+    (tmp_path / "top.toml").write_text('include = ["$more"]\n[vars]\nmore = "nowhere.toml"\n')
+    with pytest.raises(prove.ProofError, match="no signoff configuration nowhere.toml"):
+        prove.specification(tmp_path / "top.toml")

@@ -305,9 +305,10 @@ trit_cell_dense_wide, the dense cell of tests/cases/dense_wide.toml, whose every
 that both rows step their diffusion at shared strips and every column's two gates differ in length, the
 same two cells of tests/cases/dense_stacked.toml, trit_tile_block and trit_tiling, binary_cell,
 binary_tile_block and binary_tiling, and the bare tile trit_tile, which is listed for its LEF (doc/views.md)
-and whose LU.a and LU.b errors alone stand in signoff/pending. The layout-only cells are the same in both
-variants, so each run checks them again. In CI, with both runs side by side on two cores, DRC and LVS each
-take about fifty seconds a run.
+and whose LU.a and LU.b errors alone stand in signoff/pending. The layout-only cells but the eight body
+choices are the same in both variants (signoff/trit_cell.shared.toml), so CI checks them once, in the sized
+run, and gives the first run only the body choices drawn at its own sizes (signoff/trit_cell.bodies.toml,
+through the variable layout_only); `signoff run` of either variant alone checks them all.
 
 Beyond CI, six sizings drawn at random with seed 1 over widths of 0.3 to 3 um and lengths to 2 um, every body
 on its rail, were drawn dense and checked by `signoff run --only drc,lvs`; all six were clean. They were drawn

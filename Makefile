@@ -25,7 +25,7 @@ TILE = $(GDS)/tile
 LEF ?= build/$(VARIANT)/lef
 BODIES ?= all
 
-.PHONY: all venv kit cells rebuild layout picture tables predict beside size study bench signoff mc test area rules lef symbol \
+.PHONY: all venv kit cells rebuild layout loads periphery blocks picture tables predict beside size study bench signoff mc test area rules lef symbol \
 	verilog datasheet clean
 
 all: rebuild layout
@@ -176,11 +176,34 @@ mc: rebuild layout
 		--montecarlo doc/montecarlo_$(VARIANT).csv)
 
 # Each test file runs whole on one worker, so that its module fixtures are made once. LAYOUTS= skips the
-# rebuild where the variants' netlists and layouts are fresh, as in CI.
+# rebuild where the variants' netlists and layouts are fresh, as in CI. TESTS=cell or TESTS=array runs the
+# cell's tests or the array's alone, as CI's two parts do; by default all of them run.
 LAYOUTS ?= $(VARIANTS)
+ARRAY_TESTS := tests/test_rows.py tests/test_loads.py tests/test_periphery_measure.py tests/test_periphery_second.py \
+	tests/test_broken_periphery.py tests/test_periphery.py
+TESTS ?=
 test: kit tables
 	for variant in $(LAYOUTS); do $(MAKE) rebuild layout VARIANT=$$variant || exit 1; done
-	$(VENV_PATH) $(PYTHON) -m pytest -q --durations=20 -n $(JOBS) --dist loadfile
+	$(VENV_PATH) $(PYTHON) -m pytest -q --durations=20 -n $(JOBS) --dist loadfile \
+		$(if $(filter cell,$(TESTS)),$(addprefix --ignore=,$(ARRAY_TESTS))) \
+		$(if $(filter array,$(TESTS)),$(ARRAY_TESTS))
+
+# The array's periphery. make loads reads the select lines' resistance and capacitance from the RC-extracted
+# 9 x 9 tiling of the sized cell into benches/array_loads.spice; make periphery sizes the blocks on ngspice into
+# sizing/blocks; make blocks writes their netlists into cells/array (committed) and build/array/cells, the
+# benches' decks, and their layouts into build/array/gds.
+ARRAY_GDS ?= build/array/gds
+loads: venv
+	$(VENV_PATH) signoff extract signoff/trit_cell.toml trit_tiling -D variant=$(SIZED)
+	$(PYTHON) -m llatrit loads
+
+periphery: tables
+	$(VENV_PATH) $(PYTHON) -m llatrit periphery --cores $(JOBS)
+
+blocks: kit
+	$(PYTHON) -m llatrit blocks --netlists cells/array --benches benches
+	$(PYTHON) -m llatrit blocks --netlists build/array/cells
+	$(PYTHON) layout/periphery_layout.py --out $(ARRAY_GDS)
 
 clean:
 	rm -rf build spec

@@ -5,7 +5,7 @@ import sys
 
 from . import area, beside, bench, compare, datasheet, kit, netlist, predict, prove, search_settings, sizer, sizing, study
 from . import summary, tables
-from .blocks import circuits, size as sizer_of_blocks
+from .blocks import circuits, loads, netlists as block_netlists, size as sizer_of_blocks
 
 
 def _netlist(args):
@@ -97,6 +97,15 @@ def main(argv=None):
     study.add_arguments(side_by_side)
     side_by_side.set_defaults(run=study.main)
 
+    loaded = command("loads", help="write the select lines' load for the periphery's benches from the RC-extracted "
+                                   "9 x 9 tiling")
+    loads.add_arguments(loaded)
+    loaded.set_defaults(run=loads.main)
+
+    blocks = command("blocks", help="write the periphery blocks' netlists and the decks of their benches")
+    block_netlists.add_arguments(blocks)
+    blocks.set_defaults(run=block_netlists.main)
+
     periphery = command("periphery", help="size the row periphery on ngspice for the committed cell and write "
                                            "sizing/blocks with its record")
     sizer_of_blocks.add_arguments(periphery)
@@ -112,7 +121,7 @@ def main(argv=None):
         return args.run(args)
     except (sizing.SizingError, tables.TableError, area.AreaError, compare.CompareError, search_settings.SearchError,
             prove.ProofError, study.StudyError, kit.KitError, summary.SummaryError,
-            datasheet.DatasheetError, circuits.BlockError, sizer_of_blocks.SizeError) as error:
+            datasheet.DatasheetError, circuits.BlockError, sizer_of_blocks.SizeError, loads.LoadError) as error:
         print(f"llatrit: {error}", file=sys.stderr)
         return 2
 

@@ -10,7 +10,7 @@ import pytest
 from llatrit import cli
 
 COMMANDS = ("netlist", "kit", "tables", "predict", "area", "compare", "size", "beside", "summary", "prove", "bench",
-            "study", "datasheet", "periphery")
+            "study", "datasheet", "periphery", "loads", "blocks")
 
 
 def help_of(command, capsys):
@@ -34,7 +34,7 @@ def test_every_command_says_what_it_does(command, capsys):
 
 
 @pytest.mark.parametrize("command", [one for one in COMMANDS if one not in ("netlist", "kit", "area", "compare",
-                                                                            "summary", "bench", "periphery")])
+                                                                            "summary", "bench", "loads", "blocks")])
 def test_every_cores_option_gives_its_default(command, capsys):
     assert "--cores CORES" in help_of(command, capsys)
     assert re.search(r"--cores CORES [^-]*\(default: 1\)", help_of(command, capsys))

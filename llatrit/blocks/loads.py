@@ -7,7 +7,6 @@ resistor network. The benches set these beside the tiles' own devices, so that n
 """
 
 import dataclasses
-import sys
 import re
 from pathlib import Path
 
@@ -156,29 +155,20 @@ def loads_text(sel, selb, cells, command):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    import argparse
-
-    from .. import netlist, sizing
-
-    parser = argparse.ArgumentParser(prog="llatrit loads", description="Write the array's line loads for the "
-                                     "periphery's benches from the RC-extracted 9 x 9 tiling.")
+def add_arguments(parser):
     parser.add_argument("--extracted", default=str(EXTRACTED),
                         help=f"the tiling extracted by signoff extract (default: {EXTRACTED})")
     parser.add_argument("--sizing", default="sizing/sized.toml", help="the cell's sizing (default: sizing/sized.toml)")
-    parser.add_argument("--out", default="benches/array_loads.spice", help="the file to write")
-    args = parser.parse_args(argv)
-    try:
-        sel, selb = (line(args.extracted, net) for net in ("SEL0", "SELB0"))
-        chosen = sizing.load(args.sizing)
-    except (LoadError, sizing.SizingError) as error:
-        print(f"llatrit loads: {error}", file=sys.stderr)
-        return 2
+    parser.add_argument("--out", default="benches/array_loads.spice",
+                        help="the file to write (default: benches/array_loads.spice)")
+
+
+def main(args):
+    from .. import netlist, sizing
+
+    sel, selb = (line(args.extracted, net) for net in ("SEL0", "SELB0"))
+    chosen = sizing.load(args.sizing)
     command = f"llatrit loads --extracted {Path(args.extracted).as_posix()} --sizing {args.sizing}"
     Path(args.out).write_text(loads_text(sel, selb, netlist.render(chosen, args.sizing), command))
     print(f"wrote {args.out}: {sel.text()}; {selb.text()}")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -67,3 +67,27 @@ def emit(out, folder=circuits.SIZINGS):
         path.write_text(text)
         written.append(path)
     return written
+
+
+def add_arguments(parser):
+    parser.add_argument("--netlists", help="write every block's netlist into this folder")
+    parser.add_argument("--benches", help="write the benches' decks into this folder")
+    parser.add_argument("--sizings", default=str(circuits.SIZINGS),
+                        help=f"the blocks' sizing files (default: {circuits.SIZINGS})")
+
+
+def main(args):
+    from . import benches
+
+    if not args.netlists and not args.benches:
+        raise circuits.BlockError("give --netlists, --benches or both")
+    if args.netlists:
+        for path in emit(args.netlists, args.sizings):
+            print(f"wrote {path}")
+    if args.benches:
+        Path(args.benches).mkdir(parents=True, exist_ok=True)
+        for name, text in benches.decks(args.sizings).items():
+            path = Path(args.benches) / f"{name}.sp"
+            path.write_text(text)
+            print(f"wrote {path}")
+    return 0

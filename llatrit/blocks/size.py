@@ -9,7 +9,7 @@ shifter that cannot flip. The search is a count of trials with no seed, so the s
 same sizes.
 """
 
-import argparse
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -101,7 +101,13 @@ def read_settings(path=SETTINGS):
             raise SizeError(f"{where}: no such block")
         block = circuits.BLOCKS[name]
         try:
-            knobs = {knob: tuple(devices) for knob, devices in entry["knobs"].items()}
+            knobs = {}
+            for knob, turns in entry["knobs"].items():
+                turns = {"wider": turns} if isinstance(turns, list) else turns
+                if not isinstance(turns, dict) or not turns or set(turns) - {"wider", "shorter"}:
+                    raise SizeError(f"{where}.knobs.{knob}: a list of devices to widen, or a table of wider and "
+                                    "shorter devices")
+                knobs[knob] = {way: tuple(devices) for way, devices in turns.items()}
             base = entry["base"]
             target = Target(name, entry["bench"], entry["figure"], number(f"{where}.max", entry["max"]), knobs,
                             {}, {figure: tuple(bounds) for figure, bounds in entry.get("also", {}).items()})
@@ -109,7 +115,8 @@ def read_settings(path=SETTINGS):
             raise SizeError(f"{where}: no {error}") from None
         if target.bench not in benches.BENCHES:
             raise SizeError(f"{where}: bench {target.bench} is none of {', '.join(benches.BENCHES)}")
-        unknown = sorted({device for devices in knobs.values() for device in devices} - set(block.roles))
+        unknown = sorted({device for turns in knobs.values() for devices in turns.values() for device in devices}
+                         - set(block.roles))
         if unknown:
             raise SizeError(f"{where}: the knobs name devices that {name} does not have: {', '.join(unknown)}")
         sizes = {}
@@ -123,7 +130,7 @@ def read_settings(path=SETTINGS):
 
 def fingered(sizes, block):
     """Sizes with each device cut into as many fingers as its row in the tile's frame needs."""
-    heights = dict(zip("pn", rows.tile_frame().rows()))
+    heights = dict(zip("pn", rows.tile_frame().heights()))
     found = {}
     for device, (width, length, _) in sizes.items():
         kind = block.roles[device][0]
@@ -133,12 +140,20 @@ def fingered(sizes, block):
     return found
 
 
-def widened(sizes, devices, step, block):
-    """Sizes with the named devices widened by step, on the grid."""
+def turned(sizes, turns, step, block):
+    """Sizes with a knob's wider devices widened by step and its shorter ones shortened by it, down to the kit's
+    least length, on the grid; None where the knob has nothing left to shorten."""
     changed = dict(sizes)
-    for device in devices:
+    for device in turns.get("wider", ()):
         width, length, _ = sizes[device]
         changed[device] = (math.ceil(width * step / GRID - 1e-9) * GRID, length, 1)
+    for device in turns.get("shorter", ()):
+        width, length, _ = changed[device]
+        least = kit.LENGTH_RANGE[kit.NMOS if block.roles[device][0] == "n" else kit.PMOS][0]
+        shorter = max(least, math.floor(length / step / GRID + 1e-9) * GRID)
+        if shorter >= length:
+            return None
+        changed[device] = (width, shorter, 1)
     return fingered(changed, block)
 
 
@@ -206,9 +221,9 @@ class Trial:
         return not self.note
 
 
-def evaluate(target, sizes, settings, work, folder_sizes, number, knob, signoff="signoff"):
+def evaluate(target, sizes, settings, work, folder_sizes, number, knob, signoff="signoff", cores=1):
     """A Trial of one block's sizes: its netlists beside the other blocks' current ones, its bench at each
-    binding point."""
+    binding point, cores runs at a time."""
     block = circuits.BLOCKS[target.block]
     folder = Path(work) / f"trial{number}"
     sizing_folder = folder / "sizing"
@@ -218,8 +233,11 @@ def evaluate(target, sizes, settings, work, folder_sizes, number, knob, signoff=
         (sizing_folder / f"{name}.toml").write_text(circuits.sizes_text(circuits.BLOCKS[name], chosen, ["a trial"]))
     netlists.emit(folder / "cells", sizing_folder)
     worst, where, also, notes = -math.inf, "", {}, []
-    for index, point in enumerate(settings.points):
-        found = run_bench(target.bench, folder / "cells", point, folder / f"point{index + 1}", signoff)
+    with concurrent.futures.ThreadPoolExecutor(max(1, cores)) as pool:
+        runs = list(pool.map(lambda pair: run_bench(target.bench, folder / "cells", pair[1],
+                                                    folder / f"point{pair[0] + 1}", signoff),
+                             enumerate(settings.points)))
+    for point, found in zip(settings.points, runs):
         if target.figure not in found:
             raise SizeError(f"{target.bench} at {point.text()} printed no {target.figure}")
         if found.get("errors", 0) != 0:
@@ -243,33 +261,48 @@ def area(block, sizes):
     return sum(width * length for width, length, _ in sizes.values())
 
 
-def search(target, settings, work, folder_sizes, corner_tables, progress, signoff="signoff"):
-    """(sizes, [Trial]) of one block: widened knob by knob until met or out of rounds."""
+def search(target, settings, work, folder_sizes, corner_tables, progress, signoff="signoff", cores=1):
+    """(sizes, [Trial]) of one block: turned knob by knob until met or out of rounds. Each round tries every knob
+    alone and then every knob that helped turned together, and keeps the best; its trials run side by side, cores
+    ngspice runs at a time in all."""
     block = circuits.BLOCKS[target.block]
     sizes = dict(target.base)
     ratio = shifter_ratio(block, sizes, corner_tables, shifter_points(settings))
     if ratio < settings.ratio:
         raise SizeError(f"{target.block}: the base sizes give a shifter ratio of {ratio:.3g} on the tables, under "
                         f"{settings.ratio:g}; lengthen the cross-coupled devices in {settings.path}")
-    trials = [evaluate(target, sizes, settings, work, folder_sizes, 0, "base", signoff)]
+    trials = [evaluate(target, sizes, settings, work, folder_sizes, 0, "base", signoff, len(settings.points))]
     progress(f"periphery: {target.block} base: {target.figure} {trials[-1].worst:.4g} at {trials[-1].where}"
              + f" ({trials[-1].note})" * bool(trials[-1].note))
     best = trials[-1]
     for round_number in range(settings.rounds):
         if best.met:
             break
-        tried = []
-        for knob, devices in target.knobs.items():
-            candidate = widened(best.sizes, devices, settings.step, block)
-            if shifter_ratio(block, candidate, corner_tables, shifter_points(settings)) < settings.ratio:
+        candidates = []
+        for knob, turns in target.knobs.items():
+            candidate = turned(best.sizes, turns, settings.step, block)
+            if candidate is None or shifter_ratio(block, candidate, corner_tables, shifter_points(settings)) < settings.ratio:
                 continue
-            trial = evaluate(target, candidate, settings, work, folder_sizes, len(trials), knob, signoff)
-            trials.append(trial)
-            tried.append(trial)
+            candidates.append((len(trials) + len(candidates), knob, candidate))
+        # each trial runs its points side by side, so the pool gives each trial as many cores as points
+        with concurrent.futures.ThreadPoolExecutor(max(1, cores // len(settings.points))) as pool:
+            tried = list(pool.map(lambda one: evaluate(target, one[2], settings, work, folder_sizes, one[0], one[1],
+                                                       signoff, len(settings.points)), candidates))
+        trials += tried
         if not tried:
             break
+        # every knob that helped alone, turned together, as one more trial
+        helped = [knob for knob, trial in zip((one[1] for one in candidates), tried) if trial.worst < best.worst]
+        if len(helped) > 1:
+            together = dict(best.sizes)
+            for knob in helped:
+                together = turned(together, target.knobs[knob], settings.step, block) or together
+            if shifter_ratio(block, together, corner_tables, shifter_points(settings)) >= settings.ratio:
+                trials.append(evaluate(target, together, settings, work, folder_sizes, len(trials), "+".join(helped),
+                                       signoff, len(settings.points)))
+                tried.append(trials[-1])
         chosen = min(tried, key=lambda trial: (trial.worst, area(block, trial.sizes)))
-        progress(f"periphery: {target.block} round {round_number + 1}: {chosen.knob} wider, {target.figure} "
+        progress(f"periphery: {target.block} round {round_number + 1}: {chosen.knob} turned, {target.figure} "
                  f"{chosen.worst:.4g} at {chosen.where}" + f" ({chosen.note})" * bool(chosen.note))
         if chosen.worst >= best.worst and not (best.note and not chosen.note):
             break
@@ -287,8 +320,8 @@ def shifter_points(settings):
 
 def record_text(settings, results, command):
     lines = [f"Generated by `{command}`; edit {settings.path}, not this file.", "", "# The row periphery's sizes", "",
-             "Each block starts from the base sizes of the settings and is widened knob by knob on ngspice, "
-             f"through `signoff sim` of its bench on its schematic at {', '.join(p.text() for p in settings.points)}, "
+             "Each block starts from the base sizes of the settings and is turned knob by knob on ngspice, "
+             f"through `signoff sim` of its bench on its schematic at {' and at '.join(p.text() for p in settings.points)}, "
              "until the bench's figure meets its target.", ""]
     for target, sizes, trials in results:
         best = min((trial for trial in trials if trial.sizes == sizes), key=lambda trial: trial.number)
@@ -297,7 +330,7 @@ def record_text(settings, results, command):
                   + "".join(f"; {figure} within {bounds}" for figure, bounds in target.also.items()) + ".",
                   f"Chosen: trial {best.number}, {target.figure} {best.worst:.4g} at {best.where}"
                   + (", met." if best.met else f", not met: {best.note}."), "",
-                  "| Trial | Knob widened | Worst figure | At | Notes |", "|---|---|---|---|---|"]
+                  "| Trial | Knobs turned | Worst figure | At | Notes |", "|---|---|---|---|---|"]
         for trial in trials:
             lines.append(f"| {trial.number} | {trial.knob} | {trial.worst:.4g} | {trial.where} | {trial.note or 'met'} |")
         lines.append("")
@@ -310,6 +343,7 @@ def add_arguments(parser):
     parser.add_argument("--out", default=str(circuits.SIZINGS), help="folder of the block sizings (default: "
                         f"{circuits.SIZINGS})")
     parser.add_argument("--work", default="build/periphery", help="trial folders (default: build/periphery)")
+    parser.add_argument("--cores", type=int, default=1, help="ngspice runs at once, one thread each (default: 1)")
 
 
 def main(args):
@@ -329,7 +363,8 @@ def main(args):
     command = "llatrit periphery" + f" --settings {args.settings}" * (args.settings != SETTINGS)
     for target in settings.targets:
         progress(f"periphery: sizing {target.block} on the {target.bench} bench")
-        sizes, trials = search(target, settings, Path(args.work) / target.block, current, corner_tables, progress)
+        sizes, trials = search(target, settings, Path(args.work) / target.block, current, corner_tables, progress,
+                               cores=args.cores)
         current[target.block] = sizes
         results.append((target, sizes, trials))
     for name, sizes in current.items():

@@ -162,15 +162,17 @@ class Rows:
         self.arrange(placed, breaks)
 
     @classmethod
-    def of(cls, columns, breaks):
+    def of(cls, columns, breaks, gaps=None):
         """Rows of columns of Placed devices, as arrange takes them."""
         rows = cls.__new__(cls)
-        rows.arrange(columns, breaks)
+        rows.arrange(columns, breaks, gaps)
         return rows
 
-    def arrange(self, columns, breaks):
+    def arrange(self, columns, breaks, gaps=None):
         """The strips of columns of Placed devices, [p, n] each, either of which may be None where its row has no
-        device in that column, with a diffusion break after each column of breaks."""
+        device in that column, with a diffusion break after each column of breaks. gaps widens some of the
+        breaks, {column: extra width}, for a tap strip between them."""
+        gaps = gaps or {}
         self.devices = {}
         self.columns = []
         self.strips = [0.0]
@@ -185,7 +187,7 @@ class Rows:
             if not pair:
                 raise PlanError(f"column {index} holds no device")
             if index and index - 1 in self.breaks:
-                x = on_grid(x + BREAK)
+                x = on_grid(x + BREAK + gaps.get(index - 1, 0.0))
                 self.strips.append(x)
             span = max(device.span for device in pair)
             gate = on_grid(x + CONTACT / 2 + max(self.space(device, "left") for device in pair))
@@ -316,9 +318,10 @@ def placed_shapes(drawing, instance, layers):
             drawing.box(layer, Box(left, bottom, right, top))
 
 
-def draw_devices(drawing, rows, place):
+def draw_devices(drawing, rows, place, apart=()):
     """Each device from the mos template, sharing its end strips with its neighbours; the implants, well and thick
-    oxide over both rows. A shared strip carries the contacts of the wider of its two devices."""
+    oxide over both rows. A shared strip carries the contacts of the wider of its two devices. The p row's implant
+    stops on either side of each x of apart, where a tap strip stands between the devices."""
     library, _ = templates.load()
     activs = []
     drawn = {}  # {(row, strip): width} of the device that draws the strip's contacts
@@ -357,11 +360,13 @@ def draw_devices(drawing, rows, place):
         metal[(row, strip)] = (place.p_bottom, on_grid(place.p_bottom + width)) if row == 0 else (on_grid(-width), 0.0)
 
     # p row implant and well, thick oxide over both rows
-    p_activ = [box for device, box in activs if device.row == 0]
-    if p_activ:
-        left, right = min(box.left for box in p_activ), max(box.right for box in p_activ)
-        drawing.box("pSD", Box(on_grid(left - PMOS_IMPLANT_OVER_ACTIV), on_grid(place.p_bottom - PMOS_IMPLANT_OVER_GATE),
-                               on_grid(right + PMOS_IMPLANT_OVER_ACTIV), on_grid(place.p_top + PMOS_IMPLANT_OVER_GATE)))
+    cuts = sorted(apart)
+    for low, high in zip([-math.inf, *cuts], [*cuts, math.inf]):
+        p_activ = [box for device, box in activs if device.row == 0 and low < box.center_x < high]
+        if p_activ:
+            left, right = min(box.left for box in p_activ), max(box.right for box in p_activ)
+            drawing.box("pSD", Box(on_grid(left - PMOS_IMPLANT_OVER_ACTIV), on_grid(place.p_bottom - PMOS_IMPLANT_OVER_GATE),
+                                   on_grid(right + PMOS_IMPLANT_OVER_ACTIV), on_grid(place.p_top + PMOS_IMPLANT_OVER_GATE)))
     every = [box for _, box in activs]
     left, right = min(box.left for box in every), max(box.right for box in every)
     drawing.box("ThickGateOx", Box(on_grid(left - OXIDE_OVER_ACTIV),
@@ -537,10 +542,10 @@ def plan_tile(chosen, name="trit_tile", access=True):
     return drawing, pitch, place
 
 
-def plan_strip(place, pitch, name="trit_tap", access=True):
+def plan_strip(place, pitch, name="trit_tap", access=True, vss_line=True):
     """A tap strip between the bitline edges of two tiles: an n-well tie under VDD and a substrate tie over VSS,
-    inside the thick oxide, with the rails and the Metal3 lines across it and a Metal2 VSS line along it.
-    Returns (drawing, pitch)."""
+    inside the thick oxide, with the rails and the Metal3 lines across it and, unless vss_line is False, a Metal2
+    VSS line along it. Returns (drawing, pitch)."""
     library, _ = templates.load()
     drawing = Drawing(name)
     box = Box(0.0, pitch.bottom, STRIP_WIDTH, pitch.top)
@@ -578,8 +583,9 @@ def plan_strip(place, pitch, name="trit_tap", access=True):
 
     # VSS on Metal2 across the VDD rail, which joins the VSS rails of a column of strips by metal, not only
     # through the substrate
-    vertical(drawing, "Metal2", STRIP_WIDTH / 2, box.bottom, box.top, METAL2_HALF)
-    via1(drawing, STRIP_WIDTH / 2, box.bottom)
+    if vss_line:
+        vertical(drawing, "Metal2", STRIP_WIDTH / 2, box.bottom, box.top, METAL2_HALF)
+        via1(drawing, STRIP_WIDTH / 2, box.bottom)
     return drawing, box
 
 

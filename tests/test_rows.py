@@ -30,6 +30,25 @@ TILE_HASHES = {
     "trit_tiling": "2d89ad29478712e991e345d3873924fd6e82c673377a76c5355281c99534078d",
 }
 
+# sha256 of each sample cell's boxes and labels as the one-layer planner drew them, before Metal3 tracks, inner
+# tap strips and landing ports; a cell that plans on Metal2 alone plans to the same shapes
+SAMPLE_HASHES = {
+    "inverter": "2cda26f8e54b5518f4d71570f9e588307b1ba5a674934a3c6bebe0f32a4d163d",
+    "nor2": "43caedb2fdc91684421f87ed505ff2099dea257f410c956d350656ce69b4e477",
+    "nor3": "ffc29226b6692c505dabd892096307de881720c329ea443192232107085b6a9e",
+    "nand2": "015575530ed65a5aed3056b836fc250430b4937697feaee3275412635fcd7189",
+    "tgate": "8779e9fb4e6946cf48b06401e27f610fc77348977d041d9411f55fa14034713d",
+    "inverter3": "bcaecb3ef9f642595ac7efcb42a8032f3ab48da5d6d8ce420c8a1c527d12021c",
+    "shifter": "82333196d889573d3aba54d78f963f9b29d5c3b29369218b414cfc8fe7a6ad1f",
+    "chain": "f30b7116f98990665392739bc81a2ee6ba208677fda7c3c644827625211d80a0",
+    "select": "32c6683afa1ca56cba5d48e48f339440d323b4000fce48e339e340bad3875e9f",
+}
+
+
+def digest(drawing):
+    shapes = sorted((layer, box.left, box.bottom, box.right, box.top) for layer, box in drawing.shapes)
+    return hashlib.sha256(repr((shapes, sorted(drawing.labels))).encode()).hexdigest()
+
 
 @pytest.fixture(scope="module")
 def cells():
@@ -179,9 +198,13 @@ def test_the_tile_draws_as_it_did():
                 "trit_tile_block": dense.plan_block(chosen)[0],
                 "trit_tiling": dense.plan_block(chosen, 9, 9, "trit_tiling")[0]}
     for name, drawing in drawings.items():
-        shapes = sorted((layer, box.left, box.bottom, box.right, box.top) for layer, box in drawing.shapes)
-        digest = hashlib.sha256(repr((shapes, sorted(drawing.labels))).encode()).hexdigest()
-        assert digest == TILE_HASHES[name], name
+        assert digest(drawing) == TILE_HASHES[name], name
+
+
+def test_the_sample_cells_draw_as_they_did(plans):
+    assert set(plans) == set(SAMPLE_HASHES)
+    for name, plan in plans.items():
+        assert digest(plan.drawing) == SAMPLE_HASHES[name], name
 
 
 def inverter(index, a, y, w=0.6):

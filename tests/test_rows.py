@@ -17,9 +17,10 @@ from llatrit.floorplan import Box, PlanError
 CELLS = "tests/cases/rows_cells.toml"
 RAILS = {"VDD": Port("rail"), "VSS": Port("rail")}
 # same-layer spaces between shapes of different nets, and via and contact spaces between any two
-SPACES = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "GatPoly": 0.18}
-CUT_SPACES = {"Cont": 0.18, "Via1": 0.22, "Via2": 0.22}
-JOINS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Cont": ("GatPoly", "Metal1")}
+SPACES = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "GatPoly": 0.18}
+CUT_SPACES = {"Cont": 0.18, "Via1": 0.22, "Via2": 0.22, "Via3": 0.22}
+JOINS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
+         "Cont": ("GatPoly", "Metal1")}
 # sha256 of sizing/sized.toml's trit_tile, trit_cell, trit_buffer, trit_tile_block and trit_tiling boxes and
 # labels, as drawn before the planner came; rows.py's changes to dense.py leave them as they were
 TILE_HASHES = {
@@ -249,15 +250,60 @@ def test_a_cell_needing_more_tracks_than_the_frame_is_refused_by_name():
     devices, order, ports = nested(8)
     words = r"nested8: (\d+) nets cross .*A0, A1, A2, A3, A4, A5, A6, A7.* holds 7 Metal2 tracks"
     with pytest.raises(PlanError, match=words):
-        rows.plan("nested8", devices, order, ports, None)
+        rows.plan("nested8", devices, order, ports, None, metal3=False)
 
 
-def test_an_unplaceable_pair_of_columns_names_its_nets():
+@pytest.mark.parametrize("count", [7, 8, 11, 14])
+def test_nets_beyond_the_metal2_tracks_take_metal3_tracks(count):
+    devices, order, ports = nested(count)
+    plan = rows.plan_cell(f"nested{count}", devices, order, ports, None)
+    spaced(plan)
+    assert len(plan.on("Metal3")) == count - 7
+    assert set(plan.on("Metal2")) | set(plan.on("Metal3")) == {f"A{index}" for index in range(count)}
+    # a Metal3 net's pads block its slot's Metal2 only near its vias: an inner net shares the slot on Metal2
+    for net in plan.on("Metal3"):
+        assert [other for other in plan.on("Metal2") if plan.tracks[other] == plan.tracks[net]], net
+    assert sum(1 for layer, _ in plan.drawing.shapes if layer == "Via2") == 2 * (count - 7)
+
+
+def test_a_cell_needing_more_tracks_than_both_layers_is_refused_by_name():
+    devices, order, ports = nested(15)
+    words = r"nested15: 15 nets cross .*A0, A1, A10.* holds 7 Metal2 and 7 Metal3 tracks there"
+    with pytest.raises(PlanError, match=words):
+        rows.plan("nested15", devices, order, ports, None)
+
+
+@pytest.mark.parametrize("count, refused", [(12, False), (13, True)])
+def test_metal3_tracks_keep_clear_of_a_line_that_passes_through(count, refused):
+    # a line at 0.675 um passes between the slots at 0.435 and 0.845 um, too near either for a Metal3 track
+    devices, order, ports = nested(count)
+    ports["Z"] = Port("metal3", "both", 0.675)
+    if refused:
+        with pytest.raises(PlanError, match=r"13 nets cross .* holds 7 Metal2 and 5 Metal3 tracks there"):
+            rows.plan_cell("passed", devices, order, ports, None)
+        return
+    plan = rows.plan_cell("passed", devices, order, ports, None)
+    spaced(plan)
+    assert len(plan.on("Metal3")) == count - 7
+    assert not {plan.tracks[net] for net in plan.on("Metal3")} & {0.435, 0.845}
+
+
+def test_metal2_pads_merge_only_within_the_metal2_space():
+    block = Box(0.0, -1.0, 10.0, 2.0)
+    # pads 0.72 um long: 0.93 um apart they keep the 0.21 um space, 0.925 um apart they merge
+    assert rows.metal2_pads([2.0, 2.93], block) == [(1.64, 2.36), (2.57, 3.29)]
+    assert rows.metal2_pads([2.925, 2.0], block) == [(1.64, 3.285)]
+    # a pad at the edge stays half the Metal2 space inside it
+    assert rows.metal2_pads([0.2], block) == [(0.105, 0.825)]
+
+
+@pytest.mark.parametrize("metal3, layers", [(False, "Metal2"), (True, "Metal2 or Metal3")])
+def test_an_unplaceable_pair_of_columns_names_its_nets(metal3, layers):
     # an n gate tied to VDD across a split column, whose p gate's contact stands in the way
     devices = [Device("MP", "p", 0.6, 0.4, "Y", "A", "VDD"), Device("MN", "n", 0.3, 0.45, "Y", "VDD", "VSS")]
-    words = r"tied: A reaches no Metal2 track past the Metal1 of VDD from the n row at x = 0.415 um"
+    words = rf"tied: A reaches no {layers} track past the Metal1 of VDD from the n row at x = 0.415 um"
     with pytest.raises(PlanError, match=words):
-        rows.plan("tied", devices, [("MP", "MN")], {"A": Port(), "Y": Port(), **RAILS}, "left")
+        rows.plan("tied", devices, [("MP", "MN")], {"A": Port(), "Y": Port(), **RAILS}, "left", metal3=metal3)
 
 
 @pytest.mark.parametrize("change, words", [
@@ -272,6 +318,8 @@ def test_an_unplaceable_pair_of_columns_names_its_nets():
     ({"ports": {"A": Port("metal3", "right", 0.675), "Y": Port("metal3", "right", 0.9), **RAILS}},
      "closer than the track pitch"),
     ({"ports": {"A": Port("metal3", "right", 2.4), **RAILS}}, "outside the tracks' span"),
+    ({"ports": {"A": Port("metal3", "right", 0.225), "Z": Port("metal3", "both", 0.5), **RAILS}},
+     "A reaches no Metal2 or Metal3 track past the Metal3 line of Z at y = 0.500 um"),
     ({"tap": "right", "tile_edge": "right"}, "cannot abut a tile's shared"),
     ({"devices": [Device("MP", "p", 0.6, 0.35, "Y", "A", "VDD"), Device("MN", "n", 0.3, 0.45, "Y", "A", "VSS")]},
      "MP: l = 0.35 um is outside"),
@@ -435,11 +483,12 @@ def test_a_rail_in_the_other_row_is_turned_under_its_own_rail(source):
     spaced(plan)
 
 
-def test_a_net_that_must_pass_both_over_and_under_another_is_refused():
-    # one track a net: n3 stands under n2 at one strip and over it at one split gate
+@pytest.mark.parametrize("metal3, kinds", [(False, "Metal1 and Metal2"), (True, "Metal1, Metal2 and Metal3")])
+def test_a_net_that_must_pass_both_over_and_under_another_is_refused(metal3, kinds):
+    # one track a net: n3 stands under n2 at one strip and over it at one split gate, on either layer
     devices = [Device("M0", "p", 1.8, 0.5, "n2", "n3", "VSS", 3), Device("M1", "n", 0.4, 0.45, "n3", "n2", "VSS"),
                Device("M2", "p", 0.5, 0.4, "n3", "n1", "VDD"), Device("M3", "n", 1.8, 0.45, "n0", "n3", "VSS", 3)]
     order = [("M2", "M3"), ("M0", "M3"), ("M0", "M3"), ("M0", "M1")]
-    with pytest.raises(PlanError, match="crossed: no two tracks for n(2|3) and n(2|3) keep their Metal1 and Metal2 "
-                                        "apart"):
-        rows.plan("crossed", devices, order, {"n1": Port(), "n2": Port(), "n3": Port(), **RAILS}, "left")
+    with pytest.raises(PlanError, match=f"crossed: no two tracks for n(2|3) and n(2|3) keep their {kinds} apart"):
+        rows.plan("crossed", devices, order, {"n1": Port(), "n2": Port(), "n3": Port(), **RAILS}, "left",
+                  metal3=metal3)

@@ -38,6 +38,8 @@ TRACK_END = dense.VIA_METAL2[0]  # Metal2 beyond a track's last via
 EDGE_SPACE = SPACING["M2.b"] / 2  # Metal2 kept from a cell's edge, half the space to a neighbour's
 # steps of the track search before it gives up
 SEARCH_STEPS = 200000
+# the layers of the tracks, in the order the search takes them
+METAL2, METAL3 = "Metal2", "Metal3"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -478,15 +480,29 @@ def density(spans):
     return best
 
 
-def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame):
-    """{net: track y} for the routed nets. A net may take a track where, at each x that it shares with another
-    net's column, the two columns stay M1.b apart, and where no other net's span on that track comes within the
-    Metal2 space. The search takes the net with the fewest tracks left first, and each net's tracks in order of
-    the Metal1 they add."""
+def near(first, second, space=SPACING["M2.b"]):
+    """Whether two (left, right) spans on one track come within the space of each other."""
+    return first[0] < second[1] + space - 1e-9 and second[0] < first[1] + space - 1e-9
+
+
+def clash(taken, other):
+    """Whether two nets' Metal2 and Metal3 on one track, each (metal2 spans, metal3 spans), come within the space of
+    each other on either layer."""
+    return any(near(first, second) for layer in (0, 1) for first in taken[layer] for second in other[layer])
+
+
+def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, occupy, layers=(METAL2,), lines=()):
+    """{net: (y, layer)}, a track for each routed net. A net may take a track where, at each x that it shares with
+    another net's column, the two columns stay M1.b apart, and where the Metal2 and Metal3 that it takes there,
+    occupy(net, y, layer) as (metal2 spans, metal3 spans), keep their spaces from every other net's on that track
+    and from the fixed Metal3 lines (boxes). The search takes the net with the fewest tracks left first, and
+    each net's tracks in order of layers, then of the Metal1 they add."""
+    held = " and ".join(f"{len(levels)} {layer}" for layer in layers)
+    kinds = "Metal1 and Metal2" if layers == (METAL2,) else "Metal1, Metal2 and Metal3"
     domains = {}
     pairs = []  # (top item, bottom item) of two routed nets at one x
     for net in routed:
-        domains[net] = [anchored[net]] if net in anchored else list(levels)
+        domains[net] = [(y, layer) for layer in layers for y in ([anchored[net]] if net in anchored else levels)]
     blockers = {net: [] for net in domains}
     for top, bottom in sites:
         top_routed, bottom_routed = top.net in domains, bottom.net in domains
@@ -494,42 +510,69 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame):
             pairs.append((top, bottom))
         elif top_routed or bottom_routed:
             net, other, row = (top.net, bottom.net, "n") if top_routed else (bottom.net, top.net, "p")
-            kept = [y for y in domains[net] if (apart(top, y, bottom, fixed[other], frame) if top_routed
-                                                 else apart(top, fixed[other], bottom, y, frame))]
+            kept = [(y, layer) for y, layer in domains[net]
+                    if (apart(top, y, bottom, fixed[other], frame) if top_routed
+                        else apart(top, fixed[other], bottom, y, frame))]
             if len(kept) < len(domains[net]):
-                blockers[net].append(f"{other} from the {row} row at x = {top.x:.3f} um")
+                blockers[net].append(f"the Metal1 of {other} from the {row} row at x = {top.x:.3f} um")
             domains[net] = kept
         elif not apart(top, fixed[top.net], bottom, fixed[bottom.net], frame):
             raise PlanError(f"{name}: at x = {top.x:.3f} um the Metal1 of {top.net} from the p row and of "
                             f"{bottom.net} from the n row would meet")
+    for net in domains:
+        kept = []
+        for y, layer in domains[net]:
+            boxes = [Box(left, on_grid(y - dense.METAL3_HALF), right, on_grid(y + dense.METAL3_HALF))
+                     for left, right in occupy(net, y, layer)[1]]
+            hit = [(line_net, line) for line_net, line in lines
+                   if any(distance(box, line) < SPACING["M2.b"] - 1e-9 for box in boxes)]
+            if hit:
+                blockers[net] += [f"the Metal3 line of {line_net} at y = {line.center_y:.3f} um"
+                                  for line_net, line in hit]
+            else:
+                kept.append((y, layer))
+        domains[net] = kept
     for net, domain in domains.items():
         if not domain:
-            raise PlanError(f"{name}: {net} reaches no Metal2 track past the Metal1 of "
-                            f"{', '.join(blockers[net])}")
+            raise PlanError(f"{name}: {net} reaches no {' or '.join(layers)} track past "
+                            f"{', '.join(dict.fromkeys(blockers[net]))}")
 
+    # the slots that a Metal3 track may take at the densest x, clear of the lines that pass through
     count, x, nets = density(spans)
-    if count > len(levels):
+    free = {layer: list(levels) for layer in layers}
+    if METAL3 in free and x is not None:
+        free[METAL3] = [y for y in levels if not any(
+            distance(Box(x, on_grid(y - dense.METAL3_HALF), x, on_grid(y + dense.METAL3_HALF)), line)
+            < SPACING["M2.b"] - 1e-9 for _, line in lines)]
+    if count > sum(len(ys) for ys in free.values()):
+        there = " and ".join(f"{len(ys)} {layer}" for layer, ys in free.items())
         raise PlanError(f"{name}: {count} nets cross x = {x:.3f} um ({', '.join(nets)}), but the frame holds "
-                        f"{len(levels)} Metal2 tracks")
+                        f"{there} tracks there")
 
     facing = {net: [] for net in domains}
     for top, bottom in pairs:
         facing[top.net].append((top, bottom))
         facing[bottom.net].append((top, bottom))
     net_items = {net: [item for item in items if item.net == net] for net in domains}
+    taken = {(net, choice): occupy(net, *choice) for net in domains for choice in domains[net]}
 
-    def near(net, other):
-        """Whether two nets' spans come within the Metal2 space, so that they cannot share a track."""
-        (left, right), (other_left, other_right) = spans[net], spans[other]
-        return left < other_right + SPACING["M2.b"] - 1e-9 and other_left < right + SPACING["M2.b"] - 1e-9
+    def crossing(net, other):
+        """Whether some track of each of two nets brings their Metal2 or Metal3 within the space."""
+        return any(y == other_y and clash(taken[(net, (y, layer))], taken[(other, (other_y, other_layer))])
+                   for y, layer in domains[net] for other_y, other_layer in domains[other])
 
-    neighbours = {net: {other for other in domains if other != net and near(net, other)} for net in domains}
+    # Nets whose spans meet are neighbours, as are those that a track's Metal3 or a Metal1 column brings together.
+    neighbours = {net: {other for other in domains if other != net and near(spans[net], spans[other])}
+                  for net in domains}
+    for net in domains:
+        neighbours[net] |= {other for other in domains if other != net and crossing(net, other)}
     for top, bottom in pairs:
         neighbours[top.net].add(bottom.net)
         neighbours[bottom.net].add(top.net)
 
-    def consistent(net, y, other, other_y):
-        if y == other_y and near(net, other):
+    def consistent(net, choice, other, other_choice):
+        (y, _), (other_y, _) = choice, other_choice
+        if y == other_y and clash(taken[(net, choice)], taken[(other, other_choice)]):
             return False
         for top, bottom in facing[net]:
             if other in (top.net, bottom.net):
@@ -542,10 +585,11 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame):
     queue = [(net, other) for net in domains for other in neighbours[net]]
     while queue:
         net, other = queue.pop()
-        kept = [y for y in domains[net] if any(consistent(net, y, other, other_y) for other_y in domains[other])]
+        kept = [choice for choice in domains[net]
+                if any(consistent(net, choice, other, other_choice) for other_choice in domains[other])]
         if len(kept) < len(domains[net]):
             if not kept:
-                raise PlanError(f"{name}: no two tracks for {net} and {other} keep their Metal1 and Metal2 apart")
+                raise PlanError(f"{name}: no two tracks for {net} and {other} keep their {kinds} apart")
             domains[net] = kept
             queue += [(third, net) for third in neighbours[net] if third != other]
 
@@ -553,8 +597,23 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame):
         """The Metal1 that the net's columns take to reach y."""
         return sum(top - bottom for bottom, top in (reach(item, y, frame) for item in net_items[net]))
 
+    # Where Metal2 runs out, the longest of the nets at the densest x try Metal3 first: their vias lie far apart,
+    # which leaves the Metal2 between them to the shorter nets. Any that Metal2 can take afterwards moves back.
+    order = {net: layers for net in domains}
+    excess = count - len(levels)
+    if len(layers) > 1 and excess > 0:
+        for net in sorted(nets, key=lambda net: (spans[net][0] - spans[net][1], net))[:excess]:
+            order[net] = layers[::-1]
+
+    def preference(net, choice):
+        return order[net].index(choice[1]), added(net, choice[0]), choice[0]
+
     chosen = {}
     steps = 0
+
+    def allowed(net):
+        return [choice for choice in domains[net]
+                if all(consistent(net, choice, other, chosen[other]) for other in neighbours[net] if other in chosen)]
 
     def search(group):
         """A track for each net of a group, the net with the fewest tracks left first."""
@@ -566,12 +625,10 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame):
         left = [net for net in group if net not in chosen]
         if not left:
             return True
-        options = {net: [y for y in domains[net]
-                         if all(consistent(net, y, other, chosen[other]) for other in neighbours[net] if other in chosen)]
-                   for net in left}
+        options = {net: allowed(net) for net in left}
         net = min(left, key=lambda net: (len(options[net]), spans[net][0], net))
-        for y in sorted(options[net], key=lambda y: (added(net, y), y)):
-            chosen[net] = y
+        for choice in sorted(options[net], key=lambda choice: preference(net, choice)):
+            chosen[net] = choice
             if search(group):
                 return True
             del chosen[net]
@@ -591,8 +648,15 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame):
                 group.append(net)
                 stack += sorted(neighbours[net] - seen)
         if not search(group):
-            raise PlanError(f"{name}: no choice of the frame's {len(levels)} Metal2 tracks keeps apart the Metal1 "
-                            f"and Metal2 of {', '.join(sorted(group))}")
+            raise PlanError(f"{name}: no choice of the frame's {held} tracks keeps apart the {kinds} of "
+                            f"{', '.join(sorted(group))}")
+
+    # a net left on Metal3 moves to Metal2 where the tracks chosen around it allow
+    for net in sorted(chosen, key=lambda net: spans[net][0]):
+        if chosen[net][1] != METAL2:
+            before = chosen.pop(net)
+            better = [choice for choice in allowed(net) if choice[1] == METAL2]
+            chosen[net] = min(better, key=lambda choice: preference(net, choice)) if better else before
     return dict(chosen)
 
 
@@ -600,8 +664,9 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame):
 
 @dataclasses.dataclass
 class Plan:
-    """A planned cell: its drawing and pitch (with its tap strip, if any), the block's own pitch without the strip,
-    the rows, each routed net's track, and the terminals: (net, layer, x, y) of each strip, gate and rail."""
+    """A planned cell: its drawing and pitch (with its tap strips, if any), the block's own pitch without the end
+    strips, the rows, each routed net's track y and layer, the slots' y, and the terminals: (net, layer, x, y) of
+    each strip, gate and rail."""
 
     drawing: Drawing
     pitch: Box
@@ -610,20 +675,58 @@ class Plan:
     tracks: dict
     levels: list
     terminals: list
+    layers: dict = dataclasses.field(default_factory=dict)
+
+    def on(self, layer):
+        """The routed nets whose tracks run on the layer."""
+        return sorted(net for net, found in self.layers.items() if found == layer)
 
 
-def plan(name, devices, order, ports, tap=None, frame=None, tile_edge=None):
+def plan(name, devices, order, ports, tap=None, frame=None, tile_edge=None, metal3=True):
     """(drawing, pitch) of a cell; see plan_cell."""
-    found = plan_cell(name, devices, order, ports, tap, frame, tile_edge)
+    found = plan_cell(name, devices, order, ports, tap, frame, tile_edge, metal3)
     return found.drawing, found.pitch
 
 
-def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None):
+def metal2_pads(xs, block):
+    """(left, right) of the Metal2 under a Metal3 track: a pad at each via, grown to the Metal2 area rule, and
+    pads closer than the Metal2 space merged into one."""
+    pads = []
+    for x in sorted(xs):
+        left, right = interval([x], block)
+        if pads and left < pads[-1][1] + SPACING["M2.b"] - 1e-9:
+            pads[-1] = (min(pads[-1][0], left), max(pads[-1][1], right))
+        else:
+            pads.append((left, right))
+    return pads
+
+
+def edge_via(span, port):
+    """The x of a Metal3 port's Via2 on its Metal2 track: at the track's end nearest the edge."""
+    left, right = span
+    return on_grid(left + TRACK_END) if port.edge == "left" else on_grid(right - TRACK_END)
+
+
+def to_edges(ends, port, pitch):
+    """A Metal3 line's (left, right) carried to the port's edges, at least as long as the Metal3 area rule."""
+    left, right = ends
+    if port.edge in ("left", "both"):
+        left, right = pitch.left, max(right, on_grid(pitch.left + TRACK_LENGTH))
+    if port.edge in ("right", "both"):
+        left, right = min(left, on_grid(pitch.right - TRACK_LENGTH)), pitch.right
+    return left, right
+
+
+def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None, metal3=True):
     """A cell of devices (Device) in the row frame, by default the tile's (tile_frame). order lists the columns
     from left to right as (p device, n device) pairs, either None; a device of ng fingers names ng adjacent
     columns. ports is {net: Port}. tap puts a tap strip at the left or right end, or none. tile_edge names the
     edge, if any, that abuts the shared MID and VSS edge of a trit tile, whose strip reaches past its pitch: the
-    cell keeps a whole diffusion break from it there, not half of one. Returns a Plan."""
+    cell keeps a whole diffusion break from it there, not half of one.
+
+    Each routed net takes a Metal2 track. Where no choice of Metal2 tracks fits, and metal3 is set, a net may
+    take a Metal3 track on one of the same slots instead, reached at each of its places through a Via1, a
+    Metal2 pad and a Via2; the search then takes Metal2 first. Returns a Plan."""
     frame = frame or tile_frame()
     place = frame.place
     word("a cell name", name)
@@ -647,6 +750,11 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None)
     if tap is not None and block.width > dense.strip_reach() + 1e-9:
         raise PlanError(f"{name}: the cell is {block.width:.3f} um wide, beyond the {dense.strip_reach():.3f} um "
                         f"that one tap strip serves (LU.a, LU.b)")
+    pitch = block
+    if tap is not None:
+        strip_x = block.right if tap == "right" else on_grid(block.left - dense.STRIP_WIDTH)
+        pitch = Box(min(block.left, strip_x), block.bottom, max(block.right, on_grid(strip_x + dense.STRIP_WIDTH)),
+                    block.top)
 
     # nets: the rails, those that join two places or are ports (on tracks), and the rest (alone)
     items = items_of(rows, owner, metal, frame)
@@ -667,7 +775,32 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None)
             top, bottom = sorted(here, key=lambda item: item.side != "p")
             if top.net != bottom.net:
                 sites.append((top, bottom))
-    chosen = assign(name, routed, spans, levels, items, sites, fixed, anchored, frame)
+    # lines that pass through, joining no device
+    lines = [(net, Box(pitch.left, on_grid(port.y - dense.METAL3_HALF), pitch.right,
+                       on_grid(port.y + dense.METAL3_HALF)))
+             for net, port in ports.items() if port.on == "metal3" and net not in places]
+
+    @functools.cache
+    def occupy(net, y, layer):
+        """(metal2 spans, metal3 spans) of a net's track at y on the layer: a Metal2 track and, for a Metal3 port,
+        the line from its Via2 to the edge; or a Metal3 track, carried to a port's edge, over Metal2 pads."""
+        port = ports.get(net)
+        edge = port is not None and port.on == "metal3"
+        if layer == METAL2:
+            metal3 = [to_edges((on_grid(edge_via(spans[net], port) - dense.VIA_METAL3[0]),
+                                on_grid(edge_via(spans[net], port) + dense.VIA_METAL3[0])), port, pitch)] if edge else []
+            return (spans[net],), tuple(metal3)
+        return tuple(metal2_pads(places[net], block)), (to_edges(spans[net], port, pitch) if edge else spans[net],)
+
+    arguments = (name, routed, spans, levels, items, sites, fixed, anchored, frame, occupy)
+    try:
+        routes = assign(*arguments, (METAL2,), lines)
+    except PlanError:
+        if not metal3:
+            raise
+        routes = assign(*arguments, (METAL2, METAL3), lines)
+    chosen = {net: y for net, (y, _) in routes.items()}
+    layers = {net: layer for net, (_, layer) in routes.items()}
     target = {**fixed, **chosen}
 
     # gates: poly from each row to its contact, a column's two gates on one net straight across the gap
@@ -698,7 +831,8 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None)
         elif item.side == "both" or (bottom, top) != tuple(item.base):
             drawing.box("Metal1", Box(on_grid(item.x - STRIP_HALF), bottom, on_grid(item.x + STRIP_HALF), top))
 
-    # Via1 onto each track, a Metal1 bar instead where the last via stands closer than V1.b allows
+    # Via1 onto each track, a Metal1 bar instead where the last via stands closer than V1.b allows, with a Via2
+    # on each Via1 of a Metal3 track
     for net, y in chosen.items():
         kept = None
         for x in sorted(places[net]):
@@ -707,9 +841,15 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None)
                                           on_grid(y + VIA_PAD[1])))
                 continue
             dense.via1(drawing, x, y, VIA_PAD)
+            if layers[net] == METAL3:
+                dense.square(drawing, "Via2", x, y, dense.VIA2_SIZE)
             kept = x
-        left, right = spans[net]
-        drawing.box("Metal2", Box(left, on_grid(y - dense.METAL2_HALF), right, on_grid(y + dense.METAL2_HALF)))
+        metal2, metal3_spans = occupy(net, y, layers[net])
+        for left, right in metal2:
+            drawing.box("Metal2", Box(left, on_grid(y - dense.METAL2_HALF), right, on_grid(y + dense.METAL2_HALF)))
+        if layers[net] == METAL3 and net not in anchored:
+            for left, right in metal3_spans:
+                drawing.box("Metal3", Box(left, on_grid(y - dense.METAL3_HALF), right, on_grid(y + dense.METAL3_HALF)))
 
     # Rails, well and oxide across the block. The oxide reaches the pitch's edges, where the devices' own stops
     # short of a tile edge, so that it merges with a neighbour's (TGO.e).
@@ -726,36 +866,24 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None)
                              on_grid(place.p_top + well)))
 
     # the tap strip
-    pitch = block
     if tap is not None:
         strip, strip_box = dense.plan_strip(place, block, f"{name}_tap", access=False)
-        x = block.right if tap == "right" else on_grid(block.left - strip_box.width)
-        dense.flatten(drawing, dense.Placement(strip, strip_box, x, block.bottom), labels=False)
-        pitch = Box(min(block.left, x), block.bottom, max(block.right, on_grid(x + strip_box.width)), block.top)
+        dense.flatten(drawing, dense.Placement(strip, strip_box, strip_x, block.bottom), labels=False)
 
-    # Metal3 lines from a Via2 at the track's end to the edge, or across for a line that passes through
-    lines = []
+    # Metal3 lines to the edge: from a Via2 at a Metal2 track's end, a Metal3 track carried on, or across for a
+    # line that passes through
     for net, port in ports.items():
         if port.on == "rail":
             rail = place.vdd_rail if net == "VDD" else place.vss_rail
             drawing.label("Metal1", net, block.center_x, on_grid(sum(rail) / 2))
         elif port.on == "track":
-            left, right = spans[net]
-            drawing.label("Metal2", net, on_grid((left + right) / 2), chosen[net])
-        elif net not in chosen:
-            lines.append((net, Box(pitch.left, on_grid(port.y - dense.METAL3_HALF), pitch.right,
-                                   on_grid(port.y + dense.METAL3_HALF))))
-        else:
-            # a Via2 at the track's end nearest the edge, and the line at least as long as the Metal3 area rule
-            left, right = spans[net]
-            x = on_grid(left + TRACK_END) if port.edge == "left" else on_grid(right - TRACK_END)
-            dense.via2(drawing, x, port.y)
-            ends = [on_grid(x - dense.VIA_METAL3[0]), on_grid(x + dense.VIA_METAL3[0])]
-            if port.edge in ("left", "both"):
-                ends = [pitch.left, max(ends[1], on_grid(pitch.left + TRACK_LENGTH))]
-            if port.edge in ("right", "both"):
-                ends = [min(ends[0], on_grid(pitch.right - TRACK_LENGTH)), pitch.right]
-            lines.append((net, Box(ends[0], on_grid(port.y - dense.METAL3_HALF), ends[1],
+            left, right = occupy(net, chosen[net], layers[net])[layers[net] == METAL3][0]
+            drawing.label(layers[net], net, on_grid((left + right) / 2), chosen[net])
+        elif net in chosen:
+            if layers[net] == METAL2:
+                dense.via2(drawing, edge_via(spans[net], port), port.y)
+            left, right = occupy(net, chosen[net], layers[net])[1][0]
+            lines.append((net, Box(left, on_grid(port.y - dense.METAL3_HALF), right,
                                    on_grid(port.y + dense.METAL3_HALF))))
     for index, (net, box) in enumerate(lines):
         for other_net, other in lines[index + 1:]:
@@ -778,7 +906,7 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None)
                           on_grid(middle)))
     for net, rail in (("VDD", place.vdd_rail), ("VSS", place.vss_rail)):
         terminals.append((net, "Metal1", block.center_x, on_grid(sum(rail) / 2)))
-    return Plan(drawing, pitch, block, rows, chosen, levels, terminals)
+    return Plan(drawing, pitch, block, rows, chosen, levels, terminals, layers)
 
 
 def distance(box, other):

@@ -12,7 +12,7 @@ import pytest
 from llatrit import dense, sizing
 from llatrit.blocks import rows
 from llatrit.blocks.rows import Device, Port
-from llatrit.floorplan import Box, PlanError
+from llatrit.floorplan import Box, PlanError, on_grid
 
 CELLS = "tests/cases/rows_cells.toml"
 RAILS = {"VDD": Port("rail"), "VSS": Port("rail")}
@@ -321,6 +321,8 @@ def test_an_unplaceable_pair_of_columns_names_its_nets(metal3, layers):
     ({"ports": {"A": Port("metal3", "right", 0.225), "Z": Port("metal3", "both", 0.5), **RAILS}},
      "A reaches no Metal2 or Metal3 track past the Metal3 line of Z at y = 0.500 um"),
     ({"tap": "right", "tile_edge": "right"}, "cannot abut a tile's shared"),
+    ({"tap": "both", "tile_edge": "left"}, "cannot abut a tile's shared"),
+    ({"tap": "middle"}, "tap is left, right, both or None"),
     ({"devices": [Device("MP", "p", 0.6, 0.35, "Y", "A", "VDD"), Device("MN", "n", 0.3, 0.45, "Y", "A", "VSS")]},
      "MP: l = 0.35 um is outside"),
     ({"devices": [Device("MP", "p", 0.603, 0.4, "Y", "A", "VDD"), Device("MN", "n", 0.3, 0.45, "Y", "A", "VSS")]},
@@ -342,20 +344,70 @@ def test_a_garbled_cell_is_refused(change, words):
         rows.plan("garbled", cell["devices"], cell["order"], cell["ports"], cell["tap"], tile_edge=cell["tile_edge"])
 
 
-@pytest.mark.parametrize("count, refused", [(18, False), (19, True)])
-def test_a_cell_too_wide_for_its_tap_strip_is_refused(count, refused):
-    # 18 inverters are 19.53 um wide, 19 are 20.87 um
+def within_reach(plan):
+    """Whether every part of every Activ lies within LU.a and LU.b of a tap strip, as dense.strip_reach() counts
+    them for a row of tiles: from the strip's edge to EDGE - STRIP_HALF short of the far edge of the run."""
+    reach = dense.strip_reach() - (dense.EDGE - dense.STRIP_HALF)
+    for device in plan.rows.devices.values():
+        first = plan.rows.strips[device.left] - dense.STRIP_HALF
+        last = plan.rows.strips[device.right] + dense.STRIP_HALF
+        covered = sorted((strip.left - reach, strip.right + reach) for strip in plan.strips)
+        point = first
+        for low, high in covered:
+            if low <= point + 1e-9:
+                point = max(point, high)
+        assert point >= last - 1e-9, device.name
+
+
+@pytest.mark.parametrize("count, inner", [(18, 0), (19, 1), (54, 1), (55, 2)])
+def test_a_cell_too_wide_for_its_tap_strip_gets_strips_inside(count, inner):
+    # 18 inverters are 19.53 um wide, 19 are 20.87 um; beyond that each strip serves about 20 um either side, so
+    # that 54 inverters, 59.10 um wide, take one inner strip and 55 two
     devices, order = [], []
     for index in range(count):
         devices += inverter(index, "A", f"Y{index}")
         order.append((f"P{index}", f"N{index}"))
     ports = {"A": Port(), **RAILS}
-    rows.plan("long", devices, order, ports, None)
+    assert rows.plan_cell("long", devices, order, ports, None).strips == []
+    plan = rows.plan_cell("long", devices, order, ports, "left")
+    assert len(plan.strips) == 1 + inner
+    assert plan.strips[0].right == plan.block.left
+    within_reach(plan)
+    spaced(plan)
+    # Inner strips stand in breaks and keep the tile's edge from both neighbours; the p implant stops at each.
+    for strip in plan.strips[1:]:
+        assert plan.block.left < strip.left and strip.right < plan.block.right
+        sides = [x for x in plan.rows.strips if strip.left - 1 < x < strip.right + 1]
+        assert sides == [on_grid(strip.left - dense.EDGE), on_grid(strip.right + dense.EDGE)]
+    implants = [box for layer, box in plan.drawing.shapes if layer == "pSD" and box.bottom > 0]
+    assert len(implants) == inner + 1
+
+
+def test_an_inner_strip_forces_a_break_where_none_stands():
+    # 25 inverters on one shared output, 22.28 um wide, break nowhere, so the strip forces a break
+    devices, order = [], []
+    for index in range(25):
+        devices += inverter(index, f"A{index}", "Y")
+        order.append((f"P{index}", f"N{index}"))
+    ports = {"Y": Port(), **RAILS}
+    assert rows.plan_cell("shared", devices, order, ports, None).rows.breaks == ()
+    plan = rows.plan_cell("shared", devices, order, ports, "right")
+    assert len(plan.rows.breaks) == 1 and len(plan.strips) == 2
+    within_reach(plan)
+    spaced(plan)
+
+
+@pytest.mark.parametrize("fingers, tap, refused", [(3, "both", False), (3, "left", True), (4, "both", True)])
+def test_a_device_too_long_for_strips_at_its_ends_is_refused(fingers, tap, refused):
+    # no strip stands inside a device: three 10 um fingers reach from strips at both ends, four do not
+    devices = [Device("M", "n", 0.3 * fingers, 10.0, "Y", "A", "VSS", fingers)]
+    order = [(None, "M")] * fingers
+    ports = {"A": Port(), "Y": Port(), **RAILS}
     if refused:
-        with pytest.raises(PlanError, match="beyond the 19.745 um that one tap strip serves"):
-            rows.plan("long", devices, order, ports, "left")
+        with pytest.raises(PlanError, match="long: no tap strips between its columns keep M within 19.640 um"):
+            rows.plan_cell("long", devices, order, ports, tap)
     else:
-        rows.plan("long", devices, order, ports, "left")
+        within_reach(rows.plan_cell("long", devices, order, ports, tap))
 
 
 @pytest.mark.parametrize("anchors, words", [((2.195,), None), ((2.2,), "outside the tracks' span"),

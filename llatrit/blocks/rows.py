@@ -20,6 +20,7 @@ from ..floorplan import GRID, SPACING, Box, Drawing, PlanError, floor_grid, on_g
 KINDS = {"n": (kit.NMOS, "VSS"), "p": (kit.PMOS, "VDD")}
 SUPPLIES = ("VDD", "VSS")
 EDGES = ("left", "right")
+TAPS = (None, *EDGES, "both")
 PORT_KINDS = ("track", "metal3", "rail")
 FRAME_SIZING = Path(__file__).resolve().parents[2] / "sizing" / "sized.toml"
 
@@ -365,6 +366,96 @@ def orient(devices, columns):
     return placed, breaks
 
 
+# tap strips
+
+# from a tap strip's edge to the far edge of the farthest Activ it serves: dense.strip_reach() is the width of a
+# row of tiles that one strip serves, whose last Activ stops EDGE - STRIP_HALF short of its edge
+STRIP_SERVES = dense.strip_reach() - (dense.EDGE - dense.STRIP_HALF)
+
+
+def served(runs, left, right):
+    """(missed, farthest): the devices with a part of their Activ that neither tap strip serves, the one whose
+    edge is at left and the one whose edge is at right (either may be None), and the farthest that any part of an
+    Activ lies from the nearer strip. runs is [(device, first x, last x)] of each finger's Activ."""
+    left = -math.inf if left is None else left
+    right = math.inf if right is None else right
+    missed, farthest = set(), 0.0
+    for device, first, last in runs:
+        # the part farthest from both strips
+        if math.isinf(left):
+            point = first
+        elif math.isinf(right):
+            point = last
+        else:
+            point = min(max((left + right) / 2, first), last)
+        far = min(point - left, right - point)
+        farthest = max(farthest, far)
+        if far > STRIP_SERVES + 1e-9:
+            missed.add(device)
+    return sorted(missed), farthest
+
+
+def cuts_of(columns):
+    """The columns after which a tap strip may stand: no device has fingers on both sides."""
+    return [index for index in range(len(columns) - 1)
+            if all(columns[index][row] is None or columns[index][row] != columns[index + 1][row] for row in (0, 1))]
+
+
+def arrange(name, devices, columns, tap):
+    """(placed, breaks, cuts): the devices oriented as orient does, and the columns after which an inner tap strip
+    stands in a break. A cell that the strips at its ends, tap, cannot serve gets the fewest inner strips that
+    serve every device, at column boundaries where both rows break if they can, else with a break forced there,
+    then with the least distance from a device to its nearer strip."""
+    placed, breaks = orient(devices, columns)
+    ends = (tap in ("left", "both"), tap in ("right", "both"))
+    whole = dense.Rows.of(placed, breaks)
+    runs = [[(device.name.split(".")[0], whole.strips[device.left] - dense.STRIP_HALF,
+              whole.strips[device.right] + dense.STRIP_HALF) for device in pair if device is not None]
+            for pair in whole.columns]
+
+    @functools.cache
+    def part(first, last):
+        """served() of columns first to last with strips beyond both ends, or at the cell's own ends as tap has
+        them. A break at each end moves the columns apart but not within themselves."""
+        left = min(whole.strips[device.left] for device in whole.columns[first] if device is not None)
+        right = max(whole.strips[device.right] for device in whole.columns[last] if device is not None)
+        return served([run for column in runs[first:last + 1] for run in column],
+                      on_grid(left - dense.EDGE) if ends[0] or first > 0 else None,
+                      on_grid(right + dense.EDGE) if ends[1] or last < len(columns) - 1 else None)
+
+    if tap is None or not part(0, len(columns) - 1)[0]:
+        return placed, breaks, ()
+
+    # best[first]: (strips, forced breaks, farthest, cut) of the columns from first on, with a strip before first
+    cuts = cuts_of(columns)
+    best = {}
+    for first in reversed([0, *(cut + 1 for cut in cuts)]):
+        options = []
+        missed, farthest = part(first, len(columns) - 1)
+        if not missed:
+            options.append((0, 0, farthest, None))
+        for cut in cuts:
+            if cut < first or cut + 1 not in best:
+                continue
+            missed, farthest = part(first, cut)
+            if not missed:
+                strips, forced, beyond, _ = best[cut + 1]
+                options.append((strips + 1, forced + (cut not in breaks), max(farthest, beyond), cut))
+        if options:
+            best[first] = min(options, key=lambda option: option[:3])
+    if 0 not in best:
+        starts = [0, *(cut + 1 for cut in cuts)]
+        missed = sorted({device for first, last in zip(starts, [*cuts, len(columns) - 1])
+                         for device in part(first, last)[0]})
+        raise PlanError(f"{name}: no tap strips between its columns keep {', '.join(missed)} within "
+                        f"{STRIP_SERVES:.3f} um of one (LU.a, LU.b)")
+
+    chosen, first = [], 0
+    while best[first][3] is not None:
+        chosen.append(best[first][3])
+        first = best[first][3] + 1
+    return placed, sorted({*breaks, *chosen}), tuple(chosen)
+
 # Metal1 columns
 
 @dataclasses.dataclass(frozen=True)
@@ -582,7 +673,7 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, oc
         return True
 
     # each net's tracks pruned to those that some track of every neighbour allows (arc consistency)
-    queue = [(net, other) for net in domains for other in neighbours[net]]
+    queue = [(net, other) for net in domains for other in sorted(neighbours[net])]
     while queue:
         net, other = queue.pop()
         kept = [choice for choice in domains[net]
@@ -591,7 +682,7 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, oc
             if not kept:
                 raise PlanError(f"{name}: no two tracks for {net} and {other} keep their {kinds} apart")
             domains[net] = kept
-            queue += [(third, net) for third in neighbours[net] if third != other]
+            queue += [(third, net) for third in sorted(neighbours[net]) if third != other]
 
     def added(net, y):
         """The Metal1 that the net's columns take to reach y."""
@@ -665,8 +756,8 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, oc
 @dataclasses.dataclass
 class Plan:
     """A planned cell: its drawing and pitch (with its tap strips, if any), the block's own pitch without the end
-    strips, the rows, each routed net's track y and layer, the slots' y, and the terminals: (net, layer, x, y) of
-    each strip, gate and rail."""
+    strips, the rows, each routed net's track y, the slots' y, the terminals: (net, layer, x, y) of each strip,
+    gate and rail, each routed net's layer, and the box of each tap strip."""
 
     drawing: Drawing
     pitch: Box
@@ -676,6 +767,7 @@ class Plan:
     levels: list
     terminals: list
     layers: dict = dataclasses.field(default_factory=dict)
+    strips: list = dataclasses.field(default_factory=list)
 
     def on(self, layer):
         """The routed nets whose tracks run on the layer."""
@@ -730,31 +822,30 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
     frame = frame or tile_frame()
     place = frame.place
     word("a cell name", name)
-    if tap not in (None, *EDGES) or tile_edge not in (None, *EDGES):
-        raise PlanError(f"{name}: tap and tile_edge are left, right or None, not {tap!r} and {tile_edge!r}")
-    if tap is not None and tap == tile_edge:
+    if tap not in TAPS or tile_edge not in (None, *EDGES):
+        raise PlanError(f"{name}: tap is left, right, both or None and tile_edge left, right or None, not {tap!r} "
+                        f"and {tile_edge!r}")
+    if tile_edge is not None and tap in (tile_edge, "both"):
         raise PlanError(f"{name}: a tap strip cannot abut a tile's shared MID and VSS edge; put it at the other end")
     devices = check_devices(name, devices, frame)
     columns = check_order(name, devices, order)
     ports = check_ports(name, devices, ports)
 
-    # devices
-    placed, breaks = orient(devices, columns)
-    rows = dense.Rows.of(placed, breaks)
+    # devices, with a tap strip in each widened break of cuts
+    placed, breaks, cuts = arrange(name, devices, columns, tap)
+    rows = dense.Rows.of(placed, breaks, {cut: dense.STRIP_WIDTH for cut in cuts})
     owner = {finger.name: devices[finger.name.split(".")[0]] for pair in placed for finger in pair
              if finger is not None}
+    inner = [on_grid(max(rows.strips[device.right] for device in rows.columns[cut] if device is not None)
+                     + dense.EDGE) for cut in cuts]
     drawing = Drawing(name)
-    activs, metal = dense.draw_devices(drawing, rows, place)
+    activs, metal = dense.draw_devices(drawing, rows, place, [on_grid(x + dense.STRIP_WIDTH / 2) for x in inner])
     margins = [dense.BREAK if tile_edge == edge else dense.EDGE for edge in EDGES]
     block = Box(on_grid(rows.strips[0] - margins[0]), frame.bottom, on_grid(rows.strips[-1] + margins[1]), frame.top)
-    if tap is not None and block.width > dense.strip_reach() + 1e-9:
-        raise PlanError(f"{name}: the cell is {block.width:.3f} um wide, beyond the {dense.strip_reach():.3f} um "
-                        f"that one tap strip serves (LU.a, LU.b)")
-    pitch = block
-    if tap is not None:
-        strip_x = block.right if tap == "right" else on_grid(block.left - dense.STRIP_WIDTH)
-        pitch = Box(min(block.left, strip_x), block.bottom, max(block.right, on_grid(strip_x + dense.STRIP_WIDTH)),
-                    block.top)
+    strip_xs = [*([on_grid(block.left - dense.STRIP_WIDTH)] if tap in ("left", "both") else []), *inner,
+                *([block.right] if tap in ("right", "both") else [])]
+    pitch = Box(min([block.left, *strip_xs]), block.bottom,
+                max([block.right, *(on_grid(x + dense.STRIP_WIDTH) for x in strip_xs)]), block.top)
 
     # nets: the rails, those that join two places or are ports (on tracks), and the rest (alone)
     items = items_of(rows, owner, metal, frame)
@@ -865,10 +956,10 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
                              on_grid(max(block.right, max(box.right for box in p_activ) + well)),
                              on_grid(place.p_top + well)))
 
-    # the tap strip
-    if tap is not None:
-        strip, strip_box = dense.plan_strip(place, block, f"{name}_tap", access=False)
-        dense.flatten(drawing, dense.Placement(strip, strip_box, strip_x, block.bottom), labels=False)
+    # Tap strips: those inside the cell draw no Metal2 VSS line, which would cut the tracks.
+    for x in strip_xs:
+        strip, strip_box = dense.plan_strip(place, block, f"{name}_tap", access=False, vss_line=x not in inner)
+        dense.flatten(drawing, dense.Placement(strip, strip_box, x, block.bottom), labels=False)
 
     # Metal3 lines to the edge: from a Via2 at a Metal2 track's end, a Metal3 track carried on, or across for a
     # line that passes through
@@ -906,7 +997,8 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
                           on_grid(middle)))
     for net, rail in (("VDD", place.vdd_rail), ("VSS", place.vss_rail)):
         terminals.append((net, "Metal1", block.center_x, on_grid(sum(rail) / 2)))
-    return Plan(drawing, pitch, block, rows, chosen, levels, terminals, layers)
+    strips = [Box(x, block.bottom, on_grid(x + dense.STRIP_WIDTH), block.top) for x in strip_xs]
+    return Plan(drawing, pitch, block, rows, chosen, levels, terminals, layers, strips)
 
 
 def distance(box, other):

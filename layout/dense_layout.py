@@ -18,6 +18,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Via2": (29, 0), "Metal3": (30, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1.label": (8, 25), "Metal2.label": (10, 25), "Metal3.label": (30, 25),
+    "Via3": (49, 0), "Metal4": (50, 0), "Metal4.label": (50, 25),
 }
 
 

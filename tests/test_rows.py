@@ -544,3 +544,97 @@ def test_a_net_that_must_pass_both_over_and_under_another_is_refused(metal3, kin
     with pytest.raises(PlanError, match=f"crossed: no two tracks for n(2|3) and n(2|3) keep their {kinds} apart"):
         rows.plan("crossed", devices, order, {"n1": Port(), "n2": Port(), "n3": Port(), **RAILS}, "left",
                   metal3=metal3)
+
+
+def landed(plan, stacks):
+    """The plan with the landing stacks of stacks, [(net, x)], drawn into a copy of its drawing, and each stack's
+    Metal4 labelled with its net, so that nets_of finds it on its net."""
+    drawing = dataclasses.replace(plan.drawing, shapes=list(plan.drawing.shapes), labels=list(plan.drawing.labels))
+    for net, x in stacks:
+        stack = plan.landing(net, x)
+        drawing.shapes += stack.shapes
+        metal4 = [box for layer, box in stack.shapes if layer == "Metal4"][0]
+        drawing.labels.append(("Metal4", net, metal4.center_x, metal4.center_y))
+    return dataclasses.replace(plan, drawing=drawing)
+
+
+def test_a_port_reach_covers_its_span_for_stacks_an_assembly_draws():
+    # eight nested nets, one on Metal3; four inner ones reach over the middle for Metal4 lines above the cell
+    devices, order, ports = nested(8)
+    reach = (7.0, 10.0)
+    for index in range(4, 8):
+        ports[f"A{index}"] = Port(reach=reach)
+    plan = rows.plan_cell("reached", devices, order, ports, "left")
+    origin = plan.pitch.left
+    for index in range(4, 8):
+        left, right = plan.spans[f"A{index}"]
+        assert left <= origin + reach[0] - rows.TRACK_END + 1e-9 and right >= origin + reach[1] + rows.TRACK_END - 1e-9
+    # two stacks on each, eight Metal4 lines 0.41 um apart from one end of the reach to the other
+    stacks = [(f"A{index}", on_grid(x)) for index in range(4, 8)
+              for x in (7.0 + 0.41 * (index - 4), 7.0 + 0.41 * (index - 4) + 1.64)]
+    final = landed(plan, stacks)
+    spaced(final)
+    assert sum(1 for layer, _ in final.drawing.shapes if layer == "Via3") == len(stacks)
+
+
+def test_ports_land_where_they_are_told():
+    devices, order, ports = nested(9)
+    ports["A8"] = Port(land=(8.0, 9.0))
+    ports["A0"] = Port(land=(12.0,))
+    plan = rows.plan_cell("landed", devices, order, ports, "left")
+    assert "A0" in plan.on("Metal3")
+    spaced(plan)
+    boxes, root, owner = nets_of(plan)
+    for net, xs in (("A8", (8.0, 9.0)), ("A0", (12.0,))):
+        for x in xs:
+            x = on_grid(plan.pitch.left + x)
+            assert owner[find(boxes, root, "Metal4", x, plan.tracks[net])] == net
+    vias = {layer: sum(1 for name, _ in plan.drawing.shapes if name == layer) for layer in ("Via2", "Via3")}
+    # two Via2 under A8's landings on Metal2 and two at each Metal3 net's ends
+    assert vias == {"Via2": 2 + 2 * 2, "Via3": 3}
+
+
+def test_a_reach_beyond_the_devices_widens_the_cell():
+    devices, order = inverter(0, "A", "Y"), [("P0", "N0")]
+    short = rows.plan_cell("short", devices, order, {"A": Port(), "Y": Port(), **RAILS}, "left")
+    wide = rows.plan_cell("wide", devices, order, {"A": Port(reach=(0.8, 3.0)), "Y": Port(), **RAILS}, "left")
+    assert short.pitch.width < 3.0
+    assert wide.pitch.right == pytest.approx(wide.pitch.left + 3.0 + rows.TRACK_END + rows.EDGE_SPACE)
+    spaced(landed(wide, [("A", 3.0)]))
+
+
+@pytest.mark.parametrize("ports, words", [
+    ({"A": Port(reach=(0.76, 3.0)), "Y": Port()}, None),
+    ({"A": Port(reach=(0.755, 3.0)), "Y": Port()}, "the port A reaches x = 0.755 um from the cell's left edge, short "
+                                                    "of 0.760 um"),
+    ({"A": Port(land=(1.0, 1.41)), "Y": Port()}, None),
+    ({"A": Port(land=(1.0, 1.405)), "Y": Port()}, "lands at x = 1 and 1.405 um, closer than the Via3 pitch"),
+    ({"A": Port(reach=(2.0, 1.0)), "Y": Port()}, "reach runs from left to right"),
+    ({"A": Port(reach=(1.0,)), "Y": Port()}, "reach is (left, right)"),
+    ({"A": Port(land=(1.0, 1.0031)), "Y": Port()}, "not on the 5 nm grid"),
+    ({"A": Port(), "Y": Port(), "VDD": Port("rail", land=(1.0,))}, "VDD has no track of its own"),
+    ({"A": Port(), "Y": Port(), "Z": Port("metal3", "both", 1.945, land=(1.0,))}, "Z has no track of its own"),
+    # A's and Y's Metal4 pads 0.405 um apart, on tracks 0.41 um apart
+    ({"A": Port(land=(1.0,)), "Y": Port(land=(1.405,))}, "the Metal4 landings of A at x = 1.000 um and of Y at "
+                                                          "x = 1.405 um come closer than the Metal4 space"),
+    ({"A": Port(land=(1.0,)), "Y": Port(land=(1.41,))}, None),
+])
+def test_landings_are_refused_past_their_limits(ports, words):
+    devices, order = inverter(0, "A", "Y"), [("P0", "N0")]
+    if words is None:
+        spaced(rows.plan_cell("landing", devices, order, {**RAILS, **ports}, "left"))
+        return
+    with pytest.raises(PlanError, match=re.escape(words)):
+        rows.plan_cell("landing", devices, order, {**RAILS, **ports}, "left")
+
+
+def test_a_cell_list_reads_reach_and_land(tmp_path):
+    path = tmp_path / "cells.toml"
+    text = open(CELLS).read().split("[nor2]")[0]
+    path.write_text(text.replace("ports = {A = {}, Y = {}", "ports = {A = {reach = [0.8, 2.0]}, Y = {land = [1.5]}"))
+    cell = rows.read_cells(path)["inverter"]
+    assert cell.ports["A"] == Port(reach=(0.8, 2.0)) and cell.ports["Y"] == Port(land=(1.5,))
+    spaced(cell.plan())
+    path.write_text(text.replace("ports = {A = {}", "ports = {A = {land = 1.5}"))
+    with pytest.raises(PlanError, match="reach is \\[left, right\\] and land a list of x"):
+        rows.read_cells(path)

@@ -31,8 +31,10 @@ STRIP_HALF = dense.STRIP_METAL_HALF
 CONTACT_REACH = dense.CONTACT / 2 + dense.METAL1_ENDCAP  # Metal1 beyond a gate contact's centre, in y
 GATE_LENGTH = snap(SPACING["M1.d"] / (2 * GATE_HALF))  # the shortest gate column, for the Metal1 area rule
 STRIP_LENGTH = snap(SPACING["M1.d"] / (2 * STRIP_HALF))
-VIA_SPACE = 0.22  # V1.b
+VIA_SPACE = 0.22  # V1.b, V2.b and V3.b
 VIA_PITCH = dense.VIA1_SIZE + VIA_SPACE
+VIA3_SIZE = 0.19
+METAL4_HALF = 0.10  # a Metal4 line as wide as M4.a, which encloses a Via3 by M4.c
 TRACK_PITCH = SPACING["M2.a"] + SPACING["M2.b"]
 TRACK_LENGTH = snap(SPACING["M2.d"] / SPACING["M2.a"])
 TRACK_END = dense.VIA_METAL2[0]  # Metal2 beyond a track's last via
@@ -79,12 +81,20 @@ class Device:
 
 @dataclasses.dataclass(frozen=True)
 class Port:
-    """Where a port is labelled: on its Metal2 track, on a Metal3 line at y across the left or right edge (or
-    both, for a line that only passes through), or on its rail (VDD and VSS)."""
+    """Where a port is labelled: on its track, on a Metal3 line at y across the left or right edge (or both, for a
+    line that only passes through), or on its rail (VDD and VSS).
+
+    A port on a track or a line may ask that its track reach a span, reach = (left, right), or the x of land,
+    each measured from the cell's left edge (its pitch's, tap strip included), so that a Metal4 line above the
+    cell can land on it through a Via3, a Metal3 pad and a Via2. The planner draws that stack at each x of land;
+    over a span it keeps the track's Metal3 free for a stack that an assembly draws (landing). A reach beyond the
+    devices widens the cell to the right."""
 
     on: str = "track"
     edge: str = None
     y: float = None
+    reach: tuple = None
+    land: tuple = ()
 
     def edges(self):
         return EDGES if self.edge == "both" else (self.edge,)
@@ -261,6 +271,23 @@ def check_ports(name, devices, ports):
                 raise PlanError(f"{name}: the Metal3 port {net} joins no device, so it must cross both edges")
         elif net not in used and net not in SUPPLIES:
             raise PlanError(f"{name}: the port {net} joins no device")
+        if port.reach is not None or port.land:
+            if port.on == "rail" or net not in used:
+                raise PlanError(f"{name}: the port {net} has no track of its own to reach or land on")
+            if port.reach is not None:
+                if not isinstance(port.reach, (tuple, list)) or len(port.reach) != 2:
+                    raise PlanError(f"{name}: the port {net}'s reach is (left, right), not {port.reach!r}")
+                left, right = (number(f"{name}: the port {net}'s reach", x) for x in port.reach)
+                if not 0 <= left < right:
+                    raise PlanError(f"{name}: the port {net}'s reach runs from left to right, from 0 on, not "
+                                    f"{left:g} to {right:g} um")
+            if not isinstance(port.land, (tuple, list)):
+                raise PlanError(f"{name}: the port {net} lands at a list of x, not {port.land!r}")
+            lands = sorted(number(f"{name}: the port {net}'s landing", x) for x in port.land)
+            for first, second in zip(lands, lands[1:]):
+                if second - first < VIA_PITCH - 1e-9:
+                    raise PlanError(f"{name}: the port {net} lands at x = {first:g} and {second:g} um, closer than "
+                                    f"the Via3 pitch, {VIA_PITCH:.2f} um")
         found[net] = port
     missing = [net for net in SUPPLIES if net not in found]
     if missing:
@@ -548,11 +575,16 @@ def items_of(rows, owner, metal, frame):
 
 def interval(xs, block):
     """A net's Metal2 from its first via to its last, grown to the Metal2 area rule inside the block."""
+    return stretch(xs, block.left, block.right)
+
+
+def stretch(xs, low, high):
+    """A line from its first via to its last, grown to the area rule, half the space inside low and high."""
     left, right = min(xs) - TRACK_END, max(xs) + TRACK_END
     short = TRACK_LENGTH - (right - left)
     if short > 1e-9:
         left, right = left - short / 2, right + short / 2
-        inside = (block.left + EDGE_SPACE, block.right - EDGE_SPACE)
+        inside = (low + EDGE_SPACE, high - EDGE_SPACE)
         if left < inside[0]:
             left, right = inside[0], inside[0] + TRACK_LENGTH
         if right > inside[1]:
@@ -757,7 +789,8 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, oc
 class Plan:
     """A planned cell: its drawing and pitch (with its tap strips, if any), the block's own pitch without the end
     strips, the rows, each routed net's track y, the slots' y, the terminals: (net, layer, x, y) of each strip,
-    gate and rail, each routed net's layer, and the box of each tap strip."""
+    gate and rail, each routed net's layer, the box of each tap strip, and the (left, right) of each routed net's
+    track on its layer."""
 
     drawing: Drawing
     pitch: Box
@@ -768,6 +801,14 @@ class Plan:
     terminals: list
     layers: dict = dataclasses.field(default_factory=dict)
     strips: list = dataclasses.field(default_factory=list)
+    spans: dict = dataclasses.field(default_factory=dict)
+
+    def landing(self, net, x):
+        """A Drawing of the stack that lands a Metal4 line on the net's track x um from the cell's left edge,
+        which must lie within the port's reach, for an assembly to place with the cell."""
+        drawing = Drawing(f"{self.drawing.name}_{net}_landing")
+        landing(drawing, on_grid(self.pitch.left + x), self.tracks[net], self.layers[net], self.block, self.pitch)
+        return drawing
 
     def on(self, layer):
         """The routed nets whose tracks run on the layer."""
@@ -781,8 +822,8 @@ def plan(name, devices, order, ports, tap=None, frame=None, tile_edge=None, meta
 
 
 def metal2_pads(xs, block):
-    """(left, right) of the Metal2 under a Metal3 track: a pad at each via, grown to the Metal2 area rule, and
-    pads closer than the Metal2 space merged into one."""
+    """(left, right) of pads along a track, as the Metal2 under a Metal3 track: one at each via, grown to the area
+    rule, and pads closer than the space merged into one."""
     pads = []
     for x in sorted(xs):
         left, right = interval([x], block)
@@ -807,6 +848,20 @@ def to_edges(ends, port, pitch):
     if port.edge in ("right", "both"):
         left, right = min(left, on_grid(pitch.right - TRACK_LENGTH)), pitch.right
     return left, right
+
+
+def landing(drawing, x, y, layer, block, pitch, pad=True):
+    """Where a Metal4 line above a cell lands on a track of the layer at (x, y): a Via3 on a Metal4 pad grown to
+    the area rule along the line, inside the pitch, and on a Metal2 track a Via2 and, unless pad is False, a
+    Metal3 pad under it."""
+    if layer == METAL2:
+        dense.square(drawing, "Via2", x, y, dense.VIA2_SIZE)
+        if pad:
+            left, right = interval([x], block)
+            drawing.box("Metal3", Box(left, on_grid(y - dense.METAL3_HALF), right, on_grid(y + dense.METAL3_HALF)))
+    dense.square(drawing, "Via3", x, y, VIA3_SIZE)
+    bottom, top = stretch([y], pitch.bottom, pitch.top)
+    drawing.box("Metal4", Box(on_grid(x - METAL4_HALF), bottom, on_grid(x + METAL4_HALF), top))
 
 
 def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None, metal3=True):
@@ -842,6 +897,20 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
     activs, metal = dense.draw_devices(drawing, rows, place, [on_grid(x + dense.STRIP_WIDTH / 2) for x in inner])
     margins = [dense.BREAK if tile_edge == edge else dense.EDGE for edge in EDGES]
     block = Box(on_grid(rows.strips[0] - margins[0]), frame.bottom, on_grid(rows.strips[-1] + margins[1]), frame.top)
+
+    # the x that ports reach and land at, from the cell's left edge; the block grows to hold the farthest
+    origin = on_grid(block.left - (dense.STRIP_WIDTH if tap in ("left", "both") else 0.0))
+    lands = {net: [on_grid(origin + x) for x in port.land] for net, port in ports.items() if port.land}
+    reaches = {net: [on_grid(origin + x) for x in port.reach] for net, port in ports.items() if port.reach}
+    wanted = {net: [*lands.get(net, ()), *reaches.get(net, ())] for net in {*lands, *reaches}}
+    first = on_grid(block.left + EDGE_SPACE + TRACK_END)
+    for net, xs in sorted(wanted.items()):
+        if min(xs) < first - 1e-9:
+            raise PlanError(f"{name}: the port {net} reaches x = {min(xs) - origin:.3f} um from the cell's left "
+                            f"edge, short of {first - origin:.3f} um, where a track can begin")
+    last = max([x for xs in wanted.values() for x in xs], default=-math.inf)
+    if last + TRACK_END + EDGE_SPACE > block.right + 1e-9:
+        block = Box(block.left, block.bottom, on_grid(last + TRACK_END + EDGE_SPACE), block.top)
     strip_xs = [*([on_grid(block.left - dense.STRIP_WIDTH)] if tap in ("left", "both") else []), *inner,
                 *([block.right] if tap in ("right", "both") else [])]
     pitch = Box(min([block.left, *strip_xs]), block.bottom,
@@ -856,7 +925,7 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
     fixed = {net: (net if net in SUPPLIES else None) for net in places if net not in routed}
     anchored = {net: on_grid(port.y) for net, port in ports.items() if port.on == "metal3" and net in places}
     levels = tracks(frame, anchored.values())
-    spans = {net: interval(places[net], block) for net in routed}
+    spans = {net: interval([*places[net], *wanted.get(net, ())], block) for net in routed}
     by_x = {}
     for item in items:
         by_x.setdefault(item.x, []).append(item)
@@ -880,6 +949,10 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
         if layer == METAL2:
             metal3 = [to_edges((on_grid(edge_via(spans[net], port) - dense.VIA_METAL3[0]),
                                 on_grid(edge_via(spans[net], port) + dense.VIA_METAL3[0])), port, pitch)] if edge else []
+            # the Metal3 pads of the landings, and over a reach the pads of any landing within it
+            metal3 += metal2_pads(lands.get(net, ()), block)
+            if net in reaches:
+                metal3.append((interval(reaches[net][:1], block)[0], interval(reaches[net][1:], block)[1]))
             return (spans[net],), tuple(metal3)
         return tuple(metal2_pads(places[net], block)), (to_edges(spans[net], port, pitch) if edge else spans[net],)
 
@@ -942,6 +1015,27 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
             for left, right in metal3_spans:
                 drawing.box("Metal3", Box(left, on_grid(y - dense.METAL3_HALF), right, on_grid(y + dense.METAL3_HALF)))
 
+    # Metal4 lines land on the tracks, on Metal3 pads merged where they come close on a Metal2 track.
+    stubs = []
+    for net, xs in sorted(lands.items()):
+        y = chosen[net]
+        if layers[net] == METAL2:
+            if net in anchored and min(abs(x - edge_via(spans[net], ports[net])) for x in xs) < VIA_PITCH - 1e-9:
+                raise PlanError(f"{name}: the port {net} lands closer to the Via2 of its Metal3 line than the Via2 "
+                                f"pitch, {VIA_PITCH:.2f} um")
+            for left, right in metal2_pads(xs, block):
+                drawing.box("Metal3", Box(left, on_grid(y - dense.METAL3_HALF), right,
+                                          on_grid(y + dense.METAL3_HALF)))
+        for x in xs:
+            landing(drawing, x, y, layers[net], block, pitch, pad=False)
+            stubs.append((net, drawing.shapes[-1][1]))
+    for index, (net, box) in enumerate(stubs):
+        for other_net, other in stubs[index + 1:]:
+            if other_net != net and distance(box, other) < SPACING["M2.b"] - 1e-9:
+                raise PlanError(f"{name}: the Metal4 landings of {net} at x = {box.center_x - origin:.3f} um and of "
+                                f"{other_net} at x = {other.center_x - origin:.3f} um come closer than the Metal4 "
+                                f"space")
+
     # Rails, well and oxide across the block. The oxide reaches the pitch's edges, where the devices' own stops
     # short of a tile edge, so that it merges with a neighbour's (TGO.e).
     drawing.box("Metal1", Box(block.left, place.vdd_rail[0], block.right, place.vdd_rail[1]))
@@ -998,7 +1092,8 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
     for net, rail in (("VDD", place.vdd_rail), ("VSS", place.vss_rail)):
         terminals.append((net, "Metal1", block.center_x, on_grid(sum(rail) / 2)))
     strips = [Box(x, block.bottom, on_grid(x + dense.STRIP_WIDTH), block.top) for x in strip_xs]
-    return Plan(drawing, pitch, block, rows, chosen, levels, terminals, layers, strips)
+    lines = {net: occupy(net, chosen[net], layers[net])[layers[net] == METAL3][0] for net in chosen}
+    return Plan(drawing, pitch, block, rows, chosen, levels, terminals, layers, strips, lines)
 
 
 def distance(box, other):
@@ -1037,8 +1132,8 @@ class Cell:
 
 
 def read_port(where, entry):
-    if not isinstance(entry, dict) or set(entry) - {"on", "edge", "y", "level"}:
-        raise PlanError(f"{where} takes on, edge, and y or level, not {entry!r}")
+    if not isinstance(entry, dict) or set(entry) - {"on", "edge", "y", "level", "reach", "land"}:
+        raise PlanError(f"{where} takes on, edge, y or level, reach and land, not {entry!r}")
     y = entry.get("y")
     if "level" in entry:
         level = entry["level"]
@@ -1046,13 +1141,16 @@ def read_port(where, entry):
             raise PlanError(f"{where}: level is 0, 1 or 2, one of the tile's Metal3 lines from the bottom, and takes "
                             f"no y; not {entry!r}")
         y = dense.LEVELS[level]
-    return Port(entry.get("on", "track"), entry.get("edge"), y)
+    reach, land = entry.get("reach"), entry.get("land", [])
+    if not isinstance(land, list) or (reach is not None and not isinstance(reach, list)):
+        raise PlanError(f"{where}: reach is [left, right] and land a list of x, in um; not {entry!r}")
+    return Port(entry.get("on", "track"), entry.get("edge"), y, None if reach is None else tuple(reach), tuple(land))
 
 
 def read_cells(path):
-    """{name: Cell} of a TOML cell list: a table for each cell with tap (left, right or none), tile_edge if any,
-    devices (name, kind, w, l, drain, gate, source and ng), order (pairs of device names, "" for none) and ports
-    ({net: {on, edge, y or level}}, where level names one of the tile's Metal3 lines)."""
+    """{name: Cell} of a TOML cell list: a table for each cell with tap (left, right, both or none), tile_edge if
+    any, devices (name, kind, w, l, drain, gate, source and ng), order (pairs of device names, "" for none) and
+    ports ({net: {on, edge, y or level, reach, land}}, where level names one of the tile's Metal3 lines)."""
     path = Path(path)
     if not path.is_file():
         raise PlanError(f"no cell list {path}")

@@ -638,3 +638,48 @@ def test_a_cell_list_reads_reach_and_land(tmp_path):
     path.write_text(text.replace("ports = {A = {}", "ports = {A = {land = 1.5}"))
     with pytest.raises(PlanError, match="reach is \\[left, right\\] and land a list of x"):
         rows.read_cells(path)
+
+
+def bounds(plan_rows):
+    """{net: sides}: whether each net's strips stand over another row's net ('above') or under one ('below')."""
+    found = {}
+    for index in range(len(plan_rows.strips)):
+        p_net, n_net = plan_rows.nets[0][index], plan_rows.nets[1][index]
+        if p_net and n_net and p_net != n_net:
+            if p_net != "VDD":
+                found.setdefault(p_net, set()).add("above")
+            if n_net != "VSS":
+                found.setdefault(n_net, set()).add("below")
+    return found
+
+
+def test_a_later_turn_keeps_a_nand_output_to_one_side():
+    # a NAND2 between two inverters: turned as always, its output Q stands over its stack's node m at one strip
+    # and under a VDD strip at another, so that only a track between can take it; turn 2 breaks once more
+    devices = {device.name: device for device in [
+        *inverter(0, "A", "Y"), Device("PA", "p", 0.3, 0.4, "Q", "B", "VDD"), Device("PB", "p", 0.3, 0.4, "Q", "C", "VDD"),
+        Device("NA", "n", 0.45, 0.45, "Q", "B", "m"), Device("NB", "n", 0.45, 0.45, "m", "C", "VSS"),
+        *inverter(1, "Q", "Z")]}
+    order = [("P0", "N0"), ("PA", "NA"), ("PB", "NB"), ("P1", "N1")]
+    routed = rows.routed_nets(devices, {net: Port() for net in ("A", "B", "C", "Y", "Z")})
+    assert "Q" in routed and "m" not in routed
+    sides = {}
+    for turn in range(len(rows.TURNS)):
+        placed, breaks = rows.orient(devices, order, turn, routed)
+        sides[turn] = (bounds(dense.Rows.of(placed, breaks))["Q"], len(breaks))
+    assert sides == {0: ({"above", "below"}, 1), 1: ({"above", "below"}, 1), 2: ({"above"}, 2)}
+
+
+def test_a_line_bends_to_its_level_where_slots_through_it_run_out():
+    # seven nested nets fill the seven even slots; through a Metal3 port at 0.225 um only six fit
+    devices, order, ports = nested(7)
+    ports["A3"] = Port("metal3", "right", dense.LEVELS[0])
+    plan = rows.plan_cell("bent", devices, order, ports, None)
+    assert plan.levels == rows.tracks(rows.tile_frame())
+    assert plan.on("Metal3") == [] and plan.tracks["A3"] != dense.LEVELS[0]
+    spaced(plan)
+    lines = [box for layer, box in plan.drawing.shapes if layer == "Metal3" and box.right == plan.pitch.right]
+    assert [line.center_y for line in lines] == [dense.LEVELS[0]]
+    jog = [box for layer, box in plan.drawing.shapes if layer == "Metal3" and box.height > 0.3]
+    assert len(jog) == 1 and jog[0].bottom <= min(plan.tracks["A3"], dense.LEVELS[0]) - 0.1 + 1e-9
+    assert jog[0].top >= max(plan.tracks["A3"], dense.LEVELS[0]) + 0.1 - 1e-9

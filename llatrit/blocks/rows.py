@@ -45,6 +45,10 @@ SEARCH_STEPS = 200000
 METAL2, METAL3 = "Metal2", "Metal3"
 
 
+class RoutingError(PlanError):
+    """No choice of tracks routes the cell."""
+
+
 @dataclasses.dataclass(frozen=True)
 class Device:
     """One transistor: kind n has its body on VSS and kind p on VDD; w is the total width of its ng fingers."""
@@ -304,22 +308,42 @@ def finger_nets(device, finger, flipped):
     return (first, second) if finger % 2 == 0 else (second, first)
 
 
-def strip_cost(pair):
-    """(blocked, crossed) of a strip's two nets. It is blocked where one row's net is the other row's rail (VDD
-    in the n row, VSS in the p row), whose Metal1 must pass the other row's strip of another net; it is crossed
-    where the two rows carry different signal nets, whose Metal1 then share its x."""
+def strip_cost(pair, routed=()):
+    """(blocked, crossed, bounds) of a strip's two nets. It is blocked where one row's net is the other row's rail
+    (VDD in the n row, VSS in the p row), whose Metal1 must pass the other row's strip of another net; it is
+    crossed where the two rows carry different signal nets, whose Metal1 then share its x. bounds counts the nets
+    of routed whose track the strip bounds: a p net other than VDD over another net keeps its track above that
+    net's Metal1, an n net other than VSS below."""
     p_net, n_net = pair
     if p_net is None or n_net is None or p_net == n_net:
-        return 0, 0
+        return 0, 0, 0
+    bounds = int(p_net in routed and p_net != "VDD") + int(n_net in routed and n_net != "VSS")
     if p_net == "VSS" or n_net == "VDD":
-        return 1, 0
-    return 0, int(p_net not in SUPPLIES and n_net not in SUPPLIES)
+        return 1, 0, bounds
+    return 0, int(p_net not in SUPPLIES and n_net not in SUPPLIES), bounds
 
 
-def orient(devices, columns):
+# the orders of orient's costs: as the planner has always turned devices, then with the fewest bounds on routed
+# nets last, then with the fewest bounds before the fewest breaks
+TURNS = ((0, 1, 2), (0, 1, 2, 3), (0, 3, 1, 2))
+
+
+def routed_nets(devices, ports):
+    """The nets that a cell likely routes on tracks: its ports, its gates and the nets of more than two of its
+    fingers' strips. A stack's inner node has two and is left out."""
+    counts = {}
+    for device in devices.values():
+        for finger in range(device.ng):
+            for net in finger_nets(device, finger, False):
+                counts[net] = counts.get(net, 0) + 1
+    return {*ports, *(device.gate for device in devices.values()), *(net for net, count in counts.items() if count > 2)}
+
+
+def orient(devices, columns, turn=0, routed=()):
     """The fingers of each column as dense.Placed devices, and the columns after which a break stands. Each
     device starts from its source or its drain, whichever gives the fewest blocked strips (strip_cost), then the
-    fewest breaks, then the fewest crossed strips; neighbours on one net share their strip."""
+    fewest breaks, then the fewest crossed strips; turn 1 then takes the fewest bounds on the routed nets, and
+    turn 2 the fewest bounds before the fewest breaks. Neighbours on one net share their strip."""
     slots = []
     for pair in columns:
         slot = []
@@ -332,22 +356,31 @@ def orient(devices, columns):
             else:
                 slot.append((devices[entry], 0))
         slots.append(slot)
+    order = TURNS[turn]
 
     def nets(slot, state, side):
         return [finger_nets(*entry, flip)[side] if entry else None for entry, flip in zip(slot, state)]
 
-    def boundary(left, left_state, right, right_state):
-        """(blocked, breaks, crossed) of the strips between two columns."""
+    def split(left, left_state, right, right_state):
+        """Whether a break stands between two columns: a row whose nets differ there."""
         ends, starts = nets(left, left_state, 1), nets(right, right_state, 0)
-        if any(end is not None and start is not None and end != start for end, start in zip(ends, starts)):
-            (blocked, crossed), (more, also) = strip_cost(ends), strip_cost(starts)
-            return blocked + more, 1, crossed + also
-        blocked, crossed = strip_cost([end if end is not None else start for end, start in zip(ends, starts)])
-        return blocked, 0, crossed
+        return any(end is not None and start is not None and end != start for end, start in zip(ends, starts))
+
+    def boundary(left, left_state, right, right_state):
+        """The costs, in the turn's order, of the strips between two columns."""
+        ends, starts = nets(left, left_state, 1), nets(right, right_state, 0)
+        if split(left, left_state, right, right_state):
+            (blocked, crossed, bounds), (more, also, again) = strip_cost(ends, routed), strip_cost(starts, routed)
+            costs = (blocked + more, 1, crossed + also, bounds + again)
+        else:
+            blocked, crossed, bounds = strip_cost([end if end is not None else start for end, start in
+                                                   zip(ends, starts)], routed)
+            costs = (blocked, 0, crossed, bounds)
+        return tuple(costs[index] for index in order)
 
     def edge(slot, state, side):
-        blocked, crossed = strip_cost(nets(slot, state, side))
-        return blocked, 0, crossed
+        blocked, crossed, bounds = strip_cost(nets(slot, state, side), routed)
+        return tuple((blocked, 0, crossed, bounds)[index] for index in order)
 
     def add(first, second):
         return tuple(a + b for a, b in zip(first, second))
@@ -378,7 +411,7 @@ def orient(devices, columns):
 
     placed, breaks = [], []
     for index, (slot, state) in enumerate(zip(slots, chosen)):
-        if index and boundary(slots[index - 1], chosen[index - 1], slot, state)[1]:
+        if index and split(slots[index - 1], chosen[index - 1], slot, state):
             breaks.append(index - 1)
         pair = []
         for row, (entry, flip) in enumerate(zip(slot, state)):
@@ -428,12 +461,12 @@ def cuts_of(columns):
             if all(columns[index][row] is None or columns[index][row] != columns[index + 1][row] for row in (0, 1))]
 
 
-def arrange(name, devices, columns, tap):
+def arrange(name, devices, columns, tap, turn=0, routed=()):
     """(placed, breaks, cuts): the devices oriented as orient does, and the columns after which an inner tap strip
     stands in a break. A cell that the strips at its ends, tap, cannot serve gets the fewest inner strips that
     serve every device, at column boundaries where both rows break if they can, else with a break forced there,
     then with the least distance from a device to its nearer strip."""
-    placed, breaks = orient(devices, columns)
+    placed, breaks = orient(devices, columns, turn, routed)
     ends = (tap in ("left", "both"), tap in ("right", "both"))
     whole = dense.Rows.of(placed, breaks)
     runs = [[(device.name.split(".")[0], whole.strips[device.left] - dense.STRIP_HALF,
@@ -608,18 +641,33 @@ def near(first, second, space=SPACING["M2.b"]):
     return first[0] < second[1] + space - 1e-9 and second[0] < first[1] + space - 1e-9
 
 
-def clash(taken, other):
-    """Whether two nets' Metal2 and Metal3 on one track, each (metal2 spans, metal3 spans), come within the space of
-    each other on either layer."""
-    return any(near(first, second) for layer in (0, 1) for first in taken[layer] for second in other[layer])
+def metal3_boxes(taken, y):
+    """The Metal3 boxes of a track at y, taken as (metal2 spans, metal3 spans, boxes off the track)."""
+    return [Box(left, on_grid(y - dense.METAL3_HALF), right, on_grid(y + dense.METAL3_HALF))
+            for left, right in taken[1]] + list(taken[2])
 
 
-def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, occupy, layers=(METAL2,), lines=()):
+def clash(taken, y, other, other_y):
+    """Whether two nets' tracks, each (metal2 spans, metal3 spans, Metal3 boxes off the track) at its y, bring
+    their Metal2 or Metal3 within the space: spans on one track, and any Metal3 that a box reaches."""
+    if y == other_y and any(near(first, second) for layer in (0, 1) for first in taken[layer]
+                            for second in other[layer]):
+        return True
+    if not taken[2] and not other[2]:
+        return False
+    return any(distance(box, shape) < SPACING["M2.b"] - 1e-9 for box in metal3_boxes(taken, y)
+               for shape in metal3_boxes(other, other_y) if box in taken[2] or shape in other[2])
+
+
+def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, occupy, layers=(METAL2,), lines=(),
+           bends=None):
     """{net: (y, layer)}, a track for each routed net. A net may take a track where, at each x that it shares with
     another net's column, the two columns stay M1.b apart, and where the Metal2 and Metal3 that it takes there,
-    occupy(net, y, layer) as (metal2 spans, metal3 spans), keep their spaces from every other net's on that track
-    and from the fixed Metal3 lines (boxes). The search takes the net with the fewest tracks left first, and
-    each net's tracks in order of layers, then of the Metal1 they add."""
+    occupy(net, y, layer) as (metal2 spans, metal3 spans, Metal3 boxes off the track), keep their spaces from
+    every other net's and from the fixed Metal3 lines, [(net, box)]. The search takes the net with the fewest
+    tracks left first, and each net's tracks in order of layers, then of the Metal1 they add and, for a net whose
+    line bends to its y in bends, the length of the bend."""
+    bends = bends or {}
     held = " and ".join(f"{len(levels)} {layer}" for layer in layers)
     kinds = "Metal1 and Metal2" if layers == (METAL2,) else "Metal1, Metal2 and Metal3"
     domains = {}
@@ -640,13 +688,12 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, oc
                 blockers[net].append(f"the Metal1 of {other} from the {row} row at x = {top.x:.3f} um")
             domains[net] = kept
         elif not apart(top, fixed[top.net], bottom, fixed[bottom.net], frame):
-            raise PlanError(f"{name}: at x = {top.x:.3f} um the Metal1 of {top.net} from the p row and of "
+            raise RoutingError(f"{name}: at x = {top.x:.3f} um the Metal1 of {top.net} from the p row and of "
                             f"{bottom.net} from the n row would meet")
     for net in domains:
         kept = []
         for y, layer in domains[net]:
-            boxes = [Box(left, on_grid(y - dense.METAL3_HALF), right, on_grid(y + dense.METAL3_HALF))
-                     for left, right in occupy(net, y, layer)[1]]
+            boxes = metal3_boxes(occupy(net, y, layer), y)
             hit = [(line_net, line) for line_net, line in lines
                    if any(distance(box, line) < SPACING["M2.b"] - 1e-9 for box in boxes)]
             if hit:
@@ -657,7 +704,7 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, oc
         domains[net] = kept
     for net, domain in domains.items():
         if not domain:
-            raise PlanError(f"{name}: {net} reaches no {' or '.join(layers)} track past "
+            raise RoutingError(f"{name}: {net} reaches no {' or '.join(layers)} track past "
                             f"{', '.join(dict.fromkeys(blockers[net]))}")
 
     # the slots that a Metal3 track may take at the densest x, clear of the lines that pass through
@@ -669,7 +716,7 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, oc
             < SPACING["M2.b"] - 1e-9 for _, line in lines)]
     if count > sum(len(ys) for ys in free.values()):
         there = " and ".join(f"{len(ys)} {layer}" for layer, ys in free.items())
-        raise PlanError(f"{name}: {count} nets cross x = {x:.3f} um ({', '.join(nets)}), but the frame holds "
+        raise RoutingError(f"{name}: {count} nets cross x = {x:.3f} um ({', '.join(nets)}), but the frame holds "
                         f"{there} tracks there")
 
     facing = {net: [] for net in domains}
@@ -681,8 +728,8 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, oc
 
     def crossing(net, other):
         """Whether some track of each of two nets brings their Metal2 or Metal3 within the space."""
-        return any(y == other_y and clash(taken[(net, (y, layer))], taken[(other, (other_y, other_layer))])
-                   for y, layer in domains[net] for other_y, other_layer in domains[other])
+        return any(clash(taken[(net, choice)], choice[0], taken[(other, other_choice)], other_choice[0])
+                   for choice in domains[net] for other_choice in domains[other])
 
     # Nets whose spans meet are neighbours, as are those that a track's Metal3 or a Metal1 column brings together.
     neighbours = {net: {other for other in domains if other != net and near(spans[net], spans[other])}
@@ -695,7 +742,7 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, oc
 
     def consistent(net, choice, other, other_choice):
         (y, _), (other_y, _) = choice, other_choice
-        if y == other_y and clash(taken[(net, choice)], taken[(other, other_choice)]):
+        if clash(taken[(net, choice)], y, taken[(other, other_choice)], other_y):
             return False
         for top, bottom in facing[net]:
             if other in (top.net, bottom.net):
@@ -712,7 +759,7 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, oc
                 if any(consistent(net, choice, other, other_choice) for other_choice in domains[other])]
         if len(kept) < len(domains[net]):
             if not kept:
-                raise PlanError(f"{name}: no two tracks for {net} and {other} keep their {kinds} apart")
+                raise RoutingError(f"{name}: no two tracks for {net} and {other} keep their {kinds} apart")
             domains[net] = kept
             queue += [(third, net) for third in sorted(neighbours[net]) if third != other]
 
@@ -729,7 +776,8 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, oc
             order[net] = layers[::-1]
 
     def preference(net, choice):
-        return order[net].index(choice[1]), added(net, choice[0]), choice[0]
+        bend = abs(choice[0] - bends[net]) if net in bends else 0.0
+        return order[net].index(choice[1]), added(net, choice[0]) + bend, choice[0]
 
     chosen = {}
     steps = 0
@@ -743,7 +791,7 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, oc
         nonlocal steps
         steps += 1
         if steps > SEARCH_STEPS:
-            raise PlanError(f"{name}: the track search stopped after {SEARCH_STEPS} steps without placing "
+            raise RoutingError(f"{name}: the track search stopped after {SEARCH_STEPS} steps without placing "
                             f"{', '.join(sorted(net for net in group if net not in chosen))}")
         left = [net for net in group if net not in chosen]
         if not left:
@@ -771,7 +819,7 @@ def assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, oc
                 group.append(net)
                 stack += sorted(neighbours[net] - seen)
         if not search(group):
-            raise PlanError(f"{name}: no choice of the frame's {held} tracks keeps apart the {kinds} of "
+            raise RoutingError(f"{name}: no choice of the frame's {held} tracks keeps apart the {kinds} of "
                             f"{', '.join(sorted(group))}")
 
     # a net left on Metal3 moves to Metal2 where the tracks chosen around it allow
@@ -871,9 +919,13 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
     edge, if any, that abuts the shared MID and VSS edge of a trit tile, whose strip reaches past its pitch: the
     cell keeps a whole diffusion break from it there, not half of one.
 
-    Each routed net takes a Metal2 track. Where no choice of Metal2 tracks fits, and metal3 is set, a net may
-    take a Metal3 track on one of the same slots instead, reached at each of its places through a Via1, a
-    Metal2 pad and a Via2; the search then takes Metal2 first. Returns a Plan."""
+    Each routed net takes a Metal2 track, on slots that pass through each Metal3 port's y. Where no choice of
+    Metal2 tracks fits, the devices are turned again with fewer bounds on the tracks (orient's turns), and then
+    the slots are spread evenly over the frame, as many as fit, with each Metal3 port's line bent from its
+    track to its y near the edge. Where all that fails, and metal3 is set, a net may take a Metal3 track on one
+    of the same slots instead, reached at each of its places through a Via1, a Metal2 pad and a Via2, in each of
+    those ways. A cell that none of these routes is refused with the reason that the first turn gave on every
+    layer with the slots through the ports. Returns a Plan."""
     frame = frame or tile_frame()
     place = frame.place
     word("a cell name", name)
@@ -885,9 +937,27 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
     devices = check_devices(name, devices, frame)
     columns = check_order(name, devices, order)
     ports = check_ports(name, devices, ports)
+    layers = (METAL2, METAL3) if metal3 else (METAL2,)
+    lines = any(port.on == "metal3" for port in ports.values())
+    refusal = None
+    for allowed in dict.fromkeys(((METAL2,), layers)):
+        for bent in (False, True)[:1 + lines]:
+            for turn in range(len(TURNS)):
+                try:
+                    return build(name, devices, columns, ports, tap, frame, tile_edge, turn, allowed, bent)
+                except RoutingError as error:
+                    if (turn, allowed, bent) == (0, layers, False):
+                        refusal = error
+    raise refusal
+
+
+def build(name, devices, columns, ports, tap, frame, tile_edge, turn, allowed, bent=False):
+    """plan_cell's Plan for checked devices, columns and ports, the devices turned as orient's turn has them, on
+    tracks of the allowed layers, and on slots through the Metal3 ports' y or, bent, spread evenly."""
+    place = frame.place
 
     # devices, with a tap strip in each widened break of cuts
-    placed, breaks, cuts = arrange(name, devices, columns, tap)
+    placed, breaks, cuts = arrange(name, devices, columns, tap, turn, routed_nets(devices, ports) if turn else ())
     rows = dense.Rows.of(placed, breaks, {cut: dense.STRIP_WIDTH for cut in cuts})
     owner = {finger.name: devices[finger.name.split(".")[0]] for pair in placed for finger in pair
              if finger is not None}
@@ -924,7 +994,16 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
     routed = [net for net in places if net not in SUPPLIES and (len(places[net]) > 1 or net in ports)]
     fixed = {net: (net if net in SUPPLIES else None) for net in places if net not in routed}
     anchored = {net: on_grid(port.y) for net, port in ports.items() if port.on == "metal3" and net in places}
-    levels = tracks(frame, anchored.values())
+    bends = {}
+    if bent:
+        bends, anchored = anchored, {}
+    # Ports too close for slots through both are routed with their lines bent.
+    try:
+        levels = tracks(frame, anchored.values())
+        for y in bends.values():
+            tracks(frame, [y])
+    except PlanError as error:
+        raise RoutingError(str(error)) from None
     spans = {net: interval([*places[net], *wanted.get(net, ())], block) for net in routed}
     by_x = {}
     for item in items:
@@ -940,11 +1019,30 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
                        on_grid(port.y + dense.METAL3_HALF)))
              for net, port in ports.items() if port.on == "metal3" and net not in places]
 
+    def bend(net, y):
+        """The Metal3 from a track at y to its port's line elsewhere: a jog at the track's end nearest the edge, from
+        y to the line, and the line from there to the edge."""
+        port = ports[net]
+        x = edge_via(spans[net], port)
+        jog = Box(on_grid(x - dense.VIA_METAL3[0]), on_grid(min(y, port.y) - dense.METAL3_HALF),
+                  on_grid(x + dense.VIA_METAL3[0]), on_grid(max(y, port.y) + dense.METAL3_HALF))
+        left, right = to_edges((jog.left, jog.right), port, pitch)
+        return jog, Box(left, on_grid(port.y - dense.METAL3_HALF), right, on_grid(port.y + dense.METAL3_HALF))
+
     @functools.cache
     def occupy(net, y, layer):
-        """(metal2 spans, metal3 spans) of a net's track at y on the layer: a Metal2 track and, for a Metal3 port,
-        the line from its Via2 to the edge; or a Metal3 track, carried to a port's edge, over Metal2 pads."""
+        """(metal2 spans, metal3 spans, Metal3 boxes off the track) of a net's track at y on the layer: a Metal2
+        track and, for a Metal3 port, the line from its Via2 to the edge; or a Metal3 track, carried to a port's
+        edge, over Metal2 pads. A port's line away from y bends to it (bend)."""
         port = ports.get(net)
+        if net in bends and abs(y - bends[net]) > 1e-9:
+            boxes = bend(net, y)
+            if layer == METAL3:
+                return tuple(metal2_pads(places[net], block)), (spans[net],), boxes
+            metal3 = metal2_pads(lands.get(net, ()), block)
+            if net in reaches:
+                metal3.append((interval(reaches[net][:1], block)[0], interval(reaches[net][1:], block)[1]))
+            return (spans[net],), tuple(metal3), boxes
         edge = port is not None and port.on == "metal3"
         if layer == METAL2:
             metal3 = [to_edges((on_grid(edge_via(spans[net], port) - dense.VIA_METAL3[0]),
@@ -953,16 +1051,10 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
             metal3 += metal2_pads(lands.get(net, ()), block)
             if net in reaches:
                 metal3.append((interval(reaches[net][:1], block)[0], interval(reaches[net][1:], block)[1]))
-            return (spans[net],), tuple(metal3)
-        return tuple(metal2_pads(places[net], block)), (to_edges(spans[net], port, pitch) if edge else spans[net],)
+            return (spans[net],), tuple(metal3), ()
+        return tuple(metal2_pads(places[net], block)), (to_edges(spans[net], port, pitch) if edge else spans[net],), ()
 
-    arguments = (name, routed, spans, levels, items, sites, fixed, anchored, frame, occupy)
-    try:
-        routes = assign(*arguments, (METAL2,), lines)
-    except PlanError:
-        if not metal3:
-            raise
-        routes = assign(*arguments, (METAL2, METAL3), lines)
+    routes = assign(name, routed, spans, levels, items, sites, fixed, anchored, frame, occupy, allowed, lines, bends)
     chosen = {net: y for net, (y, _) in routes.items()}
     layers = {net: layer for net, (_, layer) in routes.items()}
     target = {**fixed, **chosen}
@@ -1008,10 +1100,10 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
             if layers[net] == METAL3:
                 dense.square(drawing, "Via2", x, y, dense.VIA2_SIZE)
             kept = x
-        metal2, metal3_spans = occupy(net, y, layers[net])
+        metal2, metal3_spans, _ = occupy(net, y, layers[net])
         for left, right in metal2:
             drawing.box("Metal2", Box(left, on_grid(y - dense.METAL2_HALF), right, on_grid(y + dense.METAL2_HALF)))
-        if layers[net] == METAL3 and net not in anchored:
+        if layers[net] == METAL3 and (net not in anchored and net not in bends or occupy(net, y, METAL3)[2]):
             for left, right in metal3_spans:
                 drawing.box("Metal3", Box(left, on_grid(y - dense.METAL3_HALF), right, on_grid(y + dense.METAL3_HALF)))
 
@@ -1020,7 +1112,7 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
     for net, xs in sorted(lands.items()):
         y = chosen[net]
         if layers[net] == METAL2:
-            if net in anchored and min(abs(x - edge_via(spans[net], ports[net])) for x in xs) < VIA_PITCH - 1e-9:
+            if ports[net].on == "metal3" and min(abs(x - edge_via(spans[net], ports[net])) for x in xs) < VIA_PITCH - 1e-9:
                 raise PlanError(f"{name}: the port {net} lands closer to the Via2 of its Metal3 line than the Via2 "
                                 f"pitch, {VIA_PITCH:.2f} um")
             for left, right in metal2_pads(xs, block):
@@ -1065,15 +1157,22 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
             left, right = occupy(net, chosen[net], layers[net])[layers[net] == METAL3][0]
             drawing.label(layers[net], net, on_grid((left + right) / 2), chosen[net])
         elif net in chosen:
+            y = chosen[net]
             if layers[net] == METAL2:
-                dense.via2(drawing, edge_via(spans[net], port), port.y)
-            left, right = occupy(net, chosen[net], layers[net])[1][0]
+                dense.via2(drawing, edge_via(spans[net], port), y)
+            bent_to = occupy(net, y, layers[net])[2]
+            if bent_to:
+                drawing.box("Metal3", bent_to[0])
+                lines.append((net, bent_to[1]))
+                continue
+            left, right = occupy(net, y, layers[net])[1][0]
             lines.append((net, Box(left, on_grid(port.y - dense.METAL3_HALF), right,
                                    on_grid(port.y + dense.METAL3_HALF))))
     for index, (net, box) in enumerate(lines):
         for other_net, other in lines[index + 1:]:
             if other_net != net and distance(box, other) < SPACING["M2.b"] - 1e-9:
-                raise PlanError(f"{name}: the Metal3 lines of {net} and {other_net} come closer than the Metal3 space")
+                raise RoutingError(f"{name}: the Metal3 lines of {net} and {other_net} come closer than the Metal3 "
+                                   f"space")
         drawing.box("Metal3", box)
         drawing.label("Metal3", net, on_grid(box.center_x), on_grid(box.center_y))
 

@@ -1,11 +1,13 @@
-"""Cells of a two-row cell list, written as GDS with klayout.db, with their netlists.
+"""Cells of a two-row cell list, or the array's row blocks, written as GDS with klayout.db, with their netlists.
 
 llatrit/blocks/rows.py plans every box and label; this script writes one GDS per cell and, with --netlists, each
-cell's schematic. --assemblies adds the arrangements that a cell must stand in: two copies side by side
-(CELL_pair), one of them mirrored about its vertical axis so that they meet at the edge away from their tap
-strips (CELL_mirror), one mirrored about its VDD rail over the other (CELL_stack), and for a cell whose Metal3
-lines meet a tile row's, three rows of it in the array's flips against the 3 x 3 block of tiles of
-sizing/sized.toml (CELL_tiles).
+cell's schematic. The cells come from a TOML cell list or, given a folder of block sizings, from
+llatrit/blocks/circuits.py's blocks and layouts. --assemblies adds the arrangements that a cell must stand in:
+for a cell list, two copies side by side (CELL_pair), one of them mirrored about its vertical axis so that they
+meet at the edge away from their tap strips (CELL_mirror); for both, one mirrored about its VDD rail over the
+other (CELL_stack), and for a cell whose Metal3 lines meet a tile row's, three rows of it in the array's flips
+against the 3 x 3 block of tiles of sizing/sized.toml (CELL_tiles); for the blocks, a decoder row against its
+select driver, with the decoder row's A and B landed from two of the literal lines (decoder_select).
 """
 
 import argparse
@@ -15,7 +17,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from dense_layout import write  # noqa: E402
 from llatrit import dense, netlist as netlists, sizing as sizings  # noqa: E402
-from llatrit.blocks import rows  # noqa: E402
+from llatrit.blocks import circuits, rows  # noqa: E402
 from llatrit.floorplan import Drawing, PlanError  # noqa: E402
 
 TILE_SIZING = "sizing/sized.toml"
@@ -120,9 +122,34 @@ def meets_tiles(cell):
     return cell.tile_edge == "right" and all(net in lines and abs(lines[net].y - y) < 1e-9 for net, y in levels.items())
 
 
+def abutted(left, left_plan, right, right_plan, source, stacks=()):
+    """The left cell with the right one against its right edge, as a decoder row stands against its select
+    driver; a Metal3 line at the left cell's right edge meets the right cell's at the same y, and the two share
+    their net's name. stacks lands Metal4 lines on the left cell's tracks, [(net, x)], each labelled on Metal4."""
+    meets = {port.y: net for net, port in left.ports.items() if port.on == "metal3" and "right" in port.edges()}
+    joined = {net: meets[port.y] for net, port in right.ports.items()
+              if port.on == "metal3" and "left" in port.edges() and port.y in meets}
+    drawing = Drawing(f"{left.name.split('_')[0]}_{right.name.split('_')[0]}")
+    placed(drawing, left_plan, 0.0, 0.0, False, False, str)
+    placed(drawing, right_plan, left_plan.pitch.width, 0.0, False, False, lambda net: joined.get(net, net),
+           joined)
+    for net, x in stacks:
+        stack = left_plan.landing(net, x)
+        dense.flatten(drawing, dense.Placement(stack, left_plan.pitch, 0.0, 0.0), labels=False)
+        metal4 = [box for layer, box in stack.shapes if layer == "Metal4"][0]
+        drawing.label("Metal4", net, *dense.Placement(stack, left_plan.pitch, 0.0, 0.0).point(metal4.center_x,
+                                                                                              metal4.center_y))
+    ports = list(dict.fromkeys([*left.ports, *(joined.get(net, net) for net in right.ports)]))
+    instances = [f"x0 {' '.join(left.ports)} {left.name}",
+                 f"x1 {' '.join(joined.get(net, net) for net in right.ports)} {right.name}"]
+    text = top_netlist(drawing.name, left.netlist(source) + right.netlist(source), ports, instances, source)
+    return drawing, text
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("cells", help="a TOML cell list, such as tests/cases/rows_cells.toml")
+    parser.add_argument("cells", help="a TOML cell list, such as tests/cases/rows_cells.toml, or a folder of block "
+                                      "sizings, such as sizing/blocks")
     parser.add_argument("--out", required=True, help="folder of the GDS files")
     parser.add_argument("--netlists", help="folder of the cells' netlists")
     parser.add_argument("--only", nargs="+", help="these cells of the list, not all")
@@ -130,14 +157,16 @@ def main():
                         help="also each cell side by side with itself, mirrored over itself and, where its lines "
                              "meet a tile row's, against the tiles")
     args = parser.parse_args()
+    blocks = pathlib.Path(args.cells).is_dir()
     try:
-        cells = rows.read_cells(args.cells)
+        cells = {name: circuits.cell(name, args.cells) for name in circuits.BLOCKS} if blocks else \
+            rows.read_cells(args.cells)
         unknown = sorted(set(args.only or ()) - set(cells))
         if unknown:
             sys.exit(f"block layout: {args.cells} has no cell {', '.join(unknown)}")
         chosen = [cells[name] for name in (args.only or cells)]
         plans = {cell.name: cell.plan() for cell in chosen}
-    except PlanError as error:
+    except (PlanError, circuits.BlockError) as error:
         sys.exit(f"block layout: {error}")
 
     folder = pathlib.Path(args.out)
@@ -148,10 +177,16 @@ def main():
         write(plan.drawing, folder)
         texts[cell.name] = cell.netlist(args.cells)
         if args.assemblies:
-            for build in (pair, mirror, stack, *((tiles,) if meets_tiles(cell) else ())):
+            for build in (*(() if blocks else (pair, mirror)), stack, *((tiles,) if meets_tiles(cell) else ())):
                 drawing, text = build(cell, plan, args.cells)
                 write(drawing, folder)
                 texts[drawing.name] = text
+    if blocks and args.assemblies and {"decoder_row", "select_driver"} <= set(plans):
+        stacks = [("A", circuits.BUSES[1]), ("B", circuits.BUSES[4])]
+        drawing, text = abutted(cells["decoder_row"], plans["decoder_row"], cells["select_driver"],
+                                plans["select_driver"], args.cells, stacks)
+        write(drawing, folder)
+        texts[drawing.name] = text
     if args.netlists:
         target = pathlib.Path(args.netlists)
         target.mkdir(parents=True, exist_ok=True)

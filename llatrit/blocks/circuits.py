@@ -12,7 +12,7 @@ import dataclasses
 import tomllib
 from pathlib import Path
 
-from .. import kit
+from .. import dense, kit
 from ..floorplan import PlanError
 from . import rows
 
@@ -125,17 +125,68 @@ SELECT = Block(
         "NTB": ("n", "SELB", "rd_en", "MID"), "PTB": ("p", "SELB", "rd_enb", "MID"),
     },
     ("R", "RD", "WR", "SEL", "SELB", "VDD", "MID", "VSS"),
+    # Each enable's NOR stands beside its own buffers, so that its output is short and an enable's track can
+    # share a slot with it; SELB's drivers come first, which keeps the enables' last gates clear of SEL and MID.
     (("PRD", "NRD"), ("PWR", "NWR"),
      ("PWQ1", "NWQ1"), ("PWQ2", "NWQ2"), ("PWQ3", "NWQ3"), ("PRQ1", "NRQ1"), ("PRQ2", "NRQ2"), ("PRQ3", "NRQ3"),
      ("PIQ1", "NIQ1"), ("PIQ2", "NIQ2"),
-     ("PWO1", "NWO1"), ("PWO2", "NWO2"), ("PWO3", "NWO3"), ("PRO1", "NRO1"), ("PRO2", "NRO2"), ("PRO3", "NRO3"),
-     ("PIO1", "NIO1"), ("PIO2", "NIO2"), ("PIO3", "NIO3"),
-     ("PW1", "NW1"), ("PW2", "NW2"), ("PR1", "NR1"), ("PR2", "NR2"), ("PI1", "NI1"), ("PI2", "NI2"),
-     ("PS", "NS"), ("PTS", "NTS"), ("PSB", "NSB"), ("PTB", "NTB")),
+     ("PWO1", "NWO1"), ("PWO2", "NWO2"), ("PWO3", "NWO3"), ("PW1", "NW1"), ("PW2", "NW2"),
+     ("PRO1", "NRO1"), ("PRO2", "NRO2"), ("PRO3", "NRO3"), ("PR1", "NR1"), ("PR2", "NR2"),
+     ("PIO1", "NIO1"), ("PIO2", "NIO2"), ("PIO3", "NIO3"), ("PI1", "NI1"), ("PI2", "NI2"),
+     ("PSB", "NSB"), ("PS", "NS"), ("PTS", "NTS"), ("PTB", "NTB")),
     "a row line and the strobes RD and WR to the idle, read or write levels of SEL and SELB",
 )
 
 BLOCKS = {block.name: block for block in (LITERALS, DECODER_ROW, SELECT)}
+
+
+# layouts
+
+# The row line R runs on Metal3 from a decoder row's right edge into its select driver's left edge, on the
+# frame's highest slot, where neither cell's tracks bend round it. The decoder column's six literal lines run
+# on Metal4 over the decoder rows, 0.41 um apart from BUSES[0], each measured from a row's left edge; a row lands
+# one of the first three on A and one of the last three on B. The select column's RD and WR lines land on each
+# driver at RD_LAND and WR_LAND.
+R_LINE = 0.435
+BUSES = tuple(round(0.76 + 0.41 * index, 3) for index in range(6))
+RD_LAND, WR_LAND = 1.18, 2.01
+
+
+@dataclasses.dataclass(frozen=True)
+class Layout:
+    """How a block stands in the array: its tap strips, the edge that abuts a tile row, if any, and where each
+    port meets its neighbours (rows.Port)."""
+
+    tap: str
+    ports: dict
+    tile_edge: str = None
+
+
+def rails(block):
+    return {net: rows.Port("rail") if net in rows.SUPPLIES else rows.Port() for net in block.ports}
+
+
+LAYOUTS = {
+    "trit_literals": Layout("left", rails(LITERALS)),
+    "decoder_row": Layout("left", rails(DECODER_ROW) | {
+        "A": rows.Port(reach=(BUSES[0], BUSES[2])), "B": rows.Port(reach=(BUSES[3], BUSES[5])),
+        "R": rows.Port("metal3", "right", R_LINE)}),
+    "select_driver": Layout("left", rails(SELECT) | {
+        "R": rows.Port("metal3", "left", R_LINE), "RD": rows.Port(land=(RD_LAND,)), "WR": rows.Port(land=(WR_LAND,)),
+        "SEL": rows.Port("metal3", "right", dense.LEVELS[0]), "MID": rows.Port("metal3", "right", dense.LEVELS[1]),
+        "SELB": rows.Port("metal3", "right", dense.LEVELS[2])}, "right"),
+}
+
+
+def cell(name, folder=SIZINGS):
+    """A block as a rows.Cell at its sizes, with its layout's ports in the block's port order."""
+    block, sizes = load(name, folder)
+    layout = LAYOUTS[name]
+    try:
+        devices = tuple(block.devices(sizes))
+    except PlanError as error:
+        raise BlockError(str(error)) from None
+    return rows.Cell(name, devices, block.columns(sizes), layout.ports, layout.tap, layout.tile_edge)
 
 
 # sizes

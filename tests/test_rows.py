@@ -10,7 +10,7 @@ import sys
 import pytest
 
 from llatrit import dense, sizing
-from llatrit.blocks import rows
+from llatrit.blocks import circuits, rows
 from llatrit.blocks.rows import Device, Port
 from llatrit.floorplan import Box, PlanError, on_grid
 
@@ -683,3 +683,50 @@ def test_a_line_bends_to_its_level_where_slots_through_it_run_out():
     jog = [box for layer, box in plan.drawing.shapes if layer == "Metal3" and box.height > 0.3]
     assert len(jog) == 1 and jog[0].bottom <= min(plan.tracks["A3"], dense.LEVELS[0]) - 0.1 + 1e-9
     assert jog[0].top >= max(plan.tracks["A3"], dense.LEVELS[0]) + 0.1 - 1e-9
+
+
+@pytest.fixture(scope="module")
+def blocks():
+    """The array's row blocks at their committed sizes, planned as circuits.LAYOUTS places them."""
+    return {name: circuits.cell(name).plan() for name in circuits.BLOCKS}
+
+
+def test_the_row_blocks_plan_joined_spaced_and_within_reach_of_their_strips(blocks):
+    for name, plan in blocks.items():
+        spaced(plan)
+        within_reach(plan)
+        assert plan.pitch.height == pytest.approx(3.65, abs=1e-9), name
+    # the literals and the select driver are too wide for one strip, and the select driver's enables run on
+    # Metal3 where its NORs, buffers and lines leave no Metal2
+    assert [len(blocks[name].strips) for name in circuits.BLOCKS] == [2, 1, 2]
+    assert blocks["select_driver"].on("Metal3")
+    assert blocks["select_driver"].strips[0].right == blocks["select_driver"].block.left
+
+
+def test_the_select_driver_meets_its_tiles_and_its_decoder_row(blocks):
+    select, decoder = blocks["select_driver"], blocks["decoder_row"]
+    tile_lines = {text: y for layer, text, x, y in dense.plan_tile(sizing.load("sizing/sized.toml"))[0].labels
+                  if layer == "Metal3"}
+    for net in ("SEL", "MID", "SELB"):
+        assert [box.center_y for layer, box in select.drawing.shapes
+                if layer == "Metal3" and box.right == select.pitch.right and box.bottom < tile_lines[net] < box.top] \
+            == [tile_lines[net]], net
+    # R crosses the select driver's left edge and the decoder row's right edge at one y, and nothing else does
+    left = [box for layer, box in select.drawing.shapes if layer == "Metal3" and box.left == select.pitch.left]
+    right = [box for layer, box in decoder.drawing.shapes if layer == "Metal3" and box.right == decoder.pitch.right]
+    assert [on_grid(box.center_y) for box in left] == [on_grid(box.center_y) for box in right] == [circuits.R_LINE]
+    # RD and WR land where the select column's Metal4 lines run
+    boxes, root, owner = nets_of(select)
+    for net, x in (("RD", circuits.RD_LAND), ("WR", circuits.WR_LAND)):
+        assert owner[find(boxes, root, "Metal4", on_grid(select.pitch.left + x), select.tracks[net])] == net
+
+
+def test_a_decoder_row_lands_any_of_its_literal_lines(blocks):
+    decoder = blocks["decoder_row"]
+    for net, buses in (("A", circuits.BUSES[:3]), ("B", circuits.BUSES[3:])):
+        left, right = decoder.spans[net]
+        assert left <= decoder.pitch.left + buses[0] - rows.TRACK_END + 1e-9
+        assert right >= decoder.pitch.left + buses[-1] + rows.TRACK_END - 1e-9
+        for bus in buses:
+            for other in circuits.BUSES[3:] if net == "A" else circuits.BUSES[:3]:
+                spaced(landed(decoder, [(net, bus), ("B" if net == "A" else "A", other)]))

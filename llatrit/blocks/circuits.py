@@ -126,14 +126,15 @@ SELECT = Block(
     },
     ("R", "RD", "WR", "SEL", "SELB", "VDD", "MID", "VSS"),
     # Each enable's NOR stands beside its own buffers, so that its output is short and an enable's track can
-    # share a slot with it; SELB's drivers come first, which keeps the enables' last gates clear of SEL and MID.
+    # share a slot with it. The drivers of SEL, MID and SELB end in the order of their lines' levels, so that
+    # each line bends from its track to its level clear of the others.
     (("PRD", "NRD"), ("PWR", "NWR"),
      ("PWQ1", "NWQ1"), ("PWQ2", "NWQ2"), ("PWQ3", "NWQ3"), ("PRQ1", "NRQ1"), ("PRQ2", "NRQ2"), ("PRQ3", "NRQ3"),
      ("PIQ1", "NIQ1"), ("PIQ2", "NIQ2"),
      ("PWO1", "NWO1"), ("PWO2", "NWO2"), ("PWO3", "NWO3"), ("PW1", "NW1"), ("PW2", "NW2"),
      ("PRO1", "NRO1"), ("PRO2", "NRO2"), ("PRO3", "NRO3"), ("PR1", "NR1"), ("PR2", "NR2"),
      ("PIO1", "NIO1"), ("PIO2", "NIO2"), ("PIO3", "NIO3"), ("PI1", "NI1"), ("PI2", "NI2"),
-     ("PSB", "NSB"), ("PS", "NS"), ("PTS", "NTS"), ("PTB", "NTB")),
+     ("PS", "NS"), ("PTS", "NTS"), ("PTB", "NTB"), ("PSB", "NSB")),
     "a row line and the strobes RD and WR to the idle, read or write levels of SEL and SELB",
 )
 

@@ -2,10 +2,12 @@
 
 A cell's p devices stand in the tile's n-well row and its n devices in the substrate row, in the columns that its
 order gives, on dense.py's strips, breaks and device templates, so that a cell abuts a row of tiles and mirrors
-about its rails as the tiles do. Every net that joins two places, and every port, runs on a Metal2 track along the
-row. Strips and gate contacts reach their tracks on Metal1 at their own x, with a Via1 where they meet, and the
-tracks are found by a search that keeps the p row's and the n row's Metal1 at one x apart. A cell that the frame
-cannot hold is refused with the nets that did not fit.
+about its rails as the tiles do. Every net that joins two places, and every port, runs on one track along the
+row, on Metal2 where it can and on Metal3 on the same slots where Metal2 runs out. Strips and gate contacts reach
+their tracks on Metal1 at their own x, with a Via1 where they meet, and the tracks are found by a search that
+keeps the p row's and the n row's Metal1 at one x apart. A cell wider than its end strips serve gets tap strips
+between its columns, and a port may ask for its track to reach x where a Metal4 line above lands on it. A cell
+that the frame cannot hold is refused with the nets that did not fit.
 """
 
 import dataclasses

@@ -730,3 +730,24 @@ def test_a_decoder_row_lands_any_of_its_literal_lines(blocks):
         for bus in buses:
             for other in circuits.BUSES[3:] if net == "A" else circuits.BUSES[:3]:
                 spaced(landed(decoder, [(net, bus), ("B" if net == "A" else "A", other)]))
+
+
+def test_the_writer_draws_the_row_blocks_and_their_assemblies(tmp_path):
+    result = subprocess.run([sys.executable, "layout/block_layout.py", "sizing/blocks", "--out", str(tmp_path / "gds"),
+                             "--netlists", str(tmp_path / "cells"), "--only", "decoder_row", "select_driver",
+                             "--assemblies"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.stem for path in (tmp_path / "gds").glob("*.gds")) == \
+        ["decoder_row", "decoder_row_stack", "decoder_select", "select_driver", "select_driver_stack",
+         "select_driver_tiles"]
+    text = (tmp_path / "cells" / "decoder_select.spice").read_text()
+    assert "x0 A B R VDD VSS decoder_row" in text and "x1 R RD WR SEL SELB VDD MID VSS select_driver" in text
+
+
+def test_the_writer_sets_no_cell_with_strips_at_both_ends_beside_itself(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(open(CELLS).read().split("[nor2]")[0].replace('tap = "left"', 'tap = "both"'))
+    result = subprocess.run([sys.executable, "layout/block_layout.py", str(path), "--out", str(tmp_path / "gds"),
+                             "--assemblies"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.stem for path in (tmp_path / "gds").glob("*.gds")) == ["inverter", "inverter_stack"]

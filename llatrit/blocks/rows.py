@@ -917,9 +917,10 @@ def landing(drawing, x, y, layer, block, pitch, pad=True):
 def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None, metal3=True):
     """A cell of devices (Device) in the row frame, by default the tile's (tile_frame). order lists the columns
     from left to right as (p device, n device) pairs, either None; a device of ng fingers names ng adjacent
-    columns. ports is {net: Port}. tap puts a tap strip at the left or right end, or none. tile_edge names the
-    edge, if any, that abuts the shared MID and VSS edge of a trit tile, whose strip reaches past its pitch: the
-    cell keeps a whole diffusion break from it there, not half of one.
+    columns. ports is {net: Port}. tap puts a tap strip at the left or right end, at both, or none; a cell with
+    strips that its end strips cannot serve gets more between its columns (arrange). tile_edge names the edge, if
+    any, that abuts the shared MID and VSS edge of a trit tile, whose strip reaches past its pitch: the cell keeps
+    a whole diffusion break from it there, not half of one, and no strip.
 
     Each routed net takes a Metal2 track, on slots that pass through each Metal3 port's y. Where no choice of
     Metal2 tracks fits, the devices are turned again with fewer bounds on the tracks (orient's turns), and then

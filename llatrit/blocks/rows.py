@@ -51,6 +51,10 @@ class RoutingError(PlanError):
     """No choice of tracks routes the cell."""
 
 
+class SlotError(RoutingError):
+    """No slots pass through all the Metal3 ports' y."""
+
+
 @dataclasses.dataclass(frozen=True)
 class Device:
     """One transistor: kind n has its body on VSS and kind p on VDD; w is the total width of its ng fingers."""
@@ -298,6 +302,15 @@ def check_ports(name, devices, ports):
     missing = [net for net in SUPPLIES if net not in found]
     if missing:
         raise PlanError(f"{name}: the bodies need {' and '.join(missing)} among the ports, on their rails")
+    # Two lines that reach one edge overlap there, on whatever track each begins.
+    lines = sorted((port.y, net) for net, port in found.items() if port.on == "metal3")
+    for index, (y, net) in enumerate(lines):
+        for other_y, other in lines[index + 1:]:
+            edge = set(found[net].edges()) & set(found[other].edges())
+            if edge and other_y - y < TRACK_PITCH - 1e-9:
+                raise PlanError(f"{name}: the Metal3 lines of {net} and {other} at y = {y:.3f} and {other_y:.3f} um "
+                                f"both cross the {' and '.join(sorted(edge))} edge closer than the track pitch, "
+                                f"{TRACK_PITCH:.2f} um")
     return found
 
 
@@ -918,7 +931,7 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
     """A cell of devices (Device) in the row frame, by default the tile's (tile_frame). order lists the columns
     from left to right as (p device, n device) pairs, either None; a device of ng fingers names ng adjacent
     columns. ports is {net: Port}. tap puts a tap strip at the left or right end, at both, or none; a cell with
-    strips that its end strips cannot serve gets more between its columns (arrange). tile_edge names the edge, if
+    wider than its end strips serve gets more between its columns (arrange). tile_edge names the edge, if
     any, that abuts the shared MID and VSS edge of a trit tile, whose strip reaches past its pitch: the cell keeps
     a whole diffusion break from it there, not half of one, and no strip.
 
@@ -928,7 +941,8 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
     track to its y near the edge. Where all that fails, and metal3 is set, a net may take a Metal3 track on one
     of the same slots instead, reached at each of its places through a Via1, a Metal2 pad and a Via2, in each of
     those ways. A cell that none of these routes is refused with the reason that the first turn gave on every
-    layer with the slots through the ports. Returns a Plan."""
+    layer with the slots through the ports, or with the lines bent where no slots pass through them all.
+    Returns a Plan."""
     frame = frame or tile_frame()
     place = frame.place
     word("a cell name", name)
@@ -942,16 +956,17 @@ def plan_cell(name, devices, order, ports, tap=None, frame=None, tile_edge=None,
     ports = check_ports(name, devices, ports)
     layers = (METAL2, METAL3) if metal3 else (METAL2,)
     lines = any(port.on == "metal3" for port in ports.values())
-    refusal = None
+    refusals = {}
     for allowed in dict.fromkeys(((METAL2,), layers)):
         for bent in (False, True)[:1 + lines]:
             for turn in range(len(TURNS)):
                 try:
                     return build(name, devices, columns, ports, tap, frame, tile_edge, turn, allowed, bent)
                 except RoutingError as error:
-                    if (turn, allowed, bent) == (0, layers, False):
-                        refusal = error
-    raise refusal
+                    if (turn, allowed) == (0, layers):
+                        refusals[bent] = error
+    # Ports too close for slots through them all are refused for what stops their lines bending.
+    raise refusals[True] if isinstance(refusals[False], SlotError) else refusals[False]
 
 
 def build(name, devices, columns, ports, tap, frame, tile_edge, turn, allowed, bent=False):
@@ -1006,7 +1021,7 @@ def build(name, devices, columns, ports, tap, frame, tile_edge, turn, allowed, b
         for y in bends.values():
             tracks(frame, [y])
     except PlanError as error:
-        raise RoutingError(str(error)) from None
+        raise (RoutingError if bent else SlotError)(str(error)) from None
     spans = {net: interval([*places[net], *wanted.get(net, ())], block) for net in routed}
     by_x = {}
     for item in items:

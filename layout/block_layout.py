@@ -4,10 +4,11 @@ llatrit/blocks/rows.py plans every box and label; this script writes one GDS per
 cell's schematic. The cells come from a TOML cell list or, given a folder of block sizings, from
 llatrit/blocks/circuits.py's blocks and layouts. --assemblies adds the arrangements that a cell must stand in:
 for a cell list, two copies side by side (CELL_pair), one of them mirrored about its vertical axis so that they
-meet at the edge away from their tap strips (CELL_mirror), unless strips stand at both ends; for both, one mirrored about its VDD rail over the
-other (CELL_stack), and for a cell whose Metal3 lines meet a tile row's, three rows of it in the array's flips
-against the 3 x 3 block of tiles of sizing/sized.toml (CELL_tiles); for the blocks, a decoder row against its
-select driver, with the decoder row's A and B landed from two of the literal lines (decoder_select).
+meet at the edge away from their tap strips (CELL_mirror), unless strips stand at both ends; for both, one
+mirrored about its VDD rail over the other (CELL_stack), and for a cell whose Metal3 lines meet a tile row's,
+three rows of it in the array's flips against the 3 x 3 block of tiles of sizing/sized.toml (CELL_tiles); for
+the blocks, a decoder row against its select driver, with the decoder row's A and B landed from two of the
+literal lines (decoder_select).
 """
 
 import argparse

@@ -365,8 +365,10 @@ def draw_devices(drawing, rows, place, apart=()):
         p_activ = [box for device, box in activs if device.row == 0 and low < box.center_x < high]
         if p_activ:
             left, right = min(box.left for box in p_activ), max(box.right for box in p_activ)
-            drawing.box("pSD", Box(on_grid(left - PMOS_IMPLANT_OVER_ACTIV), on_grid(place.p_bottom - PMOS_IMPLANT_OVER_GATE),
-                                   on_grid(right + PMOS_IMPLANT_OVER_ACTIV), on_grid(place.p_top + PMOS_IMPLANT_OVER_GATE)))
+            drawing.box("pSD", Box(on_grid(left - PMOS_IMPLANT_OVER_ACTIV),
+                                   on_grid(place.p_bottom - PMOS_IMPLANT_OVER_GATE),
+                                   on_grid(right + PMOS_IMPLANT_OVER_ACTIV),
+                                   on_grid(place.p_top + PMOS_IMPLANT_OVER_GATE)))
     every = [box for _, box in activs]
     left, right = min(box.left for box in every), max(box.right for box in every)
     drawing.box("ThickGateOx", Box(on_grid(left - OXIDE_OVER_ACTIV),

@@ -659,7 +659,8 @@ def test_a_later_turn_keeps_a_nand_output_to_one_side():
     # a NAND2 between two inverters: turned as always, its output Q stands over its stack's node m at one strip
     # and under a VDD strip at another, so that only a track between can take it; turn 2 breaks once more
     devices = {device.name: device for device in [
-        *inverter(0, "A", "Y"), Device("PA", "p", 0.3, 0.4, "Q", "B", "VDD"), Device("PB", "p", 0.3, 0.4, "Q", "C", "VDD"),
+        *inverter(0, "A", "Y"), Device("PA", "p", 0.3, 0.4, "Q", "B", "VDD"),
+        Device("PB", "p", 0.3, 0.4, "Q", "C", "VDD"),
         Device("NA", "n", 0.45, 0.45, "Q", "B", "m"), Device("NB", "n", 0.45, 0.45, "m", "C", "VSS"),
         *inverter(1, "Q", "Z")]}
     order = [("P0", "N0"), ("PA", "NA"), ("PB", "NB"), ("P1", "N1")]

@@ -1063,8 +1063,11 @@ def build(name, devices, columns, ports, tap, frame, tile_edge, turn, allowed, b
             return (spans[net],), tuple(metal3), boxes
         edge = port is not None and port.on == "metal3"
         if layer == METAL2:
-            metal3 = [to_edges((on_grid(edge_via(spans[net], port) - dense.VIA_METAL3[0]),
-                                on_grid(edge_via(spans[net], port) + dense.VIA_METAL3[0])), port, pitch)] if edge else []
+            metal3 = []
+            if edge:
+                x = edge_via(spans[net], port)
+                metal3.append(to_edges((on_grid(x - dense.VIA_METAL3[0]), on_grid(x + dense.VIA_METAL3[0])), port,
+                                       pitch))
             # the Metal3 pads of the landings, and over a reach the pads of any landing within it
             metal3 += metal2_pads(lands.get(net, ()), block)
             if net in reaches:
@@ -1130,7 +1133,8 @@ def build(name, devices, columns, ports, tap, frame, tile_edge, turn, allowed, b
     for net, xs in sorted(lands.items()):
         y = chosen[net]
         if layers[net] == METAL2:
-            if ports[net].on == "metal3" and min(abs(x - edge_via(spans[net], ports[net])) for x in xs) < VIA_PITCH - 1e-9:
+            near_via = min(abs(x - edge_via(spans[net], ports[net])) for x in xs) < VIA_PITCH - 1e-9
+            if ports[net].on == "metal3" and near_via:
                 raise PlanError(f"{name}: the port {net} lands closer to the Via2 of its Metal3 line than the Via2 "
                                 f"pitch, {VIA_PITCH:.2f} um")
             for left, right in metal2_pads(xs, block):

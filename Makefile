@@ -25,7 +25,7 @@ TILE = $(GDS)/tile
 LEF ?= build/$(VARIANT)/lef
 BODIES ?= all
 
-.PHONY: all venv kit cells rebuild layout loads periphery blocks picture tables predict beside size study bench signoff mc test area rules lef symbol \
+.PHONY: all venv kit cells rebuild layout loads periphery blocks periphery-studies picture tables predict beside size study bench signoff mc test area rules lef symbol \
 	verilog datasheet clean
 
 all: rebuild layout
@@ -91,6 +91,10 @@ picture: venv
 	$(PYTHON) layout/picture.py --out doc/blocks.png \
 		build/picture/blocks/trit_tile_block.gds "trit_tile_block, 3 x 3 tiles in every flip" \
 		build/picture/blocks/binary_tile_block.gds "binary_tile_block, 3 x 3 6T tiles"
+	$(PYTHON) layout/periphery_layout.py --out build/picture/array
+	$(PYTHON) layout/picture.py --out doc/periphery.png \
+		build/picture/array/trit_decoder.gds "trit_decoder of sizing/blocks, with its two literal rows" \
+		build/picture/array/select_driver.gds "select_driver of sizing/blocks"
 
 # the area model of a sizing, beside its drawn size when make layout has drawn it
 area: venv
@@ -204,6 +208,16 @@ blocks: kit
 	$(PYTHON) -m llatrit blocks --netlists cells/array --benches benches
 	$(PYTHON) -m llatrit blocks --netlists build/array/cells
 	$(PYTHON) layout/periphery_layout.py --out $(ARRAY_GDS)
+
+# The row periphery's studies outside CI, on the extracted blocks: 40 mismatch samples of the decoder and select
+# benches at tt, and both benches and the literals at the two 3.0 V crossings (doc/periphery.md).
+periphery-studies: blocks
+	$(VENV_PATH) signoff sim signoff/trit_array.toml decoder select --corner tt --samples 40 -j $(JOBS) \
+		--out build/studies/montecarlo
+	$(VENV_PATH) signoff sim signoff/trit_array.toml literals decoder select --corner ss --at temp=-40 --at vdd=3.0 \
+		--samples 0 -j $(JOBS) --out build/studies/crossing_ss
+	$(VENV_PATH) signoff sim signoff/trit_array.toml literals decoder select --corner ff --at temp=125 --at vdd=3.0 \
+		--samples 0 -j $(JOBS) --out build/studies/crossing_ff
 
 clean:
 	rm -rf build spec

@@ -8,8 +8,8 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from llatrit.gds import write  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from dense_layout import write  # noqa: E402
 from llatrit import binary, floorplan  # noqa: E402
 
 

@@ -16,7 +16,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from dense_layout import write  # noqa: E402
+from llatrit.gds import write  # noqa: E402
 from llatrit import dense, netlist as netlists, sizing as sizings  # noqa: E402
 from llatrit.blocks import circuits, rows  # noqa: E402
 from llatrit.floorplan import Drawing, PlanError  # noqa: E402

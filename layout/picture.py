@@ -23,9 +23,10 @@ LAYERS = (
     ("Metal1", (8, 0), "#1e88e5"),
     ("Metal2", (10, 0), "#8e24aa"),
     ("Metal3", (30, 0), "#fb8c00"),
+    ("Metal4", (50, 0), "#00897b"),
 )
 ALPHA = {"NWell": 0.6, "pSD": 0.5, "Activ": 0.8, "GatPoly": 0.7, "Cont": 1.0, "Metal1": 0.35, "Metal2": 0.35,
-         "Metal3": 0.3}
+         "Metal3": 0.3, "Metal4": 0.3}
 
 
 def read(path):

@@ -5,7 +5,7 @@ import sys
 
 from . import area, beside, bench, compare, datasheet, kit, netlist, predict, prove, search_settings, sizer, sizing, study
 from . import summary, tables
-from .blocks import circuits, loads, netlists as block_netlists, size as sizer_of_blocks
+from .blocks import circuits, loads, netlists as block_netlists, report as block_report, size as sizer_of_blocks
 
 
 def _netlist(args):
@@ -111,6 +111,11 @@ def main(argv=None):
     sizer_of_blocks.add_arguments(periphery)
     periphery.set_defaults(run=sizer_of_blocks.main)
 
+    block_figures = command("figures", help="doc/periphery_figures.md of the row periphery from its last sign-off "
+                                            "run and make periphery-studies")
+    block_report.add_arguments(block_figures)
+    block_figures.set_defaults(run=block_report.main)
+
     sheet = command("datasheet", help="doc/datasheet.md of trit_cell from the last signoff run, with "
                                                   "its plots, Monte Carlo, crossings, area and rule margins")
     datasheet.add_arguments(sheet)
@@ -121,7 +126,8 @@ def main(argv=None):
         return args.run(args)
     except (sizing.SizingError, tables.TableError, area.AreaError, compare.CompareError, search_settings.SearchError,
             prove.ProofError, study.StudyError, kit.KitError, summary.SummaryError,
-            datasheet.DatasheetError, circuits.BlockError, sizer_of_blocks.SizeError, loads.LoadError) as error:
+            datasheet.DatasheetError, circuits.BlockError, sizer_of_blocks.SizeError, loads.LoadError,
+            block_report.ReportError) as error:
         print(f"llatrit: {error}", file=sys.stderr)
         return 2
 

@@ -10,7 +10,7 @@ PACKAGE = Path(__file__).resolve().parent.parent / "llatrit"
 # Bottom first. A module may import modules of its own layer or of the layers before it.
 LAYERS = (
     # the devices, the cell and its floorplan, the tables, the equations and the netlists
-    {"__init__", "kit", "sizing", "floorplan", "templates", "dense", "binary", "area", "tables", "hold", "equations",
+    {"__init__", "kit", "sizing", "floorplan", "templates", "dense", "binary", "area", "tables", "hold", "equations", "gds",
      "outcomes", "onoff", "figures", "simulate", "netlist"},
     # what the sizer reads, and a candidate's score on the equations
     {"bench_points", "search_settings", "score"},
@@ -106,3 +106,38 @@ def test_a_made_up_cycle_is_found(tmp_path, first, second):
     assert cycle(imports) == ["one", "two", "one"]
     (folder / "two.py").write_text("import os\n")
     assert cycle(graph(folder)) is None
+
+
+# the periphery's package, bottom first
+BLOCK_LAYERS = (
+    # the row planner and the benches' readings
+    {"__init__", "rows", "operations", "loads"},
+    {"measure"},
+    # the blocks' circuits
+    {"circuits"},
+    # their netlists and benches, and the decoder's assembly
+    {"netlists", "benches", "decoder"},
+    # their layouts, the sizer and the figures' page
+    {"layouts", "size", "report"},
+)
+
+
+def test_the_periphery_imports_only_its_own_layer_or_below():
+    layer = {name: index for index, names in enumerate(BLOCK_LAYERS) for name in names}
+    imports = graph(PACKAGE / "blocks")
+    assert sorted(set(imports) ^ set(layer)) == []
+    assert cycle(imports) is None
+    upward = [f"{name} imports {other}" for name, others in imports.items() for other in sorted(others)
+              if layer[other] > layer[name]]
+    assert upward == []
+
+
+def test_only_the_commands_import_the_periphery():
+    commands = LAYERS[-1]
+    found = []
+    for path in PACKAGE.glob("*.py"):
+        tree = ast.parse(path.read_text())
+        for node in ast.walk(tree):
+            if isinstance(node, ast.ImportFrom) and node.level == 1 and (node.module or "").startswith("blocks"):
+                found.append(path.stem)
+    assert set(found) <= commands

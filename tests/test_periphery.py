@@ -66,7 +66,8 @@ def test_the_decoder_takes_the_complements_of_table_6_1():
 # settings and knobs
 
 @pytest.mark.parametrize("old, new, message", [
-    ("rounds = 20", "rounds = -1", "rounds must be a whole count"),
+    ("rounds = 20", "rounds = -1", "rounds must be a whole count of at least 0"),
+    ("layout_checks = 3", "layout_checks = 0", "layout_checks must be a whole count of at least 1"),
     ("step = 1.4", "step = 0.9", "step must be a number of at least 1"),
     ('bench = "select"', 'bench = "nothing"', "bench nothing is none of"),
     ('stage_up = ["P1", "PI1"]', 'stage_up = ["P1", "PX"]', "does not have: PX"),
@@ -148,12 +149,12 @@ echo ratio = $&ratio
 
 # the search, on a stand-in for ngspice
 
-def stand_in(monkeypatch, worst_of):
-    """evaluate replaced by worst_of(sizes), so that the search runs without ngspice."""
-    def fake(target, sizes, settings, work, folder_sizes, number, knob, signoff="signoff", cores=1):
-        worst = worst_of(sizes)
-        note = f"over {target.max}" if worst > target.max else ""
-        return size.Trial(number, knob, sizes, worst, "made up", {}, note)
+def stand_in(monkeypatch, worst_of, slower=1.0):
+    """evaluate replaced by worst_of(sizes), so that the search runs without ngspice; the layout is slower by
+    the factor slower."""
+    def fake(target, sizes, settings, work, folder_sizes, number, knob, signoff="signoff", cores=1, layout=False):
+        worst = worst_of(sizes) * (slower if layout else 1.0)
+        return size.Trial(number, knob, sizes, worst, "made up", {}, "", layout)
 
     monkeypatch.setattr(size, "evaluate", fake)
 
@@ -168,7 +169,27 @@ def test_the_search_stops_once_met(monkeypatch, settings, corner_tables, tmp_pat
     target = target_of(settings)
     sizes, trials = size.search(target, settings, tmp_path, {}, corner_tables, lambda line: None)
     assert 8.0 / sizes["P1"][0] <= target.max
-    assert trials[-1].worst <= target.max or any(trial.met for trial in trials)
+    # the sizes met are checked once on the layout, which meets the target too
+    assert trials[-1].layout and trials[-1].met(target.max)
+
+
+def test_a_layout_that_misses_tightens_the_schematic_goal(monkeypatch, settings, corner_tables, tmp_path):
+    stand_in(monkeypatch, lambda sizes: 8.0 / sizes["P1"][0], slower=2.5)
+    target = target_of(settings)
+    lines = []
+    sizes, trials = size.search(target, settings, tmp_path, {}, corner_tables, lines.append)
+    drawn = [trial for trial in trials if trial.layout]
+    assert len(drawn) >= 2 and not drawn[0].met(target.max) and drawn[-1].met(target.max)
+    assert 2.5 * 8.0 / sizes["P1"][0] <= target.max
+    assert any("the schematic's goal is now" in line for line in lines)
+
+
+def test_a_layout_that_never_meets_stops_after_its_checks(monkeypatch, settings, corner_tables, tmp_path):
+    stand_in(monkeypatch, lambda sizes: 8.0 / sizes["P1"][0], slower=1e6)
+    target = target_of(settings)
+    _, trials = size.search(target, settings, tmp_path, {}, corner_tables, lambda line: None)
+    drawn = [trial for trial in trials if trial.layout]
+    assert 1 <= len(drawn) <= settings.layouts and not drawn[-1].met(target.max)
 
 
 def test_the_search_stops_when_no_knob_helps(monkeypatch, settings, corner_tables, tmp_path):
@@ -191,7 +212,7 @@ def test_the_search_keeps_the_knob_that_helps_most_in_either_order(monkeypatch, 
 
     stand_in(monkeypatch, worst)
     target = target_of(settings)
-    one_round = size.Settings(settings.path, settings.points, 1, settings.step, settings.ratio, settings.targets)
+    one_round = size.Settings(settings.path, settings.points, 1, settings.step, settings.ratio, settings.targets, 1)
     sizes, trials = size.search(target, one_round, tmp_path, {}, corner_tables, lambda line: None)
     # both knobs helped, so both turned together is tried, and it is the best
     assert "+" in min(trials, key=lambda trial: trial.worst).knob

@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from llatrit import figures, kit
-from llatrit.blocks import benches
+from llatrit.blocks import operations
 
 CONFIG = "signoff/trit_array.toml"
 
@@ -51,7 +51,7 @@ def measured_again(folder, lines, tmp_path):
 def test_the_select_readings_agree_with_ngspice_measurements(tmp_path):
     folder = bench_run("select", tmp_path / "select")
     ours = figures.of_run(folder)
-    read = next(phase for phase in benches.select_phases() if phase.name == "read")
+    read = next(phase for phase in operations.select_phases() if phase.name == "read")
     supply = kit.VDD
     lines = [
         # the read: from RD's edge until SEL last enters 5 % of the mid rail
@@ -75,8 +75,8 @@ def test_the_select_readings_agree_with_ngspice_measurements(tmp_path):
 def test_the_decoder_delay_agrees_with_ngspice_measurements(tmp_path):
     folder = bench_run("decoder", tmp_path / "decoder")
     ours = figures.of_run(folder)
-    steps = benches.decoder_steps()
-    addresses = benches.decoder_addresses()
+    steps = operations.decoder_steps()
+    addresses = operations.decoder_addresses()
     supply = kit.VDD
     lines = []
     for index in range(1, len(steps)):

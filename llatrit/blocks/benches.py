@@ -8,41 +8,10 @@ import sys
 from pathlib import Path
 
 from . import circuits
-from .measure import Phase, Step
+from .operations import (ADDRESSES, DECODER_STEP, EDGE, LITERAL_STEP, LITERAL_TRITS, ROW_FALLS, SELECT_END,
+                         SELECT_OPERATIONS, SELECT_STROBE, decoder_addresses)
 
 BENCHES = ("literals", "decoder", "select")
-ADDRESSES = [(a0, a1) for a0 in (-1, 0, 1) for a1 in (-1, 0, 1)]
-EDGE = 0.2e-9  # every input's rise and fall
-DECODER_STEP = 5e-9
-# an address is judged this long before the next one starts
-JUDGE_BEFORE = 0.1e-9
-
-
-def both_moves(start):
-    """Every change of address that moves both trits, once each, as one walk from start: an Euler circuit of the
-    graph whose edges are those changes (each address has four in and four out), found by Hierholzer's method
-    with the lowest next address first, so that the walk is fixed."""
-    edges = {address: sorted(other for other in ADDRESSES if other[0] != address[0] and other[1] != address[1])
-             for address in ADDRESSES}
-    stack, walk = [start], []
-    while stack:
-        here = stack[-1]
-        if edges[here]:
-            stack.append(edges[here].pop(0))
-        else:
-            walk.append(stack.pop())
-    return walk[::-1][1:]
-
-
-def decoder_addresses():
-    """All nine addresses in turn, then every change of address that moves both trits."""
-    return ADDRESSES + both_moves(ADDRESSES[-1])
-
-
-def decoder_steps():
-    return [Step(index * DECODER_STEP, (index + 1) * DECODER_STEP - JUDGE_BEFORE)
-            for index in range(len(decoder_addresses()))]
-
 
 def pwl(levels, step, name):
     """A PWL source that holds each level for a step, with EDGE between, in units of vdd."""
@@ -86,7 +55,8 @@ def decoder_deck(select_sizes):
             model, rail = ("sg13_hv_pmos", "vdd") if name.startswith("P") else ("sg13_hv_nmos", "vss")
             lines.append(f"x{name.lower()}_{index} {rail} r{index} {rail} {rail} {model} w={width:g}u l={length:g}u "
                          f"ng={fingers}")
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += ["", ".control", "* KLU halves the run on an extracted block", "option klu", "set wr_singlescale",
+              "set wr_vecnames",
               "* Steps of 50 ps, as the cell's benches take",
               f"tran 50p {end * 1e9:g}n",
               f"wrdata decoder_tran.txt v(vdd) v(a0) v(a1) {' '.join(f'v(r{index})' for index in range(9))}",
@@ -94,18 +64,8 @@ def decoder_deck(select_sizes):
     return "\n".join(lines) + "\n"
 
 
-# literals
-
-# T through every change between the three levels: -1, 0, +1, -1, +1, 0, -1
-LITERAL_TRITS = (-1, 0, 1, -1, 1, 0, -1)
-LITERAL_STEP = 5e-9
 # the row gates that each complement drives in the decoder: three, one for each literal of the other trit
 ROW_GATES = 3
-
-
-def literal_steps():
-    return [Step(index * LITERAL_STEP, (index + 1) * LITERAL_STEP - JUDGE_BEFORE)
-            for index in range(len(LITERAL_TRITS))]
 
 
 def literal_deck(row_sizes):
@@ -129,37 +89,14 @@ def literal_deck(row_sizes):
                 model, rail = ("sg13_hv_pmos", "vdd") if name.startswith("P") else ("sg13_hv_nmos", "vss")
                 lines.append(f"x{name.lower()}_{output}{index} {rail} {output} {rail} {rail} {model} w={width:g}u "
                              f"l={length:g}u ng={fingers}")
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"tran 50p {end * 1e9:g}n",
+    lines += ["", ".control", "* KLU halves the run on an extracted block", "option klu", "set wr_singlescale",
+              "set wr_vecnames", f"tran 50p {end * 1e9:g}n",
               f"wrdata literals_tran.txt v(vdd) v(t) {' '.join(f'v({output})' for output in outputs)}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # select driver
-
-SELECT_STROBE = 10e-9
-# (name, R, RD, WR, strobe start) of each operation; SEL and SELB targets as shares of the supply
-SELECT_OPERATIONS = (
-    ("read", 1, 1, 0, 3e-9, 0.5, 0.5),
-    ("write", 1, 0, 1, 16e-9, 1.0, 0.0),
-    ("reread", 1, 1, 0, 29e-9, 0.5, 0.5),
-    ("both", 1, 1, 1, 42e-9, 0.0, 1.0),
-    ("unselected_read", 0, 1, 0, 55e-9, 0.0, 1.0),
-    ("unselected_write", 0, 0, 1, 68e-9, 0.0, 1.0),
-)
-SELECT_END = 81e-9
-ROW_FALLS = 53e-9
-
-
-def select_phases():
-    """The idle start, each operation judged at the end of its strobe, and the idle after each."""
-    phases = [Phase("idle", 0.0, 2.9e-9, 0.0, 1.0)]
-    for name, _, _, _, start, sel, selb in SELECT_OPERATIONS:
-        phases.append(Phase(name, start, start + SELECT_STROBE - JUDGE_BEFORE, sel, selb))
-        after = start + SELECT_STROBE
-        phases.append(Phase(f"after_{name}", after, after + 2.9e-9, 0.0, 1.0))
-    return phases
-
 
 def strobe_source(name, column):
     points = ["0 0"]
@@ -185,7 +122,9 @@ def select_deck():
              strobe_source("RD", 2), strobe_source("WR", 3), "",
              "xdriver r rd wr sel selb vdd mid vss select_driver",
              "xrow sel selb tiles vdd tiles vss select_row", "",
-             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {SELECT_END * 1e9:g}n",
+             ".control", "* KLU halves the run on an extracted block", "option klu", "set wr_singlescale",
+             "set wr_vecnames", "* steps of 20 ps at most, for the gaps between the drivers",
+             f"tran 20p {SELECT_END * 1e9:g}n",
              f"wrdata select_tran.txt v(vdd) v(r) v(rd) v(wr) v(sel) v(selb) i(vmid) {gates}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

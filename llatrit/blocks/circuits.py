@@ -151,6 +151,10 @@ BLOCKS = {block.name: block for block in (LITERALS, DECODER_ROW, SELECT)}
 R_LINE = 0.435
 BUSES = tuple(round(0.76 + 0.41 * index, 3) for index in range(6))
 RD_LAND, WR_LAND = 1.18, 2.01
+# The decoder's Metal4 straps past the literal lines: VDD over every row, and MID over the literal blocks, which
+# land the literal lines and MID on their tracks.
+VDD_STRAP = round(BUSES[-1] + 0.5, 3)
+MID_STRAP = round(VDD_STRAP + 0.5, 3)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -168,7 +172,9 @@ def rails(block):
 
 
 LAYOUTS = {
-    "trit_literals": Layout("left", rails(LITERALS)),
+    "trit_literals": Layout("left", rails(LITERALS) | {
+        net: rows.Port(reach=(BUSES[0], BUSES[-1])) for net in ("NEGB", "ZEROB", "POSB")} | {
+        "MID": rows.Port(reach=(MID_STRAP - 0.1, MID_STRAP + 0.1))}),
     "decoder_row": Layout("left", rails(DECODER_ROW) | {
         "A": rows.Port(reach=(BUSES[0], BUSES[2])), "B": rows.Port(reach=(BUSES[3], BUSES[5])),
         "R": rows.Port("metal3", "right", R_LINE)}),

@@ -14,7 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ..outcomes import OutcomeError, passing, read_table, supply_of
+from ..outcomes import OutcomeError, read_table, supply_of
+from . import operations
+from .operations import Phase, Step
 
 # the band of the array's rows, a share of the supply
 BAND = 0.05
@@ -63,13 +65,6 @@ def trit_of(level, supply, where):
     raise MeasureError(f"{where}: an address input at {level:.4g} V is at no trit's level")
 
 
-@dataclasses.dataclass(frozen=True)
-class Step:
-    """One address of the decoder bench: the time its inputs start to move and the time it is judged."""
-    start: float
-    judged: float
-
-
 def decoder_figures(table, steps, where="decoder"):
     """decoder.errors, the addresses of the nine whose row line was not the only high one in some step, and the
     slowest settle of the row lines after an address change, in ns. table holds time, VDD, A0, A1, R0 to R8."""
@@ -97,13 +92,12 @@ def decoder_figures(table, steps, where="decoder"):
             continue
         if number == 0:
             continue
-        settles = []
-        for index in range(9):
-            target = supply if index == chosen else 0.0
-            settled = settled_time(time, table[:, 4 + index], target, band, step.start, step.judged)
-            if settled is None:
-                raise MeasureError(f"{where}: R{index} is out of its band when step {number + 1} is judged")
-            settles.append(settled)
+        settles = [settled_time(time, table[:, 4 + index], supply if index == chosen else 0.0, band, step.start,
+                                step.judged) for index in range(9)]
+        if None in settles:
+            # a row line that only just reaches its band at the judged instant has not settled
+            wrong.add((a0, a1))
+            continue
         slowest = max(slowest, max(settles) - step.start)
     return {"errors": len(wrong), "addresses": len(seen), "delay_max_ns": 1e9 * slowest}
 
@@ -143,7 +137,7 @@ def literal_figures(table, steps, where="literals"):
                 wrong = True
                 continue
             settles.append(settled_time(time, table[:, 3 + index], target, band, step.start, step.judged))
-        if wrong:
+        if wrong or None in settles:
             errors += 1
         elif number:
             slowest = max(slowest, max(settles) - step.start)
@@ -217,17 +211,6 @@ def least_gap(gaps):
     return min(gaps, key=lambda one: one[2])
 
 
-@dataclasses.dataclass(frozen=True)
-class Phase:
-    """One operation of the select bench: its strobe's rising edge, the time its levels are judged, and the
-    targets of SEL and SELB as shares of the supply."""
-    name: str
-    start: float
-    judged: float
-    sel: float
-    selb: float
-
-
 def select_figures(table, phases, where="select"):
     """The select bench's figures. table holds time, VDD, R, RD, WR, SEL, SELB, i(MID) and the gates of
     GATES, in that order."""
@@ -283,18 +266,16 @@ def select_figures(table, phases, where="select"):
 # post steps
 
 def main(argv=None):
-    from . import benches
-
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv == ["literals"]:
             values = literal_figures(read_table(folder / "literals_tran.txt", 3 + len(LITERALS)),
-                                     benches.literal_steps(), str(folder))
+                                     operations.literal_steps(), str(folder))
         elif argv == ["decoder"]:
-            values = decoder_figures(read_table(folder / "decoder_tran.txt", 13), benches.decoder_steps(), str(folder))
+            values = decoder_figures(read_table(folder / "decoder_tran.txt", 13), operations.decoder_steps(), str(folder))
         elif argv == ["select"]:
-            values = select_figures(read_table(folder / "select_tran.txt", 8 + len(GATES)), benches.select_phases(),
+            values = select_figures(read_table(folder / "select_tran.txt", 8 + len(GATES)), operations.select_phases(),
                                     str(folder))
         else:
             raise MeasureError(f"give literals, decoder or select, not {' '.join(argv) or 'nothing'}")

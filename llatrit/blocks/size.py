@@ -21,7 +21,8 @@ from pathlib import Path
 
 from .. import equations, figures, kit, prove
 from ..floorplan import GRID
-from . import benches, circuits, netlists, rows
+from ..floorplan import PlanError
+from . import benches, circuits, layouts, netlists, rows
 
 SETTINGS = "sizing/periphery.toml"
 CONFIG = "signoff/trit_array.toml"
@@ -50,10 +51,11 @@ class Target:
     block: str
     bench: str
     figure: str
-    max: float
-    knobs: dict  # {knob: (device, ...)}
+    max: float  # on the extracted layout
+    knobs: dict  # {knob: {"wider": (device, ...), "shorter": (device, ...)}}
     base: dict  # {device: (w, l, ng)}
     also: dict  # {figure: (least, greatest)} that must hold as well, such as a gap; None for no bound
+    goal: float = None  # the schematic's first goal
 
 
 @dataclasses.dataclass(frozen=True)
@@ -64,6 +66,7 @@ class Settings:
     step: float
     ratio: float
     targets: tuple
+    layouts: int = 2
 
 
 def number(where, value, low=None):
@@ -84,14 +87,15 @@ def read_settings(path=SETTINGS):
     try:
         points = tuple(Point(entry["corner"], number(f"{path}: points temp", entry["temp"]),
                              number(f"{path}: points vdd", entry["vdd"], 0.0)) for entry in table["points"])
-        rounds = table["rounds"]
+        rounds, checks = table["rounds"], table["layout_checks"]
         step = number(f"{path}: step", table["step"], 1.0)
         ratio = number(f"{path}: shifter_ratio", table["shifter_ratio"], 1.0)
         entries = table["block"]
     except (KeyError, TypeError) as error:
         raise SizeError(f"{path}: no {error}") from None
-    if isinstance(rounds, bool) or not isinstance(rounds, int) or rounds < 0:
-        raise SizeError(f"{path}: rounds must be a whole count, not {rounds!r}")
+    for key, value, least in (("rounds", rounds, 0), ("layout_checks", checks, 1)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise SizeError(f"{path}: {key} must be a whole count of at least {least}, not {value!r}")
     if not points or any(point.corner not in kit.PROCESSES for point in points):
         raise SizeError(f"{path}: points name the corners {', '.join(kit.PROCESSES)}")
     targets = []
@@ -109,8 +113,10 @@ def read_settings(path=SETTINGS):
                                     "shorter devices")
                 knobs[knob] = {way: tuple(devices) for way, devices in turns.items()}
             base = entry["base"]
-            target = Target(name, entry["bench"], entry["figure"], number(f"{where}.max", entry["max"]), knobs,
-                            {}, {figure: tuple(bounds) for figure, bounds in entry.get("also", {}).items()})
+            most = number(f"{where}.max", entry["max"])
+            target = Target(name, entry["bench"], entry["figure"], most, knobs, {},
+                            {figure: tuple(bounds) for figure, bounds in entry.get("also", {}).items()},
+                            number(f"{where}.goal", entry.get("goal", most)))
         except (KeyError, TypeError, AttributeError) as error:
             raise SizeError(f"{where}: no {error}") from None
         if target.bench not in benches.BENCHES:
@@ -125,7 +131,7 @@ def read_settings(path=SETTINGS):
             sizes[device] = (number(f"{where}.base {device} w", width, kit.WIDTH_RANGE[0]),
                              number(f"{where}.base {device} l", length, 0.0), 1)
         targets.append(dataclasses.replace(target, base=fingered(sizes, block)))
-    return Settings(str(path), points, rounds, step, ratio, tuple(targets))
+    return Settings(str(path), points, rounds, step, ratio, tuple(targets), checks)
 
 
 def fingered(sizes, block):
@@ -188,9 +194,11 @@ def shifter_ratio(block, sizes, corner_tables, points):
 
 # trials on ngspice
 
-def run_bench(bench, cells, point, out, signoff="signoff"):
-    """{figure: value} of one bench at one point, on the netlists in cells, through `signoff sim`."""
-    command = [signoff, "sim", CONFIG, bench, "--schematic", "-D", f"cells={cells}", "--samples", "0", "-j", "1",
+def run_bench(bench, cells, point, out, signoff="signoff", gds=None):
+    """{figure: value} of one bench at one point, on the netlists in cells, through `signoff sim`: on the
+    schematic, or with gds on the blocks' layouts there, extracted with R and C."""
+    where = ["--schematic"] if gds is None else ["-D", f"gds={gds}"]
+    command = [signoff, "sim", CONFIG, bench, *where, "-D", f"cells={cells}", "--samples", "0", "-j", "1",
                *point.arguments(), "--out", str(out)]
     path = os.path.dirname(sys.executable) + os.pathsep + os.environ.get("PATH", "")
     if Path(out).exists():
@@ -208,6 +216,8 @@ def run_bench(bench, cells, point, out, signoff="signoff"):
 
 @dataclasses.dataclass
 class Trial:
+    """One trial's worst figure and where, its least figures of also, what else it missed (errors, a bound of
+    also), and whether it ran on the extracted layout."""
     number: int
     knob: str
     sizes: dict
@@ -215,15 +225,19 @@ class Trial:
     where: str
     also: dict
     note: str = ""
+    layout: bool = False
 
-    @property
-    def met(self):
-        return not self.note
+    def met(self, goal):
+        return not self.note and self.worst <= goal
+
+    def notes(self, goal):
+        over = [f"{'on the layout, ' * self.layout}{self.worst:.4g} over {goal:.4g}"] * (self.worst > goal)
+        return "; ".join([*([self.note] * bool(self.note)), *over])
 
 
-def evaluate(target, sizes, settings, work, folder_sizes, number, knob, signoff="signoff", cores=1):
+def evaluate(target, sizes, settings, work, folder_sizes, number, knob, signoff="signoff", cores=1, layout=False):
     """A Trial of one block's sizes: its netlists beside the other blocks' current ones, its bench at each
-    binding point, cores runs at a time."""
+    binding point, cores runs at a time; with layout, on every block's layout extracted with R and C."""
     block = circuits.BLOCKS[target.block]
     folder = Path(work) / f"trial{number}"
     sizing_folder = folder / "sizing"
@@ -232,10 +246,17 @@ def evaluate(target, sizes, settings, work, folder_sizes, number, knob, signoff=
         chosen = sizes if name == target.block else their
         (sizing_folder / f"{name}.toml").write_text(circuits.sizes_text(circuits.BLOCKS[name], chosen, ["a trial"]))
     netlists.emit(folder / "cells", sizing_folder)
+    gds = None
+    if layout:
+        gds = folder / "gds"
+        try:
+            layouts.write(gds, sizing_folder, say=lambda line: None)
+        except PlanError as error:
+            raise SizeError(f"{target.block}: the layout of trial {number} cannot be planned: {error}") from None
     worst, where, also, notes = -math.inf, "", {}, []
     with concurrent.futures.ThreadPoolExecutor(max(1, cores)) as pool:
         runs = list(pool.map(lambda pair: run_bench(target.bench, folder / "cells", pair[1],
-                                                    folder / f"point{pair[0] + 1}", signoff),
+                                                    folder / f"point{pair[0] + 1}", signoff, gds),
                              enumerate(settings.points)))
     for point, found in zip(settings.points, runs):
         if target.figure not in found:
@@ -251,9 +272,7 @@ def evaluate(target, sizes, settings, work, folder_sizes, number, knob, signoff=
             also[figure] = value if figure not in also else min(also[figure], value)
             if (least is not None and value < least) or (greatest is not None and value > greatest):
                 notes.append(f"{figure} {value:.4g} at {point.text()}")
-    if worst > target.max:
-        notes.append(f"{target.figure} {worst:.4g} over {target.max:g}")
-    return Trial(number, knob, sizes, worst, where, also, "; ".join(notes))
+    return Trial(number, knob, sizes, worst, where, also, "; ".join(notes), layout)
 
 
 def area(block, sizes):
@@ -262,9 +281,14 @@ def area(block, sizes):
 
 
 def search(target, settings, work, folder_sizes, corner_tables, progress, signoff="signoff", cores=1):
-    """(sizes, [Trial]) of one block: turned knob by knob until met or out of rounds. Each round tries every knob
-    alone and then every knob that helped turned together, and keeps the best; its trials run side by side, cores
-    ngspice runs at a time in all."""
+    """(sizes, [Trial]) of one block.
+
+    The knobs are turned on the schematic until the bench meets its goal, at first the settings' goal. Each round
+    tries every knob alone and then every knob that helped turned together, and keeps the best; its trials run
+    side by side, cores ngspice runs at a time in all. The sizes met are then drawn and simulated on every
+    block's layout extracted with R and C. Where the layout misses the target, the wiring has slowed the block,
+    and the schematic's goal is tightened by the same share for more rounds. The chosen sizes always end on
+    the layout, settings.layouts times at most."""
     block = circuits.BLOCKS[target.block]
     sizes = dict(target.base)
     ratio = shifter_ratio(block, sizes, corner_tables, shifter_points(settings))
@@ -272,42 +296,60 @@ def search(target, settings, work, folder_sizes, corner_tables, progress, signof
         raise SizeError(f"{target.block}: the base sizes give a shifter ratio of {ratio:.3g} on the tables, under "
                         f"{settings.ratio:g}; lengthen the cross-coupled devices in {settings.path}")
     trials = [evaluate(target, sizes, settings, work, folder_sizes, 0, "base", signoff, len(settings.points))]
-    progress(f"periphery: {target.block} base: {target.figure} {trials[-1].worst:.4g} at {trials[-1].where}"
-             + f" ({trials[-1].note})" * bool(trials[-1].note))
-    best = trials[-1]
-    for round_number in range(settings.rounds):
-        if best.met:
+    say(progress, target, "base", trials[-1], target.max)
+    best, goal, rounds = trials[-1], target.goal, 0
+    for check in range(settings.layouts):
+        while rounds < settings.rounds and not best.met(goal):
+            rounds += 1
+            found = step(target, settings, work, folder_sizes, corner_tables, best, signoff, cores, len(trials))
+            trials += found
+            if not found:
+                break
+            chosen = min(found, key=lambda trial: (trial.worst, area(block, trial.sizes)))
+            say(progress, target, f"round {rounds}: {chosen.knob} turned", chosen, goal)
+            if chosen.worst >= best.worst and not (best.note and not chosen.note):
+                break
+            best = chosen
+        drawn = evaluate(target, best.sizes, settings, work, folder_sizes, len(trials), "the same on the layout",
+                         signoff, cores, layout=True)
+        trials.append(drawn)
+        say(progress, target, "on its extracted layout", drawn, target.max)
+        if drawn.met(target.max) or not best.met(goal) or check == settings.layouts - 1:
             break
-        candidates = []
-        for knob, turns in target.knobs.items():
-            candidate = turned(best.sizes, turns, settings.step, block)
-            if candidate is None or shifter_ratio(block, candidate, corner_tables, shifter_points(settings)) < settings.ratio:
-                continue
-            candidates.append((len(trials) + len(candidates), knob, candidate))
-        # each trial runs its points side by side, so the pool gives each trial as many cores as points
-        with concurrent.futures.ThreadPoolExecutor(max(1, cores // len(settings.points))) as pool:
-            tried = list(pool.map(lambda one: evaluate(target, one[2], settings, work, folder_sizes, one[0], one[1],
-                                                       signoff, len(settings.points)), candidates))
-        trials += tried
-        if not tried:
-            break
-        # every knob that helped alone, turned together, as one more trial
-        helped = [knob for knob, trial in zip((one[1] for one in candidates), tried) if trial.worst < best.worst]
-        if len(helped) > 1:
-            together = dict(best.sizes)
-            for knob in helped:
-                together = turned(together, target.knobs[knob], settings.step, block) or together
-            if shifter_ratio(block, together, corner_tables, shifter_points(settings)) >= settings.ratio:
-                trials.append(evaluate(target, together, settings, work, folder_sizes, len(trials), "+".join(helped),
-                                       signoff, len(settings.points)))
-                tried.append(trials[-1])
-        chosen = min(tried, key=lambda trial: (trial.worst, area(block, trial.sizes)))
-        progress(f"periphery: {target.block} round {round_number + 1}: {chosen.knob} turned, {target.figure} "
-                 f"{chosen.worst:.4g} at {chosen.where}" + f" ({chosen.note})" * bool(chosen.note))
-        if chosen.worst >= best.worst and not (best.note and not chosen.note):
-            break
-        best = chosen
+        goal = round(best.worst * target.max / drawn.worst, 4)
+        progress(f"periphery: {target.block}: the wiring slows it, so the schematic's goal is now {goal:.4g}")
     return best.sizes, trials
+
+
+def step(target, settings, work, folder_sizes, corner_tables, best, signoff, cores, number):
+    """[Trial] of one round: every knob turned alone, then those that helped turned together."""
+    block = circuits.BLOCKS[target.block]
+    candidates = []
+    for knob, turns in target.knobs.items():
+        candidate = turned(best.sizes, turns, settings.step, block)
+        if candidate is None or shifter_ratio(block, candidate, corner_tables, shifter_points(settings)) < \
+                settings.ratio:
+            continue
+        candidates.append((number + len(candidates), knob, candidate))
+    # each trial runs its points side by side, so the pool gives each trial as many cores as points
+    with concurrent.futures.ThreadPoolExecutor(max(1, cores // len(settings.points))) as pool:
+        tried = list(pool.map(lambda one: evaluate(target, one[2], settings, work, folder_sizes, one[0], one[1],
+                                                   signoff, len(settings.points)), candidates))
+    helped = [one[1] for one, trial in zip(candidates, tried) if trial.worst < best.worst]
+    if len(helped) > 1:
+        together = dict(best.sizes)
+        for knob in helped:
+            together = turned(together, target.knobs[knob], settings.step, block) or together
+        if shifter_ratio(block, together, corner_tables, shifter_points(settings)) >= settings.ratio:
+            tried.append(evaluate(target, together, settings, work, folder_sizes, number + len(tried),
+                                  "+".join(helped), signoff, len(settings.points)))
+    return tried
+
+
+def say(progress, target, what, trial, goal):
+    notes = trial.notes(goal)
+    progress(f"periphery: {target.block} {what}: {target.figure} {trial.worst:.4g} at {trial.where}"
+             + f" ({notes})" * bool(notes))
 
 
 def shifter_points(settings):
@@ -318,21 +360,36 @@ def shifter_points(settings):
 
 # the record
 
+def chosen_trial(trials, sizes):
+    """The trial that judges the chosen sizes: their run on the layout."""
+    drawn = [trial for trial in trials if trial.sizes == sizes and trial.layout]
+    if not drawn:
+        raise SizeError("the chosen sizes were never run on their layout")
+    return drawn[-1]
+
+
 def record_text(settings, results, command):
     lines = [f"Generated by `{command}`; edit {settings.path}, not this file.", "", "# The row periphery's sizes", "",
              "Each block starts from the base sizes of the settings and is turned knob by knob on ngspice, "
-             f"through `signoff sim` of its bench on its schematic at {' and at '.join(p.text() for p in settings.points)}, "
-             "until the bench's figure meets its target.", ""]
+             "through `signoff sim` of its bench on its schematic at "
+             f"{' and at '.join(point.text() for point in settings.points)}, until the bench's figure meets its "
+             "goal on the schematic. The sizes met are then drawn and run again on the layouts extracted with R and "
+             "C, where the target holds; where the wiring slows the block past its target, the schematic's goal is "
+             "tightened by the same share.", ""]
     for target, sizes, trials in results:
-        best = min((trial for trial in trials if trial.sizes == sizes), key=lambda trial: trial.number)
+        best = chosen_trial(trials, sizes)
         lines += [f"## {target.block}", "",
-                  f"Target: {target.bench}.{target.figure} at most {target.max:g} at every binding point"
+                  f"Target: {target.bench}.{target.figure} at most {target.max:g} at every binding point on the "
+                  f"extracted layout, from a first goal of {target.goal:g} on the schematic"
                   + "".join(f"; {figure} within {bounds}" for figure, bounds in target.also.items()) + ".",
                   f"Chosen: trial {best.number}, {target.figure} {best.worst:.4g} at {best.where}"
-                  + (", met." if best.met else f", not met: {best.note}."), "",
-                  "| Trial | Knobs turned | Worst figure | At | Notes |", "|---|---|---|---|---|"]
+                  + (", met." if best.met(target.max) else f", not met: {best.notes(target.max)}."), "",
+                  "| Trial | Knobs turned | Netlist | Worst figure | At | Notes against the target |",
+                  "|---|---|---|---|---|---|"]
         for trial in trials:
-            lines.append(f"| {trial.number} | {trial.knob} | {trial.worst:.4g} | {trial.where} | {trial.note or 'met'} |")
+            netlist = "extracted layout" if trial.layout else "schematic"
+            lines.append(f"| {trial.number} | {trial.knob} | {netlist} | {trial.worst:.4g} | {trial.where} | "
+                         f"{trial.notes(target.max) or 'met'} |")
         lines.append("")
     return "\n".join(lines)
 
@@ -374,8 +431,7 @@ def main(args):
     record = out / "periphery.md"
     record.write_text(record_text(settings, results, command))
     print(f"wrote {record}")
-    unmet = [target.block for target, sizes, trials in results
-             if not next(trial for trial in trials if trial.sizes == sizes).met]
+    unmet = [target.block for target, sizes, trials in results if not chosen_trial(trials, sizes).met(target.max)]
     print("periphery: " + ("every block meets its target at the binding points" if not unmet
                            else f"{', '.join(unmet)} miss their targets"))
     return 1 if unmet else 0

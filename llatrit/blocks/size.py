@@ -226,6 +226,7 @@ class Trial:
     also: dict
     note: str = ""
     layout: bool = False
+    goal: float = math.inf
 
     def met(self, goal):
         return not self.note and self.worst <= goal
@@ -295,16 +296,20 @@ def search(target, settings, work, folder_sizes, corner_tables, progress, signof
     if ratio < settings.ratio:
         raise SizeError(f"{target.block}: the base sizes give a shifter ratio of {ratio:.3g} on the tables, under "
                         f"{settings.ratio:g}; lengthen the cross-coupled devices in {settings.path}")
-    trials = [evaluate(target, sizes, settings, work, folder_sizes, 0, "base", signoff, len(settings.points))]
-    say(progress, target, "base", trials[-1], target.max)
-    best, goal, rounds = trials[-1], target.goal, 0
+    best, goal, rounds = evaluate(target, sizes, settings, work, folder_sizes, 0, "base", signoff,
+                                  len(settings.points)), target.goal, 0
+    best.goal = goal
+    trials = [best]
+    say(progress, target, "base", best, goal)
     for check in range(settings.layouts):
         while rounds < settings.rounds and not best.met(goal):
             rounds += 1
             found = step(target, settings, work, folder_sizes, corner_tables, best, signoff, cores, len(trials))
-            trials += found
             if not found:
                 break
+            for trial in found:
+                trial.goal = goal
+            trials += found
             chosen = min(found, key=lambda trial: (trial.worst, area(block, trial.sizes)))
             say(progress, target, f"round {rounds}: {chosen.knob} turned", chosen, goal)
             if chosen.worst >= best.worst and not (best.note and not chosen.note):
@@ -312,6 +317,7 @@ def search(target, settings, work, folder_sizes, corner_tables, progress, signof
             best = chosen
         drawn = evaluate(target, best.sizes, settings, work, folder_sizes, len(trials), "the same on the layout",
                          signoff, cores, layout=True)
+        drawn.goal = target.max
         trials.append(drawn)
         say(progress, target, "on its extracted layout", drawn, target.max)
         if drawn.met(target.max) or not best.met(goal) or check == settings.layouts - 1:
@@ -384,12 +390,12 @@ def record_text(settings, results, command):
                   + "".join(f"; {figure} within {bounds}" for figure, bounds in target.also.items()) + ".",
                   f"Chosen: trial {best.number}, {target.figure} {best.worst:.4g} at {best.where}"
                   + (", met." if best.met(target.max) else f", not met: {best.notes(target.max)}."), "",
-                  "| Trial | Knobs turned | Netlist | Worst figure | At | Notes against the target |",
-                  "|---|---|---|---|---|---|"]
+                  "| Trial | Knobs turned | Netlist | Worst figure | At | Held to | Notes |",
+                  "|---|---|---|---|---|---|---|"]
         for trial in trials:
             netlist = "extracted layout" if trial.layout else "schematic"
             lines.append(f"| {trial.number} | {trial.knob} | {netlist} | {trial.worst:.4g} | {trial.where} | "
-                         f"{trial.notes(target.max) or 'met'} |")
+                         f"{trial.goal:g} | {trial.notes(trial.goal) or 'met'} |")
         lines.append("")
     return "\n".join(lines)
 

@@ -26,7 +26,7 @@ LEF ?= build/$(VARIANT)/lef
 BODIES ?= all
 
 .PHONY: all venv kit cells rebuild layout loads periphery blocks periphery-studies picture tables predict beside size study bench signoff mc test area rules lef symbol \
-	verilog datasheet clean
+	periphery-views verilog datasheet clean
 
 all: rebuild layout
 
@@ -124,6 +124,14 @@ symbol: venv
 	$(PYTHON) -m llatrit netlist sizing/$(SIZED).toml --out build/xschem/cells
 	$(PYTHON) layout/xschem_views.py sizing/$(SIZED).toml --views xschem --out build/xschem --cells build/xschem/cells
 
+# xschem/trit_literals.sch, decoder_row.sch, select_driver.sch and trit_decoder.sch from the block sizings,
+# xschem's netlists of them in build/xschem/periphery held to the jinja2 netlists of the same sizings, and their
+# pictures doc/periphery_NAME.svg
+periphery-views: venv
+	$(PYTHON) -m llatrit blocks --netlists build/xschem/periphery/cells
+	$(PYTHON) layout/xschem_periphery.py --views xschem --out build/xschem/periphery \
+		--cells build/xschem/periphery/cells --pictures doc
+
 # the behavioural model through its testbench, and beside the write and read benches at tt
 verilog: venv
 	$(VENV_PATH) $(PYTHON) -m pytest -q tests/test_verilog.py
@@ -184,7 +192,7 @@ mc: rebuild layout
 # cell's tests or the array's alone, as CI's two parts do; by default all of them run.
 LAYOUTS ?= $(VARIANTS)
 ARRAY_TESTS := tests/test_rows.py tests/test_loads.py tests/test_periphery_measure.py tests/test_periphery_second.py \
-	tests/test_broken_periphery.py tests/test_periphery.py
+	tests/test_broken_periphery.py tests/test_periphery.py tests/test_xschem_periphery.py
 TESTS ?=
 test: kit tables
 	for variant in $(LAYOUTS); do $(MAKE) rebuild layout VARIANT=$$variant || exit 1; done

@@ -5,6 +5,8 @@ holds their pins to the subcircuits' order. trit_cell.sch places the trit_buffer
 and the kit's sg13_hv_nmos and sg13_hv_pmos at the sizing's sizes, so it is written by this script. xschem
 netlists it in batch mode with the kit's rc file, and the comparison resolves the trit_buffer instance against
 the jinja2 subcircuit and holds every device's model, nets, w, l, ng and m to the jinja2 netlist.
+layout/xschem_periphery.py draws the row periphery's schematics and runs them through the same netlisting,
+comparison and SVG export.
 """
 
 import argparse
@@ -31,6 +33,10 @@ FAULTS = re.compile(r"(?i)^\s*error\b|\berror:|error opening|symbol not found|un
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
 TERMINALS = ("drain", "gate", "source", "body")
+# the margin round a picture, wider on the right for labels that run right of their pins, in xschem's units
+MARGIN = 100
+# the netlists beside a cell's own that define the subcircuits it places
+PARTS = {"trit_cell": ("trit_buffer",)}
 
 
 class ViewError(RuntimeError):
@@ -113,9 +119,9 @@ def schematic(chosen, source):
     return "\n".join(header + drawing.lines) + "\n"
 
 
-def netlist(schematic_path, folder, library=VIEWS):
-    """Netlist a schematic with xschem in batch mode, its symbols looked up in the kit's libraries and in
-    library. The path of the SPICE netlist, named after the schematic, in folder."""
+def run(schematic_path, folder, options, target, what, library=VIEWS):
+    """Run xschem in batch mode on a schematic, its symbols looked up in the kit's libraries and in library, and
+    fail on any message of a fault or when target is not written."""
     if shutil.which("xschem") is None:
         raise ViewError("xschem is not on PATH; the xschem views need it")
     kit.check("xschem")
@@ -124,7 +130,7 @@ def netlist(schematic_path, folder, library=VIEWS):
         raise ViewError(f"no schematic {schematic_path}")
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / f"{schematic_path.stem}.spice"
+    target = pathlib.Path(target)
     target.unlink(missing_ok=True)
 
     # xschem makes ~/.xschem on its first run and the kit's rc file adds a library from there, so each run gets
@@ -133,22 +139,67 @@ def netlist(schematic_path, folder, library=VIEWS):
     home.mkdir(exist_ok=True)
     environment = {**os.environ, "HOME": str(home), "PDK": kit.KIT,
                    "XSCHEM_USER_LIBRARY_PATH": str(pathlib.Path(library).resolve())}
-    command = ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(kit.pdk_root() / "libs.tech/xschem/xschemrc"),
-               "--tcl", "set top_is_subckt 1", "-o", str(folder), "-N", target.name, str(schematic_path)]
+    command = ["xschem", "-q", "-x", "-r", "--rcfile", str(kit.pdk_root() / "libs.tech/xschem/xschemrc"),
+               *options, str(schematic_path)]
     try:
         done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
     except subprocess.TimeoutExpired:
-        raise ViewError(f"xschem took over 120 s to netlist {schematic_path}") from None
+        raise ViewError(f"xschem took over 120 s to {what} {schematic_path}") from None
 
     said = done.stdout + done.stderr
-    if target.is_file():
+    if target.is_file() and target.suffix == ".spice":
         said += target.read_text()
     faults = [line for line in said.splitlines() if FAULTS.search(line)]
     if done.returncode or faults or not target.is_file():
-        missing = "" if target.is_file() else ", no netlist"
-        raise ViewError(f"xschem failed to netlist {schematic_path} (exit {done.returncode}{missing}):\n"
+        missing = "" if target.is_file() else f", no {target.name}"
+        raise ViewError(f"xschem failed to {what} {schematic_path} (exit {done.returncode}{missing}):\n"
                         + "\n".join(faults or said.splitlines()))
     return target
+
+
+def netlist(schematic_path, folder, library=VIEWS):
+    """Netlist a schematic with xschem in batch mode. The path of the SPICE netlist, named after the schematic,
+    in folder."""
+    folder = pathlib.Path(folder).resolve()
+    target = folder / f"{pathlib.Path(schematic_path).stem}.spice"
+    return run(schematic_path, folder, ["-n", "-s", "--tcl", "set top_is_subckt 1", "-o", str(folder), "-N",
+                                        target.name], target, "netlist", library)
+
+
+def extent(schematic_path):
+    """(left, top, right, bottom) of the box round the wires, instances and texts' anchors of a schematic, in
+    xschem's units."""
+    if not pathlib.Path(schematic_path).is_file():
+        raise ViewError(f"no schematic {schematic_path}")
+    xs, ys = [], []
+    for line in pathlib.Path(schematic_path).read_text().splitlines():
+        words = re.sub(r"^(C|T) \{[^}]*\}", r"\1 -", line).split(" ")
+        if words[0] == "N":
+            xs += words[1:5:2]
+            ys += words[2:5:2]
+        elif words[0] in ("C", "T"):
+            xs.append(words[2])
+            ys.append(words[3])
+    if not xs:
+        raise ViewError(f"{schematic_path} draws nothing")
+    try:
+        xs, ys = [float(x) for x in xs], [float(y) for y in ys]
+    except ValueError as error:
+        raise ViewError(f"{schematic_path}: unparsed coordinate ({error})") from None
+    return min(xs), min(ys), max(xs), max(ys)
+
+
+def picture(schematic_path, target, folder, library=VIEWS):
+    """Draw a schematic into an SVG file with xschem in batch mode, on a white ground, one pixel a unit of the
+    schematic with a margin round it, with folder for xschem's home."""
+    target = pathlib.Path(target).resolve()
+    target.parent.mkdir(parents=True, exist_ok=True)
+    left, top, right, bottom = extent(schematic_path)
+    box = [round(left) - MARGIN, round(top) - MARGIN, round(right) + 2 * MARGIN, round(bottom) + MARGIN]
+    area = f"{box[2] - box[0]} {box[3] - box[1]} {' '.join(str(value) for value in box)}"
+    # xschem exports its own colours, which are dark unless the rc file says otherwise
+    return run(schematic_path, folder, ["--tcl", "set dark_colorscheme 0",
+                                        "--command", f"xschem print svg {{{target}}} {area}"], target, "draw", library)
 
 
 def number(value):
@@ -233,20 +284,25 @@ def same(first, second):
 
 
 def differences(drawn_path, cells_folder, cell="trit_cell"):
-    """Each way in which the cell of xschem's netlist differs from the jinja2 netlist of cells_folder, the
-    trit_buffer instance of both resolved against the jinja2 trit_buffer subcircuit."""
+    """Each way in which the cell of xschem's netlist differs from the jinja2 netlist of cells_folder. Its
+    instances of our subcircuits are resolved against the subcircuits that xschem's netlist defines and then
+    against the jinja2 ones, whose ports the former must have in the same order."""
     cells_folder = pathlib.Path(cells_folder)
     drawn = read_netlist(drawn_path)
     emitted = read_netlist(cells_folder / f"{cell}.spice")
-    library = read_netlist(cells_folder / "trit_buffer.spice") | emitted
+    library = {}
+    for part in PARTS.get(cell, ()):
+        library |= read_netlist(cells_folder / f"{part}.spice")
+    library |= emitted
     for cells, where in ((drawn, drawn_path), (emitted, cells_folder / f"{cell}.spice")):
         if cell not in cells:
             raise ViewError(f"{where} holds no subcircuit {cell}")
 
     found = []
-    if drawn[cell][0] != emitted[cell][0]:
-        found.append(f"{cell} ports are {' '.join(drawn[cell][0])} in xschem's netlist and "
-                     f"{' '.join(emitted[cell][0])} in the jinja2 netlist")
+    for name in sorted(set(drawn) & set(library)):
+        if drawn[name][0] != library[name][0]:
+            found.append(f"{name} ports are {' '.join(drawn[name][0])} in xschem's netlist and "
+                         f"{' '.join(library[name][0])} in the jinja2 netlist")
     ours, theirs = flatten(drawn, cell, library), flatten(library, cell, library)
     for name in sorted(set(ours) | set(theirs)):
         if name not in ours:

@@ -58,7 +58,7 @@ has not been run again on the dense cell.
 | ngspice | every bench |
 | KLayout | the row floorplan's generator and the reading of the kit's PCells, run as `klayout -zz` with the kit's PCells |
 | Magic and Netgen | extraction and LVS, run by signoff |
-| xschem | the symbols and schematic of xschem/, netlisted in batch mode with the kit's rc file |
+| xschem | the symbols and schematics of xschem/, netlisted in batch mode with the kit's rc file, and the periphery's pictures, exported as SVG in batch mode |
 | Icarus Verilog (iverilog, vvp) | the behavioural model's testbench |
 | signoff | the project's sign-off command |
 | the ihp-sg13g2 kit under PDK_ROOT | models, PCells, DRC deck |
@@ -76,7 +76,7 @@ built.
 | llatrit/ | the package: sizing files, netlist templates, the floorplan and area model, the hold curve's classification, device tables, equations, the prediction check, the search and its optuna studies, the proof. doc/search.md gives the layers in which the sizer's modules import one another |
 | cells/ | the netlists of each variant (cells/first, cells/sized), emitted by `make cells` (committed, and rebuilt by CI), and trit_cell.v, the cell's behavioural Verilog model |
 | lef/ | the LEF abstracts of trit_buffer, trit_cell and the bare tile for each variant (lef/first, lef/sized), written by `make lef LEF=lef/VARIANT` (committed, and rebuilt by CI) |
-| xschem/ | the xschem symbols of trit_buffer and trit_cell, and trit_cell.sch, written from sizing/sized.toml by layout/xschem_views.py |
+| xschem/ | the xschem symbols of trit_buffer, trit_cell, trit_literals and decoder_row, trit_cell.sch, written from sizing/sized.toml by layout/xschem_views.py, and the row periphery's schematics, written from sizing/blocks by layout/xschem_periphery.py |
 | benches/ | ngspice decks: hold, write, read, leak, and the second simulations of the tests; llatrit/outcomes.py reads what the read and leak decks leave, and doc/benches.md says what each bench judges |
 | layout/ | the KLayout script that draws the row floorplan with the kit's PCells, the writers of the dense cell, its blocks and the binary 6T reference, the picture script, rules/ with our LU.b and wide-line measurements, and sg13g2/ with the PCells' measured constants for the laygo2 templates |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
@@ -96,6 +96,7 @@ built.
 | `make rules` | our LU.b and wide-line space measurements on every GDS of build/VARIANT/gds, each GDS's worst figure with its place, and JSON in build/VARIANT/rules; fails on a violation or an unreadable GDS |
 | `make lef` | writes build/VARIANT/lef/trit_buffer.lef, trit_cell.lef and trit_tile.lef from the variant's GDS, the tile sized to its pitch |
 | `make symbol` | writes xschem/trit_cell.sch, netlists it with xschem into build/xschem and holds that netlist to the jinja2 one |
+| `make periphery-views` | writes the schematics of trit_literals, decoder_row, select_driver and trit_decoder into xschem/ and their pictures into doc/periphery_NAME.svg, and holds xschem's netlists of them to the jinja2 ones |
 | `make verilog` | the behavioural model through its testbench and beside the write and read benches at tt |
 | `make area` | prints the area model of the variant's sizing |
 | `make size` | tables, the search, the proof and the record of sizing/sized.toml, then its netlists and layout, and last its summary |

@@ -44,6 +44,31 @@ that netlist to the one `llatrit netlist` writes: same ports in order, and each 
 w, l and ng. CI fails when the committed views differ from the rewritten ones. xschem's netlist names
 trit_buffer without defining it, so a simulation of it includes cells/VARIANT/trit_buffer.spice.
 
+## Schematics of the row periphery
+
+The periphery's schematics are drawn from the same block descriptions as its netlists and layouts
+(llatrit/blocks/circuits.py) at the sizes of sizing/blocks. `make periphery-views` writes them with
+layout/xschem_periphery.py, netlists each with xschem in batch mode and holds it to the jinja2 netlist of the
+same sizings, device by device as for trit_cell. CI runs it in the array's part and fails when the committed
+schematics or pictures differ from the rewritten ones.
+
+| schematic | what it holds | picture |
+|---|---|---|
+| xschem/trit_literals.sch | the 22 devices of the literal block | doc/periphery_trit_literals.svg |
+| xschem/decoder_row.sch | the row gate, a NOR2 of two complemented literals | doc/periphery_decoder_row.svg |
+| xschem/select_driver.sch | the 58 devices of one row's select driver | doc/periphery_select_driver.svg |
+| xschem/trit_decoder.sch | two trit_literals and nine decoder_row instances | doc/periphery_trit_decoder.svg |
+
+A flat block is drawn gate by gate, a gate being the devices joined through their channels off the rails. Each
+gate stands in columns in the block's column order, with its p devices above its n devices and series
+devices stacked from the output toward the rail, under a title such as "NOR3 to wr_on". The gates of one stage
+share a row: the literal block's two detector stages with their level shifters, then "is 0", and the select
+driver's requests, enables and line drivers. Gates and rails are joined by net labels, and only a gate's output
+and its shared input are wired. xschem/trit_literals.sym and xschem/decoder_row.sym are committed as written,
+and trit_decoder.sch places them with every pin labelled; xschem netlists the decoder through the two blocks'
+schematics, and the comparison also holds the ports of those subcircuits to the jinja2 order. The pictures are
+xschem's own SVG export, run without a display, one pixel to a unit of the schematic.
+
 ## Behavioural Verilog
 
 cells/trit_cell.v carries every pin as a 2-bit signed trit, and the select pair the same way.

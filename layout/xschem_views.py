@@ -189,17 +189,23 @@ def extent(schematic_path):
     return min(xs), min(ys), max(xs), max(ys)
 
 
-def picture(schematic_path, target, folder, library=VIEWS):
+def picture(schematic_path, target, folder, library=VIEWS, note=None):
     """Draw a schematic into an SVG file with xschem in batch mode, on a white ground, one pixel a unit of the
-    schematic with a margin round it, with folder for xschem's home."""
+    schematic with a margin round it, with folder for xschem's home. A note becomes the file's first line, as an
+    XML comment."""
     target = pathlib.Path(target).resolve()
     target.parent.mkdir(parents=True, exist_ok=True)
     left, top, right, bottom = extent(schematic_path)
     box = [round(left) - MARGIN, round(top) - MARGIN, round(right) + 2 * MARGIN, round(bottom) + MARGIN]
     area = f"{box[2] - box[0]} {box[3] - box[1]} {' '.join(str(value) for value in box)}"
     # xschem exports its own colours, which are dark unless the rc file says otherwise
-    return run(schematic_path, folder, ["--tcl", "set dark_colorscheme 0",
-                                        "--command", f"xschem print svg {{{target}}} {area}"], target, "draw", library)
+    run(schematic_path, folder, ["--tcl", "set dark_colorscheme 0", "--command",
+                                 f"xschem print svg {{{target}}} {area}"], target, "draw", library)
+    if note:
+        if "--" in note:
+            raise ViewError(f"an XML comment cannot hold '--': {note}")
+        target.write_text(f"<!-- {note} -->\n" + target.read_text())
+    return target
 
 
 def number(value):

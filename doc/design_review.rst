@@ -186,3 +186,37 @@ table says which part of the work still owes it; those parts also stand in ``sig
        the 9 x 9 tiling, whose two strips leave every other bitline edge to abut without one, are clean in
        DRC and LVS in every sign-off run. The fault ``tile_shifted`` moves the block's middle tile by one
        grid step, which DRC refuses.
+   * - R25
+     - moderate
+     - The array's CI part is estimated at about 40 minutes on 2 cores against its 30, and shortening the
+       whole-array form saves only a few minutes.
+     - Levers that keep every corner and sample: a shorter operation around the 10 ns strobes, a ceiling
+       of about a minute a point on the extracted trimmed form, and a cell part well under 20 minutes.
+     - For the row periphery, CI's step table gives the array's part (sizing, blocks, tests and sign-off)
+       on 2 cores; the operation's length is set by its figures in doc/periphery.md (the address 4.4 ns
+       ahead of a strobe, the select lines up to 2.5 ns at each end), about 17 ns, not 13 to 14 ns. The
+       trimmed form and its minute a point are owed by the pattern test of a later issue.
+   * - R26
+     - serious
+     - A write driver made of a trit_buffer with its output stage widened cannot pass both hard writes at
+       ss, -40 C and 3.0 V, since its -1 path lifts v2 from MID with 1.5 V of drive.
+     - The driver is a p device to VDD, an n device to VSS and a transmission gate to MID, gated by
+       full-swing literals of D from the decoder's literal circuit and by WR.
+     - The literal circuit is built: trit_literals, 22 devices one tile row high, with no gate of a
+       full-swing inverter at the mid rail. Its slowest literal is 3.775 ns at the slow cold crossing on
+       its extracted layout (doc/periphery.md). The write driver, its bench and its D-to-bitline delay are
+       owed by the column periphery's issue and stand in ``signoff/pending``.
+   * - R27
+     - serious
+     - The driver's resistance target is stale. On the sized cell +1 over 0 fails through 3.8 kohm at fs
+       and -40 C and through 4.0 kohm at the slow cold crossing, so the plan's 4 kohm already fails.
+     - The driver's equivalent resistance is at most half the least failing series resistance, found
+       again for each cell sizing.
+     - Owed by the column periphery's issue, with the write driver; it stands in ``signoff/pending``.
+   * - R28
+     - moderate
+     - The read latch's trip points hardly move with size when every body is on its rail.
+     - The latch is periphery and may use the mid-rail bodies and the row floorplan's island.
+     - Owed by the column periphery's issue, with the read latch; it stands in ``signoff/pending``. The
+       select bench already prints the delay from RD to the read level: 2.538 ns at worst, at ss and
+       125 C (doc/periphery.md).

@@ -79,3 +79,12 @@ def test_too_few_points_or_samples_is_an_error(tmp_path):
         report.page(tmp_path / "run", tmp_path / "studies", drawn(tmp_path), points=2, samples=2)
     with pytest.raises(report.ReportError, match="2 Monte Carlo samples of decoder, not 3"):
         report.page(tmp_path / "run", tmp_path / "studies", drawn(tmp_path), points=1, samples=3)
+
+
+def test_points_run_from_cold_to_hot_and_equal_figures_name_every_point(tmp_path):
+    for point in ("tt_temp_125", "tt_temp_27", "tt_temp_-40"):
+        run(tmp_path / "run", "decoder", point, DECODER)
+    found = report.runs(tmp_path / "run", "decoder")
+    assert list(found) == ["tt_temp_-40", "tt_temp_27", "tt_temp_125"]
+    line = report.worst_line(found, dict(report.TABLES)["decoder"], {"tt": (-40, 27, 125)})
+    assert "addresses wrong 0 at every point" in line

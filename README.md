@@ -41,6 +41,16 @@ writes it to sizing/sized.toml with its record, sizing/sized.md. sizing/rail.tom
 body on its rail, went through sign-off until `sized` replaced it, and stays as a case of the tests.
 doc/layout.md sets the variants side by side, and doc/search.md describes the search.
 
+## The array's row periphery
+
+The 9 x 9 array is being built in signoff/trit_array.toml from blocks signed off on their own. Its row side is
+done: trit_literals turns a trit into full-swing one-hot literals, trit_decoder makes the nine row lines from
+two address trits, and one select_driver a row drives SEL and SELB to the idle, read or write levels,
+break-before-make. `make periphery` sizes the three for the committed cell on ngspice into sizing/blocks, and
+`make blocks` writes their netlists, benches and layouts. Their decoder and select rows are met at all 15
+points on the extracted layouts, and the sign-off run ends SIGNOFF OPEN with the column periphery and the
+array itself listed in signoff/pending. doc/periphery.md describes the blocks, their sizing and their figures.
+
 ## What the equations save
 
 The sizer searches on hand equations and spends ngspice runs only on proofs. Beside an optuna study that sees
@@ -79,7 +89,9 @@ built.
 | xschem/ | the xschem symbols of trit_buffer, trit_cell, trit_literals and decoder_row, trit_cell.sch, written from sizing/sized.toml by layout/xschem_views.py, and the row periphery's schematics, written from sizing/blocks by layout/xschem_periphery.py |
 | benches/ | ngspice decks: hold, write, read, leak, and the second simulations of the tests; llatrit/outcomes.py reads what the read and leak decks leave, and doc/benches.md says what each bench judges |
 | layout/ | the KLayout script that draws the row floorplan with the kit's PCells, the writers of the dense cell, its blocks and the binary 6T reference, the picture script, rules/ with our LU.b and wide-line measurements, and sg13g2/ with the PCells' measured constants for the laygo2 templates |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| sizing/blocks/, cells/array/ | the row periphery's sizings, written by `make periphery` with their record periphery.md, and their netlists, written by `make blocks` |
+| llatrit/blocks/ | the row periphery: its circuits, row planner, decoder assembly, benches, readings and sizer |
+| signoff/ | the sign-off configurations of the cell (trit_cell.toml) and the array (trit_array.toml), the locked limits and the pending list |
 | tests/ | the tests; tests/cases holds inputs of ours and tests/fixtures files from elsewhere |
 | doc/ | the design review table, what each bench judges, and the reports on layout, crossings, Monte Carlo and predictions |
 
@@ -92,11 +104,16 @@ built.
 | `make kit` | checks that PDK_ROOT holds the kit's ngspice and klayout folders, as every step that uses them does first |
 | `make cells` | emits cells/VARIANT/trit_buffer.spice and trit_cell.spice from sizing/VARIANT.toml |
 | `make layout` | draws build/VARIANT/gds: trit_buffer and trit_cell once (dense where the sizing allows, FLOORPLAN=rows or dense to choose), trit_buffer with each of the eight body choices, the stacked test sizing, the dense test cases, the 3 x 3 block and 9 x 9 tiling of sized tiles, and the binary 6T cell, block and tiling, and in build/VARIANT/gds/tile the bare tile trit_tile |
-| `make picture` | doc/dense_cell.png, the sized sizing on the row floorplan beside the dense cell, and doc/tiles.png and doc/blocks.png, the trit and 6T tiles bare and in 3 x 3 blocks |
+| `make picture` | doc/dense_cell.png, the sized sizing on the row floorplan beside the dense cell, doc/tiles.png and doc/blocks.png, the trit and 6T tiles bare and in 3 x 3 blocks, and doc/periphery.png, trit_decoder beside select_driver |
 | `make rules` | our LU.b and wide-line space measurements on every GDS of build/VARIANT/gds, each GDS's worst figure with its place, and JSON in build/VARIANT/rules; fails on a violation or an unreadable GDS |
 | `make lef` | writes build/VARIANT/lef/trit_buffer.lef, trit_cell.lef and trit_tile.lef from the variant's GDS, the tile sized to its pitch |
 | `make symbol` | writes xschem/trit_cell.sch, netlists it with xschem into build/xschem and holds that netlist to the jinja2 one |
 | `make periphery-views` | writes the schematics of trit_literals, decoder_row, select_driver and trit_decoder into xschem/ and their pictures into doc/periphery_NAME.svg, and holds xschem's netlists of them to the jinja2 ones |
+| `make loads` | extracts the 9 x 9 tiling and writes the select lines' resistance and capacitance into benches/array_loads.spice |
+| `make periphery` | sizes trit_literals, decoder_row and select_driver on ngspice into sizing/blocks, with the record sizing/blocks/periphery.md |
+| `make blocks` | writes the blocks' netlists into cells/array and build/array/cells, the decks of their benches into benches/, and their layouts into build/array/gds |
+| `make periphery-studies` | 40 Monte Carlo samples of the decoder and select benches at tt and the three benches at the two 3.0 V crossings, on the extracted blocks (not in CI) |
+| `llatrit figures` | doc/periphery_figures.md from the last sign-off run of trit_array and make periphery-studies |
 | `make verilog` | the behavioural model through its testbench and beside the write and read benches at tt |
 | `make area` | prints the area model of the variant's sizing |
 | `make size` | tables, the search, the proof and the record of sizing/sized.toml, then its netlists and layout, and last its summary |
@@ -124,7 +141,9 @@ The bodies of N1, N3 and P2 are each `mid` or `rail`.
 CI is `.ci/run`. It installs the Python environment, builds everything from source, sweeps the whole set of
 device tables, and runs the prediction check and `make size`, which must find the committed sizing again. It
 then sets the predictions beside ngspice, runs the tests, rebuilds the LEF abstracts and the xschem views, and
-runs the whole sign-off of every variant. Last, it
+runs the whole sign-off of every variant. The array's part follows: it extracts the tiling's loads, sizes the
+periphery again and fails unless sizing/blocks is reproduced, rebuilds the blocks and their xschem views, runs
+the array's tests and runs `signoff run signoff/trit_array.toml` whole. Last, it
 prints the variants side by side, runs `make rules` on both variants, and prints signoff/pending and a table
-of every step's time with the cell's part summed apart. The tests read both the committed small table and the
+of every step's time with the cell's part and the array's part summed apart. The tests read both the committed small table and the
 full tables in build/tables, and run a test file to a core.

@@ -43,8 +43,8 @@ p-channel device to VDD, an n-channel device to VSS and a transmission gate to M
 the request (write, read or idle, and idle when RD and WR are high together), and each driver's enable is a
 NOR of its own request and the other two enables, taken after their buffers. An enable therefore rises only
 once the other two drivers are seen off, which is the break-before-make. The block is one tile row high
-(4.040 um, the dense tile's pitch, not the 3.650 um of the tile the plan was written for) and mirrors as the
-rows do, so that a column of nine abuts the tiling's Metal3 SEL, SELB and MID lines.
+(a pitch of 3.650 um, with wells and rails reaching past it into its mirrored neighbours, 4.040 um in all) and mirrors as
+the rows do, so that a column of nine abuts the tiling's Metal3 SEL, SELB and MID lines.
 
 | R | RD | WR | SEL | SELB |
 |---|---|---|---|---|
@@ -63,7 +63,17 @@ rows do, so that a column of nine abuts the tiling's Metal3 SEL, SELB and MID li
 
 ## Schematics
 
-SCHEMATICS
+`make periphery-views` writes each block's xschem schematic from its sizing (layout/xschem_periphery.py),
+netlists it with xschem and holds that netlist to the jinja2 one device by device, and exports the SVG
+pictures below. trit_decoder places the committed symbols of its two blocks.
+
+![trit_literals](periphery_trit_literals.svg)
+
+![decoder_row](periphery_decoder_row.svg)
+
+![trit_decoder](periphery_trit_decoder.svg)
+
+![select_driver](periphery_select_driver.svg)
 
 ## Sizing
 
@@ -105,7 +115,25 @@ past a quarter of the supply from its off level, so the gap is negative when two
 
 ## Figures
 
-FIGURES
+Every figure below is from the extracted layouts, made by `signoff run signoff/trit_array.toml` and
+`make periphery-studies` on the sizings committed with this page. doc/periphery_figures.md, written from those
+runs by `llatrit figures`, has each figure at every point.
+
+| figure | worst over 15 points | at the 3.0 V crossings (ss -40 C, ff 125 C) | 40 Monte Carlo samples at tt |
+|---|---|---|---|
+| decoder.errors | 0 | 0, 0 | 0 |
+| slowest address to row | 4.309 ns at ss, 125 C | 4.408, 3.41 ns | 2.969 to 3.104 ns |
+| slowest literal | | 3.775, 2.756 ns | |
+| select.errors | 0 | 0, 0 | 0 |
+| RD to the read level | 2.538 ns at ss, 125 C | 2.032, 2.069 ns | 1.752 to 1.804 ns |
+| slowest select edge | 2.538 ns at ss, 125 C | 2.032, 2.069 ns | 1.752 to 1.804 ns |
+| least break-before-make gap | 122.7 ps at ff, -40 C | 201, 193.3 ps | 165.7 to 171.9 ps |
+| largest MID current | 137.9 uA at ff, -40 C | 92.39, 80.36 uA | 104.8 to 109.3 uA |
+
+The read level is the slowest edge everywhere: SELB falls from VDD to MID through the n device of its
+transmission gate, which has only half the supply of drive once SELB nears MID. The gap is least where the
+devices are fastest. The literals are run only at the crossings and inside the decoder bench, as no row of the
+specification reads their own bench.
 
 ## Layout
 
@@ -115,11 +143,19 @@ stacks the nine rows mirrored as the tile rows are, with its two literal blocks 
 and a VDD strap on Metal4 over the rows and MID on Metal4 over the literal blocks. `make blocks` draws them
 into build/array/gds; signoff's DRC, LVS and extraction are clean on all three.
 
-| block | width x height (um) | area (um2) |
-|---|---|---|
-| trit_literals | 31.340 x 4.040 | 126.6 |
-| select_driver | 39.160 x 4.040 | 158.2 |
-| trit_decoder | 31.590 x 40.540 | 1280.7 |
+| block | outline (um) | outline area (um2) | pitch (um) | pitch area (um2) |
+|---|---|---|---|---|
+| trit_literals | 31.340 x 4.040 | 126.6 | 30.660 x 3.650 | 111.9 |
+| decoder_row | drawn inside trit_decoder | | 3.060 x 3.650 | 11.2 |
+| select_driver | 39.160 x 4.040 | 158.2 | 38.385 x 3.650 | 140.1 |
+| trit_decoder | 31.590 x 40.540 | 1280.7 | | 324.3 |
+
+trit_decoder's outline is an L. Its nine rows stand in a column 3.06 um wide and its two literal blocks lie
+under row 0, 30.66 um wide, so about 900 um2 of its outline is a notch that holds no device. In the array
+the select column stands in that notch, beside the decoder rows and over the literal blocks, so the row
+periphery costs the pitch areas: 324.3 um2 for the decoder and 1261 um2 for nine select drivers, 19.6 um2 per
+trit of the 9 x 9 array beside the tile's 20.0 um2. The select driver is most of it: one row's driver takes
+140.1 um2 against the 180.2 um2 of its nine tiles.
 
 ## Broken copies
 
@@ -129,4 +165,15 @@ whose enables no longer wait for the other two (the feedback inputs tied low) sh
 
 ## What is open
 
-MISSES
+- An operation is longer than design review R25 hoped. The address must be set up 4.4 ns before a strobe (the
+  decoder at the slow cold crossing) and the select lines take up to 2.5 ns at each end of a 10 ns strobe, so
+  an operation is about 17 ns, not 13 to 14 ns. The extracted wiring doubles the schematic delays, and the
+  sizer reached its targets before the decoder or the drivers had grown much.
+- The decoder bench steps every 5 ns and judges 0.1 ns before the next step, so at the crossing its 4.408 ns
+  leaves half a nanosecond.
+- The largest MID current while switching is 138 uA at ff and -40 C. The mid-rail generator, later work, must
+  supply it without the rail leaving its band.
+- The select driver's area, one row's 140 um2 against its tiles' 180 um2, is the row periphery's cost. Its RD
+  and WR inverters could be shared by the column; that is not done.
+- The SVG pictures are byte for byte those of xschem 3.4.7, so another xschem fails CI's comparison of them
+  without anything being wrong.

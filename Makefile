@@ -192,7 +192,8 @@ mc: rebuild layout
 # cell's tests or the array's alone, as CI's two parts do; by default all of them run.
 LAYOUTS ?= $(VARIANTS)
 ARRAY_TESTS := tests/test_rows.py tests/test_loads.py tests/test_periphery_measure.py tests/test_periphery_second.py \
-	tests/test_broken_periphery.py tests/test_periphery.py tests/test_xschem_periphery.py
+	tests/test_broken_periphery.py tests/test_periphery.py tests/test_decoder_dc.py tests/test_xschem_periphery.py \
+	tests/test_periphery_report.py
 TESTS ?=
 test: kit tables
 	for variant in $(LAYOUTS); do $(MAKE) rebuild layout VARIANT=$$variant || exit 1; done

@@ -9,104 +9,104 @@ Each block starts from the base sizes of the settings and is turned knob by knob
 Target: literals.delay_max_ns at most 4 at every binding point on the extracted layout, from a first goal of 2 on the schematic.
 Chosen: trial 59, delay_max_ns 3.775 at ss, -40 C, 3.0 V, met.
 
-| Trial | Knobs turned | Netlist | Worst figure | At | Notes against the target |
-|---|---|---|---|---|---|
-| 0 | base | schematic | 4.51 | ss, -40 C, 3.0 V | 4.51 over 4 |
-| 1 | stage_up | schematic | 4.51 | ss, -40 C, 3.0 V | 4.51 over 4 |
-| 2 | stage_mid_p | schematic | 3.939 | ss, -40 C, 3.0 V | met |
-| 3 | stage_mid_n | schematic | 4.51 | ss, -40 C, 3.0 V | 4.51 over 4 |
-| 4 | shifter_p | schematic | 4.527 | ss, -40 C, 3.0 V | 4.527 over 4 |
-| 5 | shifter_n | schematic | 4.572 | ss, -40 C, 3.0 V | 4.572 over 4 |
-| 6 | zero | schematic | 4.48 | ss, -40 C, 3.0 V | 4.48 over 4 |
-| 7 | stage_mid_p+zero | schematic | 3.909 | ss, -40 C, 3.0 V | met |
-| 8 | stage_up | schematic | 3.909 | ss, -40 C, 3.0 V | met |
-| 9 | stage_mid_p | schematic | 3.435 | ss, -40 C, 3.0 V | met |
-| 10 | stage_mid_n | schematic | 3.909 | ss, -40 C, 3.0 V | met |
-| 11 | shifter_p | schematic | 3.909 | ss, -40 C, 3.0 V | met |
-| 12 | shifter_n | schematic | 3.848 | ss, -40 C, 3.0 V | met |
-| 13 | zero | schematic | 4.006 | ss, -40 C, 3.0 V | 4.006 over 4 |
-| 14 | stage_mid_p+shifter_n | schematic | 3.319 | ss, -40 C, 3.0 V | met |
-| 15 | stage_up | schematic | 3.319 | ss, -40 C, 3.0 V | met |
-| 16 | stage_mid_p | schematic | 2.997 | ss, 125 C, 3.3 V | met |
-| 17 | stage_mid_n | schematic | 3.319 | ss, -40 C, 3.0 V | met |
-| 18 | shifter_p | schematic | 3.319 | ss, -40 C, 3.0 V | met |
-| 19 | shifter_n | schematic | 3.399 | ss, -40 C, 3.0 V | met |
-| 20 | zero | schematic | 3.297 | ss, -40 C, 3.0 V | met |
-| 21 | stage_mid_p+zero | schematic | 2.989 | ss, 125 C, 3.3 V | met |
-| 22 | stage_up | schematic | 2.878 | ss, -40 C, 3.0 V | met |
-| 23 | stage_mid_p | schematic | 2.989 | ss, 125 C, 3.3 V | met |
-| 24 | stage_mid_n | schematic | 2.961 | ss, 125 C, 3.3 V | met |
-| 25 | shifter_p | schematic | 2.883 | ss, 125 C, 3.3 V | met |
-| 26 | shifter_n | schematic | 2.989 | ss, 125 C, 3.3 V | met |
-| 27 | zero | schematic | 3.095 | ss, 125 C, 3.3 V | met |
-| 28 | stage_up+stage_mid_n+shifter_p+shifter_n | schematic | 2.87 | ss, -40 C, 3.0 V | met |
-| 29 | stage_up | schematic | 2.87 | ss, -40 C, 3.0 V | met |
-| 30 | stage_mid_p | schematic | 2.617 | ss, 125 C, 3.3 V | met |
-| 31 | stage_mid_n | schematic | 2.87 | ss, -40 C, 3.0 V | met |
-| 32 | shifter_p | schematic | 2.883 | ss, -40 C, 3.0 V | met |
-| 33 | shifter_n | schematic | 2.996 | ss, -40 C, 3.0 V | met |
-| 34 | zero | schematic | 2.884 | ss, -40 C, 3.0 V | met |
-| 35 | stage_up | schematic | 2.465 | ss, 125 C, 3.3 V | met |
-| 36 | stage_mid_p | schematic | 2.617 | ss, 125 C, 3.3 V | met |
-| 37 | stage_mid_n | schematic | 2.573 | ss, 125 C, 3.3 V | met |
-| 38 | shifter_p | schematic | 2.675 | ss, 125 C, 3.3 V | met |
-| 39 | shifter_n | schematic | 2.617 | ss, 125 C, 3.3 V | met |
-| 40 | zero | schematic | 2.599 | ss, 125 C, 3.3 V | met |
-| 41 | stage_up+stage_mid_p+stage_mid_n+shifter_n+zero | schematic | 2.389 | ss, 125 C, 3.3 V | met |
-| 42 | stage_up | schematic | 2.273 | ss, 125 C, 3.3 V | met |
-| 43 | stage_mid_p | schematic | 2.389 | ss, 125 C, 3.3 V | met |
-| 44 | stage_mid_n | schematic | 2.326 | ss, 125 C, 3.3 V | met |
-| 45 | shifter_p | schematic | 2.355 | ss, 125 C, 3.3 V | met |
-| 46 | zero | schematic | 2.456 | ss, 125 C, 3.3 V | met |
-| 47 | stage_up+stage_mid_n+shifter_p | schematic | 2.164 | ss, -40 C, 3.0 V | met |
-| 48 | stage_up | schematic | 2.167 | ss, -40 C, 3.0 V | met |
-| 49 | stage_mid_p | schematic | 2.109 | ss, 125 C, 3.3 V | met |
-| 50 | stage_mid_n | schematic | 2.169 | ss, -40 C, 3.0 V | met |
-| 51 | shifter_p | schematic | 2.17 | ss, -40 C, 3.0 V | met |
-| 52 | zero | schematic | 2.251 | ss, -40 C, 3.0 V | met |
-| 53 | stage_up | schematic | 1.983 | ss, 125 C, 3.3 V | met |
-| 54 | stage_mid_p | schematic | 2.11 | ss, 125 C, 3.3 V | met |
-| 55 | stage_mid_n | schematic | 2.081 | ss, 125 C, 3.3 V | met |
-| 56 | shifter_p | schematic | 2.149 | ss, 125 C, 3.3 V | met |
-| 57 | zero | schematic | 2.117 | ss, 125 C, 3.3 V | met |
-| 58 | stage_up+stage_mid_n | schematic | 1.95 | ss, 125 C, 3.3 V | met |
-| 59 | the same on the layout | extracted layout | 3.775 | ss, -40 C, 3.0 V | met |
+| Trial | Knobs turned | Netlist | Worst figure | At | Held to | Notes |
+|---|---|---|---|---|---|---|
+| 0 | base | schematic | 4.51 | ss, -40 C, 3.0 V | 2 | 4.51 over 2 |
+| 1 | stage_up | schematic | 4.51 | ss, -40 C, 3.0 V | 2 | 4.51 over 2 |
+| 2 | stage_mid_p | schematic | 3.939 | ss, -40 C, 3.0 V | 2 | 3.939 over 2 |
+| 3 | stage_mid_n | schematic | 4.51 | ss, -40 C, 3.0 V | 2 | 4.51 over 2 |
+| 4 | shifter_p | schematic | 4.527 | ss, -40 C, 3.0 V | 2 | 4.527 over 2 |
+| 5 | shifter_n | schematic | 4.572 | ss, -40 C, 3.0 V | 2 | 4.572 over 2 |
+| 6 | zero | schematic | 4.48 | ss, -40 C, 3.0 V | 2 | 4.48 over 2 |
+| 7 | stage_mid_p+zero | schematic | 3.909 | ss, -40 C, 3.0 V | 2 | 3.909 over 2 |
+| 8 | stage_up | schematic | 3.909 | ss, -40 C, 3.0 V | 2 | 3.909 over 2 |
+| 9 | stage_mid_p | schematic | 3.435 | ss, -40 C, 3.0 V | 2 | 3.435 over 2 |
+| 10 | stage_mid_n | schematic | 3.909 | ss, -40 C, 3.0 V | 2 | 3.909 over 2 |
+| 11 | shifter_p | schematic | 3.909 | ss, -40 C, 3.0 V | 2 | 3.909 over 2 |
+| 12 | shifter_n | schematic | 3.848 | ss, -40 C, 3.0 V | 2 | 3.848 over 2 |
+| 13 | zero | schematic | 4.006 | ss, -40 C, 3.0 V | 2 | 4.006 over 2 |
+| 14 | stage_mid_p+shifter_n | schematic | 3.319 | ss, -40 C, 3.0 V | 2 | 3.319 over 2 |
+| 15 | stage_up | schematic | 3.319 | ss, -40 C, 3.0 V | 2 | 3.319 over 2 |
+| 16 | stage_mid_p | schematic | 2.997 | ss, 125 C, 3.3 V | 2 | 2.997 over 2 |
+| 17 | stage_mid_n | schematic | 3.319 | ss, -40 C, 3.0 V | 2 | 3.319 over 2 |
+| 18 | shifter_p | schematic | 3.319 | ss, -40 C, 3.0 V | 2 | 3.319 over 2 |
+| 19 | shifter_n | schematic | 3.399 | ss, -40 C, 3.0 V | 2 | 3.399 over 2 |
+| 20 | zero | schematic | 3.297 | ss, -40 C, 3.0 V | 2 | 3.297 over 2 |
+| 21 | stage_mid_p+zero | schematic | 2.989 | ss, 125 C, 3.3 V | 2 | 2.989 over 2 |
+| 22 | stage_up | schematic | 2.878 | ss, -40 C, 3.0 V | 2 | 2.878 over 2 |
+| 23 | stage_mid_p | schematic | 2.989 | ss, 125 C, 3.3 V | 2 | 2.989 over 2 |
+| 24 | stage_mid_n | schematic | 2.961 | ss, 125 C, 3.3 V | 2 | 2.961 over 2 |
+| 25 | shifter_p | schematic | 2.883 | ss, 125 C, 3.3 V | 2 | 2.883 over 2 |
+| 26 | shifter_n | schematic | 2.989 | ss, 125 C, 3.3 V | 2 | 2.989 over 2 |
+| 27 | zero | schematic | 3.095 | ss, 125 C, 3.3 V | 2 | 3.095 over 2 |
+| 28 | stage_up+stage_mid_n+shifter_p+shifter_n | schematic | 2.87 | ss, -40 C, 3.0 V | 2 | 2.87 over 2 |
+| 29 | stage_up | schematic | 2.87 | ss, -40 C, 3.0 V | 2 | 2.87 over 2 |
+| 30 | stage_mid_p | schematic | 2.617 | ss, 125 C, 3.3 V | 2 | 2.617 over 2 |
+| 31 | stage_mid_n | schematic | 2.87 | ss, -40 C, 3.0 V | 2 | 2.87 over 2 |
+| 32 | shifter_p | schematic | 2.883 | ss, -40 C, 3.0 V | 2 | 2.883 over 2 |
+| 33 | shifter_n | schematic | 2.996 | ss, -40 C, 3.0 V | 2 | 2.996 over 2 |
+| 34 | zero | schematic | 2.884 | ss, -40 C, 3.0 V | 2 | 2.884 over 2 |
+| 35 | stage_up | schematic | 2.465 | ss, 125 C, 3.3 V | 2 | 2.465 over 2 |
+| 36 | stage_mid_p | schematic | 2.617 | ss, 125 C, 3.3 V | 2 | 2.617 over 2 |
+| 37 | stage_mid_n | schematic | 2.573 | ss, 125 C, 3.3 V | 2 | 2.573 over 2 |
+| 38 | shifter_p | schematic | 2.675 | ss, 125 C, 3.3 V | 2 | 2.675 over 2 |
+| 39 | shifter_n | schematic | 2.617 | ss, 125 C, 3.3 V | 2 | 2.617 over 2 |
+| 40 | zero | schematic | 2.599 | ss, 125 C, 3.3 V | 2 | 2.599 over 2 |
+| 41 | stage_up+stage_mid_p+stage_mid_n+shifter_n+zero | schematic | 2.389 | ss, 125 C, 3.3 V | 2 | 2.389 over 2 |
+| 42 | stage_up | schematic | 2.273 | ss, 125 C, 3.3 V | 2 | 2.273 over 2 |
+| 43 | stage_mid_p | schematic | 2.389 | ss, 125 C, 3.3 V | 2 | 2.389 over 2 |
+| 44 | stage_mid_n | schematic | 2.326 | ss, 125 C, 3.3 V | 2 | 2.326 over 2 |
+| 45 | shifter_p | schematic | 2.355 | ss, 125 C, 3.3 V | 2 | 2.355 over 2 |
+| 46 | zero | schematic | 2.456 | ss, 125 C, 3.3 V | 2 | 2.456 over 2 |
+| 47 | stage_up+stage_mid_n+shifter_p | schematic | 2.164 | ss, -40 C, 3.0 V | 2 | 2.164 over 2 |
+| 48 | stage_up | schematic | 2.167 | ss, -40 C, 3.0 V | 2 | 2.167 over 2 |
+| 49 | stage_mid_p | schematic | 2.109 | ss, 125 C, 3.3 V | 2 | 2.109 over 2 |
+| 50 | stage_mid_n | schematic | 2.169 | ss, -40 C, 3.0 V | 2 | 2.169 over 2 |
+| 51 | shifter_p | schematic | 2.17 | ss, -40 C, 3.0 V | 2 | 2.17 over 2 |
+| 52 | zero | schematic | 2.251 | ss, -40 C, 3.0 V | 2 | 2.251 over 2 |
+| 53 | stage_up | schematic | 1.983 | ss, 125 C, 3.3 V | 2 | met |
+| 54 | stage_mid_p | schematic | 2.11 | ss, 125 C, 3.3 V | 2 | 2.11 over 2 |
+| 55 | stage_mid_n | schematic | 2.081 | ss, 125 C, 3.3 V | 2 | 2.081 over 2 |
+| 56 | shifter_p | schematic | 2.149 | ss, 125 C, 3.3 V | 2 | 2.149 over 2 |
+| 57 | zero | schematic | 2.117 | ss, 125 C, 3.3 V | 2 | 2.117 over 2 |
+| 58 | stage_up+stage_mid_n | schematic | 1.95 | ss, 125 C, 3.3 V | 2 | met |
+| 59 | the same on the layout | extracted layout | 3.775 | ss, -40 C, 3.0 V | 4 | met |
 
 ## decoder_row
 
 Target: decoder.delay_max_ns at most 4.5 at every binding point on the extracted layout, from a first goal of 2.5 on the schematic.
 Chosen: trial 1, delay_max_ns 4.408 at ss, -40 C, 3.0 V, met.
 
-| Trial | Knobs turned | Netlist | Worst figure | At | Notes against the target |
-|---|---|---|---|---|---|
-| 0 | base | schematic | 2.102 | ss, 125 C, 3.3 V | met |
-| 1 | the same on the layout | extracted layout | 4.408 | ss, -40 C, 3.0 V | met |
+| Trial | Knobs turned | Netlist | Worst figure | At | Held to | Notes |
+|---|---|---|---|---|---|---|
+| 0 | base | schematic | 2.102 | ss, 125 C, 3.3 V | 2.5 | met |
+| 1 | the same on the layout | extracted layout | 4.408 | ss, -40 C, 3.0 V | 4.5 | met |
 
 ## select_driver
 
 Target: select.edge_max_ns at most 3 at every binding point on the extracted layout, from a first goal of 1.8 on the schematic; gap_min_ps within (20, inf).
 Chosen: trial 20, edge_max_ns 2.538 at ss, 125 C, 3.3 V, met.
 
-| Trial | Knobs turned | Netlist | Worst figure | At | Notes against the target |
-|---|---|---|---|---|---|
-| 0 | base | schematic | 2.145 | ss, 125 C, 3.3 V | met |
-| 1 | lines | schematic | 1.94 | ss, 125 C, 3.3 V | met |
-| 2 | mid | schematic | 2.149 | ss, 125 C, 3.3 V | met |
-| 3 | enables | schematic | 2.211 | ss, 125 C, 3.3 V | met |
-| 4 | buffers | schematic | 2.138 | ss, 125 C, 3.3 V | met |
-| 5 | lines+buffers | schematic | 1.898 | ss, 125 C, 3.3 V | met |
-| 6 | lines | schematic | 1.92 | ss, 125 C, 3.3 V | met |
-| 7 | mid | schematic | 1.895 | ss, 125 C, 3.3 V | met |
-| 8 | enables | schematic | 1.987 | ss, 125 C, 3.3 V | met |
-| 9 | buffers | schematic | 1.892 | ss, 125 C, 3.3 V | met |
-| 10 | mid+buffers | schematic | 1.896 | ss, 125 C, 3.3 V | met |
-| 11 | lines | schematic | 1.871 | ss, 125 C, 3.3 V | met |
-| 12 | mid | schematic | 1.896 | ss, 125 C, 3.3 V | met |
-| 13 | enables | schematic | 1.928 | ss, 125 C, 3.3 V | met |
-| 14 | buffers | schematic | 1.901 | ss, 125 C, 3.3 V | met |
-| 15 | lines | schematic | 1.924 | ss, 125 C, 3.3 V | met |
-| 16 | mid | schematic | 1.731 | ss, 125 C, 3.3 V | met |
-| 17 | enables | schematic | 1.911 | ss, 125 C, 3.3 V | met |
-| 18 | buffers | schematic | 1.844 | ss, 125 C, 3.3 V | met |
-| 19 | mid+buffers | schematic | 1.711 | ss, 125 C, 3.3 V | met |
-| 20 | the same on the layout | extracted layout | 2.538 | ss, 125 C, 3.3 V | met |
+| Trial | Knobs turned | Netlist | Worst figure | At | Held to | Notes |
+|---|---|---|---|---|---|---|
+| 0 | base | schematic | 2.145 | ss, 125 C, 3.3 V | 1.8 | 2.145 over 1.8 |
+| 1 | lines | schematic | 1.94 | ss, 125 C, 3.3 V | 1.8 | 1.94 over 1.8 |
+| 2 | mid | schematic | 2.149 | ss, 125 C, 3.3 V | 1.8 | 2.149 over 1.8 |
+| 3 | enables | schematic | 2.211 | ss, 125 C, 3.3 V | 1.8 | 2.211 over 1.8 |
+| 4 | buffers | schematic | 2.138 | ss, 125 C, 3.3 V | 1.8 | 2.138 over 1.8 |
+| 5 | lines+buffers | schematic | 1.898 | ss, 125 C, 3.3 V | 1.8 | 1.898 over 1.8 |
+| 6 | lines | schematic | 1.92 | ss, 125 C, 3.3 V | 1.8 | 1.92 over 1.8 |
+| 7 | mid | schematic | 1.895 | ss, 125 C, 3.3 V | 1.8 | 1.895 over 1.8 |
+| 8 | enables | schematic | 1.987 | ss, 125 C, 3.3 V | 1.8 | 1.987 over 1.8 |
+| 9 | buffers | schematic | 1.892 | ss, 125 C, 3.3 V | 1.8 | 1.892 over 1.8 |
+| 10 | mid+buffers | schematic | 1.896 | ss, 125 C, 3.3 V | 1.8 | 1.896 over 1.8 |
+| 11 | lines | schematic | 1.871 | ss, 125 C, 3.3 V | 1.8 | 1.871 over 1.8 |
+| 12 | mid | schematic | 1.896 | ss, 125 C, 3.3 V | 1.8 | 1.896 over 1.8 |
+| 13 | enables | schematic | 1.928 | ss, 125 C, 3.3 V | 1.8 | 1.928 over 1.8 |
+| 14 | buffers | schematic | 1.901 | ss, 125 C, 3.3 V | 1.8 | 1.901 over 1.8 |
+| 15 | lines | schematic | 1.924 | ss, 125 C, 3.3 V | 1.8 | 1.924 over 1.8 |
+| 16 | mid | schematic | 1.731 | ss, 125 C, 3.3 V | 1.8 | met |
+| 17 | enables | schematic | 1.911 | ss, 125 C, 3.3 V | 1.8 | 1.911 over 1.8 |
+| 18 | buffers | schematic | 1.844 | ss, 125 C, 3.3 V | 1.8 | 1.844 over 1.8 |
+| 19 | mid+buffers | schematic | 1.711 | ss, 125 C, 3.3 V | 1.8 | met |
+| 20 | the same on the layout | extracted layout | 2.538 | ss, 125 C, 3.3 V | 3 | met |

@@ -59,17 +59,18 @@ def decoded(text):
         if len(high) != 1 or len(low) != 8:
             raise measure.MeasureError(f"address {address}: row lines {rows} are not one-hot")
         found[address] = high[0]
-    if not found:
-        raise measure.MeasureError("no address was run")
+    if len(found) != len(TABLE_6_1):
+        raise measure.MeasureError(f"{len(found)} of the nine addresses were run")
     return found
 
 
-def dc_run(tmp_path, levels=(0, SUPPLY / 2, SUPPLY), inputs=("a0", "a1")):
+def dc_run(tmp_path, levels=(0, SUPPLY / 2, SUPPLY), driven=("a0", "a1")):
+    """The log of the DC deck, with each input in driven stepped through the levels and the others at 0 V."""
     shutil.copy("cells/array/trit_decoder.spice", tmp_path)
     shutil.copy(kit.spiceinit(), tmp_path / ".spiceinit")
     deck = DECK.format(supply=SUPPLY, mid=SUPPLY / 2, levels=" ".join(f"{level:g}" for level in levels),
-                       sources="\n".join(f"v{name} {name} 0 0" for name in inputs),
-                       alters="\n".join(f"    alter v{name} dc = ${name}" for name in inputs))
+                       sources="\n".join(f"v{name} {name} 0 0" for name in ("a0", "a1")),
+                       alters="\n".join(f"    alter v{name} dc = ${name}" for name in driven))
     (tmp_path / "dc.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "dc.sp"], capture_output=True, text=True, cwd=tmp_path,
                           env=os.environ | {"PDK": kit.KIT})
@@ -85,20 +86,16 @@ def test_a_garbled_address_level_fails(tmp_path):
         decoded(dc_run(tmp_path, levels=(0, 0.8, SUPPLY)))
 
 
-def test_a_missing_input_fails(tmp_path):
-    # A1 left floating settles wherever the solver's gmin puts it
-    try:
-        found = decoded(dc_run(tmp_path, inputs=("a0",)))
-    except measure.MeasureError:
-        return
-    assert found != TABLE_6_1
+def test_an_input_that_never_moves_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="3 of the nine addresses"):
+        decoded(dc_run(tmp_path, driven=("a0",)))
 
 
 @pytest.mark.parametrize("text, message", [
     ("address 0 0 rows 3.3 0 0 0 0 0 0 0 0\n", "stopped before its end"),
     ("address 0 0 rows 3.3 3.3 0 0 0 0 0 0 0\nfinished\n", "not one-hot"),
     ("address 0 0 rows 3.3 0 0 0\nfinished\n", "unparsed"),
-    ("finished\n", "no address"),
+    ("finished\n", "0 of the nine"),
 ])
 def test_a_short_or_garbled_log_fails(text, message):
     with pytest.raises(measure.MeasureError, match=message):

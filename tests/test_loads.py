@@ -109,7 +109,8 @@ def test_the_benches_load_holds_nine_tiles_on_the_extracted_line():
     assert sum(line.startswith("xtile") and line.endswith(" load_trit_cell") for line in text.splitlines()) == 9
     assert "x1 X X VDD MID VSS load_trit_buffer" in text
     capacitance = sum(float(line.split()[3]) for line in text.splitlines() if line.startswith("csel"))
-    resistance = sum(float(line.split()[3]) for line in text.splitlines() if line.startswith("rsel") and "selb" not in line.split()[0])
+    resistance = sum(float(line.split()[3]) for line in text.splitlines()
+                     if line.startswith("rsel") and "selb" not in line.split()[0])
     assert capacitance == pytest.approx(18e-15 + 9e-15) and resistance == pytest.approx(54.0)
     assert ".include" not in text and math.isclose(
         sum(float(line.split()[3]) for line in text.splitlines() if line.startswith("cselb")), 9e-15)

@@ -19,7 +19,8 @@ def pwl(levels, step, name):
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             at = index * step
-            points += [f"{at * 1e9:.4g}n {{vdd*{levels[index - 1]:g}}}", f"{(at + EDGE) * 1e9:.4g}n {{vdd*{levels[index]:g}}}"]
+            points += [f"{at * 1e9:.4g}n {{vdd*{levels[index - 1]:g}}}",
+                       f"{(at + EDGE) * 1e9:.4g}n {{vdd*{levels[index]:g}}}"]
     lines, line = [], f"v{name.lower()} {name} 0 pwl("
     for point in points:
         if len(line) + len(point) > 110:

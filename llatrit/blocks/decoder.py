@@ -12,7 +12,6 @@ from ..floorplan import Box, Drawing, on_grid
 from . import circuits, netlists, rows
 
 
-
 def row_y(row, height):
     """The bottom of row's pitch, row -1 and -2 for the literal blocks under row 0."""
     return on_grid(row * height)
@@ -61,8 +60,8 @@ def plan(folder=circuits.SIZINGS):
             dense.flatten(drawing, dense.Placement(literal_plan.landing(net, circuits.BUSES[3 * trit + index]),
                                                    literal_plan.pitch, placement.x, placement.y, False,
                                                    placement.flip_y), labels=False)
-        dense.flatten(drawing, dense.Placement(literal_plan.landing("MID", circuits.MID_STRAP), literal_plan.pitch, placement.x,
-                                               placement.y, False, placement.flip_y), labels=False)
+        dense.flatten(drawing, dense.Placement(literal_plan.landing("MID", circuits.MID_STRAP), literal_plan.pitch,
+                                               placement.x, placement.y, False, placement.flip_y), labels=False)
         drawing.label("Metal2", netlists.ADDRESS_TRITS[trit], *placement.point(*track_point(literal_plan, "T")))
 
     # the rows, each landing its two literals

@@ -183,7 +183,8 @@ def handoffs(time, drives, threshold):
     """[(from, to, gap in s)] of every time one driver starts after another: the gap runs from the old driver's
     drive falling through the threshold to the new one's rising through it, negative where the old one is still
     on. A driver on from the start takes over from none."""
-    events = sorted((t, rising, name) for name, trace in drives.items() for t, rising in crossings(time, trace, threshold))
+    events = sorted((t, rising, name) for name, trace in drives.items()
+                    for t, rising in crossings(time, trace, threshold))
     on = {name for name, trace in drives.items() if trace[0] > threshold}
     last_off, found = None, []
     for position, (t, rising, name) in enumerate(events):
@@ -273,7 +274,8 @@ def main(argv=None):
             values = literal_figures(read_table(folder / "literals_tran.txt", 3 + len(LITERALS)),
                                      operations.literal_steps(), str(folder))
         elif argv == ["decoder"]:
-            values = decoder_figures(read_table(folder / "decoder_tran.txt", 13), operations.decoder_steps(), str(folder))
+            values = decoder_figures(read_table(folder / "decoder_tran.txt", 13), operations.decoder_steps(),
+                                     str(folder))
         elif argv == ["select"]:
             values = select_figures(read_table(folder / "select_tran.txt", 8 + len(GATES)), operations.select_phases(),
                                     str(folder))

@@ -185,9 +185,11 @@ def shifter_ratio(block, sizes, corner_tables, points):
             drive = input_fingers * loaded[(input_model, temperature)].slab(input_width / input_fingers, input_length)
             fight = pair_fingers * loaded[(pair_model, temperature)].slab(pair_width / pair_fingers, pair_length)
             table = loaded[(input_model, temperature)]
-            current = equations.tables.read(drive[None], [0], table.body, table.gate, table.drain, [mid], [mid], [0.0])[0]
+            current = equations.tables.read(drive[None], [0], table.body, table.gate, table.drain, [mid], [mid],
+                                            [0.0])[0]
             other = loaded[(pair_model, temperature)]
-            opposed = equations.tables.read(fight[None], [0], other.body, other.gate, other.drain, [vdd], [mid], [0.0])[0]
+            opposed = equations.tables.read(fight[None], [0], other.body, other.gate, other.drain, [vdd], [mid],
+                                            [0.0])[0]
             least = min(least, float(current / opposed))
     return least
 

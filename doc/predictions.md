@@ -153,8 +153,9 @@ Both stay as a listed miss. The equations would need capacitances to see the kic
 point near 0.3 V, which would move every prediction and so the search's sizing. The read row's guard band of
 100 mV in sizing/search.toml stays above the largest unsafe error left, 98.9 mV at read_kick, though by little:
 an access device wider and longer still, against holders as narrow, would pass it. Such a sizing costs area the
-search does not spend, and the proof judges read_flips in ngspice whatever the equations say. The read latch of
-the array, which may use mid-rail bodies, is sized on ngspice (doc/periphery.md).
+search does not spend, and the proof judges read_flips in ngspice whatever the equations say. The array's read
+latch, which may use mid-rail bodies, is not built yet; it is to be sized on ngspice with the column
+periphery.
 
 The hold current still misses at ss by about half at tens of fA, as before, now on the drawn cases too, and
 is high at fs by up to 58 % (drawn4). The plot is build/beside.png.

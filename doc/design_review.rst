@@ -194,8 +194,9 @@ table says which part of the work still owes it; those parts also stand in ``sig
        of about a minute a point on the extracted trimmed form, and a cell part well under 20 minutes.
      - For the row periphery, CI's step table gives the array's part (sizing, blocks, tests and sign-off)
        on 2 cores; the operation's length is set by its figures in doc/periphery.md (the address 4.4 ns
-       ahead of a strobe, the select lines up to 2.5 ns at each end), about 17 ns, not 13 to 14 ns. The
-       trimmed form and its minute a point are owed by the pattern test of a later issue.
+       ahead of a strobe at the points run, more at ss, 125 C and 3.0 V, the select lines up to 2.5 ns at
+       each end), about 17 ns, not 13 to 14 ns. The trimmed form and its minute a point are owed by the
+       pattern test of a later issue.
    * - R26
      - serious
      - A write driver made of a trit_buffer with its output stage widened cannot pass both hard writes at
@@ -220,3 +221,9 @@ table says which part of the work still owes it; those parts also stand in ``sig
      - Owed by the column periphery's issue, with the read latch; it stands in ``signoff/pending``. The
        select bench already prints the delay from RD to the read level: 2.538 ns at worst, at ss and
        125 C (doc/periphery.md).
+   * - R29
+     - moderate
+     - Mirrored columns without a strip couple their bitlines, so a 0 read beside a +1 or -1 read ends
+       308 to 342 mV from MID.
+     - The read latch allows for it.
+     - Owed by the column periphery's issue.

@@ -63,10 +63,13 @@ The six transitions settle within 0.9250 ns of the select edge, and the slowest 
 |---|---|---|---|---|---|---|
 | settles in (ns) | 0.3750 | 0.8250 | 0.3250 | 0.9250 | 0.6750 | 0.2000 |
 
-A read precharges BL to MID, releases it and then moves the select pair to the read level for 10 ns. BL
-falls for a stored -1, stays at MID for 0 and rises for +1, and the cell keeps its state. The column's read
-latch samples BL before the selects leave the read level, and the precharge closes again after both are
-idle.
+A read precharges BL to MID, releases it and then moves the select pair to the read level for 10 ns. On a
+lone bitline BL falls for a stored -1, stays at MID for 0 and rises for +1, and the cell keeps its state.
+In the tiling, two mirrored columns that meet without a tap strip run their bitlines side by side, and much
+of each bitline's capacitance is to its neighbour. A 0 read beside a +1 or -1 read therefore follows its
+neighbour, and on a 45 fF bitline it ends outside the band of a tenth of the supply, which the read latch
+must allow for. The column's read latch samples BL before the selects leave the read level, and the
+precharge closes again after both are idle.
 
 1. The precharge of BL opens, leaving BL at MID.
 2. SEL and SELB move to 1.65 V for 10 ns.
@@ -78,7 +81,8 @@ idle.
 The plot is the page's own run of the read bench at tt and 27 C on the RC-extracted layout, in
 build/datasheet/typical, on the bitline of a 16-row column, 60 fF.
 BL ends the read 1651 mV below MID for -1 and 1598 mV above it for +1.
-On the bitline of a 9-row column, 45 fF, BL passes the cell's own trip point
+On 45 fF to ground, the benches' load for a 9-row column with its periphery (the drawn column's own bitline
+is smaller), BL passes the cell's own trip point
 2.336 ns after the select edge for -1 and 3.306 ns for +1.
 Through every read X stays at least 289.5 mV from the nearer trip point of the cell's own
 stages.
@@ -172,6 +176,10 @@ are those of the rows at 3.3 V. doc/crossings.md describes the crossings and the
 | leak.states_held | at least 3 of 3 | 3 | met | 3 | met |
 | leak.hold_current_max_pa | at most 1000 pA | 0.009687 | met | 436.0 | met |
 | leak.current_sum_pa |  | 0.0001338 |  | 0.0001841 |  |
+
+These crossing runs are without mismatch. With mismatch at ss, -40 C and 3.0 V, some samples do not write +1
+over -1 or over 0 within the 10 ns pulse, though each does with a longer one. The Monte Carlo runs above are
+at tt only.
 
 ## Area
 

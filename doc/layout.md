@@ -104,7 +104,7 @@ and the wiring capacitance inside a cell are those the array will have. What dif
 | neighbours | none; the MID and VSS edge strip is the cell's alone | that strip shared with the mirrored neighbour, whose junction adds to it |
 | bitline | one cell's drain on it, the bench's 45 fF load beside it | nine cells' drains and the bitline's own wire |
 | select and supply lines | one cell long | nine cells long, with the periphery's drive |
-| coupling | none to other cells | to the neighbours' storage nodes and lines |
+| coupling | none to other cells | to the neighbours' storage nodes and lines, and to the bitline of the mirrored column beside it wherever no strip stands between them |
 
 So the signed-off form sees its own devices fully and the array's load only as the bench's lumped bitline
 capacitance. The array's own benches, with the whole bitline and the disturbed neighbours, come with the

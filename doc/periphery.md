@@ -165,12 +165,14 @@ whose enables no longer wait for the other two (the feedback inputs tied low) sh
 
 ## What is open
 
-- An operation is longer than design review R25 hoped. The address must be set up 4.4 ns before a strobe (the
-  decoder at the slow cold crossing) and the select lines take up to 2.5 ns at each end of a 10 ns strobe, so
-  an operation is about 17 ns, not 13 to 14 ns. The extracted wiring doubles the schematic delays, and the
-  sizer reached its targets before the decoder or the drivers had grown much.
-- The decoder bench steps every 5 ns and judges 0.1 ns before the next step, so at the crossing its 4.408 ns
-  leaves half a nanosecond.
+- An operation is longer than design review R25 hoped. The address must be set up 4.4 ns before a strobe at
+  the points run (the decoder at the slow cold crossing). At ss, 125 C and 3.0 V the decoder is slower, and its
+  bench fails there with a row line still outside its band when judged, so the setup there is longer than
+  4.4 ns. The select lines take up to 2.5 ns at each end of a 10 ns strobe, so an operation is about 17 ns,
+  not 13 to 14 ns. The extracted wiring doubles the schematic delays, and the sizer reached its targets
+  before the decoder or the drivers had grown much.
+- The decoder bench steps every 5 ns and judges 0.1 ns before the next step, so at the slow cold crossing its
+  4.408 ns leaves half a nanosecond.
 - The largest MID current while switching is 138 uA at ff and -40 C. The mid-rail generator, later work, must
   supply it without the rail leaving its band.
 - The select driver's area, one row's 140 um2 against its tiles' 180 um2, is the row periphery's cost. Its RD
